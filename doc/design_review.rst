@@ -1,0 +1,59 @@
+Design review findings
+======================
+
+The plan was reviewed once before any design work, by reading and hand calculation. Nine faults came out of it. This table keeps each one with the fix now in the plan and the test or run that covers it in this project. A cover marked "not built yet" names the part of the project that will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The sizing model used 7 steps, the full 400 mV swing and 5 pF per branch, and so predicted 1.8 to 2.4 times the real switch current at ss_cold, 100 nA and 1.6 V. The width it chose was about half of what ss_cold needs.
+     - serious
+     - The model takes the step count as a parameter (6), scales Vdd by alpha = Cbranch/(Cbranch + Cnode) from the extracted netlist at the corner's passives, and scales the reference conditions by 6/25.
+     - Not built yet: a model test against a hand calculation at one point, and the sizing run compared with the extracted load bench at every corner.
+   * - R2
+     - With a sinusoidal drive of the same amplitude, a schematic sweep gave 0.52 V at ss_cold against 1.88 V with trapezoidal clocks.
+     - serious
+     - None to the binding rows, which state a clock. The sine row stays a stretch row at every corner, and the datasheet states the drive of each figure.
+     - Not built yet: the sine bench's row in every sign-off run, and the model study.
+   * - R3
+     - The drift rows could not prove that a run had settled. A pump settling at 1.50 V but started at 1.65 V read 1.613 V with 2.1 mV of drift, and passed.
+     - serious
+     - The drift rows were dropped. Each bench row starts VPP at its own limit, with inner nodes no higher than their share, so an unsettled run can only read low. The open bench sets its current tolerance below the picoamperes it resolves.
+     - Not built yet: a test of every bench's initial conditions, and the cap_tenth fault from the same start.
+   * - R4
+     - A DC solution of a stopped stage lands on its metastable point, where all four switches conduct, and reads 6 to 45 times above the latched leakage.
+     - moderate
+     - The stopped bench is a transient that stops the clocks after pumping, averages the current once a and b have latched, and prints their difference.
+     - Not built yet: the stopped bench's latch_mv figure, and a hand calculation of one off switch's leakage at tt.
+   * - R5
+     - A pump fitted to exactly 100 nA at ss_cold is nearly a current source. The monitor's 10 nA on top pulls VPP below the release point, and the rail cycles while every pump row passes.
+     - serious
+     - The pump is sized for 1.6 V at 110 nA at every corner. A system bench starts the pump with the monitor and a 100 nA load at ss_cold, and must release once and hold 1.6 V.
+     - Not built yet: the monitor's system_releases and system_vpp rows.
+   * - R6
+     - Four planted faults could go uncaught: a 2% widening of one finger is within netgen's 1% on the summed width, swapped clocks match, stage 1's deep n-well changes nothing, and a deleted outer ring leaves every other ring closed.
+     - moderate
+     - Every finger of one switch is widened by 2%, in and out of the stage are swapped, the deep n-well of a stage from 2 to 6 is removed, and the rings check compares the rings found with the list the tile procedures wrote.
+     - The switch_width fault (every finger of M1 widened, caught by lvs) and the dnw_removed_switch fault (the switch cell's deep n-well removed, caught by lvs as in shorted to vss) in every sign-off run. Not built yet: ports_swapped, the pump's dnw_removed entries and ring_deleted.
+   * - R7
+     - The solver of equation (13) gave false answers at its limits: Ipp = 0 is always a root, an acos argument below -1 was read as no conduction, and a width meeting 112 nA at 1.6 V gave only 99 nA at 0 V.
+     - moderate
+     - Logarithmic bisection from a floor with a sign check, a conduction angle of pi below -1, zero current only for Vd of zero or less, Voc as Ro times Isc, and a sizing check over the whole curve from 0 V.
+     - Not built yet: unit tests of the solver at each limit, and the start-up bench.
+   * - R8
+     - 174 transients of 30 s each made 87 minutes of one core before DRC, LVS and extraction, against 60 minutes on two cores.
+     - serious
+     - Ro comes from load steps inside the one load transient, and the plan carries a counted run table of 54 minutes.
+     - CI prints each configuration's sign-off run time. The run table is compared with it once the benches exist.
+   * - R9
+     - With equal widths, the PMOS loses a factor of about 28 against the NMOS from tt to ss_cold and carries almost all of the switch drop, while the NMOS only adds gate load.
+     - moderate
+     - The two devices are sized separately with their own extracted parameters, and the series pair is solved for its real split.
+     - Not built yet: the sizing run, which prints each device's share of Vd at every corner. The switch cell already takes separate NMOS and PMOS finger counts and widths.

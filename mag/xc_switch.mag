@@ -1,0 +1,922 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1798062036
+<< checkpaint >>
+rect -2009 -2210 4473 7090
+<< dnwell >>
+rect -409 -610 2873 5490
+<< nwell >>
+rect -529 2440 2993 5610
+rect -529 -330 -129 2440
+rect 2593 -330 2993 2440
+rect -529 -730 2993 -330
+<< pwell >>
+rect -129 -330 2593 2440
+<< pmoslvt >>
+rect 29 2880 99 4880
+rect 157 2880 227 4880
+rect 285 2880 355 4880
+rect 413 2880 483 4880
+rect 541 2880 611 4880
+rect 669 2880 739 4880
+rect 797 2880 867 4880
+rect 925 2880 995 4880
+rect 1053 2880 1123 4880
+rect 1181 2880 1251 4880
+rect 1309 2880 1379 4880
+rect 1437 2880 1507 4880
+rect 1565 2880 1635 4880
+rect 1693 2880 1763 4880
+rect 1821 2880 1891 4880
+rect 1949 2880 2019 4880
+rect 2077 2880 2147 4880
+rect 2205 2880 2275 4880
+<< nmoslvt >>
+rect 29 0 99 2000
+rect 157 0 227 2000
+rect 285 0 355 2000
+rect 413 0 483 2000
+rect 541 0 611 2000
+rect 669 0 739 2000
+rect 797 0 867 2000
+rect 925 0 995 2000
+rect 1053 0 1123 2000
+rect 1181 0 1251 2000
+rect 1309 0 1379 2000
+rect 1437 0 1507 2000
+rect 1565 0 1635 2000
+rect 1693 0 1763 2000
+rect 1821 0 1891 2000
+rect 1949 0 2019 2000
+rect 2077 0 2147 2000
+rect 2205 0 2275 2000
+<< ndiff >>
+rect -29 1988 29 2000
+rect -29 12 -17 1988
+rect 17 12 29 1988
+rect -29 0 29 12
+rect 99 1988 157 2000
+rect 99 12 111 1988
+rect 145 12 157 1988
+rect 99 0 157 12
+rect 227 1988 285 2000
+rect 227 12 239 1988
+rect 273 12 285 1988
+rect 227 0 285 12
+rect 355 1988 413 2000
+rect 355 12 367 1988
+rect 401 12 413 1988
+rect 355 0 413 12
+rect 483 1988 541 2000
+rect 483 12 495 1988
+rect 529 12 541 1988
+rect 483 0 541 12
+rect 611 1988 669 2000
+rect 611 12 623 1988
+rect 657 12 669 1988
+rect 611 0 669 12
+rect 739 1988 797 2000
+rect 739 12 751 1988
+rect 785 12 797 1988
+rect 739 0 797 12
+rect 867 1988 925 2000
+rect 867 12 879 1988
+rect 913 12 925 1988
+rect 867 0 925 12
+rect 995 1988 1053 2000
+rect 995 12 1007 1988
+rect 1041 12 1053 1988
+rect 995 0 1053 12
+rect 1123 1988 1181 2000
+rect 1123 12 1135 1988
+rect 1169 12 1181 1988
+rect 1123 0 1181 12
+rect 1251 1988 1309 2000
+rect 1251 12 1263 1988
+rect 1297 12 1309 1988
+rect 1251 0 1309 12
+rect 1379 1988 1437 2000
+rect 1379 12 1391 1988
+rect 1425 12 1437 1988
+rect 1379 0 1437 12
+rect 1507 1988 1565 2000
+rect 1507 12 1519 1988
+rect 1553 12 1565 1988
+rect 1507 0 1565 12
+rect 1635 1988 1693 2000
+rect 1635 12 1647 1988
+rect 1681 12 1693 1988
+rect 1635 0 1693 12
+rect 1763 1988 1821 2000
+rect 1763 12 1775 1988
+rect 1809 12 1821 1988
+rect 1763 0 1821 12
+rect 1891 1988 1949 2000
+rect 1891 12 1903 1988
+rect 1937 12 1949 1988
+rect 1891 0 1949 12
+rect 2019 1988 2077 2000
+rect 2019 12 2031 1988
+rect 2065 12 2077 1988
+rect 2019 0 2077 12
+rect 2147 1988 2205 2000
+rect 2147 12 2159 1988
+rect 2193 12 2205 1988
+rect 2147 0 2205 12
+rect 2275 1988 2333 2000
+rect 2275 12 2287 1988
+rect 2321 12 2333 1988
+rect 2275 0 2333 12
+<< pdiff >>
+rect -29 4868 29 4880
+rect -29 2892 -17 4868
+rect 17 2892 29 4868
+rect -29 2880 29 2892
+rect 99 4868 157 4880
+rect 99 2892 111 4868
+rect 145 2892 157 4868
+rect 99 2880 157 2892
+rect 227 4868 285 4880
+rect 227 2892 239 4868
+rect 273 2892 285 4868
+rect 227 2880 285 2892
+rect 355 4868 413 4880
+rect 355 2892 367 4868
+rect 401 2892 413 4868
+rect 355 2880 413 2892
+rect 483 4868 541 4880
+rect 483 2892 495 4868
+rect 529 2892 541 4868
+rect 483 2880 541 2892
+rect 611 4868 669 4880
+rect 611 2892 623 4868
+rect 657 2892 669 4868
+rect 611 2880 669 2892
+rect 739 4868 797 4880
+rect 739 2892 751 4868
+rect 785 2892 797 4868
+rect 739 2880 797 2892
+rect 867 4868 925 4880
+rect 867 2892 879 4868
+rect 913 2892 925 4868
+rect 867 2880 925 2892
+rect 995 4868 1053 4880
+rect 995 2892 1007 4868
+rect 1041 2892 1053 4868
+rect 995 2880 1053 2892
+rect 1123 4868 1181 4880
+rect 1123 2892 1135 4868
+rect 1169 2892 1181 4868
+rect 1123 2880 1181 2892
+rect 1251 4868 1309 4880
+rect 1251 2892 1263 4868
+rect 1297 2892 1309 4868
+rect 1251 2880 1309 2892
+rect 1379 4868 1437 4880
+rect 1379 2892 1391 4868
+rect 1425 2892 1437 4868
+rect 1379 2880 1437 2892
+rect 1507 4868 1565 4880
+rect 1507 2892 1519 4868
+rect 1553 2892 1565 4868
+rect 1507 2880 1565 2892
+rect 1635 4868 1693 4880
+rect 1635 2892 1647 4868
+rect 1681 2892 1693 4868
+rect 1635 2880 1693 2892
+rect 1763 4868 1821 4880
+rect 1763 2892 1775 4868
+rect 1809 2892 1821 4868
+rect 1763 2880 1821 2892
+rect 1891 4868 1949 4880
+rect 1891 2892 1903 4868
+rect 1937 2892 1949 4868
+rect 1891 2880 1949 2892
+rect 2019 4868 2077 4880
+rect 2019 2892 2031 4868
+rect 2065 2892 2077 4868
+rect 2019 2880 2077 2892
+rect 2147 4868 2205 4880
+rect 2147 2892 2159 4868
+rect 2193 2892 2205 4868
+rect 2147 2880 2205 2892
+rect 2275 4868 2333 4880
+rect 2275 2892 2287 4868
+rect 2321 2892 2333 4868
+rect 2275 2880 2333 2892
+<< ndiffc >>
+rect -17 12 17 1988
+rect 111 12 145 1988
+rect 239 12 273 1988
+rect 367 12 401 1988
+rect 495 12 529 1988
+rect 623 12 657 1988
+rect 751 12 785 1988
+rect 879 12 913 1988
+rect 1007 12 1041 1988
+rect 1135 12 1169 1988
+rect 1263 12 1297 1988
+rect 1391 12 1425 1988
+rect 1519 12 1553 1988
+rect 1647 12 1681 1988
+rect 1775 12 1809 1988
+rect 1903 12 1937 1988
+rect 2031 12 2065 1988
+rect 2159 12 2193 1988
+rect 2287 12 2321 1988
+<< pdiffc >>
+rect -17 2892 17 4868
+rect 111 2892 145 4868
+rect 239 2892 273 4868
+rect 367 2892 401 4868
+rect 495 2892 529 4868
+rect 623 2892 657 4868
+rect 751 2892 785 4868
+rect 879 2892 913 4868
+rect 1007 2892 1041 4868
+rect 1135 2892 1169 4868
+rect 1263 2892 1297 4868
+rect 1391 2892 1425 4868
+rect 1519 2892 1553 4868
+rect 1647 2892 1681 4868
+rect 1775 2892 1809 4868
+rect 1903 2892 1937 4868
+rect 2031 2892 2065 4868
+rect 2159 2892 2193 4868
+rect 2287 2892 2321 4868
+<< psubdiff >>
+rect -749 5806 3213 5830
+rect -749 5797 -716 5806
+rect -682 5797 3146 5806
+rect 3180 5797 3213 5806
+rect -749 5763 -725 5797
+rect 3189 5763 3213 5797
+rect -749 -883 -716 5763
+rect -682 5730 3146 5763
+rect -682 -850 -649 5730
+rect -29 -203 2333 -170
+rect -29 -237 -5 -203
+rect 2309 -237 2333 -203
+rect -29 -270 2333 -237
+rect 3113 -850 3146 5730
+rect -682 -883 3146 -850
+rect 3180 -883 3213 5763
+rect -749 -917 -725 -883
+rect 3189 -917 3213 -883
+rect -749 -926 -716 -917
+rect -682 -926 3146 -917
+rect 3180 -926 3213 -917
+rect -749 -950 3213 -926
+<< nsubdiff >>
+rect -379 5436 2843 5460
+rect -379 5427 -346 5436
+rect -312 5427 2776 5436
+rect 2810 5427 2843 5436
+rect -379 5393 -355 5427
+rect 2819 5393 2843 5427
+rect -379 -513 -346 5393
+rect -312 5360 2776 5393
+rect -312 -480 -279 5360
+rect -29 5117 2333 5150
+rect -29 5083 -5 5117
+rect 2309 5083 2333 5117
+rect -29 5050 2333 5083
+rect 2743 -480 2776 5360
+rect -312 -513 2776 -480
+rect 2810 -513 2843 5393
+rect -379 -547 -355 -513
+rect 2819 -547 2843 -513
+rect -379 -556 -346 -547
+rect -312 -556 2776 -547
+rect 2810 -556 2843 -547
+rect -379 -580 2843 -556
+<< psubdiffcont >>
+rect -716 5797 -682 5806
+rect 3146 5797 3180 5806
+rect -725 5763 3189 5797
+rect -716 -883 -682 5763
+rect -5 -237 2309 -203
+rect 3146 -883 3180 5763
+rect -725 -917 3189 -883
+rect -716 -926 -682 -917
+rect 3146 -926 3180 -917
+<< nsubdiffcont >>
+rect -346 5427 -312 5436
+rect 2776 5427 2810 5436
+rect -355 5393 2819 5427
+rect -346 -513 -312 5393
+rect -5 5083 2309 5117
+rect 2776 -513 2810 5393
+rect -355 -547 2819 -513
+rect -346 -556 -312 -547
+rect 2776 -556 2810 -547
+<< poly >>
+rect 29 4987 99 5003
+rect 29 4953 47 4987
+rect 81 4953 99 4987
+rect 29 4880 99 4953
+rect 2205 4987 2275 5003
+rect 2205 4953 2223 4987
+rect 2257 4953 2275 4987
+rect 157 4880 227 4906
+rect 285 4880 355 4906
+rect 413 4880 483 4906
+rect 541 4880 611 4906
+rect 669 4880 739 4906
+rect 797 4880 867 4906
+rect 925 4880 995 4906
+rect 1053 4880 1123 4906
+rect 1181 4880 1251 4906
+rect 1309 4880 1379 4906
+rect 1437 4880 1507 4906
+rect 1565 4880 1635 4906
+rect 1693 4880 1763 4906
+rect 1821 4880 1891 4906
+rect 1949 4880 2019 4906
+rect 2077 4880 2147 4906
+rect 2205 4880 2275 4953
+rect 29 2854 99 2880
+rect 157 2800 227 2880
+rect 285 2800 355 2880
+rect 413 2800 483 2880
+rect 541 2800 611 2880
+rect 669 2800 739 2880
+rect 797 2800 867 2880
+rect 925 2800 995 2880
+rect 1053 2800 1123 2880
+rect 93 2772 1123 2800
+rect 93 2738 111 2772
+rect 145 2738 1123 2772
+rect 93 2710 1123 2738
+rect 1181 2800 1251 2880
+rect 1309 2800 1379 2880
+rect 1437 2800 1507 2880
+rect 1565 2800 1635 2880
+rect 1693 2800 1763 2880
+rect 1821 2800 1891 2880
+rect 1949 2800 2019 2880
+rect 2077 2800 2147 2880
+rect 2205 2854 2275 2880
+rect 1181 2772 2211 2800
+rect 1181 2738 2159 2772
+rect 2193 2738 2211 2772
+rect 1181 2710 2211 2738
+rect 93 2142 1123 2170
+rect 93 2108 111 2142
+rect 145 2108 1123 2142
+rect 93 2080 1123 2108
+rect 29 2000 99 2026
+rect 157 2000 227 2080
+rect 285 2000 355 2080
+rect 413 2000 483 2080
+rect 541 2000 611 2080
+rect 669 2000 739 2080
+rect 797 2000 867 2080
+rect 925 2000 995 2080
+rect 1053 2000 1123 2080
+rect 1181 2142 2211 2170
+rect 1181 2108 2159 2142
+rect 2193 2108 2211 2142
+rect 1181 2080 2211 2108
+rect 1181 2000 1251 2080
+rect 1309 2000 1379 2080
+rect 1437 2000 1507 2080
+rect 1565 2000 1635 2080
+rect 1693 2000 1763 2080
+rect 1821 2000 1891 2080
+rect 1949 2000 2019 2080
+rect 2077 2000 2147 2080
+rect 2205 2000 2275 2026
+rect 29 -73 99 0
+rect 157 -26 227 0
+rect 285 -26 355 0
+rect 413 -26 483 0
+rect 541 -26 611 0
+rect 669 -26 739 0
+rect 797 -26 867 0
+rect 925 -26 995 0
+rect 1053 -26 1123 0
+rect 1181 -26 1251 0
+rect 1309 -26 1379 0
+rect 1437 -26 1507 0
+rect 1565 -26 1635 0
+rect 1693 -26 1763 0
+rect 1821 -26 1891 0
+rect 1949 -26 2019 0
+rect 2077 -26 2147 0
+rect 29 -107 47 -73
+rect 81 -107 99 -73
+rect 29 -123 99 -107
+rect 2205 -73 2275 0
+rect 2205 -107 2223 -73
+rect 2257 -107 2275 -73
+rect 2205 -123 2275 -107
+<< polycont >>
+rect 47 4953 81 4987
+rect 2223 4953 2257 4987
+rect 111 2738 145 2772
+rect 2159 2738 2193 2772
+rect 111 2108 145 2142
+rect 2159 2108 2193 2142
+rect 47 -107 81 -73
+rect 2223 -107 2257 -73
+<< locali >>
+rect -749 5806 3213 5830
+rect -749 5797 -716 5806
+rect -682 5797 3146 5806
+rect 3180 5797 3213 5806
+rect -749 5763 -725 5797
+rect 3189 5763 3213 5797
+rect -749 -883 -716 5763
+rect -682 5730 3146 5763
+rect -682 -850 -649 5730
+rect -379 5436 2843 5460
+rect -379 5427 -346 5436
+rect -312 5427 2776 5436
+rect 2810 5427 2843 5436
+rect -379 5393 -355 5427
+rect 2819 5393 2843 5427
+rect -379 -513 -346 5393
+rect -312 5360 2776 5393
+rect -312 -480 -279 5360
+rect -29 5117 2333 5150
+rect -29 5083 -5 5117
+rect 2309 5083 2333 5117
+rect -29 5050 2333 5083
+rect 47 4987 81 5003
+rect 47 4937 81 4953
+rect 2223 4987 2257 5003
+rect 2223 4937 2257 4953
+rect -17 4868 17 4884
+rect -17 2876 17 2892
+rect 111 4868 145 4884
+rect 111 2876 145 2892
+rect 239 4868 273 4884
+rect 239 2876 273 2892
+rect 367 4868 401 4884
+rect 367 2876 401 2892
+rect 495 4868 529 4884
+rect 495 2876 529 2892
+rect 623 4868 657 4884
+rect 623 2876 657 2892
+rect 751 4868 785 4884
+rect 751 2876 785 2892
+rect 879 4868 913 4884
+rect 879 2876 913 2892
+rect 1007 4868 1041 4884
+rect 1007 2876 1041 2892
+rect 1135 4868 1169 4884
+rect 1135 2876 1169 2892
+rect 1263 4868 1297 4884
+rect 1263 2876 1297 2892
+rect 1391 4868 1425 4884
+rect 1391 2876 1425 2892
+rect 1519 4868 1553 4884
+rect 1519 2876 1553 2892
+rect 1647 4868 1681 4884
+rect 1647 2876 1681 2892
+rect 1775 4868 1809 4884
+rect 1775 2876 1809 2892
+rect 1903 4868 1937 4884
+rect 1903 2876 1937 2892
+rect 2031 4868 2065 4884
+rect 2031 2876 2065 2892
+rect 2159 4868 2193 4884
+rect 2159 2876 2193 2892
+rect 2287 4868 2321 4884
+rect 2287 2876 2321 2892
+rect 111 2772 145 2788
+rect 111 2722 145 2738
+rect 2159 2772 2193 2788
+rect 2159 2722 2193 2738
+rect 111 2142 145 2158
+rect 111 2092 145 2108
+rect 2159 2142 2193 2158
+rect 2159 2092 2193 2108
+rect -17 1988 17 2004
+rect -17 -4 17 12
+rect 111 1988 145 2004
+rect 111 -4 145 12
+rect 239 1988 273 2004
+rect 239 -4 273 12
+rect 367 1988 401 2004
+rect 367 -4 401 12
+rect 495 1988 529 2004
+rect 495 -4 529 12
+rect 623 1988 657 2004
+rect 623 -4 657 12
+rect 751 1988 785 2004
+rect 751 -4 785 12
+rect 879 1988 913 2004
+rect 879 -4 913 12
+rect 1007 1988 1041 2004
+rect 1007 -4 1041 12
+rect 1135 1988 1169 2004
+rect 1135 -4 1169 12
+rect 1263 1988 1297 2004
+rect 1263 -4 1297 12
+rect 1391 1988 1425 2004
+rect 1391 -4 1425 12
+rect 1519 1988 1553 2004
+rect 1519 -4 1553 12
+rect 1647 1988 1681 2004
+rect 1647 -4 1681 12
+rect 1775 1988 1809 2004
+rect 1775 -4 1809 12
+rect 1903 1988 1937 2004
+rect 1903 -4 1937 12
+rect 2031 1988 2065 2004
+rect 2031 -4 2065 12
+rect 2159 1988 2193 2004
+rect 2159 -4 2193 12
+rect 2287 1988 2321 2004
+rect 2287 -4 2321 12
+rect 47 -73 81 -57
+rect 47 -123 81 -107
+rect 2223 -73 2257 -57
+rect 2223 -123 2257 -107
+rect -29 -203 2333 -170
+rect -29 -237 -5 -203
+rect 2309 -237 2333 -203
+rect -29 -270 2333 -237
+rect 2743 -480 2776 5360
+rect -312 -513 2776 -480
+rect 2810 -513 2843 5393
+rect -379 -547 -355 -513
+rect 2819 -547 2843 -513
+rect -379 -556 -346 -547
+rect -312 -556 2776 -547
+rect 2810 -556 2843 -547
+rect -379 -580 2843 -556
+rect 3113 -850 3146 5730
+rect -682 -883 3146 -850
+rect 3180 -883 3213 5763
+rect -749 -917 -725 -883
+rect 3189 -917 3213 -883
+rect -749 -926 -716 -917
+rect -682 -926 3146 -917
+rect 3180 -926 3213 -917
+rect -749 -950 3213 -926
+<< viali >>
+rect -716 5797 -682 5806
+rect 3146 5797 3180 5806
+rect -725 5763 3189 5797
+rect -716 -883 -682 5763
+rect -346 5427 -312 5436
+rect 2776 5427 2810 5436
+rect -355 5393 2819 5427
+rect -346 -513 -312 5393
+rect -5 5083 2309 5117
+rect 47 4953 81 4987
+rect 2223 4953 2257 4987
+rect -17 2900 17 4860
+rect 111 2900 145 4860
+rect 239 2900 273 4860
+rect 367 2900 401 4860
+rect 495 2900 529 4860
+rect 623 2900 657 4860
+rect 751 2900 785 4860
+rect 879 2900 913 4860
+rect 1007 2900 1041 4860
+rect 1135 2900 1169 4860
+rect 1263 2900 1297 4860
+rect 1391 2900 1425 4860
+rect 1519 2900 1553 4860
+rect 1647 2900 1681 4860
+rect 1775 2900 1809 4860
+rect 1903 2900 1937 4860
+rect 2031 2900 2065 4860
+rect 2159 2900 2193 4860
+rect 2287 2900 2321 4860
+rect 111 2738 145 2772
+rect 2159 2738 2193 2772
+rect 111 2108 145 2142
+rect 2159 2108 2193 2142
+rect -17 20 17 1980
+rect 111 20 145 1980
+rect 239 20 273 1980
+rect 367 20 401 1980
+rect 495 20 529 1980
+rect 623 20 657 1980
+rect 751 20 785 1980
+rect 879 20 913 1980
+rect 1007 20 1041 1980
+rect 1135 20 1169 1980
+rect 1263 20 1297 1980
+rect 1391 20 1425 1980
+rect 1519 20 1553 1980
+rect 1647 20 1681 1980
+rect 1775 20 1809 1980
+rect 1903 20 1937 1980
+rect 2031 20 2065 1980
+rect 2159 20 2193 1980
+rect 2287 20 2321 1980
+rect 47 -107 81 -73
+rect 2223 -107 2257 -73
+rect -5 -237 2309 -203
+rect 2776 -513 2810 5393
+rect -355 -547 2819 -513
+rect -346 -556 -312 -547
+rect 2776 -556 2810 -547
+rect 3146 -883 3180 5763
+rect -725 -917 3189 -883
+rect -716 -926 -682 -917
+rect 3146 -926 3180 -917
+<< metal1 >>
+rect -749 5806 3213 5830
+rect -749 5797 -716 5806
+rect -682 5797 3146 5806
+rect 3180 5797 3213 5806
+rect -749 5763 -725 5797
+rect 3189 5763 3213 5797
+rect -749 -883 -716 5763
+rect -682 5730 3146 5763
+rect -682 -850 -649 5730
+rect -379 5436 2843 5460
+rect -379 5427 -346 5436
+rect -312 5427 2776 5436
+rect 2810 5427 2843 5436
+rect -379 5393 -355 5427
+rect 2819 5393 2843 5427
+rect -379 -513 -346 5393
+rect -312 5360 2776 5393
+rect -312 5150 -279 5360
+rect 2743 5150 2776 5360
+rect -312 5050 -129 5150
+rect -29 5117 2333 5150
+rect -29 5083 -5 5117
+rect 2309 5083 2333 5117
+rect -29 5050 2333 5083
+rect 2593 5050 2776 5150
+rect -312 -480 -279 5050
+rect -26 4987 154 5050
+rect -26 4953 47 4987
+rect 81 4953 154 4987
+rect -26 4860 154 4953
+rect -26 2900 -17 4860
+rect 17 2900 26 4860
+rect -26 2888 26 2900
+rect 102 2900 111 4860
+rect 145 2900 154 4860
+rect 102 2888 154 2900
+rect 230 4860 282 4872
+rect 230 2900 239 4860
+rect 273 2900 282 4860
+rect 102 2772 154 2784
+rect 102 2738 111 2772
+rect 145 2738 154 2772
+rect 102 2466 154 2738
+rect 230 2626 282 2900
+rect 358 4860 410 5050
+rect 358 2900 367 4860
+rect 401 2900 410 4860
+rect 358 2888 410 2900
+rect 486 4860 538 4872
+rect 486 2900 495 4860
+rect 529 2900 538 4860
+rect 230 2568 282 2574
+rect 486 2626 538 2900
+rect 614 4860 666 5050
+rect 614 2900 623 4860
+rect 657 2900 666 4860
+rect 614 2888 666 2900
+rect 742 4860 794 4872
+rect 742 2900 751 4860
+rect 785 2900 794 4860
+rect 486 2568 538 2574
+rect 742 2626 794 2900
+rect 870 4860 922 5050
+rect 870 2900 879 4860
+rect 913 2900 922 4860
+rect 870 2888 922 2900
+rect 998 4860 1050 4872
+rect 998 2900 1007 4860
+rect 1041 2900 1050 4860
+rect 742 2568 794 2574
+rect 998 2626 1050 2900
+rect 1126 4860 1178 5050
+rect 1126 2900 1135 4860
+rect 1169 2900 1178 4860
+rect 1126 2888 1178 2900
+rect 1254 4860 1306 4872
+rect 1254 2900 1263 4860
+rect 1297 2900 1306 4860
+rect 998 2568 1050 2574
+rect 102 2142 154 2414
+rect 1254 2466 1306 2900
+rect 1382 4860 1434 5050
+rect 1382 2900 1391 4860
+rect 1425 2900 1434 4860
+rect 1382 2888 1434 2900
+rect 1510 4860 1562 4872
+rect 1510 2900 1519 4860
+rect 1553 2900 1562 4860
+rect 102 2108 111 2142
+rect 145 2108 154 2142
+rect 102 2096 154 2108
+rect 230 2306 282 2312
+rect -26 1980 26 1992
+rect -26 20 -17 1980
+rect 17 20 26 1980
+rect 102 1980 154 1992
+rect 102 20 111 1980
+rect 145 20 154 1980
+rect -26 -73 154 20
+rect 230 1980 282 2254
+rect 486 2306 538 2312
+rect 230 20 239 1980
+rect 273 20 282 1980
+rect 230 8 282 20
+rect 358 1980 410 1992
+rect 358 20 367 1980
+rect 401 20 410 1980
+rect -26 -107 47 -73
+rect 81 -107 154 -73
+rect -26 -170 154 -107
+rect 358 -170 410 20
+rect 486 1980 538 2254
+rect 742 2306 794 2312
+rect 486 20 495 1980
+rect 529 20 538 1980
+rect 486 8 538 20
+rect 614 1980 666 1992
+rect 614 20 623 1980
+rect 657 20 666 1980
+rect 614 -170 666 20
+rect 742 1980 794 2254
+rect 998 2306 1050 2312
+rect 742 20 751 1980
+rect 785 20 794 1980
+rect 742 8 794 20
+rect 870 1980 922 1992
+rect 870 20 879 1980
+rect 913 20 922 1980
+rect 870 -170 922 20
+rect 998 1980 1050 2254
+rect 998 20 1007 1980
+rect 1041 20 1050 1980
+rect 998 8 1050 20
+rect 1126 1980 1178 1992
+rect 1126 20 1135 1980
+rect 1169 20 1178 1980
+rect 1126 -170 1178 20
+rect 1254 1980 1306 2414
+rect 1510 2466 1562 2900
+rect 1638 4860 1690 5050
+rect 1638 2900 1647 4860
+rect 1681 2900 1690 4860
+rect 1638 2888 1690 2900
+rect 1766 4860 1818 4872
+rect 1766 2900 1775 4860
+rect 1809 2900 1818 4860
+rect 1254 20 1263 1980
+rect 1297 20 1306 1980
+rect 1254 8 1306 20
+rect 1382 1980 1434 1992
+rect 1382 20 1391 1980
+rect 1425 20 1434 1980
+rect 1382 -170 1434 20
+rect 1510 1980 1562 2414
+rect 1766 2466 1818 2900
+rect 1894 4860 1946 5050
+rect 2150 4987 2330 5050
+rect 2150 4953 2223 4987
+rect 2257 4953 2330 4987
+rect 1894 2900 1903 4860
+rect 1937 2900 1946 4860
+rect 1894 2888 1946 2900
+rect 2022 4860 2074 4872
+rect 2022 2900 2031 4860
+rect 2065 2900 2074 4860
+rect 1510 20 1519 1980
+rect 1553 20 1562 1980
+rect 1510 8 1562 20
+rect 1638 1980 1690 1992
+rect 1638 20 1647 1980
+rect 1681 20 1690 1980
+rect 1638 -170 1690 20
+rect 1766 1980 1818 2414
+rect 2022 2466 2074 2900
+rect 2150 4860 2330 4953
+rect 2150 2900 2159 4860
+rect 2193 2900 2202 4860
+rect 2150 2888 2202 2900
+rect 2278 2900 2287 4860
+rect 2321 2900 2330 4860
+rect 2278 2888 2330 2900
+rect 2150 2772 2202 2784
+rect 2150 2738 2159 2772
+rect 2193 2738 2202 2772
+rect 2150 2626 2202 2738
+rect 2150 2568 2202 2574
+rect 2407 2626 2459 2632
+rect 1766 20 1775 1980
+rect 1809 20 1818 1980
+rect 1766 8 1818 20
+rect 1894 1980 1946 1992
+rect 1894 20 1903 1980
+rect 1937 20 1946 1980
+rect 1894 -170 1946 20
+rect 2022 1980 2074 2414
+rect 2150 2306 2202 2312
+rect 2150 2142 2202 2254
+rect 2407 2306 2459 2574
+rect 2407 2248 2459 2254
+rect 2150 2108 2159 2142
+rect 2193 2108 2202 2142
+rect 2150 2096 2202 2108
+rect 2022 20 2031 1980
+rect 2065 20 2074 1980
+rect 2022 8 2074 20
+rect 2150 1980 2202 1992
+rect 2150 20 2159 1980
+rect 2193 20 2202 1980
+rect 2278 1980 2330 1992
+rect 2278 20 2287 1980
+rect 2321 20 2330 1980
+rect 2150 -73 2330 20
+rect 2150 -107 2223 -73
+rect 2257 -107 2330 -73
+rect 2150 -170 2330 -107
+rect -29 -203 2333 -170
+rect -29 -237 -5 -203
+rect 2309 -237 2333 -203
+rect -29 -270 2333 -237
+rect 2743 -480 2776 5050
+rect -312 -513 2776 -480
+rect 2810 -513 2843 5393
+rect -379 -547 -355 -513
+rect 2819 -547 2843 -513
+rect -379 -556 -346 -547
+rect -312 -556 2776 -547
+rect 2810 -556 2843 -547
+rect -379 -580 2843 -556
+rect 3113 -850 3146 5730
+rect -682 -883 3146 -850
+rect 3180 -883 3213 5763
+rect -749 -917 -725 -883
+rect 3189 -917 3213 -883
+rect -749 -926 -716 -917
+rect -682 -926 3146 -917
+rect 3180 -926 3213 -917
+rect -749 -950 3213 -926
+<< via1 >>
+rect 230 2574 282 2626
+rect 486 2574 538 2626
+rect 742 2574 794 2626
+rect 998 2574 1050 2626
+rect 102 2414 154 2466
+rect 1254 2414 1306 2466
+rect 230 2254 282 2306
+rect 486 2254 538 2306
+rect 742 2254 794 2306
+rect 998 2254 1050 2306
+rect 1510 2414 1562 2466
+rect 1766 2414 1818 2466
+rect 2150 2574 2202 2626
+rect 2407 2574 2459 2626
+rect 2022 2414 2074 2466
+rect 2150 2254 2202 2306
+rect 2407 2254 2459 2306
+<< metal2 >>
+rect -29 2626 2493 2640
+rect -29 2574 230 2626
+rect 282 2574 486 2626
+rect 538 2574 742 2626
+rect 794 2574 998 2626
+rect 1050 2574 2150 2626
+rect 2202 2574 2407 2626
+rect 2459 2574 2493 2626
+rect -29 2560 2493 2574
+rect -29 2466 2313 2480
+rect -29 2414 102 2466
+rect 154 2414 1254 2466
+rect 1306 2414 1510 2466
+rect 1562 2414 1766 2466
+rect 1818 2414 2022 2466
+rect 2074 2414 2313 2466
+rect -29 2400 2313 2414
+rect -29 2306 2493 2320
+rect -29 2254 230 2306
+rect 282 2254 486 2306
+rect 538 2254 742 2306
+rect 794 2254 998 2306
+rect 1050 2254 2150 2306
+rect 2202 2254 2407 2306
+rect 2459 2254 2493 2306
+rect -29 2240 2493 2254
+<< labels >>
+rlabel metal1 11 -270 91 -170 0 in
+port 1 nsew
+rlabel metal1 11 5050 91 5150 0 out
+port 2 nsew
+rlabel metal2 11 2240 91 2320 0 a
+port 3 nsew
+rlabel metal2 11 2400 91 2480 0 b
+port 4 nsew
+rlabel metal1 -749 -750 -649 -650 0 vss
+port 5 nsew
+<< properties >>
+string generated_by mag/xc_switch.tcl
+<< end >>

@@ -1,0 +1,62 @@
+# Shared set-up for the test files
+
+package require tcltest
+namespace import ::tcltest::*
+tcltest::configure {*}$argv
+
+set ::root [file dirname [file dirname [file normalize [info script]]]]
+cd $::root
+
+# Make a fresh scratch folder for one test file
+proc scratch {name} {
+    set path [file join $::root build tests $name]
+    file delete -force $path
+    file mkdir $path
+    return $path
+}
+
+# Run Magic in batch mode on a script, from the project root
+proc run_magic {script args} {
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set env_save [array get ::env]
+    foreach {name value} $args { set ::env($name) $value }
+    set status [catch {exec magic -dnull -noconsole -rcfile $rc $script 2>@1} output]
+    array unset ::env
+    array set ::env $env_save
+    return [list $status $output]
+}
+
+# Read a file whole
+proc slurp {path} {
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# Drop the lines of a .mag file that change on every save
+proc mag_body {path} {
+    set kept {}
+    foreach line [split [slurp $path] \n] {
+        if {[string match "timestamp *" $line]} { continue }
+        lappend kept $line
+    }
+    return [join $kept \n]
+}
+
+# Run ngspice in batch mode on a deck, one thread
+proc run_ngspice {deck} {
+    set status [catch {exec ngspice -b $deck 2>@1} output]
+    return [list $status $output]
+}
+
+# Pick a printed figure 'name = number' out of a simulator's output
+proc figure {output name} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $output -> value]} {
+        error "figure '$name' is not in the output"
+    }
+    if {![string is double -strict $value]} {
+        error "figure '$name' is not a number: $value"
+    }
+    return $value
+}

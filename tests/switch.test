@@ -1,0 +1,82 @@
+# Switch cell tests
+
+source [file join [file dirname [info script]] common.tcl]
+
+set dir [scratch switch]
+
+test switch-generated {the committed switch cell is what its generator draws} -body {
+    lassign [run_magic mag/xc_switch.tcl MAG_OUT $dir] status output
+    if {$status} { error $output }
+    expr {[mag_body mag/xc_switch.mag] eq [mag_body [file join $dir xc_switch.mag]]}
+} -result 1
+
+test switch-ring-list {the generator records its two rings} -body {
+    set rings {}
+    foreach line [split [slurp [file join $dir xc_switch.rings]] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        lappend rings [lrange $line 0 2]
+    }
+    set rings
+} -result {{xc_switch_nwell ntap out} {xc_switch_sub ptap vss}}
+
+# Sum the schematic's widths per switch: model, drain, gate, source
+proc switch_widths {path} {
+    set widths [dict create]
+    foreach line [split [slurp $path] \n] {
+        if {![regexp {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\S+)\s+w=(\S+)\s+l=(\S+)} \
+                $line -> d g s b model w l]} { continue }
+        dict incr widths "$model $d $g $s $b l=$l" [expr {int(round($w * 1000))}]
+    }
+    return [lsort -stride 2 -index 0 $widths]
+}
+
+test switch-schematic {the schematic holds M1 to M4 at their drawn sizes} -body {
+    switch_widths netlist/xc_switch.spice
+} -result [list \
+    "nfet_01v8_lvt a b in in l=0.35" 80000 \
+    "nfet_01v8_lvt b a in in l=0.35" 80000 \
+    "pfet_01v8_lvt a b out out l=0.35" 80000 \
+    "pfet_01v8_lvt b a out out l=0.35" 80000]
+
+# Write a deck that sets the four terminals of the switch and prints the current into a and b
+proc switch_deck {path va vb vin vout} {
+    set fh [open $path w]
+    puts $fh "switch sense test"
+    puts $fh ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"
+    puts $fh ".include [file join $::root netlist xc_switch.spice]"
+    puts $fh ".option num_threads=1"
+    puts $fh "xdut in out a b 0 xc_switch"
+    puts $fh "vin in 0 $vin"
+    puts $fh "vout out 0 $vout"
+    puts $fh "va a 0 $va"
+    puts $fh "vb b 0 $vb"
+    puts $fh ".control"
+    puts $fh "op"
+    puts $fh "echo ia = \$&i(va)"
+    puts $fh "echo ib = \$&i(vb)"
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+}
+
+test switch-sense {a high b turns on M1 only, so a discharges into in} -body {
+    set deck [file join $dir sense.sp]
+    switch_deck $deck 0.1 0.4 0.0 0.4
+    lassign [run_ngspice $deck] status output
+    if {$status} { error $output }
+    set ia [figure $output ia]
+    set ib [figure $output ib]
+    # Current into a's source is negative when a delivers into the switch
+    list [expr {$ia < -1e-9}] [expr {abs($ia) > 100 * abs($ib)}]
+} -result {1 1}
+
+test switch-fault-headers {every planted fault says first that it is a deliberate test bug} -body {
+    set bad {}
+    foreach patch [glob tests/faults/*.patch] {
+        set first [lindex [split [slurp $patch] \n] 0]
+        if {![string match "Deliberate test bug*" $first]} { lappend bad $patch }
+    }
+    set bad
+} -result {}
+
+cleanupTests
