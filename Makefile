@@ -1,31 +1,50 @@
 # Seglatch build, tests and sign-off
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS = signoff/xc_pump.toml
-GENERATED_MAG = xc_switch
+GENERATED_MAG = xc_switch mim_unit
+BUILT_MAG = xc_branch
+RING_CELLS = xc_switch xc_branch
 
-.PHONY: all layout mag test tcltest signoff clean
+.PHONY: all layout gds mag test tcltest check-rings signoff clean
 
-all: layout signoff
+all: layout gds signoff
 
-# Draw every generated cell into build/mag
-layout: $(GENERATED_MAG:%=build/mag/%.mag)
+# Draw every generated leaf cell and every tiled cell into build/mag
+layout: $(GENERATED_MAG:%=build/mag/%.mag) $(BUILT_MAG:%=build/mag/%.mag)
 
 build/mag/%.mag: mag/%.tcl layout/tiles.tcl
 	@mkdir -p build/mag
 	MAG_OUT=build/mag $(MAGIC) $< > build/mag/$*.out 2>&1 || { cat build/mag/$*.out; exit 1; }
 
-# Copy freshly drawn cells over the committed ones
+build/mag/xc_branch.mag: layout/xc_branch.tcl layout/tiles.tcl mag/mim_unit.mag
+	@mkdir -p build/mag
+	MAG_OUT=build/mag $(MAGIC) $< > build/mag/xc_branch.out 2>&1 || { cat build/mag/xc_branch.out; exit 1; }
+
+# Write GDS of the cells that the wells and rings check reads
+gds: $(RING_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: build/mag/%.mag layout/write_gds.tcl
+	@mkdir -p build/gds
+	GDS_CELL=$* GDS_OUT=build/gds $(MAGIC) layout/write_gds.tcl > build/gds/$*.out 2>&1 || { cat build/gds/$*.out; exit 1; }
+
+# Copy freshly drawn leaf cells over the committed ones
 mag: layout
 	for cell in $(GENERATED_MAG); do cp build/mag/$$cell.mag mag/$$cell.mag; done
 
-test: tcltest signoff
+test: tcltest check-rings signoff
 
-tcltest: layout
+tcltest: layout gds
 	tclsh tests/all.tcl
 
+check-rings: gds
+	@for cell in $(RING_CELLS); do \
+	    $(PYTHON) layout/check_wells_rings.py build/gds/$$cell.gds build/mag/$$cell.rings || exit 1; \
+	done
+
 # Run sign-off on every configuration and print its run time
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	    start=$$(date +%s); \
 	    signoff run $$config || exit 1; \

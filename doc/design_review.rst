@@ -41,7 +41,7 @@ The plan was reviewed once before any design work, by reading and hand calculati
      - Four planted faults could go uncaught: a 2% widening of one finger is within netgen's 1% on the summed width, swapped clocks match, stage 1's deep n-well changes nothing, and a deleted outer ring leaves every other ring closed.
      - moderate
      - Every finger of one switch is widened by 2%, in and out of the stage are swapped, the deep n-well of a stage from 2 to 6 is removed, and the rings check compares the rings found with the list the tile procedures wrote.
-     - The switch_width fault (every finger of M1 widened, caught by lvs) and the dnw_removed_switch fault (the switch cell's deep n-well removed, caught by lvs as in shorted to vss) in every sign-off run. Not built yet: ports_swapped, the pump's dnw_removed entries and ring_deleted.
+     - The switch_width fault (every finger of M1 widened, caught by lvs) and the dnw_removed_switch fault (the switch cell's deep n-well removed, caught by lvs as in shorted to vss) in every sign-off run. The ring_deleted fault (the branch array's ring erased while its ring list keeps it, caught by the wells and rings check). Not built yet: ports_swapped and the pump's dnw_removed entries.
    * - R7
      - The solver of equation (13) gave false answers at its limits: Ipp = 0 is always a root, an acos argument below -1 was read as no conduction, and a width meeting 112 nA at 1.6 V gave only 99 nA at 0 V.
      - moderate

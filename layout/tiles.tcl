@@ -93,3 +93,52 @@ proc draw_guard_ring {name kind net box {gap 0.0} {nwidth 2.0}} {
     lappend ::rings [list $name $kind $net $tx1 $ty1 $tx2 $ty2 $tw]
     return [list $ox1 $oy1 $ox2 $oy2]
 }
+
+# Place a subcell with its origin at (x, y) and take over its ring list
+#   the ring list of a cell is read from ::ring_dir when it exists there
+set ::ring_dir build/mag
+proc place_cell {cell inst x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $inst
+    set path [file join $::ring_dir $cell.rings]
+    if {![file exists $path]} { return }
+    set fh [open $path r]
+    while {[gets $fh line] >= 0} {
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        lassign $line name kind net x1 y1 x2 y2 width
+        lappend ::rings [list $inst/$name $kind $net \
+            [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}] $width]
+    }
+    close $fh
+}
+
+# Tile rows by cols MIM units into the current cell, plates abutting
+#   Bottom plates join into one metal 3 sheet and top plates through the metal 4 crosses.
+#   A substrate ring tied to vss closes around the array and ties the metal 2 shields.
+#   Return the outer box of the ring
+proc tile_cap_array {name rows cols} {
+    set pitch 26.0
+    set mid 12.5
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            place_cell mim_unit ${name}_u${r}_${c} [expr {$c * $pitch}] [expr {$r * $pitch}]
+        }
+    }
+    set box [list -0.5 -1.5 [expr {$cols * $pitch - 0.5}] [expr {$rows * $pitch - 0.5}]]
+    set ring [draw_guard_ring ${name}_sub ptap vss $box 1.0]
+    lassign $ring rx1 ry1 rx2 ry2
+
+    # Tie each column's shield down to the ring
+    for {set c 0} {$c < $cols} {incr c} {
+        set x [expr {$c * $pitch + $mid}]
+        rect m2 [expr {$x - 1.5}] $ry1 [expr {$x + 1.5}] -1.5
+        rect via1 [expr {$x - 0.13}] [expr {$ry1 + 0.12}] [expr {$x + 0.13}] [expr {$ry1 + 0.38}]
+    }
+
+    # Carry the clock feed and the top plate out across the ring
+    rect m3 [expr {$mid - 1.0}] [expr {$ry1 - 1.0}] [expr {$mid + 1.0}] -1.5
+    rect m2 [expr {$mid - 1.5}] [expr {$ry1 - 1.0}] [expr {$mid + 1.5}] $ry1
+    rect m4 [lindex $box 2] [expr {$mid - 1.0}] [expr {$rx2 + 1.0}] [expr {$mid + 1.0}]
+    return [list $rx1 [expr {$ry1 - 1.0}] [expr {$rx2 + 1.0}] $ry2]
+}

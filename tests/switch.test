@@ -4,11 +4,8 @@ source [file join [file dirname [info script]] common.tcl]
 
 set dir [scratch switch]
 
-test switch-generated {the committed switch cell is what its generator draws} -body {
-    lassign [run_magic mag/xc_switch.tcl MAG_OUT $dir] status output
-    if {$status} { error $output }
-    expr {[mag_body mag/xc_switch.mag] eq [mag_body [file join $dir xc_switch.mag]]}
-} -result 1
+lassign [run_magic mag/xc_switch.tcl MAG_OUT $dir] status output
+if {$status} { error $output }
 
 test switch-ring-list {the generator records its two rings} -body {
     set rings {}

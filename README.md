@@ -17,7 +17,20 @@ The specification is in `signoff/xc_pump.limits.toml`, a copy of the locked file
 |---|---|---|
 | xc_switch | `mag/xc_switch.mag`, drawn by `mag/xc_switch.tcl`; schematic `netlist/xc_switch.spice` | the four switches of one stage (NMOS M1 and M2 in an isolated p-well tied to in, PMOS M3 and M4 in the n-well ring tied to out), dummies at each row end, the deep n-well and a substrate ring tied to vss |
 
-The switch cell is drawn by a Magic Tcl script that paints every shape, so a change of finger count or width is an edit of the script followed by `make mag`. Never edit the generated `.mag` file.
+| mim_unit | `mag/mim_unit.mag`, drawn by `mag/mim_unit.tcl`; schematic `netlist/mim_unit.spice` | one 25 um by 25 um `cap_mim_m3_1` (1.27 pF at nominal, 1.12 pF at low passives), the bottom plate on metal 3 with its clock feed over a metal 2 shield, the top plate on metal 4 |
+| xc_branch | `build/mag/xc_branch.mag`, tiled by `layout/xc_branch.tcl`; schematic `netlist/xc_branch.spice` | two by two units (5.06 pF nominal, 4.47 pF low) with a substrate ring tied to vss that also ties the shields |
+
+The leaf cells are drawn by Magic Tcl scripts that paints every shape, so a change of finger count or width is an edit of the script followed by `make mag`. Never edit a generated `.mag` file. Cells above the leaves are tiled by the procedures of `layout/tiles.tcl` into `build/mag`, and are never committed.
+
+## Layout procedures
+
+| Procedure | What it draws |
+|---|---|
+| draw_guard_ring | a closed substrate ring (p tap) or n-well ring (n tap in an n-well band) around any box, recorded in the cell's ring list |
+| tile_cap_array | rows by columns of `mim_unit` with abutting plates, the shields tied to a substrate ring around the lot |
+| place_cell | one subcell, with its rings taken over into the parent's ring list |
+
+Each tiled cell writes its ring list beside its layout (`build/mag/CELL.rings`). `make check-rings` runs `layout/check_wells_rings.py` (KLayout Python) on the GDS of every ring-bearing cell. It fails when an nfet lies outside deep n-well, or when a listed ring is missing or not closed.
 
 ## Set-up
 
