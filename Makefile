@@ -7,7 +7,7 @@ GENERATED_MAG = xc_switch mim_unit
 BUILT_MAG = xc_branch
 RING_CELLS = xc_switch xc_branch
 
-.PHONY: all layout gds mag test tcltest check-rings signoff clean
+.PHONY: all layout gds mag model size confirm test tcltest check-rings signoff clean
 
 all: layout gds signoff
 
@@ -32,6 +32,19 @@ build/gds/%.gds: build/mag/%.mag layout/write_gds.tcl
 # Copy freshly drawn leaf cells over the committed ones
 mag: layout
 	for cell in $(GENERATED_MAG); do cp build/mag/$$cell.mag mag/$$cell.mag; done
+
+# Extract the switch parameters from the drawn cells and size the switches
+model: layout
+	signoff extract signoff/xc_pump.toml xc_switch xc_branch
+	tclsh model/sweep.tcl
+	tclsh model/extract.tcl
+
+size:
+	tclsh model/size.tcl
+
+confirm:
+	tclsh model/confirm.tcl tt:12:4:10:10 ss_cold:12:4:10:10 ff_hot:12:4:10:10 \
+	    tt:8:2:10:10 ss_cold:8:2:10:10 ff_hot:8:2:10:10 ss_cold:6:2:10:10 ff_hot:6:2:10:10
 
 test: tcltest check-rings signoff
 

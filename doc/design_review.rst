@@ -16,7 +16,7 @@ The plan was reviewed once before any design work, by reading and hand calculati
      - The sizing model used 7 steps, the full 400 mV swing and 5 pF per branch, and so predicted 1.8 to 2.4 times the real switch current at ss_cold, 100 nA and 1.6 V. The width it chose was about half of what ss_cold needs.
      - serious
      - The model takes the step count as a parameter (6), scales Vdd by alpha = Cbranch/(Cbranch + Cnode) from the extracted netlist at the corner's passives, and scales the reference conditions by 6/25.
-     - Not built yet: a model test against a hand calculation at one point, and the sizing run compared with the extracted load bench at every corner.
+     - The model test model-hand-point, against a hand calculation at Vpp = 1.2 V, and the sizing run of ``doc/model.rst``, checked by ``model/confirm.tcl`` on the schematic pump. Not built yet: the comparison with the extracted load bench at every corner.
    * - R2
      - With a sinusoidal drive of the same amplitude, a schematic sweep gave 0.52 V at ss_cold against 1.88 V with trapezoidal clocks.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed once before any design work, by reading and hand calculati
      - The solver of equation (13) gave false answers at its limits: Ipp = 0 is always a root, an acos argument below -1 was read as no conduction, and a width meeting 112 nA at 1.6 V gave only 99 nA at 0 V.
      - moderate
      - Logarithmic bisection from a floor with a sign check, a conduction angle of pi below -1, zero current only for Vd of zero or less, Voc as Ro times Isc, and a sizing check over the whole curve from 0 V.
-     - Not built yet: unit tests of the solver at each limit, and the start-up bench.
+     - The solver tests of ``tests/model.test`` at Vd of zero and just above, an acos argument just below and above -1, full conduction at Vpp = 0, an answer just above and below the floor, and Vpp above the open-circuit point. The sizing checks the whole curve from 0 V in steps of 0.1 V. Not built yet: the start-up bench.
    * - R8
      - 174 transients of 30 s each made 87 minutes of one core before DRC, LVS and extraction, against 60 minutes on two cores.
      - serious
@@ -56,4 +56,4 @@ The plan was reviewed once before any design work, by reading and hand calculati
      - With equal widths, the PMOS loses a factor of about 28 against the NMOS from tt to ss_cold and carries almost all of the switch drop, while the NMOS only adds gate load.
      - moderate
      - The two devices are sized separately with their own extracted parameters, and the series pair is solved for its real split.
-     - Not built yet: the sizing run, which prints each device's share of Vd at every corner. The switch cell already takes separate NMOS and PMOS finger counts and widths.
+     - The sizing run prints each device's share of Vd at every corner. On the drawn switch's own parameters the NMOS, not the PMOS, is the weaker device at every corner (63% of Vd at ss_cold). The PMOS is kept at 2 fingers because its reverse leakage decides ff_hot (``doc/model.rst``).

@@ -1,0 +1,229 @@
+# Model tests: fit, equation (13) solver and sizing
+
+source [file join [file dirname [info script]] common.tcl]
+source model/extract.tcl
+source model/xcmodel.tcl
+source model/size.tcl
+
+set dir [scratch model]
+
+# A corner of equal, simple devices with no node capacitance
+proc simple_entry {{is0 1e-12} {inv_eta 0.0}} {
+    set device [dict create is0 $is0 vt 0.04 inv_eta $inv_eta]
+    return [dict create nmos $device pmos $device wn 1.0 wp 1.0 cbranch 5e-12 cnode 0.0 cwire 0.0]
+}
+
+# Fit of known parameters
+
+test model-fit-recovers {the fit recovers Is0, eta and VT of a synthetic sweep} -body {
+    set result {}
+    foreach device {nmos pmos} {
+        set fit [fit_device [read_sweep tests/cases/synthetic_sweep.dat $device] 80]
+        lappend result [format "%.4e %.4f %.4f %.4f" [dict get $fit is0] [dict get $fit vt] \
+            [dict get $fit inv_eta] [dict get $fit rms]]
+    }
+    set result
+} -result {{2.0000e-14 0.0350 0.0500 0.0000} {5.0000e-13 0.0450 0.1000 0.0000}}
+
+test model-fit-missing-file {a missing sweep file fails with a clear message} -body {
+    read_sweep $dir/absent.dat nmos
+} -returnCodes error -match glob -result "extract: cannot read sweep file *absent.dat"
+
+test model-fit-garbled-line {a garbled line fails with its line number} -body {
+    read_sweep tests/cases/sweep_garbled.dat nmos
+} -returnCodes error -match glob -result "*sweep_garbled.dat line 22 has a value that is not a number*"
+
+test model-fit-too-few {a sweep with too few points in the window fails} -body {
+    fit_device [read_sweep tests/cases/sweep_few.dat nmos] 80
+} -returnCodes error -result "extract: only 5 points lie in the fit window, at least 12 are needed"
+
+test model-fit-negative-current {a current that is not positive in the window fails} -body {
+    fit_device [read_sweep tests/cases/sweep_negative.dat nmos] 80
+} -returnCodes error -match glob -result "extract: a current in the fit window is not positive*"
+
+test model-fit-unknown-device {a line naming an unknown device fails} -body {
+    set path [file join $dir unknown.dat]
+    set fh [open $path w]
+    puts $fh "jfet 0.1 0.1 1e-9"
+    close $fh
+    read_sweep $path nmos
+} -returnCodes error -match glob -result "*names an unknown device 'jfet'"
+
+# Solver against a hand calculation
+#   With equal devices, alpha of 1 and a trapezoid, equation (13) at Vpp = 1.2 V reads
+#   Ipp = 1.92 Is0 exp((0.4 - Ipp/(f Cb))/VT) (1 - exp(-(0.2 - Ipp/(f Cb))/(2 VT))),
+#   where 1.92 = 2 (1 - 2 f tedge) and each device takes half of Vd. Iterated by hand from
+#   Ipp = 0, it settles at 32.7 nA.
+
+test model-hand-point {the solver matches the hand calculation at Vpp = 1.2 V} -body {
+    set model [pump_model [simple_entry] 1.0 1.0]
+    set hand 0.0
+    for {set i 0} {$i < 60} {incr i} {
+        set ripple [expr {$hand / (1e6 * 5e-12)}]
+        set hand [expr {1.92 * 1e-12 * exp((0.4 - $ripple) / 0.04) * (1 - exp(-(0.2 - $ripple) / 0.08))}]
+    }
+    set solved [solve_ipp $model 1.2]
+    list [format %.1f [expr {1e9 * $hand}]] [expr {abs($solved / $hand - 1) < 0.005}]
+} -result {32.7 1}
+
+test model-sine-angle {the sine drive uses equation (3)} -body {
+    set model [dict replace [pump_model [simple_entry] 1.0 1.0] drive sine]
+    # x = 2 Ipp / (f C Vd) = 2 * 10n / (1e6 * 10p * 0.1) = 0.02, acos(0.98) = 0.20033
+    format %.5f [conduction_angle $model 10e-9 0.1]
+} -result 0.20033
+
+# Limits of the solver
+
+test model-vd-zero {at Vd of zero the current is zero} -body {
+    solve_ipp [pump_model [simple_entry] 1.0 1.0] 2.4
+} -result 0.0
+
+test model-vd-just-above {just below the open-circuit point the current is small and positive} -body {
+    set ipp [solve_ipp [pump_model [simple_entry] 1.0 1.0] 2.3994]
+    list [expr {$ipp > 0}] [expr {$ipp < 1e-9}]
+} -result {1 1}
+
+test model-above-open-circuit {above the open-circuit point the current is zero} -body {
+    solve_ipp [pump_model [simple_entry] 1.0 1.0] 3.0
+} -result 0.0
+
+test model-acos-below {an acos argument just below -1 is full conduction} -body {
+    set model [dict replace [pump_model [simple_entry] 1.0 1.0] drive sine]
+    # x = 2 Ipp / (f C Vd) with C = 10 pF and Vd = 0.1 V: x = 2.0001 at Ipp = 1.00005 uA
+    expr {[conduction_angle $model 1.00005e-6 0.1] == acos(-1)}
+} -result 1
+
+test model-acos-above {an acos argument just above -1 is just under pi} -body {
+    set model [dict replace [pump_model [simple_entry] 1.0 1.0] drive sine]
+    set gamma [conduction_angle $model 0.99995e-6 0.1]
+    list [expr {$gamma < acos(-1)}] [expr {$gamma > acos(-1) - 0.02}]
+} -result {1 1}
+
+test model-full-conduction-at-zero {at Vpp = 0 the sine solver passes through full conduction} -body {
+    # A strong switch drives Ipp into the range where the acos argument is below -1
+    set model [dict replace [pump_model [simple_entry 1e-6] 1.0 1.0] drive sine]
+    set ipp [solve_ipp $model 0.0]
+    lassign [drive_and_drop $model 0.0 $ipp] vg vd
+    list [expr {$vd > 0}] [expr {2.0 * $ipp / (1e6 * 10e-12 * $vd) > 2.0}]
+} -result {1 1}
+
+test model-near-floor {an answer just above the floor is found} -body {
+    set ipp [solve_ipp [pump_model [simple_entry 1e-21] 1.0 1.0] 1.2]
+    list [expr {$ipp > $::ipp_floor}] [expr {$ipp < 1e-15}]
+} -result {1 1}
+
+test model-below-floor {an answer below the floor is an error, not zero} -body {
+    solve_ipp [pump_model [simple_entry 1e-40] 1.0 1.0] 1.2
+} -returnCodes error -match glob -result "solve_ipp: the answer at Vpp = 1.2 V lies below the floor*"
+
+# Picks between devices and corners, in both orders
+
+test model-weak-nmos {the weaker NMOS takes the larger share of Vd} -body {
+    set entry [dict replace [simple_entry] nmos {is0 1e-13 vt 0.04 inv_eta 0.0}]
+    lassign [pair_current [pump_model $entry 1.0 1.0] 0.4 0.1] current vn vp
+    expr {$vn > $vp}
+} -result 1
+
+test model-weak-pmos {the weaker PMOS takes the larger share of Vd} -body {
+    set entry [dict replace [simple_entry] pmos {is0 1e-13 vt 0.04 inv_eta 0.0}]
+    lassign [pair_current [pump_model $entry 1.0 1.0] 0.4 0.1] current vn vp
+    expr {$vp > $vn}
+} -result 1
+
+test model-worst-corner-first {the worst margin is the least, when it comes first} -body {
+    format %.2f [worst_margin {a {least 55e-9} b {least 220e-9}}]
+} -result -0.50
+
+test model-worst-corner-last {the worst margin is the least, when it comes last} -body {
+    format %.2f [worst_margin {a {least 220e-9} b {least 55e-9}}]
+} -result -0.50
+
+test model-sizing-worst-corner-first {the sizing meets the weaker corner, when it comes first} -body {
+    dict set ::target fingers_max 12
+    lassign [choose_size [dict create b [simple_entry 2e-13] a [simple_entry 3e-13]]] status nn np
+    dict set ::target fingers_max 40
+    list $status $nn $np
+} -result {met 4 4}
+
+test model-sizing-worst-corner-last {the sizing meets the weaker corner, when it comes last} -body {
+    dict set ::target fingers_max 12
+    lassign [choose_size [dict create a [simple_entry 3e-13] b [simple_entry 2e-13]]] status nn np
+    dict set ::target fingers_max 40
+    list $status $nn $np
+} -result {met 4 4}
+
+test model-sizing-smallest {no narrower sizing meets the target} -body {
+    set params [dict create a [simple_entry 3e-13] b [simple_entry 2e-13]]
+    list [expr {[worst_margin [evaluate $params 40 40]] >= 0}] \
+        [expr {[worst_margin [evaluate $params 20 40]] < 0}] [expr {[worst_margin [evaluate $params 40 20]] < 0}]
+} -result {1 1 1}
+
+test model-sizing-weak-nmos {the sizing widens a weaker NMOS} -body {
+    dict set ::target fingers_max 12
+    set entry [dict replace [simple_entry 2e-12] nmos {is0 2e-13 vt 0.04 inv_eta 0.0}]
+    lassign [choose_size [dict create c $entry]] status nn np
+    dict set ::target fingers_max 40
+    list $status $nn $np
+} -result {met 4 2}
+
+test model-sizing-weak-pmos {the sizing widens a weaker PMOS} -body {
+    dict set ::target fingers_max 12
+    set entry [dict replace [simple_entry 2e-12] pmos {is0 2e-13 vt 0.04 inv_eta 0.0}]
+    lassign [choose_size [dict create c $entry]] status nn np
+    dict set ::target fingers_max 40
+    list $status $nn $np
+} -result {met 2 4}
+
+# Schematic check of a sizing
+
+source model/confirm.tcl
+
+test model-confirm-bad-trial {a garbled trial size fails with a clear message} -body {
+    set status [catch {exec tclsh model/confirm.tcl ss_cold:8:2 2>@1} output]
+    list $status [string match "*a trial is corner:nf_n:nf_p:wn:wp, not 'ss_cold:8:2'*" $output]
+} -result {1 1}
+
+test model-confirm-start {the check deck starts no node above its share of VPP} -body {
+    set deck [confirm_deck ss_cold 8 2 10 10 110n]
+    regexp -line {^\.ic (.*)$} $deck -> ic
+    set high {}
+    foreach {- node value} [regexp -all -inline {v\((n\d|vpp)\)=(\S+)} $ic] {
+        set k [expr {$node eq "vpp" ? 6 : [string index $node 1]}]
+        if {$value > $k * 1.6 / 6 + 1e-4} { lappend high $node }
+    }
+    list [regexp -all {v\((n\d|vpp)\)} $ic] $high
+} -result {6 {}}
+
+# Parameters of the drawn switch
+
+test model-params-current {model/params.tcl is what the sweeps of the drawn switch give} -body {
+    if {[catch {exec signoff extract signoff/xc_pump.toml xc_switch xc_branch 2>@1} output]} { error $output }
+    if {[catch {exec tclsh model/sweep.tcl 2>@1} output]} { error $output }
+    extract_all build/model build/extracted/xc_switch.spice build/extracted/xc_branch.spice $dir/params.tcl
+    set fresh [interp create]
+    $fresh eval [list source $dir/params.tcl]
+    set committed [interp create]
+    $committed eval [list source model/params.tcl]
+    set new [$fresh eval {set ::params}]
+    set old [$committed eval {set ::params}]
+    interp delete $fresh
+    interp delete $committed
+    set differ {}
+    dict for {corner entry} $new {
+        foreach key {alpha cbranch cnode wn wp} {
+            set a [dict get $entry $key]
+            set b [dict get $old $corner $key]
+            if {abs($a - $b) > 1e-6 * abs($b)} { lappend differ "$corner $key $a $b" }
+        }
+        foreach device {nmos pmos} {
+            foreach key {is0 vt inv_eta} {
+                set a [dict get $entry $device $key]
+                set b [dict get $old $corner $device $key]
+                if {abs($a - $b) > 1e-6 * abs($b)} { lappend differ "$corner $device $key $a $b" }
+            }
+        }
+    }
+    set differ
+} -result {}
+
+cleanupTests
