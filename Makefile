@@ -4,8 +4,8 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS = signoff/xc_pump.toml
 GENERATED_MAG = xc_switch mim_unit
-BUILT_MAG = xc_branch
-RING_CELLS = xc_switch xc_branch
+BUILT_MAG = xc_branch xc_stage
+RING_CELLS = xc_switch xc_branch xc_stage
 
 .PHONY: all layout gds mag model size confirm test tcltest check-rings signoff clean
 
@@ -19,8 +19,11 @@ build/mag/%.mag: mag/%.tcl layout/tiles.tcl
 	MAG_OUT=build/mag $(MAGIC) $< > build/mag/$*.out 2>&1 || { cat build/mag/$*.out; exit 1; }
 
 build/mag/xc_branch.mag: layout/xc_branch.tcl layout/tiles.tcl mag/mim_unit.mag
+build/mag/xc_stage.mag: layout/xc_stage.tcl layout/tiles.tcl mag/xc_switch.mag build/mag/xc_branch.mag
+
+$(BUILT_MAG:%=build/mag/%.mag): build/mag/%.mag: layout/%.tcl
 	@mkdir -p build/mag
-	MAG_OUT=build/mag $(MAGIC) $< > build/mag/xc_branch.out 2>&1 || { cat build/mag/xc_branch.out; exit 1; }
+	MAG_OUT=build/mag $(MAGIC) $< > build/mag/$*.out 2>&1 || { cat build/mag/$*.out; exit 1; }
 
 # Write GDS of the cells that the wells and rings check reads
 gds: $(RING_CELLS:%=build/gds/%.gds)

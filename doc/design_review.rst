@@ -26,12 +26,12 @@ The plan was reviewed once before any design work, by reading and hand calculati
      - The drift rows could not prove that a run had settled. A pump settling at 1.50 V but started at 1.65 V read 1.613 V with 2.1 mV of drift, and passed.
      - serious
      - The drift rows were dropped. Each bench row starts VPP at its own limit, with inner nodes no higher than their share, so an unsettled run can only read low. The open bench sets its current tolerance below the picoamperes it resolves.
-     - Not built yet: a test of every bench's initial conditions, and the cap_tenth fault from the same start.
+     - The ``bench-start-*`` tests, which read every bench's initial conditions, and the cap_tenth fault, caught by vpp_load from the same start (on the schematic until the pump layout exists). The benches also start each branch with no charge to give (second review, case 2).
    * - R4
      - A DC solution of a stopped stage lands on its metastable point, where all four switches conduct, and reads 6 to 45 times above the latched leakage.
      - moderate
      - The stopped bench is a transient that stops the clocks after pumping, averages the current once a and b have latched, and prints their difference.
-     - Not built yet: the stopped bench's latch_mv figure, and a hand calculation of one off switch's leakage at tt.
+     - The stopped bench's latch_mv figure, and the test ``bench-leak-hand``, which compares ileak_na at tt with one off PMOS from the extracted sweep. At ss_cold the bench has not latched within its 36 cycles (2.6 mV), which ``doc/bench.rst`` states.
    * - R5
      - A pump fitted to exactly 100 nA at ss_cold is nearly a current source. The monitor's 10 nA on top pulls VPP below the release point, and the rail cycles while every pump row passes.
      - serious
@@ -51,9 +51,31 @@ The plan was reviewed once before any design work, by reading and hand calculati
      - 174 transients of 30 s each made 87 minutes of one core before DRC, LVS and extraction, against 60 minutes on two cores.
      - serious
      - Ro comes from load steps inside the one load transient, and the plan carries a counted run table of 54 minutes.
-     - CI prints each configuration's sign-off run time. The run table is compared with it once the benches exist.
+     - CI prints each configuration's sign-off run time, and ``bench/timing.tcl`` times one run of every bench and condition against its budget (``doc/bench.rst``).
    * - R9
      - With equal widths, the PMOS loses a factor of about 28 against the NMOS from tt to ss_cold and carries almost all of the switch drop, while the NMOS only adds gate load.
      - moderate
      - The two devices are sized separately with their own extracted parameters, and the series pair is solved for its real split.
      - The sizing run prints each device's share of Vd at every corner. On the drawn switch's own parameters the NMOS, not the PMOS, is the weaker device at every corner (63% of Vd at ss_cold). The PMOS is kept at 2 fingers because its reverse leakage decides ff_hot (``doc/model.rst``).
+
+Second review
+-------------
+
+A second review of the plan, also by reading, raised two more cases. Each was checked by the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Result
+     - Fix or state
+   * - 1
+     - The monitor runs from VPP and is built from 1.8 V devices, while nothing limits VPP away from ss_cold, so its devices could sit above their 1.95 V maximum in use while every monitor row passes.
+     - Held. The open bench at 400 mV and tt reads 2.27 V and still rising, and the load bench at 100 nA reads 2.22 V (schematic, 2026-12-23).
+     - The monitor is not built yet. Its row in ``signoff/pending`` states that every monitor device that sees VPP must be a 5 V device, and the datasheet must give the greatest VPP.
+   * - 2
+     - Branches started at the levels their clocks give hold charge ready to deliver, so the last stage can lift VPP above a limit that the pump does not sustain, and an open-circuit row can pass on it.
+     - Held. At ss_cold and 200 mV the open bench read 0.746 V from that start and 0.727 V from a start with no charge to give, after the same 100 cycles.
+     - Fixed. Every bench starts each branch with no charge to give (``doc/bench.rst``), and the ``bench-start-*`` tests check it.

@@ -90,16 +90,17 @@ proc draw_guard_ring {name kind net box {gap 0.0} {nwidth 2.0}} {
     tap_strip $diff $contact $tx1 $ty1 [expr {$tx1 + $tw}] $ty2
     tap_strip $diff $contact [expr {$tx2 - $tw}] $ty1 $tx2 $ty2
 
-    lappend ::rings [list $name $kind $net $tx1 $ty1 $tx2 $ty2 $tw]
+    lappend ::rings [list $name $kind $net {*}[lmap v [list $tx1 $ty1 $tx2 $ty2] {format %.3f $v}] $tw]
     return [list $ox1 $oy1 $ox2 $oy2]
 }
 
 # Place a subcell with its origin at (x, y) and take over its ring list
-#   the ring list of a cell is read from ::ring_dir when it exists there
+#   orient "h" flips the cell left to right about its origin. The ring list of a cell is read
+#   from ::ring_dir when it exists there.
 set ::ring_dir build/mag
-proc place_cell {cell inst x y} {
+proc place_cell {cell inst x y {orient ""}} {
     box values 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
+    getcell $cell {*}$orient child 0 0 parent ${x}um ${y}um
     identify $inst
     set path [file join $::ring_dir $cell.rings]
     if {![file exists $path]} { return }
@@ -107,8 +108,13 @@ proc place_cell {cell inst x y} {
     while {[gets $fh line] >= 0} {
         if {$line eq "" || [string index $line 0] eq "#"} { continue }
         lassign $line name kind net x1 y1 x2 y2 width
-        lappend ::rings [list $inst/$name $kind $net \
-            [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}] $width]
+        if {$orient eq "h"} {
+            lassign [list [expr {$x - $x2}] [expr {$x - $x1}]] px1 px2
+        } else {
+            lassign [list [expr {$x + $x1}] [expr {$x + $x2}]] px1 px2
+        }
+        lappend ::rings [list $inst/$name $kind $net {*}[lmap v [list $px1 [expr {$y1 + $y}] $px2 \
+            [expr {$y2 + $y}]] {format %.3f $v}] $width]
     }
     close $fh
 }
@@ -141,4 +147,68 @@ proc tile_cap_array {name rows cols} {
     rect m2 [expr {$mid - 1.5}] [expr {$ry1 - 1.0}] [expr {$mid + 1.5}] $ry1
     rect m4 [lindex $box 2] [expr {$mid - 1.0}] [expr {$rx2 + 1.0}] [expr {$mid + 1.0}]
     return [list $rx1 [expr {$ry1 - 1.0}] [expr {$rx2 + 1.0}] $ry2]
+}
+
+# Stack a via from metal 2 up to metal 4 on a 1 um pad whose lower left corner is (x, y)
+proc via_stack_m2_m4 {x y} {
+    rect m2 $x $y [expr {$x + 1.0}] [expr {$y + 1.0}]
+    rect via2 [expr {$x + 0.1}] [expr {$y + 0.36}] [expr {$x + 0.38}] [expr {$y + 0.64}]
+    rect m3 $x $y [expr {$x + 1.0}] [expr {$y + 1.0}]
+    rect via3 [expr {$x + 0.58}] [expr {$y + 0.34}] [expr {$x + 0.9}] [expr {$y + 0.66}]
+    rect m4 $x $y [expr {$x + 1.0}] [expr {$y + 1.0}]
+}
+
+# Tile one stage into the current cell: branch a's array on the left, the switch in the
+#   middle and branch b's array flipped on the right, with each clock feed carried out over a
+#   metal 2 shield to its side. The chain flips every other stage, so that the left arrays
+#   always face CLK. Return the stage's box and the x of its in and out column.
+proc tile_stage {} {
+    set gap 3.0
+    set array_ring {-2.0 -3.0 53.0 53.0}
+    set switch_ring {-3.745 -4.75 16.065 29.15}
+    set track_a 11.4
+    set track_b 12.2
+    set ys [expr {12.5 - $track_b}]
+    set xs [expr {[lindex $array_ring 2] + $gap - [lindex $switch_ring 0]}]
+    set switch_right [expr {$xs + [lindex $switch_ring 2]}]
+    set xb [expr {$switch_right + $gap + [lindex $array_ring 2]}]
+
+    # Place the arrays and the switch
+    place_cell xc_branch xa 0 0
+    place_cell xc_switch x1 $xs $ys
+    place_cell xc_branch xb $xb 0 h
+
+    # Join branch a to the left array on metal 4 through the switch's lower a track
+    set ya [expr {$ys + $track_a}]
+    rect m2 54.3 [expr {$ya - 0.2}] [expr {$xs + 0.2}] [expr {$ya + 0.2}]
+    via_stack_m2_m4 54.3 [expr {$ya - 0.5}]
+    rect m4 53.5 [expr {$ya - 0.5}] 55.3 [expr {$ya + 0.5}]
+
+    # Join branch b to the right array on metal 4 through the switch's b track
+    set yb [expr {$ys + $track_b}]
+    set bx [expr {$xb - [lindex $array_ring 2] - 2.3}]
+    rect m2 [expr {$xs + 11.4}] [expr {$yb - 0.2}] [expr {$bx + 1.0}] [expr {$yb + 0.2}]
+    via_stack_m2_m4 $bx [expr {$yb - 0.5}]
+    rect m4 $bx [expr {$yb - 0.5}] [expr {$xb - 53.5}] [expr {$yb + 0.5}]
+
+    # Strap the switch's substrate ring to both array rings
+    rect m1 52.5 19.0 [expr {$xs - 3.245}] 19.5
+    rect m1 [expr {$switch_right - 0.5}] 19.0 [expr {$xb - 52.5}] 19.5
+
+    # Carry the in and out of the switch to the stage's centre column on metal 2
+    set column [expr {$xs + ([lindex $switch_ring 0] + [lindex $switch_ring 2]) / 2.0}]
+    set in_y [expr {$ys - 1.1}]
+    rect via1 [expr {$column - 0.13}] [expr {$in_y - 0.13}] [expr {$column + 0.13}] [expr {$in_y + 0.13}]
+    rect m2 [expr {$column - 0.3}] -5.0 [expr {$column + 0.3}] [expr {$in_y + 0.2}]
+    set out_y [expr {$ys + 27.05}]
+    rect via1 [expr {$column - 0.13}] [expr {$out_y - 0.13}] [expr {$column + 0.13}] [expr {$out_y + 0.13}]
+    rect m2 [expr {$column - 0.3}] [expr {$out_y - 0.2}] [expr {$column + 0.3}] 54.0
+
+    # Carry the two clock feeds out to the stage's sides over metal 2 shields
+    set right [expr {$xb + 5.0}]
+    rect m3 -5.0 -4.0 13.5 -3.0
+    rect m2 -5.0 -4.5 14.0 -2.5
+    rect m3 [expr {$xb - 13.5}] -4.0 $right -3.0
+    rect m2 [expr {$xb - 14.0}] -4.5 $right -2.5
+    return [list -5.0 -5.0 $right 54.0 $column]
 }

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1798062888
+timestamp 1798065739
 << checkpaint >>
 rect -680 -680 3180 3180
 rect 470 -780 2030 -680

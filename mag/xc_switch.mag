@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798064587
+timestamp 1798065760
 << checkpaint >>
 rect -2009 -2210 4473 7090
 << dnwell >>
@@ -511,12 +511,10 @@ rect -379 -513 -346 5393
 rect -312 5360 2776 5393
 rect -312 5150 -279 5360
 rect 2743 5150 2776 5360
-rect -312 5050 -129 5150
-rect -29 5117 797 5150
-rect -29 5083 -5 5117
-rect 773 5083 797 5117
-rect -29 5050 797 5083
-rect 2593 5050 2776 5150
+rect -312 5117 2776 5150
+rect -312 5083 -5 5117
+rect 773 5083 2776 5117
+rect -312 5050 2776 5083
 rect -312 -480 -279 5050
 rect -26 4987 154 5050
 rect -26 4953 47 4987

@@ -180,8 +180,7 @@ rect nwell $cx1 [expr {$yn + $nwell_edge}] $cx2 $cy2
 set nring [draw_guard_ring xc_switch_nwell ntap out $content 0.0]
 lassign $nring rx1 ry1 rx2 ry2
 rect dnwell [expr {$rx1 + 0.6}] [expr {$ry1 + 0.6}] [expr {$rx2 - 0.6}] [expr {$ry2 - 0.6}]
-rect m1 [expr {$rx1 + 0.75}] $out_y1 $cx1 $out_y2
-rect m1 $cx2 $out_y1 [expr {$rx2 - 0.75}] $out_y2
+rect m1 [expr {$rx1 + 0.75}] $out_y1 [expr {$rx2 - 0.75}] $out_y2
 set sring [draw_guard_ring xc_switch_sub ptap vss $nring 0.6]
 
 # Label the ports on metal

@@ -1,0 +1,22 @@
+Start-up bench of the cross-coupled pump
+* Every node at 0 V and a 100 nA load on 10 pF. The rise time is the first crossing of 1.5 V.
+
+xdut clk clkb vpp 0 xc_pump
+.param period = 1u edge = 20n
+.csparam period = {period}
+vclk clk 0 pulse({-vdd/2} {vdd/2} 0 {edge} {edge} {period/2-edge} {period})
+vclkb clkb 0 pulse({vdd/2} {-vdd/2} 0 {edge} {edge} {period/2-edge} {period})
+cload vpp 0 10p
+iload vpp 0 100n
+
+.option num_threads=1
+.tran {period/10} {500*period} uic
+
+.control
+set noaskquit
+run
+meas tran t_rise when v(vpp)=1.5 rise=1
+let t_rise_us = 1e6 * t_rise
+echo "t_rise_us = $&t_rise_us"
+.endc
+.end

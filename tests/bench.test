@@ -1,0 +1,173 @@
+# Bench tests
+
+source [file join [file dirname [info script]] common.tcl]
+
+set dir [scratch bench]
+
+# Read every .ic value of a deck as node and expression, continuation lines joined
+proc deck_ics {path} {
+    set text [string map {"\n+" " "} [slurp $path]]
+    set ics {}
+    foreach line [split $text \n] {
+        if {![string match ".ic *" $line]} { continue }
+        foreach {- node value} [regexp -all -inline {v\(([^)]+)\)=(\S+)} $line] {
+            lappend ics $node $value
+        }
+    }
+    return $ics
+}
+
+# Evaluate a start level for a stage's share of VPP: {k*vstart/6-vdd} and the like
+proc start_level {expression vstart vdd} {
+    set expression [string trim $expression "{}"]
+    set expression [string map [list vstart $vstart vhold $vstart vdd $vdd] $expression]
+    return [expr $expression]
+}
+
+# Share of the start level that a node may hold: k vstart/6 for stage k's output and branches
+proc node_share {node vstart} {
+    if {$node eq "vpp"} { return $vstart }
+    if {[regexp {^xdut\.n(\d)$} $node -> k]} { return [expr {$k * $vstart / 6.0}] }
+    if {[regexp {^xdut\.xs(\d)\.[ab]$} $node -> k]} { return [expr {$k * $vstart / 6.0}] }
+    error "no share is defined for node $node"
+}
+
+# Check a deck's starting levels: return the nodes that start above their share
+proc nodes_above_share {path vstart vdd} {
+    set high {}
+    foreach {node value} [deck_ics $path] {
+        set level [start_level $value $vstart $vdd]
+        if {$level > [node_share $node $vstart] + 1e-9} { lappend high $node }
+    }
+    return $high
+}
+
+# Every stage output, VPP where the bench does not hold it, and both branches of each stage
+foreach {bench nodes} {load 18 open 18 sine 18 stopped 17} {
+    test bench-start-$bench "the $bench bench starts no node above its share of vstart" -body {
+        set result {}
+        foreach {vstart vdd} {1.6 0.4 0.7 0.2 0.1 0.05} {
+            lappend result [nodes_above_share bench/$bench.sp $vstart $vdd]
+        }
+        list [expr {[llength [deck_ics bench/$bench.sp]] / 2}] [lsort -unique $result]
+    } -result [list $nodes {{}}]
+}
+
+test bench-start-sweep {the sweep bench starts every branch at or below 0 V} -body {
+    set high {}
+    foreach {node value} [deck_ics bench/sweep.sp] {
+        if {[start_level $value 0 0.4] > 1e-9} { lappend high $node }
+    }
+    set high
+} -result {}
+
+test bench-start-catches-high {the start check finds a branch started above its share} -body {
+    set path [file join $dir high.sp]
+    set fh [open $path w]
+    puts $fh "high start\n.ic v(xdut.n1)={vstart/6} v(xdut.xs6.a)={vstart+vdd}"
+    close $fh
+    nodes_above_share $path 1.6 0.4
+} -result {xdut.xs6.a}
+
+test bench-start-catches-ladder {the start check finds a stage output above its share} -body {
+    set path [file join $dir ladder.sp]
+    set fh [open $path w]
+    puts $fh "ladder start\n.ic v(xdut.n2)={3*vstart/6} v(vpp)={vstart}"
+    close $fh
+    nodes_above_share $path 1.6 0.4
+} -result {xdut.n2}
+
+test bench-start-unknown-node {a start on a node with no defined share fails} -body {
+    set path [file join $dir unknown.sp]
+    set fh [open $path w]
+    puts $fh "unknown start\n.ic v(xdut.x9.q)=0.3"
+    close $fh
+    nodes_above_share $path 1.6 0.4
+} -returnCodes error -result "no share is defined for node xdut.x9.q"
+
+test bench-lengths-in-cycles {no bench gives a length in seconds} -body {
+    set found {}
+    foreach deck {load open sine stopped startup sweep} {
+        foreach line [split [slurp bench/$deck.sp] \n] {
+            if {[string index $line 0] eq "*"} { continue }
+            if {[regexp {\.tran\s+[0-9]|from=[0-9]|to=[0-9]|at=[0-9]|\m[0-9.]+[um]\M} $line] && \
+                    ![regexp {period = 1u|edge = 20n|10p|[0-9]+n\M} $line]} {
+                lappend found "$deck: $line"
+            }
+        }
+    }
+    set found
+} -result {}
+
+# Run budget of bench/timing.tcl
+
+source bench/timing.tcl
+
+test bench-budget-limits {a run just past its budget is over, just under is within} -body {
+    list [within_budget load 20.1] [within_budget load 19.9] [within_budget startup 90.1] \
+        [within_budget startup 89.9] [within_budget open 20.0]
+} -result {0 1 0 1 1}
+
+test bench-budget-missing {timing refuses a missing run folder} -body {
+    run_folders [file join $dir absent]
+} -returnCodes error -match glob -result "timing.tcl: no sign-off runs in *absent*"
+
+test bench-budget-samples {timing keeps the first mismatch sample and every corner} -body {
+    set spec [file join $dir spec]
+    foreach run {load/tt_vstart_1.5_sample_1 load/tt_vstart_1.5_sample_2 load/ss_cold_vstart_1.6 open/tt} {
+        file mkdir [file join $spec $run]
+        close [open [file join $spec $run run.sp] w]
+    }
+    lmap folder [run_folders $spec] {file join {*}[lrange [file split $folder] end-1 end]}
+} -result {load/ss_cold_vstart_1.6 load/tt_vstart_1.5_sample_1 open/tt}
+
+test bench-budget-empty {timing refuses a folder with no run decks} -body {
+    file mkdir [file join $dir empty x y]
+    run_folders [file join $dir empty]
+} -returnCodes error -match glob -result "timing.tcl: no run decks under *"
+
+# Run one bench at one corner through signoff and return the figures of its run log
+proc bench_figures {bench corner} {
+    if {[catch {exec signoff sim signoff/xc_pump.toml $bench --corner $corner --schematic --samples 0 2>@1} output]} {
+        error "signoff sim $bench at $corner failed: $output"
+    }
+    set logs [glob -nocomplain build/signoff/xc_pump.sim.$bench/spec/$bench/${corner}*/run.log]
+    if {[llength $logs] != 1} { error "expected one run log of $bench at $corner, found [llength $logs]" }
+    set figures [dict create]
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} [slurp [lindex $logs 0]]] {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Second simulation for the output resistance of the load steps
+#   The load bench reads Ro from its slopes near 2.2 V at tt. The sweep forces VPP at 2.0 V and
+#   2.2 V and reads the chord of the current between them, which must agree within a factor of 1.6.
+test bench-ro-second-sim {the load bench's Ro agrees with the sweep's chord at tt} -body {
+    set load [dict get [bench_figures load tt] ro_mohm]
+    set sweep [dict get [bench_figures sweep tt] ro_top_mohm]
+    set ratio [expr {$load / $sweep}]
+    list [expr {$ratio > 1 / 1.6 && $ratio < 1.6}] [format "load %.3f MOhm, sweep %.3f MOhm" $load $sweep]
+} -match glob -result {1 *}
+
+# Hand calculation of the stopped leakage
+#   With the clocks stopped every stage latches with one PMOS off at a gate drive of 0 V across
+#   about one stage step, VPP/6. The six stages are in series, so VPP carries one such current.
+#   It is read from the extracted M3 sweep at tt (80 um in the sweep file scales to the drawn
+#   width) at Vsd = 0.25 V and 0.30 V, interpolated to 1.6/6 V, and must agree within 40%.
+test bench-leak-hand {the stopped leakage matches one off PMOS at tt} -body {
+    set points {}
+    foreach line [split [slurp build/model/tt/switch_dc.dat] \n] {
+        if {[lindex $line 0] eq "pmos" && abs([lindex $line 1]) < 1e-6} {
+            dict set points [format %.2f [lindex $line 2]] [lindex $line 3]
+        }
+    }
+    set i1 [dict get $points 0.25]
+    set i2 [dict get $points 0.30]
+    set hand [expr {1e9 * ($i1 + ($i2 - $i1) * (1.6 / 6 - 0.25) / 0.05)}]
+    set bench [dict get [bench_figures stopped tt] ileak_na]
+    set ratio [expr {$bench / $hand}]
+    list [expr {$ratio > 0.6 && $ratio < 1.4}] [format "bench %.2f nA, hand %.2f nA" $bench $hand]
+} -match glob -result {1 *}
+
+cleanupTests

@@ -19,6 +19,8 @@ The specification is in `signoff/xc_pump.limits.toml`, a copy of the locked file
 
 | mim_unit | `mag/mim_unit.mag`, drawn by `mag/mim_unit.tcl`; schematic `netlist/mim_unit.spice` | one 25 um by 25 um `cap_mim_m3_1` (1.27 pF at nominal, 1.12 pF at low passives), the bottom plate on metal 3 with its clock feed over a metal 2 shield, the top plate on metal 4 |
 | xc_branch | `build/mag/xc_branch.mag`, tiled by `layout/xc_branch.tcl`; schematic `netlist/xc_branch.spice` | two by two units (5.06 pF nominal, 4.47 pF low) with a substrate ring tied to vss that also ties the shields |
+| xc_stage | `build/mag/xc_stage.mag`, tiled by `layout/xc_stage.tcl`; schematic `netlist/xc_stage.spice` | branch a's array, the switch and branch b's array (flipped), with the clock feeds carried to the sides over metal 2 shields and in and out on a metal 2 column at the centre |
+| xc_pump | schematic `netlist/xc_pump.spice`, typed out by `netlist/chain.tcl` | six stages, stage 1's input on vss, clocks swapped from one stage to the next; no layout yet |
 
 The leaf cells are drawn by Magic Tcl scripts that paints every shape, so a change of finger count or width is an edit of the script followed by `make mag`. Never edit a generated `.mag` file. Cells above the leaves are tiled by the procedures of `layout/tiles.tcl` into `build/mag`, and are never committed.
 
@@ -28,7 +30,8 @@ The leaf cells are drawn by Magic Tcl scripts that paints every shape, so a chan
 |---|---|
 | draw_guard_ring | a closed substrate ring (p tap) or n-well ring (n tap in an n-well band) around any box, recorded in the cell's ring list |
 | tile_cap_array | rows by columns of `mim_unit` with abutting plates, the shields tied to a substrate ring around the lot |
-| place_cell | one subcell, with its rings taken over into the parent's ring list |
+| place_cell | one subcell, plain or flipped left to right, with its rings taken over into the parent's ring list |
+| tile_stage | one stage: two arrays and a switch, joined on metal 4 and metal 2 |
 
 Each tiled cell writes its ring list beside its layout (`build/mag/CELL.rings`). `make check-rings` runs `layout/check_wells_rings.py` (KLayout Python) on the GDS of every ring-bearing cell. It fails when an nfet lies outside deep n-well, or when a listed ring is missing or not closed.
 
@@ -42,6 +45,10 @@ make test     # runs the tests and sign-off; CI calls this
 ```
 
 `make mag` draws the generated cells into `build/mag` and copies them over the committed ones. Everything built goes under `build/`.
+
+## Benches
+
+The decks in `bench/` measure the specification's rows: `load`, `open`, `sweep`, `stopped`, `startup` and `sine`. Run one with `signoff sim signoff/xc_pump.toml BENCH --corner ss_cold`, adding `--schematic` while the pump has no layout. `doc/bench.rst` explains how each bench starts and measures, and gives the figures.
 
 ## Model
 
