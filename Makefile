@@ -7,7 +7,7 @@ GENERATED_MAG = xc_switch mim_unit
 BUILT_MAG = xc_branch xc_stage
 RING_CELLS = xc_switch xc_branch xc_stage
 
-.PHONY: all layout gds mag model size confirm test tcltest check-rings signoff clean
+.PHONY: all layout gds mag sweeps model size confirm test tcltest check-rings signoff clean
 
 all: layout gds signoff
 
@@ -36,10 +36,12 @@ build/gds/%.gds: build/mag/%.mag layout/write_gds.tcl
 mag: layout
 	for cell in $(GENERATED_MAG); do cp build/mag/$$cell.mag mag/$$cell.mag; done
 
-# Extract the switch parameters from the drawn cells and size the switches
-model: layout
+# Sweep the extracted switch, extract its parameters and size the switches
+sweeps: layout
 	signoff extract signoff/xc_pump.toml xc_switch xc_branch
 	tclsh model/sweep.tcl
+
+model: sweeps
 	tclsh model/extract.tcl
 
 size:
@@ -51,7 +53,7 @@ confirm:
 
 test: tcltest check-rings signoff
 
-tcltest: layout gds
+tcltest: layout gds sweeps
 	tclsh tests/all.tcl
 
 check-rings: gds
