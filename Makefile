@@ -4,8 +4,8 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS = signoff/xc_pump.toml
 GENERATED_MAG = xc_switch mim_unit
-BUILT_MAG = xc_branch xc_stage
-RING_CELLS = xc_switch xc_branch xc_stage
+BUILT_MAG = xc_branch xc_stage xc_pump
+RING_CELLS = xc_switch xc_branch xc_stage xc_pump
 
 .PHONY: all layout gds mag sweeps model size confirm test tcltest check-rings signoff clean
 
@@ -20,6 +20,7 @@ build/mag/%.mag: mag/%.tcl layout/tiles.tcl
 
 build/mag/xc_branch.mag: layout/xc_branch.tcl layout/tiles.tcl mag/mim_unit.mag
 build/mag/xc_stage.mag: layout/xc_stage.tcl layout/tiles.tcl mag/xc_switch.mag build/mag/xc_branch.mag
+build/mag/xc_pump.mag: layout/xc_pump.tcl layout/tiles.tcl build/mag/xc_stage.mag
 
 $(BUILT_MAG:%=build/mag/%.mag): build/mag/%.mag: layout/%.tcl
 	@mkdir -p build/mag

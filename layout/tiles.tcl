@@ -212,3 +212,54 @@ proc tile_stage {} {
     rect m2 [expr {$xb - 14.0}] -4.5 $right -2.5
     return [list -5.0 -5.0 $right 54.0 $column]
 }
+
+# Tile N stages into the current cell, stacked upwards, every other stage flipped so that the
+#   left arrays face CLK and the right arrays CLKB. Each stage's out meets the next stage's in
+#   on the centre column. The clocks run up both sides on metal 3 over metal 2 shields, and a
+#   substrate ring tied to vss closes around the lot.
+#   Return the outer box of the ring, the centre column and the x of the two clock buses.
+proc tile_chain {name stages} {
+    set pitch 59.0
+    set stage_box {-5.0 -5.0 136.81 54.0}
+    set column 65.905
+    lassign $stage_box sx1 sy1 sx2 sy2
+    set flip_x [expr {$sx1 + $sx2}]
+    set clk_x [expr {$sx1 - 3.0}]
+    set clkb_x [expr {$sx2 + 1.0}]
+    set top [expr {($stages - 1) * $pitch + $sy2}]
+    for {set k 1} {$k <= $stages} {incr k} {
+        set y [expr {($k - 1) * $pitch}]
+        if {$k % 2} {
+            place_cell xc_stage xs$k 0 $y
+        } else {
+            place_cell xc_stage xs$k $flip_x $y h
+        }
+
+        # Carry both clock stubs out to the buses
+        rect m3 $clk_x [expr {$y - 4.0}] $sx1 [expr {$y - 3.0}]
+        rect m3 $sx2 [expr {$y - 4.0}] [expr {$clkb_x + 2.0}] [expr {$y - 3.0}]
+
+        # Join this stage's out to the next stage's in
+        if {$k < $stages} {
+            rect m2 [expr {$column - 0.3}] [expr {$y + $sy2 - 0.5}] [expr {$column + 0.3}] \
+                [expr {$y + $pitch + $sy1 + 0.5}]
+        }
+    }
+
+    # Run the clock buses up both sides over their shields
+    foreach x [list $clk_x $clkb_x] {
+        rect m3 $x [expr {$sy1 - 4.0}] [expr {$x + 2.0}] $top
+        rect m2 [expr {$x - 0.5}] [expr {$sy1 - 1.0}] [expr {$x + 2.5}] $top
+    }
+
+    # Close the substrate ring around the stages and strap each stage's left array ring to it
+    set box [list [expr {$clk_x - 0.5}] [expr {$sy1 - 1.0}] [expr {$clkb_x + 2.5}] [expr {$top + 1.0}]]
+    set ring [draw_guard_ring ${name}_sub ptap vss $box 1.0]
+    lassign $ring rx1 ry1 rx2 ry2
+    for {set k 1} {$k <= $stages} {incr k} {
+        set y [expr {($k - 1) * $pitch + 25.0}]
+        rect m1 [expr {$rx1 + 0.1}] $y -1.6 [expr {$y + 0.5}]
+        rect m1 [expr {$flip_x + 1.6}] $y [expr {$rx2 - 0.1}] [expr {$y + 0.5}]
+    }
+    return [list $rx1 $ry1 $rx2 $ry2 $column $clk_x $clkb_x]
+}

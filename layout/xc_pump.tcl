@@ -1,0 +1,44 @@
+# Cross-coupled pump build
+
+source layout/tiles.tcl
+addpath mag
+addpath build/mag
+
+load xc_pump
+select top cell
+erase *
+lassign [tile_chain xc_chain 6] x1 y1 x2 y2 column clk_x clkb_x
+
+# Tie stage 1's in to the chain ring on vss
+rect m2 [expr {$column - 0.3}] [expr {$y1 + 0.1}] [expr {$column + 0.3}] -4.5
+rect via1 [expr {$column - 0.13}] [expr {$y1 + 0.12}] [expr {$column + 0.13}] [expr {$y1 + 0.38}]
+
+# Draw the n-well ring tied to vpp and the outer substrate ring
+set nring [draw_guard_ring xc_pump_nwell ntap vpp [list $x1 $y1 $x2 $y2] 0.5]
+lassign $nring nx1 ny1 nx2 ny2
+set outer [draw_guard_ring xc_pump_sub ptap vss $nring 1.0]
+lassign $outer ox1 oy1 ox2 oy2
+
+# Carry vpp up to the n-well ring, which it ties, and out past the outer ring
+set top [expr {5 * 59.0 + 54.0}]
+rect m2 [expr {$column - 0.3}] [expr {$top - 0.5}] [expr {$column + 0.3}] [expr {$oy2 + 1.0}]
+set ring_y [expr {$ny2 - 1.0}]
+rect via1 [expr {$column - 0.13}] [expr {$ring_y - 0.13}] [expr {$column + 0.13}] [expr {$ring_y + 0.13}]
+
+# Carry the clock buses down past the outer ring
+rect m3 $clk_x [expr {$oy1 - 1.0}] [expr {$clk_x + 2.0}] [expr {$y1 + 1.0}]
+rect m3 $clkb_x [expr {$oy1 - 1.0}] [expr {$clkb_x + 2.0}] [expr {$y1 + 1.0}]
+
+# Label the ports on metal
+port_label clk m3 $clk_x [expr {$oy1 - 1.0}] [expr {$clk_x + 2.0}] [expr {$oy1 - 0.5}] 1
+port_label clkb m3 $clkb_x [expr {$oy1 - 1.0}] [expr {$clkb_x + 2.0}] [expr {$oy1 - 0.5}] 2
+port_label vpp m2 [expr {$column - 0.3}] [expr {$oy2 + 0.5}] [expr {$column + 0.3}] [expr {$oy2 + 1.0}] 3
+port_label vss m1 $ox1 [expr {$oy1 + 5.0}] [expr {$ox1 + 0.5}] [expr {$oy1 + 6.0}] 4
+
+# Save the cell and its ring list
+select top cell
+set outdir [expr {[info exists ::env(MAG_OUT)] ? $::env(MAG_OUT) : "build/mag"}]
+file mkdir $outdir
+save $outdir/xc_pump
+ring_list_write $outdir/xc_pump.rings
+quit -noprompt
