@@ -11,15 +11,17 @@ RING_CELLS = xc_switch xc_branch xc_stage xc_pump
 
 all: layout gds signoff
 
-# Draw every generated leaf cell and every tiled cell into build/mag
-layout: $(GENERATED_MAG:%=build/mag/%.mag) $(BUILT_MAG:%=build/mag/%.mag)
+# Draw every generated leaf cell into build/leaf and every tiled cell into build/mag
+#   The tiled cells read the committed leaves from mag/, so build/mag holds no leaf of its own.
+layout: $(GENERATED_MAG:%=build/leaf/%.mag) $(BUILT_MAG:%=build/mag/%.mag)
 
-build/mag/%.mag: mag/%.tcl layout/tiles.tcl
-	@mkdir -p build/mag
-	MAG_OUT=build/mag $(MAGIC) $< > build/mag/$*.out 2>&1 || { cat build/mag/$*.out; exit 1; }
+build/leaf/%.mag: mag/%.tcl layout/tiles.tcl
+	@mkdir -p build/leaf
+	MAG_OUT=build/leaf $(MAGIC) $< > build/leaf/$*.out 2>&1 || { cat build/leaf/$*.out; exit 1; }
 
 build/mag/xc_branch.mag: layout/xc_branch.tcl layout/tiles.tcl mag/mim_unit.mag
-build/mag/xc_stage.mag: layout/xc_stage.tcl layout/tiles.tcl mag/xc_switch.mag build/mag/xc_branch.mag
+build/mag/xc_stage.mag: layout/xc_stage.tcl layout/tiles.tcl mag/xc_switch.mag build/leaf/xc_switch.mag \
+    build/mag/xc_branch.mag
 build/mag/xc_pump.mag: layout/xc_pump.tcl layout/tiles.tcl build/mag/xc_stage.mag
 
 $(BUILT_MAG:%=build/mag/%.mag): build/mag/%.mag: layout/%.tcl
@@ -29,13 +31,17 @@ $(BUILT_MAG:%=build/mag/%.mag): build/mag/%.mag: layout/%.tcl
 # Write GDS of the cells that the wells and rings check reads
 gds: $(RING_CELLS:%=build/gds/%.gds)
 
+build/gds/xc_switch.gds: build/leaf/xc_switch.mag
 build/gds/%.gds: build/mag/%.mag layout/write_gds.tcl
+	@mkdir -p build/gds
+	GDS_CELL=$* GDS_OUT=build/gds $(MAGIC) layout/write_gds.tcl > build/gds/$*.out 2>&1 || { cat build/gds/$*.out; exit 1; }
+build/gds/%.gds: build/leaf/%.mag layout/write_gds.tcl
 	@mkdir -p build/gds
 	GDS_CELL=$* GDS_OUT=build/gds $(MAGIC) layout/write_gds.tcl > build/gds/$*.out 2>&1 || { cat build/gds/$*.out; exit 1; }
 
 # Copy freshly drawn leaf cells over the committed ones
 mag: layout
-	for cell in $(GENERATED_MAG); do cp build/mag/$$cell.mag mag/$$cell.mag; done
+	for cell in $(GENERATED_MAG); do cp build/leaf/$$cell.mag mag/$$cell.mag; done
 
 # Sweep the extracted switch, extract its parameters and size the switches
 sweeps: layout
@@ -59,7 +65,8 @@ tcltest: layout gds sweeps
 
 check-rings: gds
 	@for cell in $(RING_CELLS); do \
-	    $(PYTHON) layout/check_wells_rings.py build/gds/$$cell.gds build/mag/$$cell.rings || exit 1; \
+	    rings=build/mag/$$cell.rings; [ -f $$rings ] || rings=build/leaf/$$cell.rings; \
+	    $(PYTHON) layout/check_wells_rings.py build/gds/$$cell.gds $$rings || exit 1; \
 	done
 
 # Run sign-off on every configuration and print its run time

@@ -16,7 +16,7 @@ The plan was reviewed once before any design work, by reading and hand calculati
      - The sizing model used 7 steps, the full 400 mV swing and 5 pF per branch, and so predicted 1.8 to 2.4 times the real switch current at ss_cold, 100 nA and 1.6 V. The width it chose was about half of what ss_cold needs.
      - serious
      - The model takes the step count as a parameter (6), scales Vdd by alpha = Cbranch/(Cbranch + Cnode) from the extracted netlist at the corner's passives, and scales the reference conditions by 6/25.
-     - The model test model-hand-point, against a hand calculation at Vpp = 1.2 V, and the sizing run of ``doc/model.rst``, checked by ``model/confirm.tcl`` on the schematic pump. Not built yet: the comparison with the extracted load bench at every corner.
+     - The model test model-hand-point, against a hand calculation at Vpp = 1.2 V, and the sizing run of ``doc/model.rst``, checked by ``model/confirm.tcl`` on the schematic pump. The extracted load bench, run at 110 nA at every corner, is compared with the model in ``doc/model.rst`` and by the tests model-vs-extracted-*, which stand as listed misses.
    * - R2
      - With a sinusoidal drive of the same amplitude, a schematic sweep gave 0.52 V at ss_cold against 1.88 V with trapezoidal clocks.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed once before any design work, by reading and hand calculati
      - Four planted faults could go uncaught: a 2% widening of one finger is within netgen's 1% on the summed width, swapped clocks match, stage 1's deep n-well changes nothing, and a deleted outer ring leaves every other ring closed.
      - moderate
      - Every finger of one switch is widened by 2%, in and out of the stage are swapped, the deep n-well of a stage from 2 to 6 is removed, and the rings check compares the rings found with the list the tile procedures wrote.
-     - The switch_width fault (every finger of M1 widened, caught by lvs) and the dnw_removed_switch fault (the switch cell's deep n-well removed, caught by lvs as in shorted to vss) in every sign-off run. The ring_deleted fault (the branch array's ring erased while its ring list keeps it, caught by the wells and rings check). Not built yet: ports_swapped and the pump's dnw_removed entries.
+     - The faults of ``signoff/xc_pump.toml``, each caught in every sign-off run: switch_width (every finger of M1 widened by 2%, caught by lvs), ports_swapped (in and out swapped inside the stage schematic, caught by lvs of xc_stage), dnw_removed (the deep n-well of stage 3 removed from the pump, caught by lvs) and dnw_removed_vpp (the same, caught by vpp_load), dnw_removed_switch (the switch cell's deep n-well removed, caught by lvs), stage_short (stage 2's output shorted to stage 3's, caught by lvs), and ring_deleted and ring_deleted_pump (a ring erased from the branch array or the chain while the ring list keeps it, caught by the wells and rings check). The rings check compares the rings of the GDS with the ring list that the tile procedures wrote, and asks that every nfet lie in deep n-well.
    * - R7
      - The solver of equation (13) gave false answers at its limits: Ipp = 0 is always a root, an acos argument below -1 was read as no conduction, and a width meeting 112 nA at 1.6 V gave only 99 nA at 0 V.
      - moderate

@@ -190,3 +190,8 @@ Check by simulation
      - 1.810
 
 The model's choice only just holds 1.6 V at ff_hot. At ff_hot the PMOS that should be off leaks strongly: 80 um of it carries 2 to 4 uA at a gate drive of 0 V. That switch sees a gate drive of only minus the stage's headroom, so its reverse current grows with the PMOS width and takes back a large part of the forward charge. Equation (13) has no reverse current, so the model predicts 2.03 V at ff_hot where the simulation gives 1.61 V. The drawn switch therefore keeps the model's PMOS of 2 fingers from its first pass, and 8 NMOS fingers, which holds at least 1.767 V at 110 nA at every corner. A smaller PMOS would trade ss_cold for ff_hot, and a wider NMOS lowers alpha faster than it adds current.
+
+On the extracted layout
+-----------------------
+
+The load bench's decks of the sign-off run of 2026-12-23 were run again with the first load segment at 110 nA instead of 100 nA, on the extracted pump (``tests/cases/extracted_load_110na.txt``). After 100 cycles from VPP = 1.6 V they read 2.190 V at tt, 1.674 V at ss_cold and 1.759 V at ff_hot, so the drawn size meets 1.6 V at 110 nA at every corner. The model predicts 1.510 V at ss_cold and 2.100 V at ff_hot for the same switch. The tests model-vs-extracted-ss-cold and model-vs-extracted-ff-hot ask for agreement within 0.15 V and stand as listed misses in ``tests/misses``.

@@ -13,6 +13,12 @@ proc port_label {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
+# Name a net with a label on a drawn layer, without making it a port
+proc net_label {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+}
+
 # Record of every ring drawn, written beside the layout
 set ::rings {}
 
@@ -96,14 +102,20 @@ proc draw_guard_ring {name kind net box {gap 0.0} {nwidth 2.0}} {
 
 # Place a subcell with its origin at (x, y) and take over its ring list
 #   orient "h" flips the cell left to right about its origin. The ring list of a cell is read
-#   from ::ring_dir when it exists there.
-set ::ring_dir build/mag
+#   from the first folder of ::ring_dirs that holds it.
+set ::ring_dirs {build/mag build/leaf}
 proc place_cell {cell inst x y {orient ""}} {
     box values 0 0 0 0
     getcell $cell {*}$orient child 0 0 parent ${x}um ${y}um
     identify $inst
-    set path [file join $::ring_dir $cell.rings]
-    if {![file exists $path]} { return }
+    set path ""
+    foreach dir $::ring_dirs {
+        if {[file exists [file join $dir $cell.rings]]} {
+            set path [file join $dir $cell.rings]
+            break
+        }
+    }
+    if {$path eq ""} { return }
     set fh [open $path r]
     while {[gets $fh line] >= 0} {
         if {$line eq "" || [string index $line 0] eq "#"} { continue }
@@ -243,7 +255,16 @@ proc tile_chain {name stages} {
         if {$k < $stages} {
             rect m2 [expr {$column - 0.3}] [expr {$y + $sy2 - 0.5}] [expr {$column + 0.3}] \
                 [expr {$y + $pitch + $sy1 + 0.5}]
+            net_label n$k m2 [expr {$column - 0.3}] [expr {$y + $sy2}] [expr {$column + 0.3}] [expr {$y + $sy2 + 0.5}]
         }
+
+        # Name the branch nodes in the chain, where benches that start them can reach them
+        #   under a layout fault too
+        set near 54.0
+        set far [expr {$flip_x - 54.5}]
+        lassign [expr {$k % 2 ? [list $near $far] : [list $far $near]}] xa xb
+        net_label xs${k}_a m4 $xa [expr {$y + 11.5}] [expr {$xa + 0.5}] [expr {$y + 11.9}]
+        net_label xs${k}_b m4 $xb [expr {$y + 12.3}] [expr {$xb + 0.5}] [expr {$y + 12.7}]
     }
 
     # Run the clock buses up both sides over their shields

@@ -126,9 +126,9 @@ test bench-budget-empty {timing refuses a folder with no run decks} -body {
     run_folders [file join $dir empty]
 } -returnCodes error -match glob -result "timing.tcl: no run decks under *"
 
-# Run one bench at one corner through signoff and return the figures of its run log
+# Run one bench at one corner on the extracted layout and return the figures of its run log
 proc bench_figures {bench corner} {
-    if {[catch {exec signoff sim signoff/xc_pump.toml $bench --corner $corner --schematic --samples 0 2>@1} output]} {
+    if {[catch {exec signoff sim signoff/xc_pump.toml $bench --corner $corner --samples 0 2>@1} output]} {
         error "signoff sim $bench at $corner failed: $output"
     }
     set logs [glob -nocomplain build/signoff/xc_pump.sim.$bench/spec/$bench/${corner}*/run.log]

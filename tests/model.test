@@ -194,6 +194,36 @@ test model-confirm-start {the check deck starts no node above its share of VPP} 
     list [regexp -all {v\((n\d|vpp)\)} $ic] $high
 } -result {6 {}}
 
+# Model against the extracted pump
+#   Equation (13) has no reverse current of the off PMOS, which takes back much of the charge at
+#   ff_hot, so the model is expected to miss there. The case stays as a listed miss.
+
+test model-vs-extracted-ff-hot {the model's VPP at 110 nA lies within 0.15 V of the extracted pump at ff_hot} -body {
+    source model/params.tcl
+    set figures [dict create]
+    foreach line [split [slurp tests/cases/extracted_load_110na.txt] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        dict set figures {*}$line
+    }
+    set entry [dict get $::params ff_hot]
+    set model [solve_vpp [pump_model $entry [dict get $entry wn] [dict get $entry wp]] 110e-9]
+    list [expr {abs($model - [dict get $figures ff_hot]) < 0.15}] [format "model %.3f V, extracted %.3f V" \
+        $model [dict get $figures ff_hot]]
+} -match glob -result {1 *}
+
+test model-vs-extracted-ss-cold {the model's VPP at 110 nA lies within 0.15 V of the extracted pump at ss_cold} -body {
+    source model/params.tcl
+    set figures [dict create]
+    foreach line [split [slurp tests/cases/extracted_load_110na.txt] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        dict set figures {*}$line
+    }
+    set entry [dict get $::params ss_cold]
+    set model [solve_vpp [pump_model $entry [dict get $entry wn] [dict get $entry wp]] 110e-9]
+    list [expr {abs($model - [dict get $figures ss_cold]) < 0.15}] [format "model %.3f V, extracted %.3f V" \
+        $model [dict get $figures ss_cold]]
+} -match glob -result {1 *}
+
 # Parameters of the drawn switch
 
 test model-params-current {model/params.tcl is what the sweeps of the drawn switch give} -body {

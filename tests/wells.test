@@ -23,7 +23,7 @@ test wells-clean-array {a clean array with its ring passes} -body {
 } -result {0 1}
 
 test wells-clean-switch {the switch cell's nfets lie in deep n-well and both rings close} -body {
-    lassign [check build/gds/xc_switch.gds build/mag/xc_switch.rings] status output
+    lassign [check build/gds/xc_switch.gds build/leaf/xc_switch.rings] status output
     list $status [string match "*18 nfet gate(s), 2 listed ring(s)*" $output]
 } -result {0 1}
 

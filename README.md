@@ -20,7 +20,7 @@ The specification is in `signoff/xc_pump.limits.toml`, a copy of the locked file
 | mim_unit | `mag/mim_unit.mag`, drawn by `mag/mim_unit.tcl`; schematic `netlist/mim_unit.spice` | one 25 um by 25 um `cap_mim_m3_1` (1.27 pF at nominal, 1.12 pF at low passives), the bottom plate on metal 3 with its clock feed over a metal 2 shield, the top plate on metal 4 |
 | xc_branch | `build/mag/xc_branch.mag`, tiled by `layout/xc_branch.tcl`; schematic `netlist/xc_branch.spice` | two by two units (5.06 pF nominal, 4.47 pF low) with a substrate ring tied to vss that also ties the shields |
 | xc_stage | `build/mag/xc_stage.mag`, tiled by `layout/xc_stage.tcl`; schematic `netlist/xc_stage.spice` | branch a's array, the switch and branch b's array (flipped), with the clock feeds carried to the sides over metal 2 shields and in and out on a metal 2 column at the centre |
-| xc_pump | schematic `netlist/xc_pump.spice`, typed out by `netlist/chain.tcl` | six stages, stage 1's input on vss, clocks swapped from one stage to the next; no layout yet |
+| xc_pump | `build/mag/xc_pump.mag`, tiled by `layout/xc_pump.tcl`; schematic `netlist/xc_pump.spice`, typed out by `netlist/chain.tcl` | six stages stacked, every other one flipped, stage 1's input on vss; CLK and CLKB up both sides over metal 2 shields; the chain's substrate ring, an n-well ring tied to vpp and the outer substrate ring; 59,062 um2 |
 
 The leaf cells are drawn by Magic Tcl scripts that paints every shape, so a change of finger count or width is an edit of the script followed by `make mag`. Never edit a generated `.mag` file. Cells above the leaves are tiled by the procedures of `layout/tiles.tcl` into `build/mag`, and are never committed.
 
@@ -32,6 +32,7 @@ The leaf cells are drawn by Magic Tcl scripts that paints every shape, so a chan
 | tile_cap_array | rows by columns of `mim_unit` with abutting plates, the shields tied to a substrate ring around the lot |
 | place_cell | one subcell, plain or flipped left to right, with its rings taken over into the parent's ring list |
 | tile_stage | one stage: two arrays and a switch, joined on metal 4 and metal 2 |
+| tile_chain | N stages with alternating clocks, outputs joined to the next inputs, a substrate ring around the lot |
 
 Each tiled cell writes its ring list beside its layout (`build/mag/CELL.rings`). `make check-rings` runs `layout/check_wells_rings.py` (KLayout Python) on the GDS of every ring-bearing cell. It fails when an nfet lies outside deep n-well, or when a listed ring is missing or not closed.
 
@@ -48,7 +49,7 @@ make test     # runs the tests and sign-off; CI calls this
 
 ## Benches
 
-The decks in `bench/` measure the specification's rows: `load`, `open`, `sweep`, `stopped`, `startup` and `sine`. Run one with `signoff sim signoff/xc_pump.toml BENCH --corner ss_cold`, adding `--schematic` while the pump has no layout. `doc/bench.rst` explains how each bench starts and measures, and gives the figures.
+The decks in `bench/` measure the specification's rows: `load`, `open`, `sweep`, `stopped`, `startup` and `sine`. Run one with `signoff sim signoff/xc_pump.toml BENCH --corner ss_cold`, adding `--schematic` to simulate the schematic instead of the extracted layout. `doc/bench.rst` explains how each bench starts and measures, and gives the figures.
 
 ## Model
 
