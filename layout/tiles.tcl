@@ -31,6 +31,15 @@ proc ring_list_write {path} {
     close $out
 }
 
+# Save the edit cell into $MAG_OUT (build/mag by default) with its ring list beside it
+proc save_built {name} {
+    select top cell
+    set outdir [expr {[info exists ::env(MAG_OUT)] ? $::env(MAG_OUT) : "build/mag"}]
+    file mkdir $outdir
+    save $outdir/$name
+    ring_list_write $outdir/$name.rings
+}
+
 # Draw a contacted strip of tap or diffusion
 #   horizontal when the box is wider than tall
 proc tap_strip {diff contact x1 y1 x2 y2} {

@@ -17,9 +17,5 @@ lassign [lindex $::rings end] name kind net tx1 ty1 tx2 ty2
 port_label vss m1 $tx1 [expr {$ty1 + 5.0}] [expr {$tx1 + 0.5}] [expr {$ty1 + 6.0}] 3
 
 # Save the cell and its ring list
-select top cell
-set outdir [expr {[info exists ::env(MAG_OUT)] ? $::env(MAG_OUT) : "build/mag"}]
-file mkdir $outdir
-save $outdir/xc_branch
-ring_list_write $outdir/xc_branch.rings
+save_built xc_branch
 quit -noprompt

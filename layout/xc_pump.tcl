@@ -36,9 +36,5 @@ port_label vpp m2 [expr {$column - 0.3}] [expr {$oy2 + 0.5}] [expr {$column + 0.
 port_label vss m1 $ox1 [expr {$oy1 + 5.0}] [expr {$ox1 + 0.5}] [expr {$oy1 + 6.0}] 4
 
 # Save the cell and its ring list
-select top cell
-set outdir [expr {[info exists ::env(MAG_OUT)] ? $::env(MAG_OUT) : "build/mag"}]
-file mkdir $outdir
-save $outdir/xc_pump
-ring_list_write $outdir/xc_pump.rings
+save_built xc_pump
 quit -noprompt

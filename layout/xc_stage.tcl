@@ -17,9 +17,5 @@ port_label clkb m3 [expr {$x2 - 0.5}] -4.0 $x2 -3.0 4
 port_label vss m1 52.5 19.0 53.0 19.5 5
 
 # Save the cell and its ring list
-select top cell
-set outdir [expr {[info exists ::env(MAG_OUT)] ? $::env(MAG_OUT) : "build/mag"}]
-file mkdir $outdir
-save $outdir/xc_stage
-ring_list_write $outdir/xc_stage.rings
+save_built xc_stage
 quit -noprompt
