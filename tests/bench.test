@@ -170,4 +170,13 @@ test bench-leak-hand {the stopped leakage matches one off PMOS at tt} -body {
     list [expr {$ratio > 0.6 && $ratio < 1.4}] [format "bench %.2f nA, hand %.2f nA" $bench $hand]
 } -match glob -result {1 *}
 
+# Latching of the stopped bench
+#   The leakage is only the latched figure once a and b of each stage have parted. At ss_cold
+#   the latch regenerates slowly and the bench's 36 cycles after the stop are not enough, so the
+#   case stays as a listed miss.
+test bench-stopped-latched-ss-cold {the stopped bench has latched at ss_cold} -body {
+    set latch [dict get [bench_figures stopped ss_cold] latch_mv]
+    list [expr {abs($latch) > 50}] [format "latch %.1f mV" $latch]
+} -match glob -result {1 *}
+
 cleanupTests
