@@ -117,18 +117,8 @@ proc place_cell {cell inst x y {orient ""}} {
     box values 0 0 0 0
     getcell $cell {*}$orient child 0 0 parent ${x}um ${y}um
     identify $inst
-    set path ""
-    foreach dir $::ring_dirs {
-        if {[file exists [file join $dir $cell.rings]]} {
-            set path [file join $dir $cell.rings]
-            break
-        }
-    }
-    if {$path eq ""} { return }
-    set fh [open $path r]
-    while {[gets $fh line] >= 0} {
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        lassign $line name kind net x1 y1 x2 y2 width
+    foreach ring [read_rings $cell] {
+        lassign $ring name kind net x1 y1 x2 y2 width
         if {$orient eq "h"} {
             lassign [list [expr {$x - $x2}] [expr {$x - $x1}]] px1 px2
         } else {
@@ -137,7 +127,31 @@ proc place_cell {cell inst x y {orient ""}} {
         lappend ::rings [list $inst/$name $kind $net {*}[lmap v [list $px1 [expr {$y1 + $y}] $px2 \
             [expr {$y2 + $y}]] {format %.3f $v}] $width]
     }
-    close $fh
+}
+
+# Read the ring list of a cell from the first folder of ::ring_dirs that holds it
+proc read_rings {cell} {
+    foreach dir $::ring_dirs {
+        set path [file join $dir $cell.rings]
+        if {![file exists $path]} { continue }
+        set rings {}
+        set fh [open $path r]
+        while {[gets $fh line] >= 0} {
+            if {$line eq "" || [string index $line 0] eq "#"} { continue }
+            lappend rings $line
+        }
+        close $fh
+        return $rings
+    }
+    return {}
+}
+
+# Outer box of one ring of a cell, in the cell's own coordinates
+proc ring_box {cell name} {
+    foreach ring [read_rings $cell] {
+        if {[lindex $ring 0] eq $name} { return [lrange $ring 3 6] }
+    }
+    error "ring_box: $cell has no ring $name in its ring list"
 }
 
 # Tile rows by cols MIM units into the current cell, plates abutting
@@ -179,20 +193,33 @@ proc via_stack_m2_m4 {x y} {
     rect m4 $x $y [expr {$x + 1.0}] [expr {$y + 1.0}]
 }
 
+# Place the parts of a stage from the rings of the branch array and the switch
+#   The switch's a and b tracks lie 11.4 um and 12.2 um above its origin (mag/xc_switch.tcl), and
+#   the array's top plate leaves it 12.5 um above its origin, so the b track is set level with it.
+proc stage_geometry {} {
+    set gap 3.0
+    set array_ring [ring_box xc_branch xc_branch_sub]
+    set switch_ring [ring_box xc_switch xc_switch_sub]
+    set nwell_ring [ring_box xc_switch xc_switch_nwell]
+    set track_a 11.4
+    set track_b 12.2
+    set ys [expr {12.5 - $track_b}]
+    set xs [expr {[lindex $array_ring 2] + $gap - [lindex $switch_ring 0]}]
+    set xb [expr {$xs + [lindex $switch_ring 2] + $gap + [lindex $array_ring 2]}]
+    set column [expr {$xs + ([lindex $switch_ring 0] + [lindex $switch_ring 2]) / 2.0}]
+    return [dict create array_ring $array_ring switch_ring $switch_ring nwell_ring $nwell_ring \
+        track_a $track_a track_b $track_b ys $ys xs $xs xb $xb column $column \
+        box [list -5.0 -5.0 [expr {$xb + 5.0}] [expr {[lindex $array_ring 3] + 1.0}]]]
+}
+
 # Tile one stage into the current cell: branch a's array on the left, the switch in the
 #   middle and branch b's array flipped on the right, with each clock feed carried out over a
 #   metal 2 shield to its side. The chain flips every other stage, so that the left arrays
 #   always face CLK. Return the stage's box and the x of its in and out column.
 proc tile_stage {} {
-    set gap 3.0
-    set array_ring {-2.0 -3.0 53.0 53.0}
-    set switch_ring {-3.745 -4.75 16.065 29.15}
-    set track_a 11.4
-    set track_b 12.2
-    set ys [expr {12.5 - $track_b}]
-    set xs [expr {[lindex $array_ring 2] + $gap - [lindex $switch_ring 0]}]
+    dict with [stage_geometry] {}
+    set array_right [lindex $array_ring 2]
     set switch_right [expr {$xs + [lindex $switch_ring 2]}]
-    set xb [expr {$switch_right + $gap + [lindex $array_ring 2]}]
 
     # Place the arrays and the switch
     place_cell xc_branch xa 0 0
@@ -201,49 +228,51 @@ proc tile_stage {} {
 
     # Join branch a to the left array on metal 4 through the switch's lower a track
     set ya [expr {$ys + $track_a}]
-    rect m2 54.3 [expr {$ya - 0.2}] [expr {$xs + 0.2}] [expr {$ya + 0.2}]
-    via_stack_m2_m4 54.3 [expr {$ya - 0.5}]
-    rect m4 53.5 [expr {$ya - 0.5}] 55.3 [expr {$ya + 0.5}]
+    set ax [expr {$array_right + 1.3}]
+    rect m2 $ax [expr {$ya - 0.2}] [expr {$xs + 0.2}] [expr {$ya + 0.2}]
+    via_stack_m2_m4 $ax [expr {$ya - 0.5}]
+    rect m4 [expr {$array_right + 0.5}] [expr {$ya - 0.5}] [expr {$ax + 1.0}] [expr {$ya + 0.5}]
 
     # Join branch b to the right array on metal 4 through the switch's b track
     set yb [expr {$ys + $track_b}]
-    set bx [expr {$xb - [lindex $array_ring 2] - 2.3}]
+    set bx [expr {$xb - $array_right - 2.3}]
     rect m2 [expr {$xs + 11.4}] [expr {$yb - 0.2}] [expr {$bx + 1.0}] [expr {$yb + 0.2}]
     via_stack_m2_m4 $bx [expr {$yb - 0.5}]
-    rect m4 $bx [expr {$yb - 0.5}] [expr {$xb - 53.5}] [expr {$yb + 0.5}]
+    rect m4 $bx [expr {$yb - 0.5}] [expr {$xb - $array_right - 0.5}] [expr {$yb + 0.5}]
 
     # Strap the switch's substrate ring to both array rings
-    rect m1 52.5 19.0 [expr {$xs - 3.245}] 19.5
-    rect m1 [expr {$switch_right - 0.5}] 19.0 [expr {$xb - 52.5}] 19.5
+    set switch_left [expr {$xs + [lindex $switch_ring 0]}]
+    rect m1 [expr {$array_right - 0.5}] 19.0 [expr {$switch_left + 0.5}] 19.5
+    rect m1 [expr {$switch_right - 0.5}] 19.0 [expr {$xb - $array_right + 0.5}] 19.5
 
     # Carry the in and out of the switch to the stage's centre column on metal 2
-    set column [expr {$xs + ([lindex $switch_ring 0] + [lindex $switch_ring 2]) / 2.0}]
     set in_y [expr {$ys - 1.1}]
     rect via1 [expr {$column - 0.13}] [expr {$in_y - 0.13}] [expr {$column + 0.13}] [expr {$in_y + 0.13}]
     rect m2 [expr {$column - 0.3}] -5.0 [expr {$column + 0.3}] [expr {$in_y + 0.2}]
-    set out_y [expr {$ys + 27.05}]
+    set out_y [expr {$ys + [lindex $nwell_ring 3] - 0.25}]
     rect via1 [expr {$column - 0.13}] [expr {$out_y - 0.13}] [expr {$column + 0.13}] [expr {$out_y + 0.13}]
-    rect m2 [expr {$column - 0.3}] [expr {$out_y - 0.2}] [expr {$column + 0.3}] 54.0
+    rect m2 [expr {$column - 0.3}] [expr {$out_y - 0.2}] [expr {$column + 0.3}] [lindex $box 3]
 
     # Carry the two clock feeds out to the stage's sides over metal 2 shields
-    set right [expr {$xb + 5.0}]
+    set right [lindex $box 2]
     rect m3 -5.0 -4.0 13.5 -3.0
     rect m2 -5.0 -4.5 14.0 -2.5
     rect m3 [expr {$xb - 13.5}] -4.0 $right -3.0
     rect m2 [expr {$xb - 14.0}] -4.5 $right -2.5
-    return [list -5.0 -5.0 $right 54.0 $column]
+    return [concat $box $column]
 }
 
 # Tile N stages into the current cell, stacked upwards, every other stage flipped so that the
 #   left arrays face CLK and the right arrays CLKB. Each stage's out meets the next stage's in
 #   on the centre column. The clocks run up both sides on metal 3 over metal 2 shields, and a
 #   substrate ring tied to vss closes around the lot.
-#   Return the outer box of the ring, the centre column and the x of the two clock buses.
+#   Return the outer box of the ring, the centre column, the x of the two clock buses and the top
+#   of the last stage.
 proc tile_chain {name stages} {
-    set pitch 59.0
-    set stage_box {-5.0 -5.0 136.81 54.0}
-    set column 65.905
-    lassign $stage_box sx1 sy1 sx2 sy2
+    set geometry [stage_geometry]
+    set column [dict get $geometry column]
+    lassign [dict get $geometry box] sx1 sy1 sx2 sy2
+    set pitch [expr {$sy2 - $sy1}]
     set flip_x [expr {$sx1 + $sx2}]
     set clk_x [expr {$sx1 - 3.0}]
     set clkb_x [expr {$sx2 + 1.0}]
@@ -269,8 +298,8 @@ proc tile_chain {name stages} {
 
         # Name the branch nodes in the chain, where benches that start them can reach them
         #   under a layout fault too
-        set near 54.0
-        set far [expr {$flip_x - 54.5}]
+        set near [expr {[lindex [dict get $geometry array_ring] 2] + 1.0}]
+        set far [expr {$flip_x - $near - 0.5}]
         lassign [expr {$k % 2 ? [list $near $far] : [list $far $near]}] xa xb
         net_label xs${k}_a m4 $xa [expr {$y + 11.5}] [expr {$xa + 0.5}] [expr {$y + 11.9}]
         net_label xs${k}_b m4 $xb [expr {$y + 12.3}] [expr {$xb + 0.5}] [expr {$y + 12.7}]
@@ -291,5 +320,5 @@ proc tile_chain {name stages} {
         rect m1 [expr {$rx1 + 0.1}] $y -1.6 [expr {$y + 0.5}]
         rect m1 [expr {$flip_x + 1.6}] $y [expr {$rx2 - 0.1}] [expr {$y + 0.5}]
     }
-    return [list $rx1 $ry1 $rx2 $ry2 $column $clk_x $clkb_x]
+    return [list $rx1 $ry1 $rx2 $ry2 $column $clk_x $clkb_x $top]
 }

@@ -7,7 +7,7 @@ addpath build/mag
 load xc_pump
 select top cell
 erase *
-lassign [tile_chain xc_chain 6] x1 y1 x2 y2 column clk_x clkb_x
+lassign [tile_chain xc_chain 6] x1 y1 x2 y2 column clk_x clkb_x top
 
 # Tie stage 1's in to the chain ring on vss
 rect m2 [expr {$column - 0.3}] [expr {$y1 + 0.1}] [expr {$column + 0.3}] -4.5
@@ -20,7 +20,6 @@ set outer [draw_guard_ring xc_pump_sub ptap vss $nring 1.0]
 lassign $outer ox1 oy1 ox2 oy2
 
 # Carry vpp up to the n-well ring, which it ties, and out past the outer ring
-set top [expr {5 * 59.0 + 54.0}]
 rect m2 [expr {$column - 0.3}] [expr {$top - 0.5}] [expr {$column + 0.3}] [expr {$oy2 + 1.0}]
 set ring_y [expr {$ny2 - 1.0}]
 rect via1 [expr {$column - 0.13}] [expr {$ring_y - 0.13}] [expr {$column + 0.13}] [expr {$ring_y + 0.13}]

@@ -25,7 +25,9 @@ proc device_current {device width vgs vds} {
 }
 
 # Peak current of the PMOS and NMOS in series for a gate drive vg and a total drop vd
-#   Return the current and the drop across the NMOS and across the PMOS.
+#   Return the current and the drop across the NMOS and across the PMOS. The bisection writes
+#   device_current out with its constants taken once, because the sizing search calls it
+#   millions of times.
 proc pair_current {model vg vd} {
     if {$vd <= 0} { return [list 0.0 0.0 0.0] }
     dict with model {
