@@ -15,9 +15,15 @@ all: layout gds signoff
 #   The tiled cells read the committed leaves from mag/, so build/mag holds no leaf of its own.
 layout: $(GENERATED_MAG:%=build/leaf/%.mag) $(BUILT_MAG:%=build/mag/%.mag)
 
+# Magic exits with 0 after a script error, so a run passes only when it wrote its cell and
+#   printed neither a script error nor a subcell it could not read.
+MAGIC_RUN = rm -f $@; $(MAGIC) $< > $(@:.mag=.out) 2>&1; \
+	if [ ! -f $@ ] || grep -E "^Error parsing|^File .* couldn't be read" $(@:.mag=.out); then \
+	    cat $(@:.mag=.out); echo "$@: the Magic run failed" >&2; exit 1; fi
+
 build/leaf/%.mag: mag/%.tcl layout/tiles.tcl
 	@mkdir -p build/leaf
-	MAG_OUT=build/leaf $(MAGIC) $< > build/leaf/$*.out 2>&1 || { cat build/leaf/$*.out; exit 1; }
+	MAG_OUT=build/leaf $(MAGIC_RUN)
 
 build/mag/xc_branch.mag: layout/xc_branch.tcl layout/tiles.tcl mag/mim_unit.mag
 build/mag/xc_stage.mag: layout/xc_stage.tcl layout/tiles.tcl mag/xc_switch.mag build/leaf/xc_switch.mag \
@@ -26,7 +32,7 @@ build/mag/xc_pump.mag: layout/xc_pump.tcl layout/tiles.tcl build/mag/xc_stage.ma
 
 $(BUILT_MAG:%=build/mag/%.mag): build/mag/%.mag: layout/%.tcl
 	@mkdir -p build/mag
-	MAG_OUT=build/mag $(MAGIC) $< > build/mag/$*.out 2>&1 || { cat build/mag/$*.out; exit 1; }
+	MAG_OUT=build/mag $(MAGIC_RUN)
 
 # Write GDS of the cells that the wells and rings check reads
 gds: $(RING_CELLS:%=build/gds/%.gds)
@@ -34,10 +40,10 @@ gds: $(RING_CELLS:%=build/gds/%.gds)
 build/gds/xc_switch.gds: build/leaf/xc_switch.mag
 build/gds/%.gds: build/mag/%.mag layout/write_gds.tcl
 	@mkdir -p build/gds
-	GDS_CELL=$* GDS_OUT=build/gds $(MAGIC) layout/write_gds.tcl > build/gds/$*.out 2>&1 || { cat build/gds/$*.out; exit 1; }
+	rm -f $@; GDS_CELL=$* GDS_OUT=build/gds $(MAGIC) layout/write_gds.tcl > build/gds/$*.out 2>&1 || { cat build/gds/$*.out; exit 1; }; test -f $@
 build/gds/%.gds: build/leaf/%.mag layout/write_gds.tcl
 	@mkdir -p build/gds
-	GDS_CELL=$* GDS_OUT=build/gds $(MAGIC) layout/write_gds.tcl > build/gds/$*.out 2>&1 || { cat build/gds/$*.out; exit 1; }
+	rm -f $@; GDS_CELL=$* GDS_OUT=build/gds $(MAGIC) layout/write_gds.tcl > build/gds/$*.out 2>&1 || { cat build/gds/$*.out; exit 1; }; test -f $@
 
 # Copy freshly drawn leaf cells over the committed ones
 mag: layout

@@ -217,7 +217,8 @@ proc stage_geometry {} {
 #   metal 2 shield to its side. The chain flips every other stage, so that the left arrays
 #   always face CLK. Return the stage's box and the x of its in and out column.
 proc tile_stage {} {
-    dict with [stage_geometry] {}
+    set geometry [stage_geometry]
+    dict with geometry {}
     set array_right [lindex $array_ring 2]
     set switch_right [expr {$xs + [lindex $switch_ring 2]}]
 
