@@ -4,22 +4,11 @@ Load bench of the cross-coupled pump
 * give: the one whose clock starts high at its stage output, the other a full clock swing below.
 
 xdut clk clkb vpp 0 xc_pump
-.param period = 1u edge = 20n
-.csparam period = {period}
-vclk clk 0 pulse({-vdd/2} {vdd/2} 0 {edge} {edge} {period/2-edge} {period})
-vclkb clkb 0 pulse({vdd/2} {-vdd/2} 0 {edge} {edge} {period/2-edge} {period})
+.param amplitude = {vdd} drive = 0 start = 1 top = {vstart}
+.include $ROOT/bench/pump.spice
 cload vpp 0 10p
 iload vpp 0 pwl(0 100n {100*period} 100n {100*period+edge} 102n {110*period} 102n
 + {110*period+edge} 98n {120*period} 98n)
-
-.ic v(xdut.n1)={vstart/6} v(xdut.n2)={2*vstart/6} v(xdut.n3)={3*vstart/6}
-+ v(xdut.n4)={4*vstart/6} v(xdut.n5)={5*vstart/6} v(vpp)={vstart}
-+ v(xdut.xs1.a)={vstart/6-vdd} v(xdut.xs1.b)={vstart/6}
-+ v(xdut.xs2.a)={2*vstart/6} v(xdut.xs2.b)={2*vstart/6-vdd}
-+ v(xdut.xs3.a)={3*vstart/6-vdd} v(xdut.xs3.b)={3*vstart/6}
-+ v(xdut.xs4.a)={4*vstart/6} v(xdut.xs4.b)={4*vstart/6-vdd}
-+ v(xdut.xs5.a)={5*vstart/6-vdd} v(xdut.xs5.b)={5*vstart/6}
-+ v(xdut.xs6.a)={vstart} v(xdut.xs6.b)={vstart-vdd}
 
 .option num_threads=1
 .tran {period/10} {120*period} uic

@@ -3,22 +3,16 @@ Output sweep bench of the cross-coupled pump
 * source is averaged over the last 10 cycles of each level. Stage outputs start on the first
 * level's ladder and each branch with no charge to give.
 
-.param period = 1u edge = 20n hold = 60
-.csparam period = {period}
-.csparam hold = {hold}
 xdut clk clkb vpp 0 xc_pump
-vclk clk 0 pulse({-vdd/2} {vdd/2} 0 {edge} {edge} {period/2-edge} {period})
-vclkb clkb 0 pulse({vdd/2} {-vdd/2} 0 {edge} {edge} {period/2-edge} {period})
+.param amplitude = {vdd} drive = 0 start = 1 top = 0 hold = 60
+.include $ROOT/bench/pump.spice
+.csparam hold = {hold}
 vforce vpp 0 pwl(0 0 {1*hold*period} 0 {1*hold*period+edge} 0.4 {2*hold*period} 0.4 
 + {2*hold*period+edge} 0.8 {3*hold*period} 0.8 {3*hold*period+edge} 1.2 {4*hold*period} 1.2 
 + {4*hold*period+edge} 1.5 {5*hold*period} 1.5 {5*hold*period+edge} 1.6 {6*hold*period} 1.6 
 + {6*hold*period+edge} 1.7 {7*hold*period} 1.7 {7*hold*period+edge} 1.8 {8*hold*period} 1.8 
 + {8*hold*period+edge} 2.0 {9*hold*period} 2.0 {9*hold*period+edge} 2.2 {10*hold*period} 2.2)
 .csparam levels = 10
-
-.ic v(xdut.xs1.a)={-vdd} v(xdut.xs1.b)=0 v(xdut.xs2.a)=0 v(xdut.xs2.b)={-vdd}
-+ v(xdut.xs3.a)={-vdd} v(xdut.xs3.b)=0 v(xdut.xs4.a)=0 v(xdut.xs4.b)={-vdd}
-+ v(xdut.xs5.a)={-vdd} v(xdut.xs5.b)=0 v(xdut.xs6.a)=0 v(xdut.xs6.b)={-vdd}
 
 .option num_threads=1
 .tran {period/10} {10*hold*period} uic
