@@ -7,7 +7,7 @@ GENERATED_MAG = xc_switch mim_unit
 BUILT_MAG = xc_branch xc_stage xc_pump
 RING_CELLS = xc_switch xc_branch xc_stage xc_pump
 
-.PHONY: all layout gds mag sweeps model size confirm test tcltest check-rings signoff clean
+.PHONY: all layout gds mag sweeps model size confirm warm load110 test tcltest check-rings signoff clean
 
 all: layout gds signoff
 
@@ -51,7 +51,7 @@ mag: layout
 
 # Sweep the extracted switch, extract its parameters and size the switches
 sweeps: layout
-	signoff extract signoff/xc_pump.toml xc_switch xc_branch
+	signoff extract signoff/xc_pump.toml xc_switch xc_branch xc_pump
 	tclsh model/sweep.tcl
 
 model: sweeps
@@ -63,6 +63,15 @@ size:
 confirm:
 	tclsh model/confirm.tcl tt:12:4:10:10 ss_cold:12:4:10:10 ff_hot:12:4:10:10 \
 	    tt:8:2:10:10 ss_cold:8:2:10:10 ff_hot:8:2:10:10 ss_cold:6:2:10:10 ff_hot:6:2:10:10
+
+# Record the settled levels that the held bench starts from, outside CI
+#   Run again whenever the pump changes: a test compares the digest of the extracted pump.
+warm: layout
+	tclsh bench/warm.tcl
+
+# Run the extracted load bench at 110 nA for the model tests
+load110: layout
+	tclsh bench/load_at.tcl 1.1e-7 tests/cases/extracted_load_110na.txt
 
 test: tcltest check-rings signoff
 

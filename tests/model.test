@@ -183,16 +183,15 @@ test model-confirm-bad-trial {a garbled trial size fails with a clear message} -
     list $status [string match "*a trial is corner:nf_n:nf_p:wn:wp, not 'ss_cold:8:2'*" $output]
 } -result {1 1}
 
-test model-confirm-start {the check deck starts no node above its share of VPP} -body {
+test model-confirm-start {the check deck builds the schematic pump and starts it from the bench start} -body {
     set deck [confirm_deck ss_cold 8 2 10 10 110n]
-    regexp -line {^\.ic (.*)$} $deck -> ic
-    set high {}
-    foreach {- node value} [regexp -all -inline {v\((n\d|vpp)\)=(\S+)} $ic] {
-        set k [expr {$node eq "vpp" ? 6 : [string index $node 1]}]
-        if {$value > $k * 1.6 / 6 + 1e-4} { lappend high $node }
+    set included {}
+    foreach {- path} [regexp -all -inline -line {^\.include (\S+)$} $deck] {
+        if {![string match *sky130A* $path]} { lappend included [file tail $path] }
     }
-    list [regexp -all {v\((n\d|vpp)\)} $ic] $high
-} -result {6 {}}
+    list $included [regexp -line {^\.param amplitude = \{vdd\} drive = 0 start = 1 top = \{vstart\}$} $deck] \
+        [regexp -all -line {^XM1_\d+ a b in in } $deck] [regexp -all -line {^XM3_\d+ a b out out } $deck]
+} -result {{mim_unit.spice xc_branch.spice xc_stage.spice xc_pump.spice pump.spice} 1 8 2}
 
 # Model against the extracted pump
 #   Equation (13) has no reverse current of the off PMOS, which takes back much of the charge at

@@ -1,0 +1,471 @@
+#!/usr/bin/env tclsh
+# Held-output bench driver
+
+set ::bench_dir [file dirname [file normalize [info script]]]
+set ::root [file dirname $::bench_dir]
+
+# Inner nodes of the pump: stage outputs, then both branches of every stage
+set ::inner_nodes {n1 n2 n3 n4 n5 xs1.a xs1.b xs2.a xs2.b xs3.a xs3.b xs4.a xs4.b xs5.a xs5.b
+    xs6.a xs6.b}
+
+# Whole capacitance of the inner nodes: 12 branches of 5.13 pF at nominal passives and about
+#   0.3 pF of switch and wiring on each, rounded up
+set ::branch_capacitance 66e-12
+
+# Share of the judged current that falling inner nodes may release
+set ::fall_share 0.1
+
+# Start below the recorded levels by this share of the clock amplitude
+set ::margin_share 0.01
+
+# Cycles of a run and of its averaging window, by clock amplitude
+#   At 200 mV and below the pump carries picoamperes at ss_cold and its nodes move slowly.
+proc run_counts {vdd} {
+    if {$vdd >= 0.3} { return {cycles 200 window 50} }
+    return {cycles 400 window 100}
+}
+
+# Name a node of the pump as the netlist does: flat extracted nets join with '_'
+proc net_name {node flat} {
+    if {$flat} { set node [string map {. _} $node] }
+    return "xdut.$node"
+}
+
+# Read the inner node's own name back from a net name of either netlist
+proc node_of_net {net} {
+    if {![regexp {^xdut\.(n[1-5]|xs[1-6][._][ab])$} $net -> node]} {
+        error "held: '$net' is not an inner node of the pump"
+    }
+    return [string map {_ .} $node]
+}
+
+# Say whether a pump netlist is the flat extracted one
+proc netlist_is_flat {text} {
+    if {[regexp -line {^\.subckt xc_stage\M} $text]} { return 0 }
+    if {[regexp -line {^\.subckt xc_pump\M} $text]} { return 1 }
+    error "held: the netlist holds no .subckt xc_pump"
+}
+
+# Read the recorded levels: a netlist digest line and one line per condition
+#   level CORNER DRIVE VDD VHOLD NODE VALUE ...
+proc read_warm {path} {
+    if {![file readable $path]} { error "held: cannot read the recorded levels $path" }
+    set fh [open $path r]
+    set warm [dict create levels {} ro {}]
+    set number 0
+    while {[gets $fh line] >= 0} {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        set where "held: $path line $number"
+        switch -- [lindex $line 0] {
+            netlist {
+                if {[llength $line] != 2} { error "$where is not 'netlist DIGEST'" }
+                dict set warm netlist [lindex $line 1]
+            }
+            level {
+                if {[llength $line] != 5 + 2 * [llength $::inner_nodes]} {
+                    error "$where does not give every inner node once"
+                }
+                lassign $line - corner drive vdd vhold
+                set levels [lrange $line 5 end]
+                if {[lsort [dict keys $levels]] ne [lsort $::inner_nodes]} {
+                    error "$where does not give every inner node once"
+                }
+                foreach value [concat $drive $vdd $vhold [dict values $levels]] {
+                    if {![string is double -strict $value]} { error "$where has a value that is not a number" }
+                }
+                dict set warm levels [condition_key $corner $drive $vdd $vhold] $levels
+            }
+            ro {
+                if {[llength $line] != 4} { error "$where is not 'ro CORNER VLOW VHIGH'" }
+                lassign $line - corner low high
+                foreach value [list $low $high] {
+                    if {![string is double -strict $value]} { error "$where has a value that is not a number" }
+                }
+                if {$low >= $high} { error "$where gives a low point that is not below the high one" }
+                dict set warm ro $corner [list $low $high]
+            }
+            default { error "$where starts with an unknown word '[lindex $line 0]'" }
+        }
+    }
+    close $fh
+    if {![dict exists $warm netlist]} { error "held: $path names no netlist digest" }
+    return $warm
+}
+
+# Key of one held condition, with the numbers in one spelling
+proc condition_key {corner drive vdd vhold} {
+    format "%s %d %.4f %.4f" $corner $drive $vdd $vhold
+}
+
+# Look up the recorded levels of one condition
+proc warm_levels {warm corner drive vdd vhold} {
+    set key [condition_key $corner $drive $vdd $vhold]
+    if {![dict exists $warm levels $key]} {
+        error "held: no levels are recorded for $corner, drive $drive, vdd $vdd V, VPP $vhold V (run 'make warm')"
+    }
+    dict get $warm levels $key
+}
+
+# Digest of a pump netlist, blind to comment lines
+proc netlist_digest {path} {
+    package require md5
+    set kept {}
+    foreach line [split [slurp $path] \n] {
+        if {[string index $line 0] eq "*"} { continue }
+        lappend kept $line
+    }
+    string tolower [md5::md5 -hex [join $kept \n]]
+}
+
+proc slurp {path} {
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# Write the .ic lines of a start: VPP at its held level, and each inner level less the margin
+proc start_lines {levels margin vhold flat} {
+    set lines [list [format ".ic v(vpp)=%.6f" $vhold]]
+    foreach node $::inner_nodes {
+        set level [expr {[dict get $levels $node] - $margin}]
+        lappend lines [format ".ic v(%s)=%.9f" [net_name $node $flat] $level]
+    }
+    join $lines \n
+}
+
+# Assemble a run deck: the kit header, the netlist, parameters and a bench body
+#   Files included from the project are inlined, and node names are mapped to the flat
+#   netlist, as signoff does for a plain deck.
+proc assemble_deck {body_path header netlist parameters flat} {
+    set body [split [slurp $body_path] \n]
+    set lines [list [lindex $body 0] ".include $header" ".include $netlist"]
+    dict for {name value} $parameters {
+        lappend lines ".param $name = $value"
+    }
+    foreach line [lrange $body 1 end] {
+        if {[regexp {^\.include \$ROOT/(\S+)$} $line -> path]} {
+            lappend lines {*}[split [string trimright [slurp [file join $::root $path]] \n] \n]
+        } else {
+            lappend lines $line
+        }
+    }
+    set text [join $lines \n]
+    if {$flat} {
+        regsub -all {xdut\.xs([1-6])\.([ab])} $text {xdut.xs\1_\2} text
+    }
+    return $text
+}
+
+# Run ngspice on a deck in a folder and return its output
+proc run_spice {dir deck} {
+    set log [file join $dir [file rootname $deck].log]
+    if {[catch {exec sh -c "cd '$dir' && exec ngspice -b '$deck'" > $log 2>@1} message]} {
+        error "held: ngspice failed on $dir/$deck: $message"
+    }
+    set text [slurp $log]
+    if {[regexp -line {^.*(Error|ERROR|error:).*$} $text line]} {
+        error "held: ngspice reported an error on $dir/$deck: $line"
+    }
+    return $text
+}
+
+# Read a held run's printout: the delivered current, then each node's name followed by its
+#   levels at both ends of the window
+proc parse_held {text} {
+    set result [dict create nodes {}]
+    set net ""
+    set ends {}
+    foreach line [split $text \n] {
+        if {[regexp {^delivered = (\S*)$} $line -> value]} {
+            if {![string is double -strict $value]} { error "held: the delivered current is not a number: '$value'" }
+            dict set result delivered $value
+        } elseif {[regexp {^node (\S+)$} $line -> name]} {
+            set net $name
+            set ends {}
+            node_of_net $net
+        } elseif {[regexp {^level_(from|to) = (\S*)$} $line -> end value]} {
+            if {$net eq ""} { error "held: a level comes before any node name: '$line'" }
+            if {![string is double -strict $value]} {
+                error "held: node $net has a level that is not a number: '$line'"
+            }
+            dict set ends $end $value
+            if {[dict size $ends] == 2} {
+                dict set result nodes [node_of_net $net] [list [dict get $ends from] [dict get $ends to]]
+                set net ""
+            }
+        } elseif {[regexp {^(delivered|node|level_)} $line]} {
+            error "held: cannot read the line '$line'"
+        }
+    }
+    if {![dict exists $result delivered]} { error "held: the run printed no delivered current" }
+    set missing {}
+    foreach node $::inner_nodes {
+        if {![dict exists $result nodes $node]} { lappend missing $node }
+    }
+    if {[llength $missing]} { error "held: the run printed no levels of [join $missing {, }]" }
+    return $result
+}
+
+# Judge a held run
+#   A node falls when its fall over the window, on the whole inner capacitance, releases more
+#   charge per cycle than fall_share of the judged current: the load, or the delivered current
+#   where there is no load. The greatest fall, on the whole capacitance, is also taken off the
+#   delivered current, so that a margin over the load never rests on charge given up.
+proc judge_held {result iload window period} {
+    set delivered [dict get $result delivered]
+    set judged [expr {$iload > 0 ? $iload : max($delivered, 0.0)}]
+    set limit [expr {$::fall_share * $judged * $period * $window / $::branch_capacitance}]
+    set falling {}
+    set worst 0.0
+    dict for {node ends} [dict get $result nodes] {
+        lassign $ends from to
+        set fall [expr {$from - $to}]
+        if {$fall > $worst} { set worst $fall }
+        if {$fall > $limit} { lappend falling $node }
+    }
+    set release [expr {$::branch_capacitance * $worst / ($window * $period)}]
+    dict create inet [expr {$delivered - $iload - $release}] release $release limit $limit \
+        worst $worst falling $falling
+}
+
+# Read a parameter that signoff sets for the run
+proc signoff_value {name {default ""}} {
+    set key SIGNOFF_[string toupper $name]
+    if {[info exists ::env($key)] && $::env($key) ne ""} { return $::env($key) }
+    if {$default ne ""} { return $default }
+    error "held: $key is not set"
+}
+
+# Write the ladder start of pump.spice as levels: stage k's output at k vhold/6, the branch
+#   whose clock starts high at its stage output and the other a full swing below it
+proc ladder_levels {vhold vdd} {
+    set levels [dict create]
+    for {set k 1} {$k <= 6} {incr k} {
+        set level [expr {$k * $vhold / 6.0}]
+        if {$k < 6} { dict set levels n$k $level }
+        set low [expr {$level - $vdd}]
+        dict set levels xs$k.a [expr {$k % 2 ? $low : $level}]
+        dict set levels xs$k.b [expr {$k % 2 ? $level : $low}]
+    }
+    return $levels
+}
+
+# Run the held deck once from given levels, less a margin, and read its printout
+proc held_once {dir name levels margin vdd vhold drive counts header netlist flat} {
+    file mkdir $dir
+    set fh [open [file join $dir $name.start.spice] w]
+    puts $fh [start_lines $levels $margin $vhold $flat]
+    close $fh
+    set parameters [dict create vdd $vdd vstart $vhold drive $drive {*}$counts]
+    set deck [assemble_deck [file join $::bench_dir held.sp] $header $netlist $parameters $flat]
+    set fh [open [file join $dir $name.sp] w]
+    puts $fh [string map [list ".include start.spice" ".include $name.start.spice"] $deck]
+    close $fh
+    parse_held [run_spice $dir $name.sp]
+}
+
+# Run one held condition from its recorded levels and judge it
+proc held_run {dir name warm corner drive vdd vhold iload header netlist flat} {
+    set levels [warm_levels $warm $corner $drive $vdd $vhold]
+    set counts [run_counts $vdd]
+    set margin [expr {$::margin_share * $vdd}]
+    set result [held_once $dir $name $levels $margin $vdd $vhold $drive $counts $header $netlist $flat]
+    set verdict [judge_held $result $iload [dict get $counts window] 1e-6]
+    dict merge $result $verdict [dict create margin $margin]
+}
+
+# Print a held run's figures under a prefix
+proc print_held {prefix run} {
+    puts [format "%sinet_na = %.6g" $prefix [expr {1e9 * [dict get $run inet]}]]
+    puts [format "%sdelivered_na = %.6g" $prefix [expr {1e9 * [dict get $run delivered]}]]
+    puts [format "%srelease_na = %.6g" $prefix [expr {1e9 * [dict get $run release]}]]
+    puts [format "%sfall_uv = %.6g" $prefix [expr {1e6 * [dict get $run worst]}]]
+    puts [format "%sfall_limit_uv = %.6g" $prefix [expr {1e6 * [dict get $run limit]}]]
+    foreach node $::inner_nodes {
+        lassign [dict get $run nodes $node] from to
+        puts [format "%sfall_%s_uv = %.6g" $prefix [string map {. _} $node] [expr {1e6 * ($from - $to)}]]
+    }
+}
+
+# Say why a judged held run is not settled, or nothing
+proc unsettled_reason {run} {
+    if {![llength [dict get $run falling]]} { return "" }
+    format "inner nodes still falling over the window: %s (the greatest fall is %.3g uV, the limit %.3g uV)" \
+        [join [dict get $run falling] {, }] [expr {1e6 * [dict get $run worst]}] \
+        [expr {1e6 * [dict get $run limit]}]
+}
+
+# Output resistance from two held points on either side of the load current
+proc ro_from_points {vlow ilow vhigh ihigh iload} {
+    if {!($ilow > $iload && $ihigh < $iload)} {
+        error [format "held: the points at %.4f V and %.4f V deliver %.4g nA and %.4g nA, which do not lie on either side of %.4g nA" \
+            $vlow $vhigh [expr {1e9 * $ilow}] [expr {1e9 * $ihigh}] [expr {1e9 * $iload}]]
+    }
+    expr {($vhigh - $vlow) / ($ilow - $ihigh)}
+}
+
+# Warm one condition: rounds of long held runs, each from the last one's end levels
+#   Converged once the change of the last round, carried on at the ratio of the last two
+#   rounds, leaves less than a fifth of the start margin to go.
+proc warm_condition {dir name levels vdd vhold drive header netlist flat} {
+    set cycles [expr {$vdd >= 0.3 ? 1000 : 2000}]
+    set counts [dict create cycles $cycles window [expr {$cycles / 2}]]
+    set tolerance [expr {0.2 * $::margin_share * $vdd}]
+    set previous ""
+    for {set round 1} {$round <= 20} {incr round} {
+        set result [held_once $dir $name.$round $levels 0 $vdd $vhold $drive $counts $header $netlist $flat]
+        set next [dict create]
+        set change 0.0
+        foreach node $::inner_nodes {
+            set to [lindex [dict get $result nodes $node] 1]
+            dict set next $node $to
+            set change [expr {max($change, abs($to - [dict get $levels $node]))}]
+        }
+        set levels $next
+        set left [expr {$previous eq "" || $change >= $previous ? "inf" : $change * $change / ($previous - $change)}]
+        puts stderr [format "warm %s round %d: delivered %.4g nA, greatest change %.3g uV, about %s uV left" \
+            $name $round [expr {1e9 * [dict get $result delivered]}] [expr {1e6 * $change}] \
+            [expr {$left eq "inf" ? "an unknown" : [format %.3g [expr {1e6 * $left}]]}]]
+        if {$left ne "inf" && $left < $tolerance} {
+            return [dict create levels $levels delivered [dict get $result delivered]]
+        }
+        set previous $change
+    }
+    error "held: warm $name did not converge in 20 rounds"
+}
+
+# Write a recorded level line
+proc level_line {corner drive vdd vhold levels} {
+    set line [list level $corner $drive $vdd $vhold]
+    foreach node $::inner_nodes {
+        lappend line $node [format %.9f [dict get $levels $node]]
+    }
+    return $line
+}
+
+# Find the held level that delivers the load current, by secant steps of short warm runs
+proc find_load_point {dir levels vdd vhold drive iload header netlist flat} {
+    set points {}
+    set v $vhold
+    for {set step 1} {$step <= 8} {incr step} {
+        set warmed [warm_condition $dir search$step $levels $vdd $v $drive $header $netlist $flat]
+        set i [dict get $warmed delivered]
+        lappend points [list $v $i]
+        puts stderr [format "load point search: %.4f V delivers %.4g nA" $v [expr {1e9 * $i}]]
+        if {abs($i - $iload) < 0.02 * $iload} {
+            return [dict create vpp $v levels [dict get $warmed levels]]
+        }
+        if {[llength $points] == 1} {
+            set next [expr {$i > $iload ? $v + 0.1 : $v - 0.1}]
+        } else {
+            lassign [lindex $points end-1] v0 i0
+            set next [expr {$v + ($i - $iload) * ($v - $v0) / ($i0 - $i)}]
+        }
+        set levels [scaled_levels [dict get $warmed levels] $v $next]
+        set v $next
+    }
+    error "held: no held level within 2% of the load current was found in 8 steps"
+}
+
+# Scale levels to a new held level, every node in proportion
+proc scaled_levels {levels from to} {
+    set scaled [dict create]
+    dict for {node level} $levels {
+        dict set scaled $node [expr {$level * $to / $from}]
+    }
+    return $scaled
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set mode [lindex $argv 0]
+    if {[catch {
+        set dir [signoff_value dir]
+        set header [signoff_value header]
+        set netlist [signoff_value netlist]
+        set corner [signoff_value corner]
+        set vdd [signoff_value vdd]
+        set drive [signoff_value drive 0]
+        set flat [netlist_is_flat [slurp $netlist]]
+        switch -- $mode {
+            held {
+                set warm [read_warm [file join $::root netlist xc_pump.warm]]
+                set run [held_run $dir held $warm $corner $drive $vdd [signoff_value vstart] \
+                    [signoff_value iload 0] $header $netlist $flat]
+                print_held "" $run
+                set reason [unsettled_reason $run]
+                if {$reason ne ""} { error "held: $reason" }
+            }
+            load {
+                set iload [signoff_value iload 1e-7]
+                set parameters [dict create vstart [signoff_value vstart] iload $iload]
+                set fh [open [file join $dir load.sp] w]
+                puts $fh [assemble_deck [file join $::bench_dir load.sp] $header $netlist $parameters $flat]
+                close $fh
+                set text [run_spice $dir load.sp]
+                foreach {- name value} [regexp -all -inline -line {^(vpp|drift_mv) = (\S+)$} $text] {
+                    puts "$name = $value"
+                }
+
+                # Take the output resistance at the load current on the nominal pump only
+                #   A failure here is printed as ro_valid = 0 and leaves the load figures standing,
+                #   so that a planted fault is judged by them and not by a crash.
+                if {[signoff_value seed none] eq "none"} {
+                    if {[catch {
+                        set warm [read_warm [file join $::root netlist xc_pump.warm]]
+                        if {![dict exists $warm ro $corner]} { error "held: no output resistance points are recorded for $corner" }
+                        lassign [dict get $warm ro $corner] vlow vhigh
+                        set low [held_run $dir ro_low $warm $corner 0 $vdd $vlow $iload $header $netlist $flat]
+                        set high [held_run $dir ro_high $warm $corner 0 $vdd $vhigh $iload $header $netlist $flat]
+                        print_held ro_low_ $low
+                        print_held ro_high_ $high
+                        foreach run [list $low $high] {
+                            set reason [unsettled_reason $run]
+                            if {$reason ne ""} { error "held: an output resistance point: $reason" }
+                        }
+                        set ro [ro_from_points $vlow [dict get $low delivered] $vhigh [dict get $high delivered] $iload]
+                        puts [format "ro_mohm = %.6g" [expr {$ro / 1e6}]]
+                    } message]} {
+                        puts stderr $message
+                        puts "ro_valid = 0"
+                    } else {
+                        puts "ro_valid = 1"
+                    }
+                }
+            }
+            warm {
+                set vhold [signoff_value vstart]
+                set levels [ladder_levels $vhold $vdd]
+                set lines {}
+                if {[signoff_value ro 0]} {
+                    set iload [signoff_value iload 1e-7]
+                    set point [find_load_point $dir $levels $vdd $vhold $drive $iload $header $netlist $flat]
+                    set v100 [dict get $point vpp]
+                    set vlow [format %.4f [expr {$v100 - 0.05}]]
+                    set vhigh [format %.4f [expr {$v100 + 0.05}]]
+                    foreach v [list $vlow $vhigh] name {low high} {
+                        set start [scaled_levels [dict get $point levels] $v100 $v]
+                        set warmed [warm_condition $dir $name $start $vdd $v $drive $header $netlist $flat]
+                        lappend lines [level_line $corner $drive $vdd $v [dict get $warmed levels]]
+                        puts [format "${name}_delivered_na = %.6g" [expr {1e9 * [dict get $warmed delivered]}]]
+                    }
+                    lappend lines [list ro $corner $vlow $vhigh]
+                    puts [format "v100 = %.6g" $v100]
+                } else {
+                    set warmed [warm_condition $dir warm $levels $vdd $vhold $drive $header $netlist $flat]
+                    lappend lines [level_line $corner $drive $vdd $vhold [dict get $warmed levels]]
+                    puts [format "delivered_na = %.6g" [expr {1e9 * [dict get $warmed delivered]}]]
+                }
+                set fh [open [file join $dir warm.txt] w]
+                puts $fh [join $lines \n]
+                close $fh
+            }
+            default { error "held: unknown mode '$mode' (held, load or warm)" }
+        }
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,217 @@
+# Held-output bench tests
+
+source [file join [file dirname [info script]] common.tcl]
+source bench/held.tcl
+
+set dir [scratch held]
+
+# Write a held printout: the delivered current, then every node with its two levels
+proc printout {delivered {levels {}} {skip {}}} {
+    set lines [list "delivered = $delivered"]
+    foreach node $::inner_nodes {
+        if {$node in $skip} { continue }
+        set ends [expr {[dict exists $levels $node] ? [dict get $levels $node] : {0.5 0.5}}]
+        lappend lines "node [net_name $node 1]" "level_from = [lindex $ends 0]" "level_to = [lindex $ends 1]"
+    }
+    join $lines \n
+}
+
+# Fall limit over a window of 50 cycles for a judged current of 100 nA
+#   0.1 x 100 nA x 1 us x 50 / 66 pF = 7.576 mV
+set limit_100n [expr {0.1 * 100e-9 * 1e-6 * 50 / 66e-12}]
+
+# Judgement of the falling test
+
+test held-limit-hand {the fall limit is a tenth of the load's charge per cycle on 66 pF} -body {
+    set verdict [judge_held [parse_held [printout 1.2e-7]] 1e-7 50 1e-6]
+    format %.1f [expr {1e6 * [dict get $verdict limit]}]
+} -result 7575.8
+
+# Release taken off the margin
+#   A fall of 1 mV over 50 cycles on 66 pF gives up 1.32 fC a cycle, 1.32 nA, so 120 nA
+#   delivered over a 100 nA load leaves 18.68 nA.
+test held-release-hand {the greatest fall is taken off the delivered current} -body {
+    set levels [dict create xs2.a {0.5 0.4995} n4 {0.5 0.499}]
+    set verdict [judge_held [parse_held [printout 1.2e-7 $levels]] 1e-7 50 1e-6]
+    list [format %.2f [expr {1e9 * [dict get $verdict release]}]] [format %.2f [expr {1e9 * [dict get $verdict inet]}]]
+} -result {1.32 18.68}
+
+test held-fall-just-past {a node falling just past the limit is refused} -body {
+    set levels [dict create xs3.a [list 0.5 [expr {0.5 - 1.01 * $limit_100n}]]]
+    dict get [judge_held [parse_held [printout 1.2e-7 $levels]] 1e-7 50 1e-6] falling
+} -result xs3.a
+
+test held-fall-just-inside {a node falling just inside the limit is accepted} -body {
+    set levels [dict create xs3.a [list 0.5 [expr {0.5 - 0.99 * $limit_100n}]]]
+    dict get [judge_held [parse_held [printout 1.2e-7 $levels]] 1e-7 50 1e-6] falling
+} -result {}
+
+test held-rising-accepted {nodes that rise are not falling} -body {
+    set levels [dict create n1 {0.2 0.3} xs6.b {1.1 1.2}]
+    dict get [judge_held [parse_held [printout 1.2e-7 $levels]] 1e-7 50 1e-6] falling
+} -result {}
+
+test held-worst-either-order {the greatest fall is found in either order of the nodes} -body {
+    set first [dict create n1 {0.5 0.499990} n5 {0.5 0.499980}]
+    set second [dict create n1 {0.5 0.499980} n5 {0.5 0.499990}]
+    lmap levels [list $first $second] {
+        format %.1f [expr {1e6 * [dict get [judge_held [parse_held [printout 1.2e-7 $levels]] 1e-7 50 1e-6] worst]}]
+    }
+} -result {20.0 20.0}
+
+test held-no-load-limit {with no load the limit follows the delivered current} -body {
+    set verdict [judge_held [parse_held [printout 2e-10]] 0 100 1e-6]
+    format %.4f [expr {1e6 * [dict get $verdict limit]}]
+} -result 30.3030
+
+test held-no-load-negative {with no load and a negative current any fall is refused} -body {
+    set levels [dict create n2 {0.5 0.4999999}]
+    dict get [judge_held [parse_held [printout -1e-12 $levels]] 0 100 1e-6] falling
+} -result n2
+
+# Current less the load
+
+test held-current-just-below {a current just below the load gives a negative margin} -body {
+    set verdict [judge_held [parse_held [printout 0.999e-7]] 1e-7 50 1e-6]
+    expr {[dict get $verdict inet] < 0}
+} -result 1
+
+test held-current-just-above {a current just above the load gives a positive margin} -body {
+    set verdict [judge_held [parse_held [printout 1.001e-7]] 1e-7 50 1e-6]
+    expr {[dict get $verdict inet] > 0}
+} -result 1
+
+# Printout
+
+test held-printout-missing-node {a printout that leaves a node out fails} -body {
+    parse_held [printout 1e-7 {} {xs4.b}]
+} -returnCodes error -result "held: the run printed no levels of xs4.b"
+
+test held-printout-no-current {a printout with no delivered current fails} -body {
+    parse_held [join [lrange [split [printout 1e-7] \n] 1 end] \n]
+} -returnCodes error -result "held: the run printed no delivered current"
+
+test held-printout-garbled-level {a level that is not a number fails} -body {
+    parse_held [string map {"node xdut.n3\nlevel_from = 0.5" "node xdut.n3\nlevel_from = 0.5e"} [printout 1e-7]]
+} -returnCodes error -result "held: node xdut.n3 has a level that is not a number: 'level_from = 0.5e'"
+
+test held-printout-cut-short {a printout cut off after a node's first level fails} -body {
+    set text [printout 1e-7]
+    parse_held [string range $text 0 [expr {[string first "level_to = 0.5\nnode xdut.xs6_b" $text] - 1}]]
+} -returnCodes error -result "held: the run printed no levels of xs6.a, xs6.b"
+
+test held-printout-garbled-current {a delivered current that is not a number fails} -body {
+    parse_held [string map {"delivered = 1e-7" "delivered = "} [printout 1e-7]]
+} -returnCodes error -result "held: the delivered current is not a number: ''"
+
+test held-printout-unknown-node {a node that is not an inner node of the pump fails} -body {
+    parse_held "[printout 1e-7]\nnode xdut.x9"
+} -returnCodes error -result "held: 'xdut.x9' is not an inner node of the pump"
+
+test held-printout-both-netlists {node names of the flat and the hierarchical netlist read alike} -body {
+    list [node_of_net xdut.xs2_b] [node_of_net xdut.xs2.b] [node_of_net xdut.n5]
+} -result {xs2.b xs2.b n5}
+
+# Output resistance points
+
+test held-ro-hand {Ro is the chord of the two points} -body {
+    format %.4f [expr {[ro_from_points 1.75 1.05e-7 1.85 0.95e-7 1e-7] / 1e6}]
+} -result 10.0000
+
+test held-ro-same-side {two points on the same side of the load fail} -body {
+    ro_from_points 1.75 1.05e-7 1.85 1.01e-7 1e-7
+} -returnCodes error -match glob -result "*do not lie on either side of 100 nA"
+
+test held-ro-swapped {points whose currents are in the wrong order fail} -body {
+    ro_from_points 1.75 0.95e-7 1.85 1.05e-7 1e-7
+} -returnCodes error -match glob -result "*do not lie on either side of 100 nA"
+
+# Recorded levels
+
+proc write_warm {name text} {
+    set path [file join $::dir $name]
+    set fh [open $path w]
+    puts $fh $text
+    close $fh
+    return $path
+}
+
+proc level_text {corner vhold {drop {}}} {
+    set line [list level $corner 0 0.4 $vhold]
+    foreach node $::inner_nodes {
+        if {$node eq $drop} { continue }
+        lappend line $node 0.5
+    }
+    return $line
+}
+
+test held-warm-reads {recorded levels are found by their condition} -body {
+    set path [write_warm good.warm "netlist abc\n[level_text tt 1.6]\nro tt 2.15 2.25"]
+    set warm [read_warm $path]
+    list [dict get [warm_levels $warm tt 0 0.40 1.60] xs6.b] [dict get $warm ro tt]
+} -result {0.5 {2.15 2.25}}
+
+test held-warm-missing-condition {a condition with no recorded levels fails} -body {
+    set warm [read_warm [write_warm good.warm "netlist abc\n[level_text tt 1.6]"]]
+    warm_levels $warm ss_cold 0 0.4 1.6
+} -returnCodes error -match glob -result "held: no levels are recorded for ss_cold, *"
+
+test held-warm-missing-node {a level line that leaves a node out fails} -body {
+    read_warm [write_warm drop.warm "netlist abc\n[level_text tt 1.6 xs1.a]"]
+} -returnCodes error -match glob -result "*does not give every inner node once"
+
+test held-warm-garbled {a level that is not a number fails} -body {
+    read_warm [write_warm garbled.warm "netlist abc\n[string map {0.5 x} [level_text tt 1.6]]"]
+} -returnCodes error -match glob -result "*has a value that is not a number"
+
+test held-warm-no-digest {a file with no netlist digest fails} -body {
+    read_warm [write_warm nodigest.warm [level_text tt 1.6]]
+} -returnCodes error -match glob -result "*names no netlist digest"
+
+test held-warm-missing-file {a missing file fails} -body {
+    read_warm [file join $dir absent.warm]
+} -returnCodes error -match glob -result "held: cannot read the recorded levels *absent.warm"
+
+test held-warm-ro-order {output resistance points in the wrong order fail} -body {
+    read_warm [write_warm ro.warm "netlist abc\nro tt 2.25 2.15"]
+} -returnCodes error -match glob -result "*gives a low point that is not below the high one"
+
+# Start levels
+
+test held-start-below {every inner node starts a margin below its recorded level} -body {
+    set levels [ladder_levels 1.6 0.4]
+    set high {}
+    foreach line [lrange [split [start_lines $levels 0.004 1.6 1] \n] 1 end] {
+        regexp {^\.ic v\(xdut\.(\S+)\)=(\S+)$} $line -> net value
+        set node [node_of_net xdut.$net]
+        if {$value > [dict get $levels $node] - 0.004 + 1e-6} { lappend high $node }
+    }
+    list [llength [split [start_lines $levels 0.004 1.6 1] \n]] $high
+} -result {18 {}}
+
+test held-warm-netlist {the recorded levels were made from the pump's present netlist} -body {
+    set warm [read_warm netlist/xc_pump.warm]
+    expr {[dict get $warm netlist] eq [netlist_digest build/extracted/xc_pump.spice]}
+} -result 1
+
+# Load bench at another current
+
+source bench/load_at.tcl
+
+test held-load-at-reads {the load figures of every corner are read from the printout} -body {
+    load_figures "load tt vstart=1.6 iload=1.1e-07: vpp=2.19, drift_mv=3.1\nload ss_cold vstart=1.6 iload=1.1e-07: drift_mv=9, vpp=1.67"
+} -result {tt 2.19 ss_cold 1.67}
+
+test held-load-at-no-vpp {a run that printed no vpp fails} -body {
+    load_figures "load tt vstart=1.6 iload=1.1e-07: drift_mv=3.1, ro_vpp=2"
+} -returnCodes error -result "load_at.tcl: the run at tt printed no vpp: load tt vstart=1.6 iload=1.1e-07: drift_mv=3.1, ro_vpp=2"
+
+test held-load-at-garbled {a vpp that is not a number fails} -body {
+    load_figures "load tt vstart=1.6: vpp=2.1x9"
+} -returnCodes error -result "load_at.tcl: the vpp of tt is not a number: 2.1x9"
+
+test held-load-at-empty {a printout with no load run fails} -body {
+    load_figures "Not a sign-off."
+} -returnCodes error -result "load_at.tcl: the printout holds no load run"
+
+cleanupTests
