@@ -84,12 +84,11 @@ check-rings: gds
 	    $(PYTHON) layout/check_wells_rings.py build/gds/$$cell.gds $$rings || exit 1; \
 	done
 
-# Run sign-off on every configuration and print its run time
+# Run sign-off on every configuration and print its run and processor time
 signoff: layout
 	@for config in $(CONFIGS); do \
-	    start=$$(date +%s); \
-	    signoff run $$config || exit 1; \
-	    echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	    /usr/bin/time -f "signoff run $$config took %e s, and %U s user and %S s system processor time" \
+	        signoff run $$config || exit 1; \
 	done
 
 clean:

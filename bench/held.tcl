@@ -309,32 +309,45 @@ proc ro_from_points {vlow ilow vhigh ihigh iload} {
 
 # Warm one condition: rounds of long held runs, each from the last one's end levels
 #   Converged once the change of the last round, carried on at the ratio of the last two
-#   rounds, leaves less than a fifth of the start margin to go.
+#   rounds, leaves less than a fifth of the start margin to go. Where one slow mode leads
+#   (a ratio of 0.3 to 0.95), every node is carried on along its last change by nine tenths
+#   of that remainder, and the rounds go on from there.
 proc warm_condition {dir name levels vdd vhold drive header netlist flat} {
     set cycles [expr {$vdd >= 0.3 ? 1000 : 2000}]
     set counts [dict create cycles $cycles window [expr {$cycles / 2}]]
     set tolerance [expr {0.2 * $::margin_share * $vdd}]
     set previous ""
-    for {set round 1} {$round <= 20} {incr round} {
+    for {set round 1} {$round <= 30} {incr round} {
         set result [held_once $dir $name.$round $levels 0 $vdd $vhold $drive $counts $header $netlist $flat]
         set next [dict create]
+        set steps [dict create]
         set change 0.0
         foreach node $::inner_nodes {
             set to [lindex [dict get $result nodes $node] 1]
             dict set next $node $to
+            dict set steps $node [expr {$to - [dict get $levels $node]}]
             set change [expr {max($change, abs($to - [dict get $levels $node]))}]
         }
         set levels $next
-        set left [expr {$previous eq "" || $change >= $previous ? "inf" : $change * $change / ($previous - $change)}]
+        set ratio [expr {$previous eq "" || $previous == 0 ? "" : $change / $previous}]
+        set left [expr {$ratio eq "" || $ratio >= 1 ? "" : $change * $ratio / (1 - $ratio)}]
         puts stderr [format "warm %s round %d: delivered %.4g nA, greatest change %.3g uV, about %s uV left" \
             $name $round [expr {1e9 * [dict get $result delivered]}] [expr {1e6 * $change}] \
-            [expr {$left eq "inf" ? "an unknown" : [format %.3g [expr {1e6 * $left}]]}]]
-        if {$left ne "inf" && $left < $tolerance} {
+            [expr {$left eq "" ? "an unknown" : [format %.3g [expr {1e6 * $left}]]}]]
+        if {$left ne "" && $left < $tolerance} {
             return [dict create levels $levels delivered [dict get $result delivered]]
         }
         set previous $change
+        if {$ratio ne "" && $ratio > 0.3 && $ratio < 0.95} {
+            set carry [expr {0.9 * $ratio / (1 - $ratio)}]
+            dict for {node step} $steps {
+                dict set levels $node [expr {[dict get $levels $node] + $carry * $step}]
+            }
+            set previous ""
+            puts stderr [format "warm %s: carried every node on by %.2f of its last change" $name $carry]
+        }
     }
-    error "held: warm $name did not converge in 20 rounds"
+    error "held: warm $name did not converge in 30 rounds"
 }
 
 # Write a recorded level line
@@ -346,28 +359,42 @@ proc level_line {corner drive vdd vhold levels} {
     return $line
 }
 
-# Find the held level that delivers the load current, by secant steps of short warm runs
+# Find the held level that delivers the load current
+#   Steps of 0.2 V find a bracket, and false position with the Illinois halving closes it.
 proc find_load_point {dir levels vdd vhold drive iload header netlist flat} {
-    set points {}
     set v $vhold
-    for {set step 1} {$step <= 8} {incr step} {
+    set above {}
+    set below {}
+    set kept ""
+    for {set step 1} {$step <= 10} {incr step} {
         set warmed [warm_condition $dir search$step $levels $vdd $v $drive $header $netlist $flat]
         set i [dict get $warmed delivered]
-        lappend points [list $v $i]
         puts stderr [format "load point search: %.4f V delivers %.4g nA" $v [expr {1e9 * $i}]]
         if {abs($i - $iload) < 0.02 * $iload} {
             return [dict create vpp $v levels [dict get $warmed levels]]
         }
-        if {[llength $points] == 1} {
-            set next [expr {$i > $iload ? $v + 0.1 : $v - 0.1}]
+        if {$i > $iload} {
+            if {$kept eq "above" && $below ne ""} { lset below 1 [expr {$iload + ([lindex $below 1] - $iload) / 2.0}] }
+            set above [list $v $i]
+            set kept above
         } else {
-            lassign [lindex $points end-1] v0 i0
-            set next [expr {$v + ($i - $iload) * ($v - $v0) / ($i0 - $i)}]
+            if {$kept eq "below" && $above ne ""} { lset above 1 [expr {$iload + ([lindex $above 1] - $iload) / 2.0}] }
+            set below [list $v $i]
+            set kept below
+        }
+        if {$above eq ""} {
+            set next [expr {$v - 0.2}]
+        } elseif {$below eq ""} {
+            set next [expr {$v + 0.2}]
+        } else {
+            lassign $above va ia
+            lassign $below vb ib
+            set next [expr {$va + ($ia - $iload) * ($vb - $va) / ($ia - $ib)}]
         }
         set levels [scaled_levels [dict get $warmed levels] $v $next]
         set v $next
     }
-    error "held: no held level within 2% of the load current was found in 8 steps"
+    error "held: no held level within 2% of the load current was found in 10 steps"
 }
 
 # Scale levels to a new held level, every node in proportion

@@ -45,14 +45,16 @@ while k < levels
   let k = k + 1
 end
 
-* Short-circuit current, output resistance about 1.6 V and 2.1 V, and Voc = Ro Isc
+* Short-circuit current, output resistance about 1.6 V and 2.1 V, and the linear intercept
+*   The intercept is Ro times Isc, the reference's open-circuit voltage. The curve is not
+*   straight, so it is not the level at which the pump delivers nothing.
 let isc_na = 1e9 * ilevel[0]
 let ro_mohm = (1.7 - 1.5) / (ilevel[4] - ilevel[6]) / 1e6
 let ro_top_mohm = (2.2 - 2.0) / (ilevel[8] - ilevel[9]) / 1e6
-let voc = ro_mohm * 1e6 * ilevel[0]
+let voc_intercept = ro_mohm * 1e6 * ilevel[0]
 echo "isc_na = $&isc_na"
 echo "ro_mohm = $&ro_mohm"
-echo "voc = $&voc"
+echo "voc_intercept = $&voc_intercept"
 echo "ro_top_mohm = $&ro_top_mohm"
 .endc
 .end

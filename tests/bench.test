@@ -32,34 +32,100 @@ proc node_share {node vstart} {
     error "no share is defined for node $node"
 }
 
+# Read the parameters that a deck gives the included clocks and start
+proc deck_start {path} {
+    if {![regexp -line {^\.include \$ROOT/bench/pump\.spice$} [slurp $path]]} {
+        error "$path does not include bench/pump.spice"
+    }
+    if {![regexp -line {^\.param amplitude = (\S+) drive = (\d) start = ([01]) top = (\S+)} [slurp $path] \
+            -> amplitude drive start top]} {
+        error "$path gives the included start no amplitude, drive, start and top"
+    }
+    dict create amplitude $amplitude drive $drive start $start top $top
+}
+
+# Evaluate the start of a deck: the included ladder with the deck's parameters, and its own .ic
+proc start_levels {path vstart vdd} {
+    set levels {}
+    if {[regexp -line {^\.include \$ROOT/bench/pump\.spice$} [slurp $path]]} {
+        set start [deck_start $path]
+        set top [start_level [dict get $start top] $vstart $vdd]
+        set amplitude [start_level [dict get $start amplitude] $vstart $vdd]
+        set ladder [expr {[dict get $start start] == 1 ? $top / 6.0 : 0.0}]
+        set swing [expr {[dict get $start start] == 1 ? $amplitude : 0.0}]
+        foreach {node value} [deck_ics bench/pump.spice] {
+            set value [string map [list ladder $ladder swing $swing] [string trim $value "{}"]]
+            lappend levels $node [expr $value]
+        }
+    }
+    foreach {node value} [deck_ics $path] {
+        lappend levels $node [start_level $value $vstart $vdd]
+    }
+    return $levels
+}
+
 # Check a deck's starting levels: return the nodes that start above their share
 proc nodes_above_share {path vstart vdd} {
     set high {}
-    foreach {node value} [deck_ics $path] {
-        set level [start_level $value $vstart $vdd]
+    foreach {node level} [start_levels $path $vstart $vdd] {
         if {$level > [node_share $node $vstart] + 1e-9} { lappend high $node }
     }
     return $high
 }
 
 # Every stage output, VPP where the bench does not hold it, and both branches of each stage
-foreach {bench nodes} {load 18 open 18 sine 18 stopped 17} {
+foreach {bench nodes} {load 18 open 18 sine 18} {
     test bench-start-$bench "the $bench bench starts no node above its share of vstart" -body {
         set result {}
         foreach {vstart vdd} {1.6 0.4 0.7 0.2 0.1 0.05} {
             lappend result [nodes_above_share bench/$bench.sp $vstart $vdd]
         }
-        list [expr {[llength [deck_ics bench/$bench.sp]] / 2}] [lsort -unique $result]
-    } -result [list $nodes {{}}]
+        list [expr {[llength [start_levels bench/$bench.sp 1.6 0.4]] / 2}] [lsort -unique $result] \
+            [dict get [deck_start bench/$bench.sp] top]
+    } -result [list $nodes {{}} {{vstart}}]
 }
 
-test bench-start-sweep {the sweep bench starts every branch at or below 0 V} -body {
-    set high {}
-    foreach {node value} [deck_ics bench/sweep.sp] {
-        if {[start_level $value 0 0.4] > 1e-9} { lappend high $node }
+test bench-start-startup {the start-up bench starts every node at 0 V} -body {
+    lsort -unique [dict values [start_levels bench/startup.sp 1.6 0.4]]
+} -result 0.0
+
+# Read every .nodeset value of a deck as node and expression, continuation lines joined
+proc deck_nodesets {path} {
+    set text [string map {"\n+" " "} [slurp $path]]
+    set guesses {}
+    foreach line [split $text \n] {
+        if {![string match ".nodeset *" $line]} { continue }
+        foreach {- node value} [regexp -all -inline {v\(([^)]+)\)=(\S+)} $line] {
+            lappend guesses $node $value
+        }
     }
-    set high
-} -result {}
+    return $guesses
+}
+
+# Check the guess that steers the stopped bench: every stage output and both branches
+test bench-start-stopped {the stopped bench steers no node above its share of vhold} -body {
+    set high {}
+    foreach {node value} [deck_nodesets bench/stopped.sp] {
+        if {[start_level $value 1.6 0.4] > [node_share $node 1.6] + 1e-9} { lappend high $node }
+    }
+    list [expr {[llength [deck_nodesets bench/stopped.sp]] / 2}] $high
+} -result {17 {}}
+
+test bench-start-sweep {the sweep bench starts every node at or below 0 V} -body {
+    set high {}
+    foreach {node level} [start_levels bench/sweep.sp 0 0.4] {
+        if {$level > 1e-9} { lappend high $node }
+    }
+    list [expr {[llength [start_levels bench/sweep.sp 0 0.4]] / 2}] $high
+} -result {18 {}}
+
+test bench-start-no-include {a deck that does not include the clocks and start fails} -body {
+    set path [file join $dir bare.sp]
+    set fh [open $path w]
+    puts $fh "bare deck\n.param amplitude = {vdd} drive = 0 start = 1 top = {vstart}"
+    close $fh
+    deck_start $path
+} -returnCodes error -match glob -result "*bare.sp does not include bench/pump.spice"
 
 test bench-start-catches-high {the start check finds a branch started above its share} -body {
     set path [file join $dir high.sp]
@@ -68,6 +134,15 @@ test bench-start-catches-high {the start check finds a branch started above its 
     close $fh
     nodes_above_share $path 1.6 0.4
 } -result {xdut.xs6.a}
+
+test bench-start-catches-top {the start check finds an included ladder started above vstart} -body {
+    set path [file join $dir top.sp]
+    set fh [open $path w]
+    puts $fh "high ladder\n.param amplitude = {vdd} drive = 0 start = 1 top = {vstart+0.1}"
+    puts $fh {.include $ROOT/bench/pump.spice}
+    close $fh
+    llength [nodes_above_share $path 1.6 0.4]
+} -result 12
 
 test bench-start-catches-ladder {the start check finds a stage output above its share} -body {
     set path [file join $dir ladder.sp]
@@ -171,12 +246,18 @@ test bench-leak-hand {the stopped leakage matches one off PMOS at tt} -body {
 } -match glob -result {1 *}
 
 # Latching of the stopped bench
-#   The leakage is only the latched figure once a and b of each stage have parted. At ss_cold
-#   the latch regenerates slowly and the bench's 36 cycles after the stop are not enough, so the
-#   case stays as a listed miss.
-test bench-stopped-latched-ss-cold {the stopped bench has latched at ss_cold} -body {
-    set latch [dict get [bench_figures stopped ss_cold] latch_mv]
-    list [expr {abs($latch) > 50}] [format "latch %.1f mV" $latch]
-} -match glob -result {1 *}
+#   The leakage is only the latched figure once a and b of each stage have parted. The bench
+#   steers its DC solution to the latched state, and prints its leakage only when every stage has
+#   latched. A stage left on the metastable point a = b shows a least latch of a few millivolts.
+foreach corner {tt ss_cold ff_hot} {
+    test bench-stopped-latched-[string map {_ -} $corner] \
+            "the stopped bench has latched in every stage at $corner" -body {
+        set figures [bench_figures stopped $corner]
+        set latch [dict get $figures latch_mv]
+        set least [dict get $figures least_latch_mv]
+        list [expr {abs($latch) > 50 && $least > 50}] [dict exists $figures ileak_na] \
+            [format "latch %.1f mV, least %.1f mV" $latch $least]
+    } -match glob -result {1 1 *}
+}
 
 cleanupTests

@@ -214,4 +214,75 @@ test held-load-at-empty {a printout with no load run fails} -body {
     load_figures "Not a sign-off."
 } -returnCodes error -result "load_at.tcl: the printout holds no load run"
 
+# Search for the load point, on a made-up pump curve in place of the warm runs
+
+proc search_on_curve {curve vstart} {
+    rename warm_condition real_warm_condition
+    proc warm_condition {dir name levels vdd vhold drive header netlist flat} "[list apply [list v $curve]] \$vhold"
+    set status [catch {find_load_point $::dir [ladder_levels $vstart 0.4] 0.4 $vstart 0 1e-7 h n 1} result]
+    rename warm_condition {}
+    rename real_warm_condition warm_condition
+    if {$status} { error $result }
+    format %.3f [dict get $result vpp]
+}
+
+# A pump of 2.28 V open circuit and 0.55 MOhm with a bent top, 100 nA at 2.2145 V
+set steep {
+    set i [expr {(2.28 - $v) / 0.55e6 - 0.05e-6 * (($v - 1.6) ** 2)}]
+    dict create levels [ladder_levels $v 0.4] delivered $i
+}
+# A weak pump of 383 nA short circuit and 6.4 MOhm, 100 nA at 1.8199 V
+set weak {
+    set i [expr {383e-9 - 155.5e-9 * $v}]
+    dict create levels [ladder_levels $v 0.4] delivered $i
+}
+
+# Each found level delivers within 2 nA of 100 nA: within 5 mV at 0.55 MOhm, 13 mV at 6.4 MOhm
+test held-search-steep {the search finds the load point above its start on a steep curve} -body {
+    expr {abs([search_on_curve $steep 1.6] - 2.2145) < 0.005}
+} -result 1
+
+test held-search-from-above {the search finds the load point below its start} -body {
+    expr {abs([search_on_curve $weak 2.5] - 1.8199) < 0.013}
+} -result 1
+
+test held-search-never {a curve that never reaches the load fails} -body {
+    search_on_curve {dict create levels [ladder_levels $v 0.4] delivered 5e-8} 1.6
+} -returnCodes error -result "held: no held level within 2% of the load current was found in 10 steps"
+
+# Held runs on the extracted pump at ss_cold and 200 mV, where the pump settles slowest
+#   The kit header is the model runs' own (model/corners.tcl), not signoff's.
+
+source model/corners.tcl
+
+proc held_header {corner vdd} {
+    set path [file join $::dir header_$corner.spice]
+    set fh [open $path w]
+    puts $fh [kit_header $corner]
+    puts $fh ".param vdd = $vdd"
+    close $fh
+    return $path
+}
+
+proc held_at_ss_cold {name plant} {
+    set warm [read_warm netlist/xc_pump.warm]
+    set key [condition_key ss_cold 0 0.2 0.7]
+    set levels [dict get $warm levels $key]
+    dict for {node level} $levels { dict set levels $node [expr {$level + $plant}] }
+    dict set warm levels $key $levels
+    held_run [file join $::dir $name] $name $warm ss_cold 0 0.2 0.7 0 [held_header ss_cold 0.2] \
+        [file normalize build/extracted/xc_pump.spice] 1
+}
+
+test held-refuses-charged-start {a start 20 mV above the recorded levels is refused as still falling} -body {
+    set run [held_at_ss_cold charged 0.02]
+    list [expr {[unsettled_reason $run] ne ""}] [format "greatest fall %.3g uV against %.3g uV" \
+        [expr {1e6 * [dict get $run worst]}] [expr {1e6 * [dict get $run limit]}]]
+} -match glob -result {1 *}
+
+test held-accepts-recorded-start {the recorded start less its margin is accepted} -body {
+    set run [held_at_ss_cold recorded 0]
+    list [unsettled_reason $run] [expr {[dict get $run inet] > 0}]
+} -result {{} 1}
+
 cleanupTests
