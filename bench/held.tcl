@@ -16,7 +16,7 @@ set ::branch_capacitance 66e-12
 set ::fall_share 0.1
 
 # Start below the recorded levels by this share of the clock amplitude
-set ::margin_share 0.01
+set ::margin_share 0.0025
 
 # Cycles of a run and of its averaging window, by clock amplitude
 #   At 200 mV and below the pump carries picoamperes at ss_cold and its nodes move slowly.
@@ -253,18 +253,23 @@ proc ladder_levels {vhold vdd} {
     return $levels
 }
 
-# Run the held deck once from given levels, less a margin, and read its printout
-proc held_once {dir name levels margin vdd vhold drive counts header netlist flat} {
+# Run a bench deck from given levels, less a margin, and return its printout
+proc run_from_levels {dir name body levels margin vhold parameters header netlist flat} {
     file mkdir $dir
     set fh [open [file join $dir $name.start.spice] w]
     puts $fh [start_lines $levels $margin $vhold $flat]
     close $fh
-    set parameters [dict create vdd $vdd vstart $vhold drive $drive {*}$counts]
-    set deck [assemble_deck [file join $::bench_dir held.sp] $header $netlist $parameters $flat]
+    set deck [assemble_deck [file join $::bench_dir $body] $header $netlist $parameters $flat]
     set fh [open [file join $dir $name.sp] w]
     puts $fh [string map [list ".include start.spice" ".include $name.start.spice"] $deck]
     close $fh
-    parse_held [run_spice $dir $name.sp]
+    run_spice $dir $name.sp
+}
+
+# Run the held deck once from given levels, less a margin, and read its printout
+proc held_once {dir name levels margin vdd vhold drive counts header netlist flat} {
+    set parameters [dict create vdd $vdd vstart $vhold drive $drive {*}$counts]
+    parse_held [run_from_levels $dir $name held.sp $levels $margin $vhold $parameters $header $netlist $flat]
 }
 
 # Run one held condition from its recorded levels and judge it
@@ -425,34 +430,36 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 set reason [unsettled_reason $run]
                 if {$reason ne ""} { error "held: $reason" }
             }
-            load {
+            load - open - sine {
+                set drive [expr {$mode eq "sine" ? 1 : 0}]
+                set vstart [signoff_value vstart]
                 set iload [signoff_value iload 1e-7]
-                set parameters [dict create vstart [signoff_value vstart] iload $iload]
-                set fh [open [file join $dir load.sp] w]
-                puts $fh [assemble_deck [file join $::bench_dir load.sp] $header $netlist $parameters $flat]
-                close $fh
-                set text [run_spice $dir load.sp]
-                foreach {- name value} [regexp -all -inline -line {^(vpp|drift_mv) = (\S+)$} $text] {
+                set parameters [dict create vdd $vdd vstart $vstart]
+                if {$mode ne "open"} { dict set parameters iload $iload }
+                set warm [read_warm [file join $::root netlist xc_pump.warm]]
+                set levels [warm_levels $warm $corner $drive $vdd $vstart]
+                set text [run_from_levels $dir $mode $mode.sp $levels [expr {$::margin_share * $vdd}] \
+                    $vstart $parameters $header $netlist $flat]
+                foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
                     puts "$name = $value"
                 }
 
                 # Take the output resistance at the load current on the nominal pump only
                 #   A failure here is printed as ro_valid = 0 and leaves the load figures standing,
                 #   so that a planted fault is judged by them and not by a crash.
-                if {[signoff_value seed none] eq "none"} {
+                if {$mode eq "load" && [signoff_value seed none] eq "none"} {
                     if {[catch {
-                        set warm [read_warm [file join $::root netlist xc_pump.warm]]
                         if {![dict exists $warm ro $corner]} { error "held: no output resistance points are recorded for $corner" }
                         lassign [dict get $warm ro $corner] vlow vhigh
-                        set low [held_run $dir ro_low $warm $corner 0 $vdd $vlow $iload $header $netlist $flat]
-                        set high [held_run $dir ro_high $warm $corner 0 $vdd $vhigh $iload $header $netlist $flat]
+                        set low [held_run $dir ro_low $warm $corner 0 $vdd $vlow 1e-7 $header $netlist $flat]
+                        set high [held_run $dir ro_high $warm $corner 0 $vdd $vhigh 1e-7 $header $netlist $flat]
                         print_held ro_low_ $low
                         print_held ro_high_ $high
                         foreach run [list $low $high] {
                             set reason [unsettled_reason $run]
                             if {$reason ne ""} { error "held: an output resistance point: $reason" }
                         }
-                        set ro [ro_from_points $vlow [dict get $low delivered] $vhigh [dict get $high delivered] $iload]
+                        set ro [ro_from_points $vlow [dict get $low delivered] $vhigh [dict get $high delivered] 1e-7]
                         puts [format "ro_mohm = %.6g" [expr {$ro / 1e6}]]
                     } message]} {
                         puts stderr $message
@@ -489,7 +496,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 puts $fh [join $lines \n]
                 close $fh
             }
-            default { error "held: unknown mode '$mode' (held, load or warm)" }
+            default { error "held: unknown mode '$mode' (held, load, open, sine or warm)" }
         }
     } message]} {
         puts stderr $message

@@ -1,11 +1,16 @@
 Load bench of the cross-coupled pump
-* A sink of iload and 10 pF on vpp for 100 cycles, from the ladder start of bench/pump.spice at
-* vstart. bench/held.tcl runs this deck with iload at 100 nA unless the run sets another, and
-* then takes the output resistance from two held points.
+* A sink of iload and 10 pF on vpp for 100 cycles. VPP starts at vstart, and every inner node
+* at the level that a long run with VPP held at vstart recorded, less a margin (start.spice,
+* written by bench/held.tcl, which runs this deck with iload at 100 nA unless the run sets
+* another, and then takes the output resistance from two held points).
 
 xdut clk clkb vpp 0 xc_pump
-.param amplitude = {vdd} drive = 0 start = 1 top = {vstart}
+.param amplitude = {vdd} drive = 0 start = 0 top = 0
 .include $ROOT/bench/pump.spice
+
+* Start from the recorded levels
+*   A later .ic of a node overrides an earlier one, so these replace the zeros of pump.spice.
+.include start.spice
 cload vpp 0 10p
 iload vpp 0 {iload}
 

@@ -1,11 +1,15 @@
 Open-circuit bench of the cross-coupled pump
-* 10 pF on vpp and no load. VPP starts at vstart and stage k's output at k vstart/6. Each branch
-* starts with no charge to give: the one whose clock starts high at its stage output, the other
-* a full clock swing below, so that no stored charge can lift VPP.
+* 10 pF on vpp and no load for 100 cycles. VPP starts at vstart, and every inner node at the
+* level that a long run with VPP held at vstart recorded, less a margin (start.spice, written
+* by bench/held.tcl, which runs this deck).
 
 xdut clk clkb vpp 0 xc_pump
-.param amplitude = {vdd} drive = 0 start = 1 top = {vstart}
+.param amplitude = {vdd} drive = 0 start = 0 top = 0
 .include $ROOT/bench/pump.spice
+
+* Start from the recorded levels
+*   A later .ic of a node overrides an earlier one, so these replace the zeros of pump.spice.
+.include start.spice
 cload vpp 0 10p
 
 * Resolve the picoamperes that the switches carry at 200 mV and ss_cold

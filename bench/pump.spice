@@ -17,6 +17,13 @@ vclk_sine clk_sine 0 sin(0 {sine_amp} {1/period} 0 0 -90)
 vclkb clkb clkb_sine pulse({trap_amp} {-trap_amp} 0 {edge} {edge} {period/2-edge} {period})
 vclkb_sine clkb_sine 0 sin(0 {sine_amp} {1/period} 0 0 90)
 
+* Start the clock nodes at their own first levels
+*   With uic a capacitor starts at the difference of its two nodes' .ic levels, and a node with
+*   none counts as 0 V. Without these lines every branch would start half a swing off the level
+*   given below, the one on the high clock above its stage output.
+.ic v(clk)={-trap_amp-sine_amp} v(clkb)={trap_amp+sine_amp}
++ v(clk_sine)={-sine_amp} v(clkb_sine)={sine_amp}
+
 * Start stage k's output at k top/6 with each branch holding no charge to give
 *   The branch whose clock starts high sits at its stage output and the other a full swing
 *   below it, so that it reaches its stage output only once the pump has charged it.

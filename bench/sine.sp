@@ -1,12 +1,16 @@
 Sine drive bench of the cross-coupled pump
 * As the load bench, with CLK and CLKB sinusoidal at the same amplitude and 1 MHz, starting at
-* their extremes so that the branches start as in the load bench.
+* their extremes, and the inner nodes at the levels recorded under the same drive.
 
 xdut clk clkb vpp 0 xc_pump
-.param amplitude = {vdd} drive = 1 start = 1 top = {vstart}
+.param amplitude = {vdd} drive = 1 start = 0 top = 0
 .include $ROOT/bench/pump.spice
+
+* Start from the recorded levels
+*   A later .ic of a node overrides an earlier one, so these replace the zeros of pump.spice.
+.include start.spice
 cload vpp 0 10p
-iload vpp 0 100n
+iload vpp 0 {iload}
 
 .option num_threads=1
 .tran {period/10} {100*period} uic
@@ -17,6 +21,11 @@ run
 let t_from = 99 * period
 let t_to = 100 * period
 meas tran vpp_end avg v(vpp) from=$&t_from to=$&t_to
+let t_from = 79 * period
+let t_to = 80 * period
+meas tran vpp_early avg v(vpp) from=$&t_from to=$&t_to
+let drift_mv = 1000 * (vpp_end - vpp_early)
 echo "vpp = $&vpp_end"
+echo "drift_mv = $&drift_mv"
 .endc
 .end

@@ -37,7 +37,7 @@ proc deck_start {path} {
     if {![regexp -line {^\.include \$ROOT/bench/pump\.spice$} [slurp $path]]} {
         error "$path does not include bench/pump.spice"
     }
-    if {![regexp -line {^\.param amplitude = (\S+) drive = (\d) start = ([01]) top = (\S+)} [slurp $path] \
+    if {![regexp -line {^\.param amplitude = (\S+)(?: drive = (\d))? start = ([01]) top = (\S+)} [slurp $path] \
             -> amplitude drive start top]} {
         error "$path gives the included start no amplitude, drive, start and top"
     }
@@ -54,6 +54,7 @@ proc start_levels {path vstart vdd} {
         set ladder [expr {[dict get $start start] == 1 ? $top / 6.0 : 0.0}]
         set swing [expr {[dict get $start start] == 1 ? $amplitude : 0.0}]
         foreach {node value} [deck_ics bench/pump.spice] {
+            if {$node ne "vpp" && ![string match xdut.* $node]} { continue }
             set value [string map [list ladder $ladder swing $swing] [string trim $value "{}"]]
             lappend levels $node [expr $value]
         }
@@ -73,17 +74,58 @@ proc nodes_above_share {path vstart vdd} {
     return $high
 }
 
-# Every stage output, VPP where the bench does not hold it, and both branches of each stage
-foreach {bench nodes} {load 18 open 18 sine 18} {
-    test bench-start-$bench "the $bench bench starts no node above its share of vstart" -body {
-        set result {}
-        foreach {vstart vdd} {1.6 0.4 0.7 0.2 0.1 0.05} {
-            lappend result [nodes_above_share bench/$bench.sp $vstart $vdd]
-        }
-        list [expr {[llength [start_levels bench/$bench.sp 1.6 0.4]] / 2}] [lsort -unique $result] \
-            [dict get [deck_start bench/$bench.sp] top]
-    } -result [list $nodes {{}} {{vstart}}]
+# Start of the benches that run from the recorded levels
+#   bench/held.tcl writes their start.spice, each level less a margin (tests/held.test). The
+#   deck must take no ladder from the include and must read start.spice after it, because the
+#   later .ic of a node wins.
+foreach bench {load open sine held} {
+    test bench-start-$bench "the $bench bench starts from the recorded levels alone" -body {
+        set text [slurp bench/$bench.sp]
+        set include [string first {.include $ROOT/bench/pump.spice} $text]
+        set start [string first ".include start.spice" $text]
+        list [dict get [deck_start bench/$bench.sp] start] [dict get [deck_start bench/$bench.sp] top] \
+            [expr {$include >= 0 && $start > $include}] [llength [deck_ics bench/$bench.sp]]
+    } -result {0 0 1 0}
 }
+
+# Start levels as ngspice takes them
+#   A stand-in pump of branch capacitors alone runs for 1 ns from the included ladder. Every
+#   branch must sit at its ladder level, which fails if the clock nodes start at 0 V under uic.
+test bench-start-simulated {the included ladder is the level every branch starts from} -body {
+    set lines [list "Ladder start check" ".param vdd = 0.4 vstart = 1.6"]
+    lappend lines ".subckt stand_in clk clkb vpp vss"
+    for {set k 1} {$k <= 6} {incr k} {
+        set out [expr {$k == 6 ? "vpp" : "n$k"}]
+        lassign [expr {$k % 2 ? {clk clkb} : {clkb clk}}] clock_a clock_b
+        lappend lines "ca$k xs$k.a $clock_a 5p" "cb$k xs$k.b $clock_b 5p" "rout$k $out vss 1e15"
+    }
+    lappend lines ".ends stand_in" "xdut clk clkb vpp 0 stand_in" "rload vpp 0 1e15"
+    lappend lines ".param amplitude = {vdd} drive = 0 start = 1 top = {vstart}"
+    lappend lines [string trimright [slurp bench/pump.spice]]
+    lappend lines ".tran 0.01n 1n uic" ".control" "set numdgt = 8" "run"
+    for {set k 1} {$k <= 6} {incr k} {
+        foreach branch {a b} {
+            lappend lines "let level = v(xdut.xs$k.$branch)\[0\]" "echo \"xs$k.$branch \$&level\""
+        }
+    }
+    lappend lines ".endc" ".end"
+    set deck [file join $dir ladder_sim.sp]
+    set fh [open $deck w]
+    puts $fh [join $lines \n]
+    close $fh
+    lassign [run_ngspice $deck] status output
+    if {$status} { error $output }
+    set off {}
+    for {set k 1} {$k <= 6} {incr k} {
+        set level [expr {$k * 1.6 / 6}]
+        set expected [dict create a [expr {$k % 2 ? $level - 0.4 : $level}] b [expr {$k % 2 ? $level : $level - 0.4}]]
+        foreach branch {a b} {
+            if {![regexp -line "^xs$k.$branch (\\S+)\$" $output -> value]} { error "no level of xs$k.$branch: $output" }
+            if {abs($value - [dict get $expected $branch]) > 1e-3} { lappend off "xs$k.$branch $value" }
+        }
+    }
+    set off
+} -result {}
 
 test bench-start-startup {the start-up bench starts every node at 0 V} -body {
     lsort -unique [dict values [start_levels bench/startup.sp 1.6 0.4]]
