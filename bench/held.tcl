@@ -96,7 +96,7 @@ proc read_warm {path} {
 
 # Key of one held condition, with the numbers in one spelling
 proc condition_key {corner drive vdd vhold} {
-    format "%s %d %.4f %.4f" $corner $drive $vdd $vhold
+    format "%s %d %.4f %.4f" $corner [expr {int(round($drive))}] $vdd $vhold
 }
 
 # Look up the recorded levels of one condition
@@ -357,7 +357,7 @@ proc warm_condition {dir name levels vdd vhold drive header netlist flat} {
 
 # Write a recorded level line
 proc level_line {corner drive vdd vhold levels} {
-    set line [list level $corner $drive $vdd $vhold]
+    set line [list level $corner [expr {int(round($drive))}] $vdd $vhold]
     foreach node $::inner_nodes {
         lappend line $node [format %.9f [dict get $levels $node]]
     }

@@ -2,7 +2,8 @@
 # Bench run times against the run budget
 
 # Budget of one run in seconds of one core, by bench
-set ::budget {startup 90 default 20}
+#   A load run holds two more runs for its output resistance.
+set ::budget {startup 90 held 60 load 60 default 20}
 
 proc budget_of {bench} {
     if {[dict exists $::budget $bench]} { return [dict get $::budget $bench] }
@@ -14,6 +15,12 @@ proc within_budget {bench seconds} {
     expr {$seconds <= [budget_of $bench]}
 }
 
+# List the decks of a run folder: the deck that signoff wrote, or those that a command wrote
+proc run_decks {dir} {
+    if {[file exists [file join $dir run.sp]]} { return [list run.sp] }
+    lsort [lmap path [glob -nocomplain -directory $dir *.sp] {file tail $path}]
+}
+
 # Pick one run folder per bench and condition: the first mismatch sample stands for the rest
 proc run_folders {specdir} {
     if {![file isdirectory $specdir]} {
@@ -21,7 +28,7 @@ proc run_folders {specdir} {
     }
     set folders {}
     foreach dir [lsort [glob -nocomplain -type d [file join $specdir * *]]] {
-        if {![file exists [file join $dir run.sp]]} { continue }
+        if {[llength [run_decks $dir]] == 0} { continue }
         set name [file tail $dir]
         if {[regexp {_sample_(\d+)$} $name -> sample] && $sample != 1} { continue }
         lappend folders $dir
@@ -44,9 +51,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     foreach dir $folders {
         set bench [file tail [file dirname $dir]]
         set start [clock milliseconds]
-        if {[catch {exec sh -c "cd $dir && ngspice -b run.sp > timing.out 2>&1"} message]} {
-            puts stderr "timing.tcl: the run in $dir failed: $message"
-            exit 1
+        foreach deck [run_decks $dir] {
+            if {[catch {exec sh -c "cd $dir && ngspice -b $deck > timing.out 2>&1"} message]} {
+                puts stderr "timing.tcl: the run of $deck in $dir failed: $message"
+                exit 1
+            }
         }
         set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
         set verdict [expr {[within_budget $bench $seconds] ? "within" : "OVER"}]

@@ -38,28 +38,39 @@ if {[catch {exec signoff extract $config xc_pump 2>@1} message]} {
 }
 set digest [netlist_digest build/extracted/xc_pump.spice]
 
-# Run every condition at every corner of the configuration and keep its recorded lines
-set lines {}
+# Run every condition at every corner of the configuration, each in its own folder
+set jobs {}
 foreach condition $conditions {
     lassign $condition drive vdd vhold ro
-    set at "vdd=$vdd,vstart=$vhold,drive=$drive,ro=$ro"
-    puts "warm.tcl: $config at $at"
-    flush stdout
-    set status [catch {exec signoff sim $config warm --samples 0 --at $at 2>@1} message]
-    puts $message
-    if {$status} {
-        puts stderr "warm.tcl: the warm runs at $at failed"
-        exit 1
+    set out build/warm/$name/[join $condition _]
+    file delete -force $out
+    set command [list signoff sim $config warm --samples 0 --out $out -j 3 --at vdd=$vdd --at vstart=$vhold \
+        --at drive=$drive --at ro=$ro]
+    puts "warm.tcl: [join $command]"
+    lappend jobs [open "|$command 2>@1" r] $out
+}
+
+# Wait for every condition and keep its recorded lines
+set lines {}
+set failed 0
+foreach {pipe out} $jobs {
+    set text [read $pipe]
+    puts $text
+    if {[catch {close $pipe} message]} {
+        puts stderr "warm.tcl: the runs in $out failed: $message"
+        set failed 1
+        continue
     }
-    set found [glob -nocomplain build/signoff/$name.sim.warm/spec/warm/*/warm.txt]
+    set found [glob -nocomplain $out/spec/warm/*/warm.txt]
     if {[llength $found] == 0} {
-        puts stderr "warm.tcl: the warm runs at $at recorded no levels"
-        exit 1
+        puts stderr "warm.tcl: the runs in $out recorded no levels"
+        set failed 1
     }
     foreach path [lsort $found] {
         foreach line [split [string trim [slurp $path]] \n] { lappend lines $line }
     }
 }
+if {$failed} { exit 1 }
 
 # Write the levels with the digest of the netlist they were made from
 set fh [open $output w]

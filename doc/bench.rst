@@ -1,9 +1,9 @@
 Benches
 =======
 
-Every bench of the pump is a plain ngspice deck in ``bench/`` that instantiates ``xc_pump`` by name, drives CLK and CLKB from ``{vdd}`` and prints its figures as ``name = number``. ``signoff`` supplies the models, the corner and the parameters, and judges the rows of the specification. Every length in a deck is a count of clock cycles of 1 us.
+Every bench of the pump is an ngspice deck in ``bench/`` that instantiates ``xc_pump`` by name, drives CLK and CLKB from ``{vdd}`` and prints its figures as ``name = number``. ``signoff`` supplies the models, the corner and the parameters, and judges the rows of the specification. Every length in a deck is a count of clock cycles of 1 us.
 
-Clocks are trapezoids of plus and minus Vdd/2 about vss at 1 MHz with 20 ns edges, CLKB the complement of CLK, except in the sine bench.
+The clocks are trapezoids of plus and minus Vdd/2 about vss at 1 MHz with 20 ns edges, CLKB the complement of CLK, except where a row asks for sines of the same amplitude. Both drives, and the ladder start described below, are in one included file, ``bench/pump.spice``.
 
 .. list-table::
    :header-rows: 1
@@ -12,216 +12,82 @@ Clocks are trapezoids of plus and minus Vdd/2 about vss at 1 MHz with 20 ns edge
      - What it does
      - Figures
      - Cycles
+   * - ``held.sp``
+     - VPP held at vstart by a source, every inner node started from its recorded level less the margin; the current into the source is averaged over the last cycles of the run
+     - inet_na (delivered less the load and less any charge given up), delivered_na, release_na, fall_uv and the fall of every inner node
+     - 200, window 50 (at 200 mV and below: 400, window 100)
    * - ``load.sp``
-     - 100 nA sink and 10 pF on vpp for 100 cycles, then 102 nA for 10 cycles and 98 nA for 10 cycles
-     - vpp, ro_mohm, drift_mv, ceff_pf
-     - 120
+     - a sink of 100 nA and 10 pF on vpp, VPP started at vstart and the inner nodes at their recorded levels less the margin; then two held runs either side of 100 nA
+     - vpp, drift_mv, ro_mohm, ro_valid
+     - 100, and two held runs
    * - ``open.sp``
-     - 10 pF on vpp and no load
+     - 10 pF on vpp and no load, started as the load bench
+     - vpp, drift_mv
+     - 100
+   * - ``sine.sp``
+     - as the load bench, with sinusoidal CLK and CLKB, started from the levels recorded under the sine
      - vpp, drift_mv
      - 100
    * - ``sweep.sp``
      - VPP forced up 10 levels from 0 V to 2.2 V, 60 cycles each, current averaged over the last 10 of each
-     - isc_na, ro_mohm (1.5 V to 1.7 V), ro_top_mohm (2.0 V to 2.2 V), voc, and a ``point`` line per level
+     - isc_na, ro_mohm (1.5 V to 1.7 V), ro_top_mohm (2.0 V to 2.2 V), voc_intercept, and a ``point`` line per level
      - 600
    * - ``stopped.sp``
-     - VPP held at 1.6 V, 40 cycles of pumping, CLKB stopped at 0 V in a CLK-high half cycle and CLK 4 cycles later, current averaged over the last 20 cycles
-     - ileak_na, latch_mv
-     - 80
+     - VPP held at 1.6 V, both clocks at 0 V, the DC solution steered to the latched state of every stage
+     - ileak_na, latch_mv (stage 6), least_latch_mv (every stage)
+     - none (DC)
    * - ``startup.sp``
      - every node at 0 V, 100 nA load on 10 pF, first crossing of 1.5 V
      - t_rise_us
      - 500
-   * - ``sine.sp``
-     - as the load bench's first 100 cycles, with sinusoidal CLK and CLKB of the same amplitude
-     - vpp
-     - 100
 
-Starting point
---------------
+The held, load, open and sine benches are run by ``bench/held.tcl``, which ``signoff`` calls as the command of each bench. It writes the start of the run, assembles the deck with the kit header and the netlist that signoff gives it, runs ngspice, judges a held run and prints the figures.
 
-A bench row starts VPP at the row's own limit, ``vstart``, and stage k's output at k vstart/6. Each branch starts with no charge to give: the branch whose clock starts high sits at its stage output, and the other sits a full clock swing (Vdd) below it, so that it reaches its stage output only when the pump has charged it. No stored charge can then lift VPP above what the pump sustains, and a run that has not settled can only read low. The test ``bench-start-*`` of ``tests/bench.test`` reads every deck's ``.ic`` lines and fails if any node starts above its share.
+Held output
+-----------
 
-This start differs from branches started at the levels their clocks give relative to the stage input, which holds charge ready to deliver. At ss_cold and 200 mV, that start read 0.746 V where the start above reads 0.727 V, after the same 100 cycles.
-
-The output resistance of the load bench comes from four slopes of VPP, each over four cycles. Two slopes in the 100 nA segment give 1/(Ro C), and the two steps give 1/C, where C is the effective capacitance on vpp (printed as ceff_pf). Ro is therefore the slope of the pump's current against VPP over the range that VPP crosses in the 100 nA segment, not at a settled point.
-
-Figures
--------
-
-Two runs of ``signoff run signoff/xc_pump.toml`` on 2026-12-23 made the figures below: the first before the pump had a layout, which judged every row on the schematic, and the last, which judged every row on the extracted layout. The drift, latch and capacitance figures are from the same runs' logs. Every binding row is met on the extracted layout at every corner, and the area of the pump is 59,062 um2 against 80,000 um2.
+A bench that lets VPP move can read what its start put there rather than what the pump sustains. Started at 1.600 V at ss_cold, the first layout's load bench read 1.626 V after one cycle and 1.701 V after 100, while the inner stage outputs fell by 130 mV to 160 mV, and the output time constant there is about 400 cycles. Every binding row is therefore backed by a held-output row of the project's own:
 
 .. list-table::
    :header-rows: 1
 
    * - Row
+     - Backs
+     - Condition
      - Limit
-     - tt schematic
-     - tt extracted
-     - ss_cold schematic
-     - ss_cold extracted
-     - ff_hot schematic
-     - ff_hot extracted
-   * - vpp_load (V)
-     - at least 1.6
-     - 2.217
-     - 2.195
-     - 1.759
-     - 1.701
-     - 1.768
-     - 1.762
-   * - vpp_open_200mv (V)
-     - at least 0.7
-     - 0.760
-     - 0.754
-     - 0.727
-     - 0.725
-     - 1.020
-     - 0.993
-   * - ro_100na (MOhm)
-     - measured
-     - 0.549
-     - 0.544
-     - 11.28
-     - 19.86
-     - 0.278
-     - 0.300
-   * - leak_stopped (nA)
-     - at most 2 (stretch)
-     - 5.11
-     - 5.10
-     - 0.267
-     - 0.295
-     - 789
-     - 789
-   * - vpp_open_50mv (V)
-     - at least 0.1 (stretch)
-     - 0.0974
-     - 0.0973
-     - 0.1001
-     - 0.1000
-     - 0.0979
-     - 0.0973
-   * - start_time (us)
-     - measured
-     - 41.6
-     - 44.0
-     - 236.7
-     - 302.1
-     - 30.0
-     - 31.0
-   * - vpp_load_sine (V)
-     - at least 1.6 (stretch)
-     - 1.985
-     - 1.952
-     - 1.324
-     - 1.296
-     - 1.628
-     - 1.605
-   * - load drift_mv, last 20 cycles
-     - 
-     - 7.50
-     - 7.98
-     - 26.6
-     - 19.1
-     - 0.002
-     - 0.059
-   * - load ceff_pf
-     - 
-     - 33.6
-     - 34.7
-     - 19.3
-     - 19.9
-     - 30.3
-     - 33.0
-   * - open drift_mv at 200 mV
-     - 
-     - 8.14
-     - 7.44
-     - 0.354
-     - 0.357
-     - 34.2
-     - 33.9
-   * - stopped latch_mv (stage 6)
-     - 
-     - 314
-     - 313
-     - 2.6
-     - 2.9
-     - 204
-     - 204
-   * - vpp_load_mc (V), 40 samples at tt
-     - at least 1.5
-     - 2.2155 to 2.2165
-     - 2.1931 to 2.1942
-     -
-     -
-     -
-     -
+   * - held_load
+     - vpp_load
+     - VPP held at 1.6 V, 400 mV, every corner
+     - inet_na at least 0 against a 100 nA load
+   * - held_open_200mv
+     - vpp_open_200mv
+     - VPP held at 0.7 V, 200 mV, every corner
+     - inet_na at least 0 with no load
+   * - held_load_mc
+     - vpp_load_mc
+     - VPP held at 1.5 V, 400 mV, 40 mismatch samples at ss_cold
+     - inet_na at least 0 against a 100 nA load
+   * - held_open_50mv (stretch)
+     - vpp_open_50mv
+     - VPP held at 0.1 V, 50 mV, every corner
+     - inet_na at least 0 with no load
+   * - held_load_sine (stretch)
+     - vpp_load_sine
+     - VPP held at 1.6 V, sinusoidal drive of 400 mV, every corner
+     - inet_na at least 0 against a 100 nA load
 
-The load and open runs at ss_cold are still rising at their end (19.1 mV and 0.36 mV over the last 20 cycles on the extracted layout), so their figures are lower bounds. At ss_cold the stopped bench has not latched after 36 cycles (2.9 mV between a and b of stage 6), so its leakage there is not the latched figure. At ff_hot the off PMOS leaks 789 nA with the clocks stopped, which is the same leakage that limits VPP at ff_hot while pumping (``doc/model.rst``).
+A held run is judged over its last window. Each inner node (the five stage outputs and the twelve branch nodes) is read at the same phase of the clock, the start of a cycle, at both ends of the window. A node falls when its fall, on the whole inner capacitance of 66 pF (12 branches of 5.13 pF and about 0.3 pF of switch and wiring on each), gives up more charge per cycle than a tenth of the judged current: the load, or the delivered current where there is no load. Against 100 nA over 50 cycles that limit is a fall of 7.6 mV. A run with any falling node fails, and prints why. The greatest fall of any node, on the same 66 pF, is also taken off the delivered current, so inet_na is the delivered current less the load and less every charge that the nodes could have given up. A run that is still rising reads low, never high.
 
-The sweep bench, run by ``signoff sim signoff/xc_pump.toml sweep --corner CORNER`` on the extracted layout on 2026-12-23, gave these currents into the forced VPP (nA):
+Recorded levels
+---------------
 
-.. list-table::
-   :header-rows: 1
+At ss_cold and 200 mV the inner nodes settle over some 10,000 cycles, so a held run in CI could not start from guessed levels. ``make warm`` runs ``bench/warm.tcl``, which runs the ``warm`` bench through ``signoff sim`` at every corner of the configuration for every held condition. The warm bench runs rounds of 1,000 cycles (2,000 at 200 mV and below) from the ladder start, each from the end levels of the last, and stops when the change of the last round, carried on at the ratio of the last two, leaves less than a fifth of the margin to go. Where one slow mode leads, every node is carried on along its last change, and the rounds go on from there. For the output resistance, the warm bench also finds the held level that delivers 100 nA and records the levels 50 mV either side of it.
 
-   * - VPP (V)
-     - 0
-     - 0.4
-     - 0.8
-     - 1.2
-     - 1.5
-     - 1.6
-     - 1.7
-     - 1.8
-     - 2.0
-     - 2.2
-   * - tt
-     - 1459
-     - 1305
-     - 1161
-     - 1012
-     - 892
-     - 841
-     - 775
-     - 689
-     - 442
-     - 100
-   * - ss_cold
-     - 383
-     - 305
-     - 236
-     - 173
-     - 135
-     - 135
-     - 122
-     - 105
-     - 60
-     - 11
-   * - ff_hot
-     - 2055
-     - 1919
-     - 1745
-     - 1419
-     - 880
-     - 594
-     - 278
-     - -38
-     - -608
-     - -1143
+The levels are written to ``netlist/xc_pump.warm`` with the digest of the extracted netlist that they were made from, and the test ``held-warm-netlist`` fails when the pump's netlist has changed since. Run ``make warm`` again after any change to the pump or the benches, and commit the file.
 
-It printed isc_na of 1459, 383 and 2055, and ro_mohm (1.5 V to 1.7 V) of 1.70, 14.5 and 0.332 at tt, ss_cold and ff_hot. Each level is held for 60 cycles only, so the current after a step up reads low while the inner nodes charge. The curve is therefore a lower bound, most of all at ss_cold.
+Every bench that starts from the recorded levels starts each inner node 0.25% of the clock amplitude below its level (1 mV at 400 mV, 0.5 mV at 200 mV), so that mismatch or a small error of the record cannot leave a node with charge to give. The load, open and sine rows start there too, with VPP at vstart, so that no stored charge can lift VPP.
 
-Checks of the figures
----------------------
+Starting under uic
+------------------
 
-Two kinds of figures are not re-simulated by signoff and are checked by ``tests/bench.test`` at one point:
-
-- Output resistance (``bench-ro-second-sim``): on the extracted layout at tt the load bench reads 0.544 MOhm near 2.2 V, and the sweep's chord from 2.0 V to 2.2 V reads 0.585 MOhm. They must agree within a factor of 1.6. At ss_cold the load bench reads 19.9 MOhm over 1.6 V to 1.7 V and the sweep 14.5 MOhm over 1.5 V to 1.7 V, which is not tested.
-- Stopped leakage (``bench-leak-hand``): with the clocks stopped each stage latches with one PMOS off at a gate drive of 0 V across one stage step. The extracted M3 sweep gives 4.53 nA for 20 um at 0.267 V at tt, and the stopped bench reads 5.10 nA on the extracted layout. They must agree within 40%.
-
-Run times
----------
-
-``tclsh bench/timing.tcl`` re-runs one deck of every bench and condition of the last ``signoff run`` alone on one core and prints its time against the run budget (20 s, or 90 s for start-up). On 2026-12-23, on the extracted layout, load runs took 4.1 s to 6.5 s, open runs 3.1 s to 3.9 s, sine runs 1.9 s to 2.4 s, stopped runs 2.4 s to 3.3 s and start-up runs 13.3 s to 19.4 s. No run was over its budget. The whole ``signoff run`` of that day took 1 min 34 s on 8 cores and 7 min 24 s of processor time, of which the 40 Monte Carlo runs, at 4.2 s each, make about 3 min.
+The first benches started each branch with no charge to give: the branch whose clock starts high at its stage output, and the other a full swing below. Under ``uic``, however, ngspice starts a capacitor at the difference of the ``.ic`` levels of its two nodes and counts a node without one as 0 V. The clock nodes had none, so at the first time point every branch moved by the level of its clock, and the branch on the high clock started half a swing above its stage output, with charge to give. ``bench/pump.spice`` now gives the clock nodes their own first levels, and the test ``bench-start-simulated`` runs the ladder on a stand-in pump of capacitors and checks every branch at its intended level. With the start mended, the first layout's open bench at ss_cold and 200 mV read 0.6995 V after 100 cycles, where it had read 0.725 V.

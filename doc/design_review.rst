@@ -30,8 +30,8 @@ The plan was reviewed once before any design work, by reading and hand calculati
    * - R4
      - A DC solution of a stopped stage lands on its metastable point, where all four switches conduct, and reads 6 to 45 times above the latched leakage.
      - moderate
-     - The stopped bench is a transient that stops the clocks after pumping, averages the current once a and b have latched, and prints their difference.
-     - The stopped bench's latch_mv figure, and the test ``bench-leak-hand``, which compares ileak_na at tt with one off PMOS from the extracted sweep. At ss_cold the bench has not latched within its 36 cycles (2.6 mV), which ``doc/bench.rst`` states.
+     - The plan made the stopped bench a transient that stops the clocks after pumping. At ss_cold that transient had not latched after 36 cycles and needed some 5,000. The bench is now a DC solution steered by ``.nodeset`` to the latched state, which agrees with a hold of ten million cycles within 0.4%, and prints the difference of a and b of every stage.
+     - The tests bench-stopped-latched-* at every corner (every stage more than 50 mV apart, and ileak_na printed only then), and ``bench-leak-hand``, which compares ileak_na at tt with one off PMOS from the extracted sweep.
    * - R5
      - A pump fitted to exactly 100 nA at ss_cold is nearly a current source. The monitor's 10 nA on top pulls VPP below the release point, and the rail cycles while every pump row passes.
      - serious
@@ -57,6 +57,36 @@ The plan was reviewed once before any design work, by reading and hand calculati
      - moderate
      - The two devices are sized separately with their own extracted parameters, and the series pair is solved for its real split.
      - The sizing run prints each device's share of Vd at every corner. On the drawn switch's own parameters the NMOS, not the PMOS, is the weaker device at every corner (63% of Vd at ss_cold). The PMOS is kept at 2 fingers because its reverse leakage decides ff_hot (``doc/model.rst``).
+
+Review of the first layout
+--------------------------
+
+The signed-off pump of the first layout was probed by simulation and reading. Three of its findings concern how the benches measure, and are kept here with the test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The load bench at ss_cold, started at 1.600 V, read 1.626 V after one cycle and 1.701 V after 100 while the inner stage outputs fell by 130 mV to 160 mV. The output time constant there is about 400 cycles, so a pump that settles just under 1.6 V could still read above it.
+     - serious
+     - Every binding row is backed by a held-output row of the project's own. VPP is held at the limit by a source, every inner node starts from the level that a long run recorded less a margin, and the current delivered over a window in which no inner node falls, less any charge given up, must be at least the load.
+     - The rows held_load, held_open_200mv and held_load_mc of ``signoff/xc_pump.toml`` at every corner, and ``tests/held.test``: a node falling just past the limit, a current just below the load, a missing or garbled printout, and a start 20 mV above the recorded levels at ss_cold and 200 mV, which is refused. The benches' start itself was found to hold charge under ``uic`` (see ``doc/bench.rst``) and is checked by ``bench-start-simulated``.
+   * - R12
+     - Ro at ss_cold (19.9 MOhm) was the slope of VPP while the pump delivered about 120 nA between 1.65 V and 1.70 V, while the sweep put 100 nA near 1.82 V.
+     - moderate
+     - Ro comes from two held points on either side of 100 nA, recorded by ``make warm``, and is printed by the load row. The sweep's Ro times Isc is named the linear intercept (``voc_intercept``).
+     - The row ro_points (both points settled and on either side of 100 nA) in every sign-off run, and the test ``bench-ro-second-sim``, which compares Ro at tt with the sweep's chord within a factor of 1.3.
+   * - R13
+     - The 40 mismatch samples ran only at tt, 0.69 V above the limit, while ss_cold had the least margin.
+     - moderate
+     - A Monte Carlo row of the project's own, held_load_mc, runs 40 samples on the held bench at ss_cold, VPP held at 1.5 V. The locked row stays at tt on the load bench.
+     - The row held_load_mc in every sign-off run.
 
 Second review
 -------------

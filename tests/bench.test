@@ -221,9 +221,9 @@ test bench-lengths-in-cycles {no bench gives a length in seconds} -body {
 source bench/timing.tcl
 
 test bench-budget-limits {a run just past its budget is over, just under is within} -body {
-    list [within_budget load 20.1] [within_budget load 19.9] [within_budget startup 90.1] \
-        [within_budget startup 89.9] [within_budget open 20.0]
-} -result {0 1 0 1 1}
+    list [within_budget open 20.1] [within_budget open 19.9] [within_budget startup 90.1] \
+        [within_budget startup 89.9] [within_budget held 60.1] [within_budget held 59.9] [within_budget open 20.0]
+} -result {0 1 0 1 0 1 1}
 
 test bench-budget-missing {timing refuses a missing run folder} -body {
     run_folders [file join $dir absent]
@@ -235,8 +235,21 @@ test bench-budget-samples {timing keeps the first mismatch sample and every corn
         file mkdir [file join $spec $run]
         close [open [file join $spec $run run.sp] w]
     }
+    file mkdir [file join $spec held ss_cold_vstart_1.6]
+    close [open [file join $spec held ss_cold_vstart_1.6 held.sp] w]
+    close [open [file join $spec held ss_cold_vstart_1.6 held.start.spice] w]
+    file mkdir [file join $spec held tt_unrun]
     lmap folder [run_folders $spec] {file join {*}[lrange [file split $folder] end-1 end]}
-} -result {load/ss_cold_vstart_1.6 load/tt_vstart_1.5_sample_1 open/tt}
+} -result {held/ss_cold_vstart_1.6 load/ss_cold_vstart_1.6 load/tt_vstart_1.5_sample_1 open/tt}
+
+test bench-budget-command-decks {timing runs every deck that a command wrote, and only signoff's where it wrote one} -body {
+    set run [file join $dir decks]
+    file mkdir $run
+    foreach name {load.sp ro_low.sp ro_high.sp load.start.spice} { close [open [file join $run $name] w] }
+    set first [run_decks $run]
+    close [open [file join $run run.sp] w]
+    list $first [run_decks $run]
+} -result {{load.sp ro_high.sp ro_low.sp} run.sp}
 
 test bench-budget-empty {timing refuses a folder with no run decks} -body {
     file mkdir [file join $dir empty x y]
@@ -248,7 +261,8 @@ proc bench_figures {bench corner} {
     if {[catch {exec signoff sim signoff/xc_pump.toml $bench --corner $corner --samples 0 2>@1} output]} {
         error "signoff sim $bench at $corner failed: $output"
     }
-    set logs [glob -nocomplain build/signoff/xc_pump.sim.$bench/spec/$bench/${corner}*/run.log]
+    set logs [glob -nocomplain build/signoff/xc_pump.sim.$bench/spec/$bench/${corner}*/run.log \
+        build/signoff/xc_pump.sim.$bench/spec/$bench/${corner}*/command.log]
     if {[llength $logs] != 1} { error "expected one run log of $bench at $corner, found [llength $logs]" }
     set figures [dict create]
     foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} [slurp [lindex $logs 0]]] {
@@ -257,14 +271,15 @@ proc bench_figures {bench corner} {
     return $figures
 }
 
-# Second simulation for the output resistance of the load steps
-#   The load bench reads Ro from its slopes near 2.2 V at tt. The sweep forces VPP at 2.0 V and
-#   2.2 V and reads the chord of the current between them, which must agree within a factor of 1.6.
-test bench-ro-second-sim {the load bench's Ro agrees with the sweep's chord at tt} -body {
+# Second simulation for the output resistance at 100 nA
+#   The load row reads Ro at tt from two held points 50 mV either side of the 100 nA point, near
+#   2.2 V. The sweep forces VPP at 2.0 V and 2.2 V and reads the chord of the current between
+#   them, which must agree within a factor of 1.3.
+test bench-ro-second-sim {the load row's Ro agrees with the sweep's chord at tt} -body {
     set load [dict get [bench_figures load tt] ro_mohm]
     set sweep [dict get [bench_figures sweep tt] ro_top_mohm]
     set ratio [expr {$load / $sweep}]
-    list [expr {$ratio > 1 / 1.6 && $ratio < 1.6}] [format "load %.3f MOhm, sweep %.3f MOhm" $load $sweep]
+    list [expr {$ratio > 1 / 1.3 && $ratio < 1.3}] [format "load %.3f MOhm, sweep %.3f MOhm" $load $sweep]
 } -match glob -result {1 *}
 
 # Hand calculation of the stopped leakage

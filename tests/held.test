@@ -251,38 +251,36 @@ test held-search-never {a curve that never reaches the load fails} -body {
 } -returnCodes error -result "held: no held level within 2% of the load current was found in 10 steps"
 
 # Held runs on the extracted pump at ss_cold and 200 mV, where the pump settles slowest
-#   The kit header is the model runs' own (model/corners.tcl), not signoff's.
+#   signoff runs the held bench from the recorded levels, and its kit header and netlist then
+#   serve a run from levels planted 20 mV higher, which hold charge to give.
 
-source model/corners.tcl
+set held_sim [file join $dir sim]
 
-proc held_header {corner vdd} {
-    set path [file join $::dir header_$corner.spice]
-    set fh [open $path w]
-    puts $fh [kit_header $corner]
-    puts $fh ".param vdd = $vdd"
-    close $fh
-    return $path
-}
+test held-accepts-recorded-start {the recorded start less its margin settles and delivers at ss_cold} -body {
+    set command [list signoff sim signoff/xc_pump.toml held --corner ss_cold --samples 0 --out $held_sim \
+        --at vdd=0.2 --at vstart=0.7 --at iload=0 --at drive=0]
+    if {[catch {exec {*}$command 2>@1} output]} { error $output }
+    set logs [glob -nocomplain $held_sim/spec/held/*/command.log]
+    if {[llength $logs] != 1} { error "expected one held run, found [llength $logs]" }
+    set figures [dict create]
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} [slurp [lindex $logs 0]]] {
+        dict set figures $name $value
+    }
+    list [expr {[dict get $figures inet_na] > 0}] [format "delivered %.4g nA, greatest fall %.3g uV" \
+        [dict get $figures delivered_na] [dict get $figures fall_uv]]
+} -match glob -result {1 *}
 
-proc held_at_ss_cold {name plant} {
+test held-refuses-charged-start {a start 20 mV above the recorded levels is refused as still falling} -body {
+    set folder [file dirname [lindex [glob $held_sim/spec/held/*/command.log] 0]]
     set warm [read_warm netlist/xc_pump.warm]
     set key [condition_key ss_cold 0 0.2 0.7]
     set levels [dict get $warm levels $key]
-    dict for {node level} $levels { dict set levels $node [expr {$level + $plant}] }
+    dict for {node level} $levels { dict set levels $node [expr {$level + 0.02}] }
     dict set warm levels $key $levels
-    held_run [file join $::dir $name] $name $warm ss_cold 0 0.2 0.7 0 [held_header ss_cold 0.2] \
-        [file normalize build/extracted/xc_pump.spice] 1
-}
-
-test held-refuses-charged-start {a start 20 mV above the recorded levels is refused as still falling} -body {
-    set run [held_at_ss_cold charged 0.02]
+    set run [held_run [file join $dir charged] charged $warm ss_cold 0 0.2 0.7 0 \
+        [file join $folder header.spice] [file join $folder cells.spice] 1]
     list [expr {[unsettled_reason $run] ne ""}] [format "greatest fall %.3g uV against %.3g uV" \
         [expr {1e6 * [dict get $run worst]}] [expr {1e6 * [dict get $run limit]}]]
 } -match glob -result {1 *}
-
-test held-accepts-recorded-start {the recorded start less its margin is accepted} -body {
-    set run [held_at_ss_cold recorded 0]
-    list [unsettled_reason $run] [expr {[dict get $run inet] > 0}]
-} -result {{} 1}
 
 cleanupTests
