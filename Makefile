@@ -66,8 +66,9 @@ confirm:
 
 # Record the settled levels that the held bench starts from, outside CI
 #   Run again whenever the pump changes: a test compares the digest of the extracted pump.
+#   WARM_FLAGS="-resume 1" keeps the conditions that a broken-off run finished.
 warm: layout
-	tclsh bench/warm.tcl
+	tclsh bench/warm.tcl $(WARM_FLAGS)
 
 # Run the extracted load bench at 110 nA for the model tests
 load110: layout

@@ -315,14 +315,17 @@ proc ro_from_points {vlow ilow vhigh ihigh iload} {
 # Warm one condition: rounds of long held runs, each from the last one's end levels
 #   Converged once the change of the last round, carried on at the ratio of the last two
 #   rounds, leaves less than a fifth of the start margin to go. Where one slow mode leads
-#   (a ratio of 0.3 to 0.95), every node is carried on along its last change by nine tenths
-#   of that remainder, and the rounds go on from there.
+#   (a ratio of 0.3 to 0.99), every node is carried on along its last change by nine tenths
+#   of that remainder, and the rounds go on from there. After 60 rounds the last levels are
+#   kept with the estimate of what is left, and the held run that starts from them judges
+#   whether its nodes still fall.
 proc warm_condition {dir name levels vdd vhold drive header netlist flat} {
     set cycles [expr {$vdd >= 0.3 ? 1000 : 2000}]
     set counts [dict create cycles $cycles window [expr {$cycles / 2}]]
     set tolerance [expr {0.2 * $::margin_share * $vdd}]
     set previous ""
-    for {set round 1} {$round <= 30} {incr round} {
+    set left ""
+    for {set round 1} {$round <= 60} {incr round} {
         set result [held_once $dir $name.$round $levels 0 $vdd $vhold $drive $counts $header $netlist $flat]
         set next [dict create]
         set steps [dict create]
@@ -340,10 +343,10 @@ proc warm_condition {dir name levels vdd vhold drive header netlist flat} {
             $name $round [expr {1e9 * [dict get $result delivered]}] [expr {1e6 * $change}] \
             [expr {$left eq "" ? "an unknown" : [format %.3g [expr {1e6 * $left}]]}]]
         if {$left ne "" && $left < $tolerance} {
-            return [dict create levels $levels delivered [dict get $result delivered]]
+            return [dict create levels $levels delivered [dict get $result delivered] left $left converged 1]
         }
         set previous $change
-        if {$ratio ne "" && $ratio > 0.3 && $ratio < 0.95} {
+        if {$ratio ne "" && $ratio > 0.3 && $ratio < 0.99} {
             set carry [expr {0.9 * $ratio / (1 - $ratio)}]
             dict for {node step} $steps {
                 dict set levels $node [expr {[dict get $levels $node] + $carry * $step}]
@@ -352,7 +355,8 @@ proc warm_condition {dir name levels vdd vhold drive header netlist flat} {
             puts stderr [format "warm %s: carried every node on by %.2f of its last change" $name $carry]
         }
     }
-    error "held: warm $name did not converge in 30 rounds"
+    puts stderr "warm $name: not converged after 60 rounds"
+    dict create levels $levels delivered [dict get $result delivered] left $left converged 0
 }
 
 # Write a recorded level line
@@ -489,6 +493,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                     puts [format "v100 = %.6g" $v100]
                 } else {
                     set warmed [warm_condition $dir warm $levels $vdd $vhold $drive $header $netlist $flat]
+                    if {![dict get $warmed converged]} {
+                        lappend lines [format "# %s, drive %d, vdd %s V, VPP %s V: not converged after 60 rounds, about %s uV left" \
+                            $corner [expr {int(round($drive))}] $vdd $vhold \
+                            [expr {[dict get $warmed left] eq "" ? "an unknown" : [format %.3g [expr {1e6 * [dict get $warmed left]}]]}]]
+                    }
                     lappend lines [level_line $corner $drive $vdd $vhold [dict get $warmed levels]]
                     puts [format "delivered_na = %.6g" [expr {1e9 * [dict get $warmed delivered]}]]
                 }

@@ -163,7 +163,7 @@ The model finds the NMOS to be the weaker device at every corner, against the de
 Check by simulation
 -------------------
 
-``model/confirm.tcl`` simulates the six-stage pump on the schematic with any switch size, at a 110 nA load, for 100 cycles from VPP = 1.6 V with every branch started at the level its clock gives, and prints the mean VPP of the last 5 cycles. ``make confirm`` runs the table below, which was made by that command on 2026-12-23.
+``model/confirm.tcl`` simulates the six-stage pump on the schematic with any switch size, at a 110 nA load, for 100 cycles from VPP = 1.6 V, and prints the mean VPP of the last 5 cycles. It builds the pump from the cells of ``netlist/`` with a trial switch in place of ``xc_switch``, and starts it from the ladder of ``bench/pump.spice``, in which no branch holds charge to give. ``make confirm`` ran the table below on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -175,23 +175,23 @@ Check by simulation
      - ff_hot (V)
    * - 12
      - 4
-     - 2.155
-     - 1.852
+     - 2.154
+     - 1.785
      - 1.613
    * - 8
      - 2
-     - 2.214
-     - 1.791
+     - 2.212
+     - 1.715
      - 1.767
    * - 6
      - 2
      -
-     - 1.788
+     - 1.707
      - 1.810
 
-The model's choice only just holds 1.6 V at ff_hot. At ff_hot the PMOS that should be off leaks strongly: 80 um of it carries 2 to 4 uA at a gate drive of 0 V. That switch sees a gate drive of only minus the stage's headroom, so its reverse current grows with the PMOS width and takes back a large part of the forward charge. Equation (13) has no reverse current, so the model predicts 2.03 V at ff_hot where the simulation gives 1.61 V. The drawn switch therefore keeps the model's PMOS of 2 fingers from its first pass, and 8 NMOS fingers, which holds at least 1.767 V at 110 nA at every corner. A smaller PMOS would trade ss_cold for ff_hot, and a wider NMOS lowers alpha faster than it adds current.
+The model's choice only just holds 1.6 V at ff_hot. At ff_hot the PMOS that should be off leaks strongly: 80 um of it carries 2 to 4 uA at a gate drive of 0 V. That switch sees a gate drive of only minus the stage's headroom, so its reverse current grows with the PMOS width and takes back a large part of the forward charge. Equation (13) has no reverse current, so the model predicts 2.03 V at ff_hot where the simulation gives 1.61 V. The drawn switch therefore keeps the model's PMOS of 2 fingers from its first pass, and 8 NMOS fingers, which holds at least 1.715 V at 110 nA at every corner. A smaller PMOS would trade ss_cold for ff_hot, and a wider NMOS lowers alpha faster than it adds current.
 
 On the extracted layout
 -----------------------
 
-The load bench's decks of the sign-off run of 2026-12-23 were run again with the first load segment at 110 nA instead of 100 nA, on the extracted pump (``tests/cases/extracted_load_110na.txt``). After 100 cycles from VPP = 1.6 V they read 2.190 V at tt, 1.674 V at ss_cold and 1.759 V at ff_hot, so the drawn size meets 1.6 V at 110 nA at every corner. The model predicts 1.510 V at ss_cold and 2.100 V at ff_hot for the same switch. The tests model-vs-extracted-ss-cold and model-vs-extracted-ff-hot ask for agreement within 0.15 V and stand as listed misses in ``tests/misses``.
+``make load110`` runs the load bench at every corner with its load at 110 nA instead of 100 nA, on the extracted pump, from VPP = 1.6 V and the recorded levels (``doc/bench.rst``), and writes ``tests/cases/extracted_load_110na.txt``. Its run of 2026-12-24 read 2.190 V at tt, 1.701 V at ss_cold and 1.759 V at ff_hot after 100 cycles, so the drawn size meets 1.6 V at 110 nA at every corner. The model predicts 1.510 V at ss_cold and 2.100 V at ff_hot for the same switch. The tests model-vs-extracted-ss-cold and model-vs-extracted-ff-hot ask for agreement within 0.15 V and stand as listed misses in ``tests/misses``.
