@@ -7,7 +7,7 @@ GENERATED_MAG = xc_switch mim_unit
 BUILT_MAG = xc_branch xc_stage xc_pump
 RING_CELLS = xc_switch xc_branch xc_stage xc_pump
 
-.PHONY: all layout gds mag sweeps model size confirm warm load110 test tcltest check-rings signoff clean
+.PHONY: all layout gds mag sweeps model size confirm warm load110 crossings mc400 test tcltest check-rings signoff clean
 
 all: layout gds signoff
 
@@ -61,14 +61,24 @@ size:
 	tclsh model/size.tcl
 
 confirm:
-	tclsh model/confirm.tcl tt:12:4:10:10 ss_cold:12:4:10:10 ff_hot:12:4:10:10 \
-	    tt:8:2:10:10 ss_cold:8:2:10:10 ff_hot:8:2:10:10 ss_cold:6:2:10:10 ff_hot:6:2:10:10
+	tclsh model/confirm.tcl hold=1.6 sf_cold:8:2:10:10 sf_cold:8:3:10:10 sf_cold:8:4:10:10 sf_cold:8:6:10:10 \
+	    sf_cold:6:4:10:10 sf_cold:10:4:10:10 fs_cold:8:4:10:10 fs_cold:6:4:10:10 ss_cold:8:4:10:10 \
+	    ss_cold:6:4:10:10 ff_hot:8:2:10:10 ff_hot:8:3:10:10 ff_hot:8:4:10:10 ff_hot:8:6:10:10 \
+	    ff_hot:10:4:10:10 ff_hot_high:8:4:10:10
 
 # Record the settled levels that the held bench starts from, outside CI
 #   Run again whenever the pump changes: a test compares the digest of the extracted pump.
 #   WARM_FLAGS="-resume 1" keeps the conditions that a broken-off run finished.
 warm: layout
 	tclsh bench/warm.tcl $(WARM_FLAGS)
+
+# Run the load and open rows and their held rows at every crossing of the corners, outside CI
+crossings: layout
+	tclsh bench/crossings.tcl
+
+# Run 400 mismatch samples of the held load row at tt and at the corner with the least margin
+mc400: layout
+	tclsh bench/mc400.tcl
 
 # Run the extracted load bench at 110 nA for the model tests
 load110: layout

@@ -316,7 +316,7 @@ proc ro_from_points {vlow ilow vhigh ihigh iload} {
 #   Converged once the change of the last round, carried on at the ratio of the last two
 #   rounds, leaves less than a fifth of the start margin to go. Where one slow mode leads
 #   (a ratio of 0.3 to 0.99), every node is carried on along its last change by nine tenths
-#   of that remainder, and the rounds go on from there. After 60 rounds the last levels are
+#   of that remainder, and the rounds go on from there. After 30 rounds the last levels are
 #   kept with the estimate of what is left, and the held run that starts from them judges
 #   whether its nodes still fall.
 proc warm_condition {dir name levels vdd vhold drive header netlist flat} {
@@ -325,7 +325,7 @@ proc warm_condition {dir name levels vdd vhold drive header netlist flat} {
     set tolerance [expr {0.2 * $::margin_share * $vdd}]
     set previous ""
     set left ""
-    for {set round 1} {$round <= 60} {incr round} {
+    for {set round 1} {$round <= 30} {incr round} {
         set result [held_once $dir $name.$round $levels 0 $vdd $vhold $drive $counts $header $netlist $flat]
         set next [dict create]
         set steps [dict create]
@@ -355,7 +355,7 @@ proc warm_condition {dir name levels vdd vhold drive header netlist flat} {
             puts stderr [format "warm %s: carried every node on by %.2f of its last change" $name $carry]
         }
     }
-    puts stderr "warm $name: not converged after 60 rounds"
+    puts stderr "warm $name: not converged after 30 rounds"
     dict create levels $levels delivered [dict get $result delivered] left $left converged 0
 }
 
@@ -494,7 +494,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 } else {
                     set warmed [warm_condition $dir warm $levels $vdd $vhold $drive $header $netlist $flat]
                     if {![dict get $warmed converged]} {
-                        lappend lines [format "# %s, drive %d, vdd %s V, VPP %s V: not converged after 60 rounds, about %s uV left" \
+                        lappend lines [format "# %s, drive %d, vdd %s V, VPP %s V: not converged after 30 rounds, about %s uV left" \
                             $corner [expr {int(round($drive))}] $vdd $vhold \
                             [expr {[dict get $warmed left] eq "" ? "an unknown" : [format %.3g [expr {1e6 * [dict get $warmed left]}]]}]]
                     }

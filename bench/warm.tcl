@@ -5,34 +5,41 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source bench/held.tcl
 
-# Held conditions: drive, clock amplitude, held VPP, and whether to find the output
-#   resistance points about the load current from there
-set conditions {
-    {0 0.4 1.6 0}
-    {0 0.2 0.7 0}
-    {0 0.4 1.5 0}
-    {0 0.05 0.1 0}
-    {1 0.4 1.6 0}
-    {0 0.4 1.6 1}
-}
+# Held conditions: the corners, the drive, the clock amplitude, the held VPP, and whether to
+#   find the output resistance points about the load current from there
+#   The signed-off corners take every condition that a bench of theirs starts from, the other
+#   crossings those of the load and open rows, and the signed-off corners also those of the
+#   lower clock amplitudes of the crossings.
+set signed {tt ss_cold ff_hot sf_cold}
+set crossings {ss_cold_high ff_hot_high ss_hot ff_cold sf_room sf_hot fs_cold fs_room fs_hot}
+#   The slowest conditions, at the lowest amplitudes, come first.
+set conditions [list \
+    [list $signed 0 0.05 0.1 0] \
+    [list $signed 0 0.2 0.7 0] \
+    [list $signed 0 0.18 0.7 0] \
+    [list $crossings 0 0.2 0.7 0] \
+    [list $signed 0 0.4 1.6 0] \
+    [list $signed 0 0.4 1.5 0] \
+    [list $signed 1 0.4 1.6 0] \
+    [list $signed 0 0.4 1.6 1] \
+    [list $crossings 0 0.4 1.6 0] \
+    [list $signed 0 0.36 1.6 0]]
 
 # Read the options
 #   -resume 1 keeps the runs of a condition that recorded levels at every corner last time.
-set config signoff/xc_pump.toml
+set config signoff/crossings.toml
 set output netlist/xc_pump.warm
 set resume 0
 foreach {option value} $argv {
     switch -- $option {
-        -config { set config $value }
         -output { set output $value }
         -resume { set resume $value }
         default {
-            puts stderr "warm.tcl: unknown option '$option' (use -config FILE, -output FILE or -resume 1)"
+            puts stderr "warm.tcl: unknown option '$option' (use -output FILE or -resume 1)"
             exit 2
         }
     }
 }
-set name [file rootname [file tail $config]]
 
 # Extract the pump that the levels belong to
 if {[catch {exec signoff extract $config xc_pump 2>@1} message]} {
@@ -51,44 +58,54 @@ proc finished {out} {
     return 1
 }
 
-# Run every condition at every corner of the configuration, each in its own folder
-set jobs {}
-foreach condition $conditions {
-    lassign $condition drive vdd vhold ro
-    set out build/warm/$name/[join $condition _]
-    if {$resume && [finished $out]} {
-        puts "warm.tcl: keeping the recorded levels in $out"
-        lappend jobs "" $out
-        continue
-    }
-    file delete -force $out
-    set command [list signoff sim $config warm --samples 0 --out $out -j 3 --at vdd=$vdd --at vstart=$vhold \
-        --at drive=$drive --at ro=$ro]
-    puts "warm.tcl: [join $command]"
-    lappend jobs [open "|$command 2>@1" r] $out
-}
-
-# Wait for every condition and keep its recorded lines
+# Run every condition at its corners, each in its own folder, four conditions at a time
 set lines {}
 set failed 0
-foreach {pipe out} $jobs {
-    if {$pipe ne ""} {
-        set text [read $pipe]
-        puts $text
-        if {[catch {close $pipe} message]} {
-            puts stderr "warm.tcl: the runs in $out failed: $message"
-            set failed 1
+set pending $conditions
+set running {}
+while {[llength $pending] || [llength $running]} {
+    while {[llength $pending] && [llength $running] < 4} {
+        set pending [lassign $pending condition]
+        lassign $condition corners drive vdd vhold ro
+        set out build/warm/[lindex $corners 0]_[join [lrange $condition 1 end] _]
+        if {$resume && [finished $out]} {
+            puts "warm.tcl: keeping the recorded levels in $out"
+            lappend running [list "" $out]
             continue
         }
+        file delete -force $out
+        set command [list signoff sim $config warm --corner [join $corners ,] --samples 0 --out $out \
+            -j [llength $corners] --at vdd=$vdd --at vstart=$vhold --at drive=$drive --at ro=$ro]
+        puts "warm.tcl: [join $command]"
+        flush stdout
+        set pipe [open "|$command 2>@1" r]
+        fconfigure $pipe -blocking 0
+        lappend running [list $pipe $out]
     }
-    set found [glob -nocomplain $out/spec/warm/*/warm.txt]
-    if {[llength $found] == 0} {
-        puts stderr "warm.tcl: the runs in $out recorded no levels"
-        set failed 1
+    after 5000
+    set still {}
+    foreach job $running {
+        lassign $job pipe out
+        if {$pipe ne ""} {
+            puts -nonewline [read $pipe]
+            if {![eof $pipe]} { lappend still $job; continue }
+            fconfigure $pipe -blocking 1
+            if {[catch {close $pipe} message]} {
+                puts stderr "warm.tcl: the runs in $out failed: $message"
+                set failed 1
+                continue
+            }
+        }
+        set found [glob -nocomplain $out/spec/warm/*/warm.txt]
+        if {[llength $found] == 0} {
+            puts stderr "warm.tcl: the runs in $out recorded no levels"
+            set failed 1
+        }
+        foreach path [lsort $found] {
+            foreach line [split [string trim [slurp $path]] \n] { lappend lines $line }
+        }
     }
-    foreach path [lsort $found] {
-        foreach line [split [string trim [slurp $path]] \n] { lappend lines $line }
-    }
+    set running $still
 }
 if {$failed} { exit 1 }
 

@@ -1,7 +1,7 @@
 Switch model and sizing
 =======================
 
-The switches of the pump are sized by the subthreshold model of "Modeling of Cross-Coupled AC–DC Charge Pump Operating in Subthreshold Region" (Section 2, equation (13)), with the drawn switch's own parameters. The sizing is then checked by simulating the six-stage pump, because the model leaves out the leakage that limits the pump at ff_hot.
+The switches of the pump are sized by the subthreshold model of "Modeling of Cross-Coupled AC–DC Charge Pump Operating in Subthreshold Region" (Section 2, equation (13)), with the drawn switch's own parameters at every corner and crossing. The sizing is then checked by holding VPP of the six-stage pump at 1.6 V, because the model reads low and leaves out the leakage that bounds the PMOS at ff_hot.
 
 Parameters
 ----------
@@ -12,77 +12,109 @@ Parameters
 
 by least squares on ln(Id), for Vgs from 0.10 V to 0.35 V and Vds from 0.05 V to 0.30 V. M1 is measured with in at 0 V and out tied to a, so that M3 carries nothing, and M3 with out at 0.5 V and in tied to a. The coupling alpha is measured on the extracted switch with two extracted branch arrays, biased as stage 6 at 1.6 V, by stepping the two clocks 0.4 V apart in 1 ns. The branch capacitance comes from charging a lone extracted array by 1 pC.
 
-The values below are those of ``model/params.tcl`` as committed, from the drawn switch of 8 NMOS fingers and 2 PMOS fingers of 10 um.
+The values below are copied from ``model/params.tcl`` as committed, from the drawn switch of 8 NMOS fingers and 4 PMOS fingers of 10 um, at the signed-off corners and at every crossing of ``doc/crossings.rst``. The fit does not depend on the width, which divides out of Is0, but alpha does. The rms error of ln(Id) is at most 0.12 at every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Device
-     - Is0 (A/um)
-     - VT (mV)
-     - 1/eta
-     - rms of ln(Id)
-   * - tt
-     - NMOS
-     - 5.72e-13
-     - 35.9
-     - 0.0074
-     - 0.035
-   * - tt
-     - PMOS
-     - 2.72e-10
-     - 51.5
-     - 0.120
-     - 0.101
-   * - ss_cold
-     - NMOS
-     - 6.03e-15
-     - 30.1
-     - 0.0162
-     - 0.027
-   * - ss_cold
-     - PMOS
-     - 7.50e-14
-     - 32.7
-     - 0.112
-     - 0.074
-   * - ff_hot
-     - NMOS
-     - 2.90e-11
-     - 44.1
-     - -0.0059
-     - 0.048
-   * - ff_hot
-     - PMOS
-     - 8.32e-08
-     - 99.4
-     - 0.081
-     - 0.088
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
+     - NMOS Is0 (A/um)
+     - NMOS VT (mV)
+     - PMOS Is0 (A/um)
+     - PMOS VT (mV)
      - alpha
      - Cbranch (pF)
-     - Cnode (fF)
-     - of which wiring (fF)
    * - tt
-     - 0.950
+     - 5.72e-13
+     - 35.9
+     - 2.72e-10
+     - 51.5
+     - 0.944
      - 5.13
-     - 271
-     - 42
    * - ss_cold
-     - 0.947
+     - 6.03e-15
+     - 30.1
+     - 7.5e-14
+     - 32.7
+     - 0.940
      - 4.54
-     - 257
-     - 42
    * - ff_hot
+     - 2.9e-11
+     - 44.1
+     - 8.32e-08
+     - 99.4
+     - 0.928
+     - 4.54
+   * - ss_cold_high
+     - 6.03e-15
+     - 30.1
+     - 7.5e-14
+     - 32.7
+     - 0.952
+     - 5.75
+   * - ff_hot_high
+     - 2.9e-11
+     - 44.1
+     - 8.32e-08
+     - 99.4
+     - 0.943
+     - 5.75
+   * - ss_hot
+     - 7.72e-12
+     - 43.2
+     - 6.53e-10
+     - 57.7
+     - 0.935
+     - 4.54
+   * - ff_cold
+     - 3.5e-14
+     - 30.2
+     - 2.16e-10
+     - 48.9
+     - 0.939
+     - 4.54
+   * - sf_cold
+     - 5.33e-14
+     - 30.2
+     - 1.17e-14
+     - 31.7
+     - 0.939
+     - 4.54
+   * - sf_room
+     - 1.77e-12
+     - 36.3
+     - 1.92e-12
+     - 39.7
      - 0.937
      - 4.54
-     - 306
-     - 42
+   * - sf_hot
+     - 3.9e-11
+     - 44.3
+     - 1.75e-10
+     - 53.0
+     - 0.934
+     - 4.54
+   * - fs_cold
+     - 4.12e-15
+     - 30.2
+     - 1.23e-09
+     - 55.9
+     - 0.940
+     - 4.54
+   * - fs_room
+     - 1.87e-13
+     - 35.7
+     - 2.09e-08
+     - 78.1
+     - 0.935
+     - 4.54
+   * - fs_hot
+     - 5.8e-12
+     - 43.2
+     - 2.29e-07
+     - 122.4
+     - 0.924
+     - 4.54
 
 Note that the NMOS has almost no drain-induced barrier lowering at L = 0.35 um, so the output resistance of the model comes from the PMOS. Note also that the PMOS is not in subthreshold at 0.37 V of gate drive at tt and ff_hot (VT of the fit is 51 mV and 99 mV there), so the model is only a guide at those corners.
 
@@ -103,95 +135,114 @@ The model's drain factor is (1 - exp(-Vds/VT)) of each device. For two equal dev
 Sizing
 ------
 
-``make size`` runs ``model/size.tcl`` on ``model/params.tcl``. It searches even finger counts of 10 um from 2 to 40 for each device, and takes the smallest summed width whose current at 1.6 V and over the whole curve from 0 V is at least 110 nA at every corner. The run of 2026-12-23 printed:
+``make size`` runs ``model/size.tcl`` on ``model/params.tcl``. It searches even finger counts of 10 um from 2 to 40 for each device, and takes the smallest summed width whose current at 1.6 V and over the whole curve from 0 V is at least 110 nA at every corner and crossing. The run of 2026-12-24 found no sizing that meets 110 nA everywhere, and printed its best, and the drawn switch:
 
 .. list-table::
    :header-rows: 1
 
-   * - Sizing
-     - Corner
-     - alpha
-     - Ipp at 1.6 V (nA)
-     - Vpp at 110 nA (V)
-     - NMOS share of Vd
-     - PMOS share of Vd
-   * - model's choice, 12 NMOS and 4 PMOS fingers
-     - tt
-     - 0.926
-     - 352.6
-     - 2.081
-     - 93%
-     - 7%
-   * -
-     - ss_cold
-     - 0.922
-     - 111.1
-     - 1.619
-     - 72%
-     - 28%
-   * -
-     - ff_hot
-     - 0.907
-     - 407.8
-     - 2.029
-     - 94%
-     - 6%
-   * - drawn, 8 NMOS and 2 PMOS fingers
-     - tt
-     - 0.950
-     - 350.9
-     - 2.135
-     - 91%
-     - 9%
-   * -
-     - ss_cold
-     - 0.947
+   * - Corner
+     - Model's best, 12 NMOS and 6 PMOS fingers (nA)
+     - Drawn, 8 NMOS and 4 PMOS fingers (nA)
+     - Drawn, NMOS share of Vd
+   * - tt
+     - 348.4
+     - 345.2
+     - 95%
+   * - ss_cold
+     - 109.9
      - 106.2
-     - 1.510
-     - 63%
-     - 37%
-   * -
-     - ff_hot
-     - 0.937
-     - 444.6
-     - 2.100
-     - 91%
-     - 9%
+     - 83%
+   * - ff_hot
+     - 395.1
+     - 430.7
+     - 96%
+   * - sf_cold
+     - 91.2
+     - 88.4
+     - 3%
+   * - fs_cold
+     - 89.2
+     - 85.3
+     - 100%
+   * - ss_cold_high
+     - 140.1
+     - 130.4
+     - 83%
+   * - ff_cold
+     - 230.2
+     - 227.9
+     - 99%
+   * - sf_room
+     - 277.1
+     - 278.4
+     - 15%
+   * - fs_room
+     - 221.3
+     - 217.9
+     - 100%
 
-The model finds the NMOS to be the weaker device at every corner, against the design review's reading that the PMOS carries most of the drop at ss_cold. The extracted sweep agrees with the model: at 0.37 V of gate drive and 0.1 V of drain voltage, M1 carries 103 nA and M3 carries 510 nA at ss_cold with 80 um each.
+The model reads low. Against the current that the extracted pump of the first switch (8 NMOS and 2 PMOS fingers) delivers with VPP held at 1.6 V (``doc/crossings.rst``), the model gives 0.42 of it at tt, 0.72 at ss_cold, 0.75 at ff_hot, 0.81 at sf_cold and 0.62 at fs_cold, within the factor of two to three that the reference reports. Its shares of Vd are the useful part: the PMOS carries 97% of Vd at sf_cold, where the kit's PMOS is slowest, and the NMOS 100% at fs_cold. A wider NMOS lowers alpha faster than it adds current at fs_cold, which is why no sizing meets 110 nA in the model there.
+
+The drawn size was therefore chosen from the model's shares and confirmed by holding VPP at 1.6 V. The PMOS was doubled to mend sf_cold, and the NMOS kept at 8 fingers for fs_cold and alpha.
 
 Check by simulation
 -------------------
 
-``model/confirm.tcl`` simulates the six-stage pump on the schematic with any switch size, at a 110 nA load, for 100 cycles from VPP = 1.6 V, and prints the mean VPP of the last 5 cycles. It builds the pump from the cells of ``netlist/`` with a trial switch in place of ``xc_switch``, and starts it from the ladder of ``bench/pump.spice``, in which no branch holds charge to give. ``make confirm`` ran the table below on 2026-12-24.
+``model/confirm.tcl`` simulates the six-stage pump on the schematic with any switch size. It builds the pump from the cells of ``netlist/`` with a trial switch in place of ``xc_switch``, and starts it from the ladder of ``bench/pump.spice``, in which no branch holds charge to give. With ``hold=1.6`` it holds VPP at 1.6 V for 1,000 cycles and prints the current delivered over the last 100. ``make confirm`` runs the trials below (run of 2026-12-24).
 
 .. list-table::
    :header-rows: 1
 
    * - NMOS fingers
      - PMOS fingers
-     - tt (V)
-     - ss_cold (V)
-     - ff_hot (V)
-   * - 12
-     - 4
-     - 2.154
-     - 1.785
-     - 1.613
+     - sf_cold (nA)
+     - fs_cold (nA)
+     - ss_cold (nA)
+     - ff_hot (nA)
    * - 8
      - 2
-     - 2.212
-     - 1.715
-     - 1.767
-   * - 6
-     - 2
+     - 87.4
      -
-     - 1.707
-     - 1.810
+     -
+     - 604.2
+   * - 8
+     - 3
+     - 122.3
+     -
+     -
+     - 513.8
+   * - 8
+     - 4
+     - 152.2
+     - 147.6
+     - 197.0
+     - 477.7
+   * - 8
+     - 6
+     - 199.2
+     -
+     -
+     - 418.1
+   * - 6
+     - 4
+     - 171.7
+     - 131.0
+     - 184.0
+     -
+   * - 10
+     - 4
+     - 134.2
+     -
+     -
+     - 290.9
 
-The model's choice only just holds 1.6 V at ff_hot. At ff_hot the PMOS that should be off leaks strongly: 80 um of it carries 2 to 4 uA at a gate drive of 0 V. That switch sees a gate drive of only minus the stage's headroom, so its reverse current grows with the PMOS width and takes back a large part of the forward charge. Equation (13) has no reverse current, so the model predicts 2.03 V at ff_hot where the simulation gives 1.61 V. The drawn switch therefore keeps the model's PMOS of 2 fingers from its first pass, and 8 NMOS fingers, which holds at least 1.715 V at 110 nA at every corner. A smaller PMOS would trade ss_cold for ff_hot, and a wider NMOS lowers alpha faster than it adds current.
+At ff_hot the PMOS that should be off sits at a gate drive of about 0 V and leaks back part of the forward charge, so the current at 1.6 V falls as the PMOS widens: 604 nA, 514 nA, 478 nA and 418 nA for 2, 3, 4 and 6 fingers. Equation (13) has no reverse current and cannot show this. A wider NMOS costs ff_hot more still (291 nA with 10 fingers). The drawn 8 NMOS and 4 PMOS fingers balance sf_cold against fs_cold, and leave ff_hot with four times the load. At ff_hot_high the same switch delivers 828 nA.
+
+The misses of the sizing were the forward current of a slow device, not the reverse current of an off one (``doc/crossings.rst``), so no reverse term was added to ``model/xcmodel.tcl``. The model's VPP at 110 nA at ff_hot therefore still lies far above the extracted pump's.
 
 On the extracted layout
 -----------------------
 
-``make load110`` runs the load bench at every corner with its load at 110 nA instead of 100 nA, on the extracted pump, from VPP = 1.6 V and the recorded levels (``doc/bench.rst``), and writes ``tests/cases/extracted_load_110na.txt``. Its run of 2026-12-24 read 2.190 V at tt, 1.701 V at ss_cold and 1.759 V at ff_hot after 100 cycles, so the drawn size meets 1.6 V at 110 nA at every corner. The model predicts 1.510 V at ss_cold and 2.100 V at ff_hot for the same switch. The tests model-vs-extracted-ss-cold and model-vs-extracted-ff-hot ask for agreement within 0.15 V and stand as listed misses in ``tests/misses``.
+With VPP held at 1.6 V, the extracted pump of the drawn switch delivers 130.9 nA at sf_cold, 129.3 nA at fs_cold, 168.7 nA at ss_cold, 817.4 nA at tt, 474.0 nA at ff_hot and 823.3 nA at ff_hot_high (warm runs of the held bench, 2026-12-24), at least 110 nA at every one.
+
+``make load110`` runs the load bench at every corner with its load at 110 nA instead of 100 nA, on the extracted pump, from VPP = 1.6 V and the recorded levels (``doc/bench.rst``), and writes ``tests/cases/extracted_load_110na.txt``. The tests model-vs-extracted-ss-cold and model-vs-extracted-ff-hot compare the model's VPP at 110 nA with it within 0.15 V, and stand as listed misses in ``tests/misses``.

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798065760
+timestamp 1798084618
 << checkpaint >>
 rect -2009 -2210 4473 7090
 << dnwell >>
@@ -20,6 +20,10 @@ rect 285 2880 355 4880
 rect 413 2880 483 4880
 rect 541 2880 611 4880
 rect 669 2880 739 4880
+rect 797 2880 867 4880
+rect 925 2880 995 4880
+rect 1053 2880 1123 4880
+rect 1181 2880 1251 4880
 << nmoslvt >>
 rect 29 0 99 2000
 rect 157 0 227 2000
@@ -145,6 +149,22 @@ rect 739 4868 797 4880
 rect 739 2892 751 4868
 rect 785 2892 797 4868
 rect 739 2880 797 2892
+rect 867 4868 925 4880
+rect 867 2892 879 4868
+rect 913 2892 925 4868
+rect 867 2880 925 2892
+rect 995 4868 1053 4880
+rect 995 2892 1007 4868
+rect 1041 2892 1053 4868
+rect 995 2880 1053 2892
+rect 1123 4868 1181 4880
+rect 1123 2892 1135 4868
+rect 1169 2892 1181 4868
+rect 1123 2880 1181 2892
+rect 1251 4868 1309 4880
+rect 1251 2892 1263 4868
+rect 1297 2892 1309 4868
+rect 1251 2880 1309 2892
 << ndiffc >>
 rect -17 12 17 1988
 rect 111 12 145 1988
@@ -173,6 +193,10 @@ rect 367 2892 401 4868
 rect 495 2892 529 4868
 rect 623 2892 657 4868
 rect 751 2892 785 4868
+rect 879 2892 913 4868
+rect 1007 2892 1041 4868
+rect 1135 2892 1169 4868
+rect 1263 2892 1297 4868
 << psubdiff >>
 rect -749 5806 3213 5830
 rect -749 5797 -716 5806
@@ -206,10 +230,10 @@ rect 2819 5393 2843 5427
 rect -379 -513 -346 5393
 rect -312 5360 2776 5393
 rect -312 -480 -279 5360
-rect -29 5117 797 5150
+rect -29 5117 1309 5150
 rect -29 5083 -5 5117
-rect 773 5083 797 5117
-rect -29 5050 797 5083
+rect 1285 5083 1309 5117
+rect -29 5050 1309 5083
 rect 2743 -480 2776 5360
 rect -312 -513 2776 -480
 rect 2810 -513 2843 5393
@@ -234,7 +258,7 @@ rect -346 5427 -312 5436
 rect 2776 5427 2810 5436
 rect -355 5393 2819 5427
 rect -346 -513 -312 5393
-rect -5 5083 773 5117
+rect -5 5083 1285 5117
 rect 2776 -513 2810 5393
 rect -355 -547 2819 -513
 rect -346 -556 -312 -547
@@ -244,28 +268,36 @@ rect 29 4987 99 5003
 rect 29 4953 47 4987
 rect 81 4953 99 4987
 rect 29 4880 99 4953
-rect 669 4987 739 5003
-rect 669 4953 687 4987
-rect 721 4953 739 4987
+rect 1181 4987 1251 5003
+rect 1181 4953 1199 4987
+rect 1233 4953 1251 4987
 rect 157 4880 227 4906
 rect 285 4880 355 4906
 rect 413 4880 483 4906
 rect 541 4880 611 4906
-rect 669 4880 739 4953
+rect 669 4880 739 4906
+rect 797 4880 867 4906
+rect 925 4880 995 4906
+rect 1053 4880 1123 4906
+rect 1181 4880 1251 4953
 rect 29 2854 99 2880
 rect 157 2800 227 2880
 rect 285 2800 355 2880
-rect 93 2772 355 2800
-rect 93 2738 111 2772
-rect 145 2738 355 2772
-rect 93 2710 355 2738
 rect 413 2800 483 2880
 rect 541 2800 611 2880
-rect 669 2854 739 2880
-rect 413 2772 675 2800
-rect 413 2738 623 2772
-rect 657 2738 675 2772
-rect 413 2710 675 2738
+rect 93 2772 611 2800
+rect 93 2738 111 2772
+rect 145 2738 611 2772
+rect 93 2710 611 2738
+rect 669 2800 739 2880
+rect 797 2800 867 2880
+rect 925 2800 995 2880
+rect 1053 2800 1123 2880
+rect 1181 2854 1251 2880
+rect 669 2772 1187 2800
+rect 669 2738 1135 2772
+rect 1169 2738 1187 2772
+rect 669 2710 1187 2738
 rect 93 2142 1123 2170
 rect 93 2108 111 2142
 rect 145 2108 1123 2142
@@ -318,9 +350,9 @@ rect 2257 -107 2275 -73
 rect 2205 -123 2275 -107
 << polycont >>
 rect 47 4953 81 4987
-rect 687 4953 721 4987
+rect 1199 4953 1233 4987
 rect 111 2738 145 2772
-rect 623 2738 657 2772
+rect 1135 2738 1169 2772
 rect 111 2108 145 2142
 rect 2159 2108 2193 2142
 rect 47 -107 81 -73
@@ -344,14 +376,14 @@ rect 2819 5393 2843 5427
 rect -379 -513 -346 5393
 rect -312 5360 2776 5393
 rect -312 -480 -279 5360
-rect -29 5117 797 5150
+rect -29 5117 1309 5150
 rect -29 5083 -5 5117
-rect 773 5083 797 5117
-rect -29 5050 797 5083
+rect 1285 5083 1309 5117
+rect -29 5050 1309 5083
 rect 47 4987 81 5003
 rect 47 4937 81 4953
-rect 687 4987 721 5003
-rect 687 4937 721 4953
+rect 1199 4987 1233 5003
+rect 1199 4937 1233 4953
 rect -17 4868 17 4884
 rect -17 2876 17 2892
 rect 111 4868 145 4884
@@ -366,10 +398,18 @@ rect 623 4868 657 4884
 rect 623 2876 657 2892
 rect 751 4868 785 4884
 rect 751 2876 785 2892
+rect 879 4868 913 4884
+rect 879 2876 913 2892
+rect 1007 4868 1041 4884
+rect 1007 2876 1041 2892
+rect 1135 4868 1169 4884
+rect 1135 2876 1169 2892
+rect 1263 4868 1297 4884
+rect 1263 2876 1297 2892
 rect 111 2772 145 2788
 rect 111 2722 145 2738
-rect 623 2772 657 2788
-rect 623 2722 657 2738
+rect 1135 2772 1169 2788
+rect 1135 2722 1169 2738
 rect 111 2142 145 2158
 rect 111 2092 145 2108
 rect 2159 2142 2193 2158
@@ -447,9 +487,9 @@ rect -346 5427 -312 5436
 rect 2776 5427 2810 5436
 rect -355 5393 2819 5427
 rect -346 -513 -312 5393
-rect -5 5083 773 5117
+rect -5 5083 1285 5117
 rect 47 4953 81 4987
-rect 687 4953 721 4987
+rect 1199 4953 1233 4987
 rect -17 2900 17 4860
 rect 111 2900 145 4860
 rect 239 2900 273 4860
@@ -457,8 +497,12 @@ rect 367 2900 401 4860
 rect 495 2900 529 4860
 rect 623 2900 657 4860
 rect 751 2900 785 4860
+rect 879 2900 913 4860
+rect 1007 2900 1041 4860
+rect 1135 2900 1169 4860
+rect 1263 2900 1297 4860
 rect 111 2738 145 2772
-rect 623 2738 657 2772
+rect 1135 2738 1169 2772
 rect 111 2108 145 2142
 rect 2159 2108 2193 2142
 rect -17 20 17 1980
@@ -513,7 +557,7 @@ rect -312 5150 -279 5360
 rect 2743 5150 2776 5360
 rect -312 5117 2776 5150
 rect -312 5083 -5 5117
-rect 773 5083 2776 5117
+rect 1285 5083 2776 5117
 rect -312 5050 2776 5083
 rect -312 -480 -279 5050
 rect -26 4987 154 5050
@@ -535,9 +579,6 @@ rect 145 2738 154 2772
 rect 102 2466 154 2738
 rect 230 2626 282 2900
 rect 358 4860 410 5050
-rect 614 4987 794 5050
-rect 614 4953 687 4987
-rect 721 4953 794 4987
 rect 358 2900 367 4860
 rect 401 2900 410 4860
 rect 358 2888 410 2900
@@ -545,22 +586,43 @@ rect 486 4860 538 4872
 rect 486 2900 495 4860
 rect 529 2900 538 4860
 rect 230 2568 282 2574
-rect 102 2142 154 2414
-rect 486 2466 538 2900
-rect 614 4860 794 4953
+rect 486 2626 538 2900
+rect 614 4860 666 5050
 rect 614 2900 623 4860
 rect 657 2900 666 4860
 rect 614 2888 666 2900
+rect 742 4860 794 4872
 rect 742 2900 751 4860
 rect 785 2900 794 4860
-rect 742 2888 794 2900
-rect 614 2772 666 2784
-rect 614 2738 623 2772
-rect 657 2738 666 2772
-rect 614 2626 666 2738
-rect 614 2568 666 2574
+rect 486 2568 538 2574
+rect 102 2142 154 2414
+rect 742 2466 794 2900
+rect 870 4860 922 5050
+rect 1126 4987 1306 5050
+rect 1126 4953 1199 4987
+rect 1233 4953 1306 4987
+rect 870 2900 879 4860
+rect 913 2900 922 4860
+rect 870 2888 922 2900
+rect 998 4860 1050 4872
+rect 998 2900 1007 4860
+rect 1041 2900 1050 4860
+rect 742 2408 794 2414
+rect 998 2466 1050 2900
+rect 1126 4860 1306 4953
+rect 1126 2900 1135 4860
+rect 1169 2900 1178 4860
+rect 1126 2888 1178 2900
+rect 1254 2900 1263 4860
+rect 1297 2900 1306 4860
+rect 1254 2888 1306 2900
+rect 1126 2772 1178 2784
+rect 1126 2738 1135 2772
+rect 1169 2738 1178 2772
+rect 1126 2626 1178 2738
+rect 1126 2568 1178 2574
 rect 2407 2626 2459 2632
-rect 486 2408 538 2414
+rect 998 2408 1050 2414
 rect 1254 2466 1306 2472
 rect 102 2108 111 2142
 rect 145 2108 154 2142
@@ -683,10 +745,12 @@ rect 3180 -926 3213 -917
 rect -749 -950 3213 -926
 << via1 >>
 rect 230 2574 282 2626
+rect 486 2574 538 2626
 rect 102 2414 154 2466
-rect 614 2574 666 2626
+rect 742 2414 794 2466
+rect 1126 2574 1178 2626
 rect 2407 2574 2459 2626
-rect 486 2414 538 2466
+rect 998 2414 1050 2466
 rect 1254 2414 1306 2466
 rect 230 2254 282 2306
 rect 486 2254 538 2306
@@ -700,14 +764,16 @@ rect 2407 2254 2459 2306
 << metal2 >>
 rect -29 2626 2493 2640
 rect -29 2574 230 2626
-rect 282 2574 614 2626
-rect 666 2574 2407 2626
+rect 282 2574 486 2626
+rect 538 2574 1126 2626
+rect 1178 2574 2407 2626
 rect 2459 2574 2493 2626
 rect -29 2560 2493 2574
 rect -29 2466 2313 2480
 rect -29 2414 102 2466
-rect 154 2414 486 2466
-rect 538 2414 1254 2466
+rect 154 2414 742 2466
+rect 794 2414 998 2466
+rect 1050 2414 1254 2466
 rect 1306 2414 1510 2466
 rect 1562 2414 1766 2466
 rect 1818 2414 2022 2466

@@ -8,7 +8,7 @@ source layout/tiles.tcl
 # Sizes in microns; finger counts per device must be even
 set nf_n 8
 set w_n 10.0
-set nf_p 2
+set nf_p 4
 set w_p 10.0
 set gate_l 0.35
 set pitch 0.64

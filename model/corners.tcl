@@ -1,10 +1,21 @@
 # Corner table of the model runs
 
 # Name, process, resistor and capacitor passives, temperature in C, clock amplitude in V
+#   The signed-off corners come first, then the crossings of the corner study.
 set ::corners {
-    tt      {process tt res nom cap nom temp 27  vdd 0.4}
-    ss_cold {process ss res low cap low temp -20 vdd 0.4}
-    ff_hot  {process ff res low cap low temp 85  vdd 0.4}
+    tt           {process tt res nom cap nom temp 27  vdd 0.4}
+    ss_cold      {process ss res low cap low temp -20 vdd 0.4}
+    ff_hot       {process ff res low cap low temp 85  vdd 0.4}
+    ss_cold_high {process ss res high cap high temp -20 vdd 0.4}
+    ff_hot_high  {process ff res high cap high temp 85 vdd 0.4}
+    ss_hot       {process ss res low cap low temp 85  vdd 0.4}
+    ff_cold      {process ff res low cap low temp -20 vdd 0.4}
+    sf_cold      {process sf res low cap low temp -20 vdd 0.4}
+    sf_room      {process sf res low cap low temp 27  vdd 0.4}
+    sf_hot       {process sf res low cap low temp 85  vdd 0.4}
+    fs_cold      {process fs res low cap low temp -20 vdd 0.4}
+    fs_room      {process fs res low cap low temp 27  vdd 0.4}
+    fs_hot       {process fs res low cap low temp 85  vdd 0.4}
 }
 
 # Write the kit's model set for one corner as SPICE lines

@@ -25,9 +25,13 @@ XM2_8 b a in in sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35
 * M3: a to out, gate b
 XM3_1 a b out out sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
 XM3_2 a b out out sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
+XM3_3 a b out out sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
+XM3_4 a b out out sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
 
 * M4: b to out, gate a
 XM4_1 b a out out sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
 XM4_2 b a out out sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
+XM4_3 b a out out sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
+XM4_4 b a out out sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
 
 .ends xc_switch

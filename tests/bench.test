@@ -285,8 +285,8 @@ test bench-ro-second-sim {the load row's Ro agrees with the sweep's chord at tt}
 # Hand calculation of the stopped leakage
 #   With the clocks stopped every stage latches with one PMOS off at a gate drive of 0 V across
 #   about one stage step, VPP/6. The six stages are in series, so VPP carries one such current.
-#   It is read from the extracted M3 sweep at tt (80 um in the sweep file scales to the drawn
-#   width) at Vsd = 0.25 V and 0.30 V, interpolated to 1.6/6 V, and must agree within 40%.
+#   It is read from the sweep of the extracted switch's own M3 at tt, at Vsg = 0 and Vsd of
+#   0.25 V and 0.30 V, interpolated to 1.6/6 V, and must agree within 40%.
 test bench-leak-hand {the stopped leakage matches one off PMOS at tt} -body {
     set points {}
     foreach line [split [slurp build/model/tt/switch_dc.dat] \n] {

@@ -178,9 +178,20 @@ test model-sizing-weak-pmos {the sizing widens a weaker PMOS} -body {
 
 source model/confirm.tcl
 
+test model-confirm-unknown-corner {a trial at a corner that model/corners.tcl does not hold fails} -body {
+    set status [catch {exec tclsh model/confirm.tcl nokit_cold:8:4:10:10 2>@1} output]
+    list $status [string match "*with a corner of model/corners.tcl, not 'nokit_cold:8:4:10:10'*" $output]
+} -result {1 1}
+
+test model-confirm-held-deck {a held trial holds VPP and prints the delivered current} -body {
+    set deck [confirm_deck sf_cold 8 4 10 10 0 1.6 1000 1]
+    list [regexp -line {^vhold vpp 0 1.6$} $deck] [regexp -line {^meas tran delivered avg i\(vhold\) from=900u to=1000u$} $deck] \
+        [regexp -line {^iload } $deck] [regexp -all -line {^XM3_\d+ a b out out } $deck]
+} -result {1 1 0 4}
+
 test model-confirm-bad-trial {a garbled trial size fails with a clear message} -body {
     set status [catch {exec tclsh model/confirm.tcl ss_cold:8:2 2>@1} output]
-    list $status [string match "*a trial is corner:nf_n:nf_p:wn:wp, not 'ss_cold:8:2'*" $output]
+    list $status [string match "*a trial is corner:nf_n:nf_p:wn:wp with a corner of model/corners.tcl, not 'ss_cold:8:2'*" $output]
 } -result {1 1}
 
 test model-confirm-start {the check deck builds the schematic pump and starts it from the bench start} -body {

@@ -32,8 +32,8 @@ test switch-schematic {the schematic holds M1 to M4 at their drawn sizes} -body 
 } -result [list \
     "nfet_01v8_lvt a b in in l=0.35" 80000 \
     "nfet_01v8_lvt b a in in l=0.35" 80000 \
-    "pfet_01v8_lvt a b out out l=0.35" 20000 \
-    "pfet_01v8_lvt b a out out l=0.35" 20000]
+    "pfet_01v8_lvt a b out out l=0.35" 40000 \
+    "pfet_01v8_lvt b a out out l=0.35" 40000]
 
 # Write a deck that sets the four terminals of the switch and prints the current into a and b
 proc switch_deck {path va vb vin vout} {

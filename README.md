@@ -15,7 +15,7 @@ The specification is in `signoff/xc_pump.limits.toml`, a copy of the locked file
 
 | Cell | View | Contents |
 |---|---|---|
-| xc_switch | `mag/xc_switch.mag`, drawn by `mag/xc_switch.tcl`; schematic `netlist/xc_switch.spice` | the four switches of one stage (NMOS M1 and M2 of 8 fingers of 10 um in an isolated p-well tied to in, PMOS M3 and M4 of 2 fingers of 10 um in the n-well ring tied to out, all at L = 0.35 um), dummies at each row end, the deep n-well and a substrate ring tied to vss |
+| xc_switch | `mag/xc_switch.mag`, drawn by `mag/xc_switch.tcl`; schematic `netlist/xc_switch.spice` | the four switches of one stage (NMOS M1 and M2 of 8 fingers of 10 um in an isolated p-well tied to in, PMOS M3 and M4 of 4 fingers of 10 um in the n-well ring tied to out, all at L = 0.35 um), dummies at each row end, the deep n-well and a substrate ring tied to vss |
 
 | mim_unit | `mag/mim_unit.mag`, drawn by `mag/mim_unit.tcl`; schematic `netlist/mim_unit.spice` | one 25 um by 25 um `cap_mim_m3_1` (1.27 pF at nominal, 1.12 pF at low passives), the bottom plate on metal 3 with its clock feed over a metal 2 shield, the top plate on metal 4 |
 | xc_branch | `build/mag/xc_branch.mag`, tiled by `layout/xc_branch.tcl`; schematic `netlist/xc_branch.spice` | two by two units (5.06 pF nominal, 4.47 pF low) with a substrate ring tied to vss that also ties the shields |
@@ -55,7 +55,11 @@ The held, load, open and sine benches start every inner node from settled levels
 
 ## Model
 
-`make model` extracts Is0, eta and VT of both switches, alpha and the branch capacitance at every corner from the drawn cells into `model/params.tcl`. `make size` sizes the switches with equation (13), and `make confirm` checks sizes by simulating the schematic pump. See `doc/model.rst` for the figures and for why the drawn size differs from the model's choice.
+`make model` extracts Is0, eta and VT of both switches, alpha and the branch capacitance at every corner and crossing from the drawn cells into `model/params.tcl`. `make size` sizes the switches with equation (13), and `make confirm` checks sizes by holding VPP of the schematic pump at 1.6 V. See `doc/model.rst` for the figures and for why the drawn size differs from the model's choice.
+
+## Corners
+
+The pump is signed off at tt, ss_cold, ff_hot and sf_cold (sf at -20 C with low passives, where the kit's PMOS is slowest). `make crossings` runs the load and open rows and their held rows at every other crossing of the kit's corners and at the lower clock amplitudes, and `make mc400` runs 400 mismatch samples of the held load row. Both run outside CI. `doc/crossings.rst` gives their tables.
 
 ## Sign-off
 
