@@ -7,7 +7,7 @@ GENERATED_MAG = xc_switch mim_unit
 BUILT_MAG = xc_branch xc_stage xc_pump
 RING_CELLS = xc_switch xc_branch xc_stage xc_pump
 
-.PHONY: all layout gds mag sweeps model size confirm warm load110 crossings mc400 test tcltest check-rings signoff clean
+.PHONY: all layout gds mag sweeps model size confirm reach warm load110 crossings mc400 test tcltest check-rings signoff clean
 
 all: layout gds signoff
 
@@ -65,6 +65,12 @@ confirm:
 	    sf_cold:6:4:10:10 sf_cold:10:4:10:10 fs_cold:8:4:10:10 fs_cold:6:4:10:10 ss_cold:8:4:10:10 \
 	    ss_cold:6:4:10:10 ff_hot:8:2:10:10 ff_hot:8:3:10:10 ff_hot:8:4:10:10 ff_hot:8:6:10:10 \
 	    ff_hot:10:4:10:10 ff_hot_high:8:4:10:10
+
+# Search the sizes for the 360 mV load crossing with the model, and hold three of them on the schematic
+reach:
+	tclsh model/reach.tcl -vdd 0.36
+	tclsh model/confirm.tcl hold=1.6 vdd=0.36 ss_cold:8:4:10:10 ss_cold:12:4:10:10 ss_cold:12:8:10:10 \
+	    sf_cold:8:4:10:10 sf_cold:4:12:10:10 sf_cold:12:8:10:10
 
 # Record the settled levels that the held bench starts from, outside CI
 #   Run again whenever the pump changes: a test compares the digest of the extracted pump.

@@ -65,7 +65,7 @@ A bench that lets VPP move can read what its start put there rather than what th
      - inet_na at least 0 with no load
    * - held_load_mc
      - vpp_load_mc
-     - VPP held at 1.5 V, 400 mV, 40 mismatch samples at ss_cold
+     - VPP held at 1.5 V, 400 mV, 40 mismatch samples at sf_cold
      - inet_na at least 0 against a 100 nA load
    * - held_open_50mv (stretch)
      - vpp_open_50mv

@@ -78,6 +78,34 @@ The 200 mV rows of the first switch were not run at the crossings. The kit's sf 
 
 The PMOS width is bounded from above at ff_hot, where the off PMOS sits at a gate drive of about 0 V and leaks back part of the charge. Held at 1.6 V on the schematic, ff_hot delivered 604 nA, 478 nA and 418 nA with 2, 4 and 6 PMOS fingers (``make confirm``). The switch is now drawn with 8 NMOS and 4 PMOS fingers. On the extracted layout, held at 1.6 V, it delivers 130.9 nA at sf_cold, 129.3 nA at fs_cold, 168.7 nA at ss_cold and 474.0 nA at ff_hot, so sf_cold holds and joins the configuration as a signed-off corner.
 
+The 360 mV load crossing
+------------------------
+
+At 360 mV the drawn switch delivers 42.8 nA at ss_cold and 31.5 nA at sf_cold into VPP held at 1.6 V on the extracted layout (warm runs of the held bench, 2026-12-24), so the load row misses at this amplitude. At 1.6 V each stage must rise by 267 mV, which leaves a peak drop of about 49 mV across the switches at 360 mV against 87 mV at 400 mV, and the subthreshold current falls with both the gate drive and the drop. Three attempts were recorded:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ss_cold (nA)
+     - sf_cold (nA)
+   * - Model, the best of 4, 8, 12, 16, 24 or 32 NMOS and 2, 4, 6, 8, 12 or 16 PMOS fingers of 10 um
+     - 46.6 (12 N, 4 P)
+     - 55.9 (4 N, 12 P)
+   * - Schematic held at 1.6 V, 1000 cycles, 8 N and 4 P (the drawn size)
+     - 51.3
+     - 37.3
+   * - Schematic held at 1.6 V, 1000 cycles, 12 N and 4 P, 12 N and 8 P, 4 N and 12 P
+     - 53.0, 55.0, (not run)
+     - (not run), 47.1, 89.9
+
+``make reach`` runs ``model/reach.tcl`` for the model and ``model/confirm.tcl`` with ``hold=1.6 vdd=0.36`` for the schematic (run of 2026-12-24). The best figure is 55.0 nA at ss_cold on the schematic, with 12 NMOS and 8 PMOS fingers. A wider switch adds gate capacitance to every branch node and lowers alpha, which takes back most of what its width gives, so no size that was tried reaches 100 nA at 1.6 V at ss_cold and 360 mV, in the model or on the schematic. The 360 mV load crossing therefore stays out of the configuration and is listed under ``seglatch:study:crossings`` in ``signoff/pending`` with its best figure.
+
+Stopped clocks at fs_cold
+-------------------------
+
+The stopped bench is not a row of the crossings, but it was run at sf_cold, fs_cold and ss_hot on the extracted pump of the drawn switch (``signoff sim`` of the stopped bench on ``signoff/crossings.toml``, 2026-12-24). Every stage latched at sf_cold (263.6 mV, 0.0056 nA) and at ss_hot (263.5 mV, 25.2 nA). At fs_cold no stage latched: the DC solution put both branch nodes of stage 6 at 1.594 V, and a transient hold of 2000 cycles with the clocks stopped, started from the latched levels, fell from a latch of 400 mV to 0 mV. With the fast PMOS and slow NMOS of fs at -20 C, the two inverters of a stage, which run from the 267 mV between its input and output, have no trip point inside that step, so the stage has no second stable state. The stopped bench therefore prints no leakage at fs_cold.
+
 Results
 -------
 

@@ -77,6 +77,11 @@ The signed-off pump of the first layout was probed by simulation and reading. Th
      - serious
      - Every binding row is backed by a held-output row of the project's own. VPP is held at the limit by a source, every inner node starts from the level that a long run recorded less a margin, and the current delivered over a window in which no inner node falls, less any charge given up, must be at least the load.
      - The rows held_load, held_open_200mv and held_load_mc of ``signoff/xc_pump.toml`` at every corner, and ``tests/held.test``: a node falling just past the limit, a current just below the load, a missing or garbled printout, and a start 20 mV above the recorded levels at ss_cold and 200 mV, which is refused. The benches' start itself was found to hold charge under ``uic`` (see ``doc/bench.rst``) and is checked by ``bench-start-simulated``.
+   * - R11
+     - sf at -20 C with low passives read 1.474 V at 100 nA on the extracted pump, still falling, and its 40 mismatch samples 1.454 V to 1.497 V.
+     - serious
+     - The PMOS, which the kit makes slowest at sf, carried 97% to 99% of the switch drop there. The switch was redrawn with 4 PMOS fingers in place of 2, sized against ff_hot, where a wider PMOS leaks back more. sf_cold then holds every row and is a corner of ``signoff/xc_pump.toml``.
+     - Every row at sf_cold in every sign-off run, and ``make crossings`` with its table in ``doc/crossings.rst`` for the other crossings.
    * - R12
      - Ro at ss_cold (19.9 MOhm) was the slope of VPP while the pump delivered about 120 nA between 1.65 V and 1.70 V, while the sweep put 100 nA near 1.82 V.
      - moderate
@@ -85,7 +90,7 @@ The signed-off pump of the first layout was probed by simulation and reading. Th
    * - R13
      - The 40 mismatch samples ran only at tt, 0.69 V above the limit, while ss_cold had the least margin.
      - moderate
-     - A Monte Carlo row of the project's own, held_load_mc, runs 40 samples on the held bench at ss_cold, VPP held at 1.5 V. The locked row stays at tt on the load bench.
+     - A Monte Carlo row of the project's own, held_load_mc, runs 40 samples on the held bench at the signed-off corner with the least margin, VPP held at 1.5 V. That was ss_cold until sf_cold joined the configuration, and is sf_cold now (154.5 nA against 185.8 nA at ss_cold, warm runs of 2026-12-24). The locked row stays at tt on the load bench.
      - The row held_load_mc in every sign-off run.
 
 Second review

@@ -9,9 +9,9 @@ source [file join $here corners.tcl]
 #   starts as the benches do, from bench/pump.spice.
 #   With hold set, VPP is held at vstart by a source and the deck prints the current that the
 #   pump delivers into it over the last 100 of its cycles.
-proc confirm_deck {corner nf_n nf_p wn wp iload {vstart 1.6} {cycles 100} {hold 0}} {
+proc confirm_deck {corner nf_n nf_p wn wp iload {vstart 1.6} {cycles 100} {hold 0} {vdd ""}} {
     set root [file dirname $::here]
-    set vdd [dict get $::corners $corner vdd]
+    if {$vdd eq ""} { set vdd [dict get $::corners $corner vdd] }
     set lines [list "Sizing check, $corner, $nf_n x $wn um NMOS, $nf_p x $wp um PMOS" [kit_header $corner]]
     lappend lines ".option num_threads=1 abstol=1e-15 reltol=1e-4"
 
@@ -51,13 +51,16 @@ proc confirm_deck {corner nf_n nf_p wn wp iload {vstart 1.6} {cycles 100} {hold 
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     # Read trial sizes as corner:nf_n:nf_p:wn:wp and run them side by side
-    #   hold=V holds VPP at V for 1000 cycles and prints the delivered current instead.
+    #   hold=V holds VPP at V for 1000 cycles and prints the delivered current instead, and
+    #   vdd=V sets the clock amplitude in place of the corner's.
     set iload 110n
     set hold ""
+    set vdd ""
     set trials {}
     foreach arg $argv {
         if {[regexp {^iload=(\S+)$} $arg -> iload]} { continue }
         if {[regexp {^hold=([0-9.]+)$} $arg -> hold]} { continue }
+        if {[regexp {^vdd=([0-9.]+)$} $arg -> vdd]} { continue }
         if {![regexp {^(\w+):(\d+):(\d+):([0-9.]+):([0-9.]+)$} $arg -> c nn np wn wp] || ![dict exists $::corners $c]} {
             puts stderr "confirm.tcl: a trial is corner:nf_n:nf_p:wn:wp with a corner of model/corners.tcl, not '$arg'"
             exit 2
@@ -67,13 +70,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set jobs {}
     foreach trial $trials {
         lassign $trial c nn np wn wp
-        set dir [file join build confirm $c-$nn-$np-$wn-$wp[expr {$hold eq "" ? "" : "-held$hold"}]]
+        set dir [file join build confirm $c-$nn-$np-$wn-$wp[expr {$hold eq "" ? "" : "-held$hold"}][expr {$vdd eq "" ? "" : "-vdd$vdd"}]]
         file mkdir $dir
         set fh [open $dir/pump.sp w]
         if {$hold eq ""} {
-            puts $fh [confirm_deck $c $nn $np $wn $wp $iload]
+            puts $fh [confirm_deck $c $nn $np $wn $wp $iload 1.6 100 0 $vdd]
         } else {
-            puts $fh [confirm_deck $c $nn $np $wn $wp 0 $hold 1000 1]
+            puts $fh [confirm_deck $c $nn $np $wn $wp 0 $hold 1000 1 $vdd]
         }
         close $fh
         lappend jobs [open "|sh -c {cd $dir && exec ngspice -b pump.sp 2>&1}" r] $trial

@@ -266,4 +266,24 @@ test model-params-current {model/params.tcl is what the sweeps of the drawn swit
     set differ
 } -result {}
 
+# Best size at a reduced amplitude
+
+source model/reach.tcl
+
+test model-reach-greatest-either-order {the widest switch of a grid is found whichever order the grid lists} -body {
+    set entry [simple_entry]
+    list [lrange [best_size $entry 0.4 1.0 {1 3 2} {2 1} 1.0] 1 2] \
+        [lrange [best_size $entry 0.4 1.0 {3 2 1} {1 2} 1.0] 1 2]
+} -result {{3 2} {3 2}}
+
+test model-reach-amplitude {a lower clock amplitude gives less current at the same size} -body {
+    set entry [simple_entry]
+    expr {[lindex [best_size $entry 0.36 1.0 {2} {2} 1.0] 0] < [lindex [best_size $entry 0.4 1.0 {2} {2} 1.0] 0]}
+} -result 1
+
+test model-reach-unknown-corner {a corner without parameters fails} -body {
+    catch {exec tclsh model/reach.tcl -corners nocorner 2>@1} message
+    set message
+} -match glob -result "*no parameters for corner 'nocorner'*"
+
 cleanupTests
