@@ -7,7 +7,7 @@ GENERATED_MAG = xc_switch mim_unit
 BUILT_MAG = xc_branch xc_stage xc_pump
 RING_CELLS = xc_switch xc_branch xc_stage xc_pump
 
-.PHONY: all layout gds mag sweeps model size confirm reach warm load110 crossings mc400 test tcltest check-rings signoff clean
+.PHONY: all layout gds lef lef-commit mag sweeps model size confirm reach warm load110 crossings mc400 va test tcltest check-rings signoff clean
 
 all: layout gds signoff
 
@@ -33,6 +33,17 @@ build/mag/xc_pump.mag: layout/xc_pump.tcl layout/tiles.tcl build/mag/xc_stage.ma
 $(BUILT_MAG:%=build/mag/%.mag): build/mag/%.mag: layout/%.tcl
 	@mkdir -p build/mag
 	MAG_OUT=build/mag $(MAGIC_RUN)
+
+# Write the pump's LEF abstract, which signoff compares with the committed lef/xc_pump.lef
+lef: build/lef/xc_pump.lef
+
+build/lef/%.lef: build/mag/%.mag layout/write_lef.tcl
+	@mkdir -p build/lef
+	rm -f $@; LEF_CELL=$* LEF_OUT=build/lef $(MAGIC) layout/write_lef.tcl > build/lef/$*.out 2>&1 || { cat build/lef/$*.out; exit 1; }; test -f $@
+
+# Copy the LEF just built over the committed one, after a change to the pump's layout
+lef-commit: build/lef/xc_pump.lef
+	cp build/lef/xc_pump.lef lef/xc_pump.lef
 
 # Write GDS of the cells that the wells and rings check reads
 gds: $(RING_CELLS:%=build/gds/%.gds)
@@ -79,8 +90,9 @@ warm: layout
 	tclsh bench/warm.tcl $(WARM_FLAGS)
 
 # Run the load and open rows and their held rows at every crossing of the corners, outside CI
+#   CROSSINGS_FLAGS="-resume 1" keeps every run that printed its figure last time.
 crossings: layout
-	tclsh bench/crossings.tcl
+	tclsh bench/crossings.tcl $(CROSSINGS_FLAGS)
 
 # Run 400 mismatch samples of the held load row at tt and at the corner with the least margin
 mc400: layout
@@ -89,6 +101,12 @@ mc400: layout
 # Run the extracted load bench at 110 nA for the model tests
 load110: layout
 	tclsh bench/load_at.tcl 1.1e-7 tests/cases/extracted_load_110na.txt
+
+# Compile the Verilog-A pump model for ngspice
+#   OpenVAF compiles for the host's processor unless told otherwise, so generic is asked for.
+va:
+	@mkdir -p build/va
+	openvaf --target_cpu generic veriloga/xc_pump.va -o build/va/xc_pump.osdi
 
 test: tcltest check-rings signoff
 
@@ -102,7 +120,7 @@ check-rings: gds
 	done
 
 # Run sign-off on every configuration and print its run and processor time
-signoff: layout
+signoff: layout lef
 	@for config in $(CONFIGS); do \
 	    /usr/bin/time -f "signoff run $$config took %e s, and %U s user and %S s system processor time" \
 	        signoff run $$config || exit 1; \

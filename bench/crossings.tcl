@@ -7,7 +7,7 @@ cd $root
 # Runs at each crossing: bench, the parameters of its run, and the figure that its rows judge
 #   The load and open runs carry the locked rows' figures, the held runs the own rows'.
 set ::crossing_runs {
-    load       {load {vstart 1.6}}                          vpp
+    load       {load {vstart 1.6 ro 0}}                     vpp
     open       {open {vdd 0.2 vstart 0.7}}                  vpp
     held_load  {held {vdd 0.4 vstart 1.6 iload 1e-7 drive 0}} inet_na
     held_open  {held {vdd 0.2 vstart 0.7 iload 0 drive 0}}     inet_na
@@ -15,7 +15,7 @@ set ::crossing_runs {
 
 # Runs at each signed-off corner: the same benches at the lower clock amplitudes
 set ::amplitude_runs {
-    load_360mv      {load {vdd 0.36 vstart 1.6}}                         vpp
+    load_360mv      {load {vdd 0.36 vstart 1.6 ro 0}}                    vpp
     open_180mv      {open {vdd 0.18 vstart 0.7}}                         vpp
     held_load_360mv {held {vdd 0.36 vstart 1.6 iload 1e-7 drive 0}}     inet_na
     held_open_180mv {held {vdd 0.18 vstart 0.7 iload 0 drive 0}}        inet_na
@@ -58,6 +58,19 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set crossings {ss_cold_high ff_hot_high ss_hot ff_cold sf_room sf_hot fs_cold fs_room fs_hot}
     set signed {tt ss_cold ff_hot sf_cold}
 
+    # Read the options
+    #   -resume 1 keeps every run of the last time that printed its figure.
+    set resume 0
+    foreach {option value} $argv {
+        switch -- $option {
+            -resume { set resume $value }
+            default {
+                puts stderr "crossings.tcl: unknown option '$option' (use -resume 1)"
+                exit 2
+            }
+        }
+    }
+
     # Start every run in its own folder, at most twelve at a time
     set plan {}
     foreach corner $crossings {
@@ -74,6 +87,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             set pending [lassign $pending corner row run figure]
             lassign $run bench parameters
             set out build/crossings/$corner/$row
+            if {$resume && ![catch {run_figures $out $bench} figures] && [dict exists $figures $figure]} {
+                dict set results $corner $row [dict get $figures $figure]
+                puts "crossings.tcl: keeping $corner $row = [dict get $figures $figure]"
+                continue
+            }
             file delete -force $out
             set command [list signoff sim signoff/crossings.toml $bench --corner $corner --samples 0 --out $out -j 1]
             dict for {name value} $parameters { lappend command --at $name=$value }

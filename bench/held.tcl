@@ -450,8 +450,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
                 # Take the output resistance at the load current on the nominal pump only
                 #   A failure here is printed as ro_valid = 0 and leaves the load figures standing,
-                #   so that a planted fault is judged by them and not by a crash.
-                if {$mode eq "load" && [signoff_value seed none] eq "none"} {
+                #   so that a planted fault is judged by them and not by a crash. A run with ro = 0,
+                #   such as a crossing with no recorded points, leaves it out.
+                if {$mode eq "load" && [signoff_value seed none] eq "none" && [signoff_value ro 1]} {
                     if {[catch {
                         if {![dict exists $warm ro $corner]} { error "held: no output resistance points are recorded for $corner" }
                         lassign [dict get $warm ro $corner] vlow vhigh

@@ -65,13 +65,29 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             --at vdd=0.4 --at vstart=1.5 --at iload=1e-7 --at drive=0]
         puts "mc400.tcl: [join $command]"
         flush stdout
-        lappend jobs [open "|$command 2>@1" r] $corner $out
+        set pipe [open "|$command 2>@1" r]
+        fconfigure $pipe -blocking 0 -buffering line
+        lappend jobs $pipe $corner $out
+    }
+
+    # Print each run's lines as they come, as the progress of the study
+    set open_pipes [dict create]
+    foreach {pipe corner out} $jobs { dict set open_pipes $pipe $corner }
+    while {[dict size $open_pipes]} {
+        dict for {pipe corner} $open_pipes {
+            while {[gets $pipe line] >= 0} { puts "mc400.tcl: $corner: $line" }
+            if {[eof $pipe]} {
+                fconfigure $pipe -blocking 1
+                catch {close $pipe}
+                dict unset open_pipes $pipe
+            }
+        }
+        flush stdout
+        after 2000
     }
     set status 0
     set rows {}
     foreach {pipe corner out} $jobs {
-        puts [read $pipe]
-        catch {close $pipe}
         if {[catch {margin_statistics [dict values [sample_margins $out]]} figures]} {
             puts stderr $figures
             set status 1

@@ -91,3 +91,95 @@ Starting under uic
 ------------------
 
 The first benches started each branch with no charge to give: the branch whose clock starts high at its stage output, and the other a full swing below. Under ``uic``, however, ngspice starts a capacitor at the difference of the ``.ic`` levels of its two nodes and counts a node without one as 0 V. The clock nodes had none, so at the first time point every branch moved by the level of its clock, and the branch on the high clock started half a swing above its stage output, with charge to give. ``bench/pump.spice`` now gives the clock nodes their own first levels, and the test ``bench-start-simulated`` runs the ladder on a stand-in pump of capacitors and checks every branch at its intended level. With the start mended, the first layout's open bench at ss_cold and 200 mV read 0.6995 V after 100 cycles, where it had read 0.725 V.
+
+Figures
+-------
+
+The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extracted pump of the drawn switch (8 NMOS and 4 PMOS fingers), on 2026-12-24, which ended in SIGNOFF PASS after 493 s on eight cores, with 1,654 s of user and 36 s of system processor time (``/usr/bin/time`` around the run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+   * - load.vpp at 100 nA (V)
+     - 2.175
+     - 1.775
+     - 1.698
+     - 1.681
+   * - held_load, margin at 1.6 V (nA)
+     - 717.4
+     - 68.7
+     - 374.2
+     - 30.9
+   * - open.vpp at 200 mV (V)
+     - 0.746
+     - 0.703
+     - 1.054
+     - 0.703
+   * - held_open_200mv, margin at 0.7 V (nA)
+     - 11.81
+     - 0.416
+     - 172.7
+     - 0.423
+   * - load.ro_mohm at 100 nA (MOhm)
+     - 0.522
+     - 4.03
+     - 0.204
+     - 4.81
+   * - sweep chord about 100 nA (MOhm)
+     - 0.563
+     - 4.16
+     - 0.224
+     - 4.74
+   * - open.vpp at 50 mV (V)
+     - 0.1004
+     - 0.09999
+     - 0.1058
+     - 0.1000
+   * - held_open_50mv, margin at 0.1 V (nA)
+     - 0.0975
+     - 0.0069
+     - 1.229
+     - 0.0064
+   * - sine.vpp at 100 nA (V)
+     - 1.875
+     - 1.371
+     - 1.453
+     - 1.310
+   * - held_load_sine, margin at 1.6 V (nA)
+     - 209.5
+     - -60.4
+     - -391.4
+     - -71.2
+   * - stopped.ileak_na (nA)
+     - 9.03
+     - 0.0061
+     - 1094
+     - 0.0056
+   * - stopped.least_latch_mv (mV)
+     - 263.0
+     - 265.3
+     - 53.8
+     - 263.6
+   * - startup.t_rise_us (us)
+     - 44.0
+     - 233.6
+     - 30.0
+     - 213.3
+
+The held Monte Carlo row at sf_cold gave a least margin of 49.1 nA over its 40 samples (sample 9), and the locked Monte Carlo row at tt a least VPP of 2.1727 V.
+
+The output resistance is taken from two held points 50 mV either side of the level that delivers 100 nA, which the warm bench found at 2.180 V (tt), 1.942 V (ss_cold), 1.685 V (ff_hot) and 1.744 V (sf_cold). The sweep chord in the table is taken between the two levels of the extracted sweep that enclose the same 100 nA (2.0 V and 2.2 V at tt, 1.8 V and 2.0 V at ss_cold, 1.6 V and 1.7 V at ff_hot, 1.7 V and 1.8 V at sf_cold), from the ``sweep`` runs of ``signoff sim`` on 2026-12-24 copied into ``veriloga/extracted_sweep.txt``. The two agree within 10% at every corner. The test ``bench-ro-second-sim`` repeats the comparison at tt within a factor of 1.3. Where the sweep prints voc_intercept, it is the linear intercept of the reference's method, Ro times Isc, and not the level at which the pump stops delivering.
+
+The 50 mV figure of the open bench is still the start read back. At ss_cold and sf_cold the warm bench stopped after 30 rounds without settling, so the recorded levels there lie below the settled ones, and the open bench at ss_cold drifts by -0.003 mV over its run from 0.1 V. The held row is the figure to trust: the pump delivers a positive current into 0.1 V at every corner, and since its start lies below the settled levels, that current reads low.
+
+The stopped bench reaches the latched state at every corner of the configuration, with at least 53.8 mV between the branch nodes of every stage. At ff_hot the latch is the weakest, and the off PMOS, at a gate drive of about 0 V, leaks 1.09 uA. At the crossing fs_cold a stopped stage has no latched state at all (``doc/crossings.rst``).
+
+Run budget
+----------
+
+Every run of the sign-off run above stayed within the budget of its bench (``tclsh bench/timing.tcl`` on its run folders): held runs took 7.9 s to 21.9 s against 60 s, load runs with their two output-resistance points 29.8 s to 45.6 s against 60 s, start-up runs 19.4 s to 30.4 s against 90 s, and every other run at most 8.5 s against 20 s. These are wall times with other simulations sharing the machine. The whole run took 28.2 minutes of one core with four corners, against the 100 minutes that CI allows.

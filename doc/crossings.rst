@@ -109,6 +109,8 @@ The stopped bench is not a row of the crossings, but it was run at sf_cold, fs_c
 Results
 -------
 
+The table below was written by ``make crossings`` on 2026-12-24, on the extracted pump of the drawn switch and the recorded levels of ``netlist/xc_pump.warm``. Its first pass ran the load rows with their output-resistance points, which are recorded only at the signed-off corners, so those runs failed. The load rows were then run again without them by ``make crossings CROSSINGS_FLAGS="-resume 1"``, which kept every other run of the first pass. 48 of the 52 rows are met. The four misses are the load row and its held row at 360 mV at ss_cold and sf_cold, described above. Every crossing at 400 mV, and every signed-off corner at 180 mV, holds every row.
+
 .. include:: crossings_table.rst
 
 Mismatch
