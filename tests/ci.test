@@ -16,6 +16,25 @@ test ci-tool-missing {a missing tool stops CI with its name} -body {
     list $status [string match "*missing tool: magic is not on PATH*" $output]
 } -result {1 1}
 
+test ci-view-tools-missing {a missing xschem or openvaf stops CI with its name, the others being present} -body {
+    set result {}
+    foreach absent {xschem openvaf} {
+        set bin [file join $dir bin_$absent]
+        file delete -force $bin
+        file mkdir $bin
+        foreach tool {magic netgen ngspice tclsh signoff make patch xschem openvaf dirname} {
+            if {$tool ne $absent} { file link -symbolic [file join $bin $tool] [auto_execok $tool] }
+        }
+        set path_save $::env(PATH)
+        set ::env(PATH) $bin
+        set status [catch {exec /bin/bash .ci/run --check-tools} output]
+        set ::env(PATH) $path_save
+        lappend result $status [string match "*missing tool: $absent is not on PATH*" $output] \
+            [regexp -all {missing tool} $output]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
 test ci-kit-missing {a kit root without sky130A stops CI} -body {
     set kit_save $::env(PDK_ROOT)
     set ::env(PDK_ROOT) [file join $dir nokit]

@@ -24,6 +24,18 @@ The specification is in `signoff/xc_pump.limits.toml`, a copy of the locked file
 
 The leaf cells are drawn by Magic Tcl scripts that paints every shape, so a change of finger count or width is an edit of the script followed by `make mag`. Never edit a generated `.mag` file. Cells above the leaves are tiled by the procedures of `layout/tiles.tcl` into `build/mag`, and are never committed.
 
+## Views
+
+| View | File | Made by | Checked by |
+|---|---|---|---|
+| layout | `build/mag/xc_pump.mag` | the tiling procedures below | `signoff` DRC and LVS, `make check-rings` |
+| schematic | `netlist/*.spice` | hand-written leaf and stage cells, the chain typed out by `netlist/chain.tcl` | `signoff` LVS |
+| symbol | `xschem/xc_pump.sym` | hand-written, with the test schematic `xschem/xc_pump_tb.sch` | `tests/symbol.test`, which netlists the test schematic with xschem and matches its instance line with the ports of `xc_pump` |
+| LEF | `lef/xc_pump.lef` | `make lef` (Magic, pins on their metal and obstructions over the rest), copied over the committed file by `make lef-commit` | `signoff` lef and rebuilt checks |
+| Verilog-A | `veriloga/xc_pump.va` | hand-written behavioural model of equation (13), compiled by `make va` (OpenVAF) into `build/va/xc_pump.osdi` | `tests/veriloga.test`, against `model/xcmodel.tcl` within 5% at every corner |
+
+The symbol's pins are clk, clkb, vpp and vss, in the order of the `xc_pump` subcircuit. The Verilog-A model has the same four terminals and sources its output current into vpp, so it can stand in for the transistor pump in a system simulation. It takes the clock amplitude, frequency, stage count, branch capacitance, alpha and each switch's Is0, eta and VT as parameters, with tt as the default, and models the trapezoidal clock only. Load it in ngspice with `pre_osdi build/va/xc_pump.osdi` in the `.control` block, and instance it as `N1 clk clkb vpp vss xcmodel` with `.model xcmodel xc_pump`. `tclsh veriloga/compare.tcl` prints it beside the Tcl model and the extracted sweep at every corner. It reads the extracted pump's current 3 to 4 times low at 0 V, and leaves out the reverse current that makes the extracted pump at ff_hot draw current above 1.7 V.
+
 ## Layout procedures
 
 | Procedure | What it draws |
@@ -38,7 +50,7 @@ Each tiled cell writes its ring list beside its layout (`build/mag/CELL.rings`).
 
 ## Set-up
 
-You need Magic, Netgen, ngspice, tclsh with tcllib, GNU make, patch and `signoff`, the project's sign-off command, with the sky130A kit under `$PDK_ROOT`. On a fresh machine, run:
+You need Magic, Netgen, ngspice, xschem, OpenVAF, tclsh with tcllib, GNU make, patch and `signoff`, the project's sign-off command, with the sky130A kit under `$PDK_ROOT`. On a fresh machine, run:
 
 ```
 make          # builds every layout, netlist and view, and runs sign-off
