@@ -7,7 +7,7 @@ GENERATED_MAG = xc_switch mim_unit
 BUILT_MAG = xc_branch xc_stage xc_pump
 RING_CELLS = xc_switch xc_branch xc_stage xc_pump
 
-.PHONY: all layout gds lef lef-commit mag sweeps model size confirm reach warm load110 crossings mc400 va test tcltest check-rings signoff clean
+.PHONY: all layout gds lef lef-commit mag sweeps model size confirm reach warm load110 crossings mc400 datasheet va test tcltest check-rings signoff clean
 
 all: layout gds signoff
 
@@ -101,6 +101,12 @@ mc400: layout
 # Run the extracted load bench at 110 nA for the model tests
 load110: layout
 	tclsh bench/load_at.tcl 1.1e-7 tests/cases/extracted_load_110na.txt
+
+# Write the datasheet's tables and plots from the last sign-off run, outside CI
+#   It runs the sweeps and start-up runs that are missing or were made from another pump.
+#   DATASHEET_FLAGS="-simulate all" runs them all again.
+datasheet: layout
+	tclsh bench/datasheet.tcl $(DATASHEET_FLAGS)
 
 # Compile the Verilog-A pump model for ngspice
 #   OpenVAF compiles for the host's processor unless told otherwise, so generic is asked for.

@@ -1,0 +1,139 @@
+xc_pump datasheet
+=================
+
+``xc_pump`` is a six-stage cross-coupled CMOS charge pump on SKY130 for a battery-less sensor tag. It turns a complementary pair of low-amplitude clocks (CLK and CLKB) into a DC rail (VPP) for the tag's later blocks. Each stage holds one switch cell and two branch capacitors of four 25 um by 25 um MIM units each. The switch cell has two NMOS in an isolated p-well tied to the stage input and two PMOS in an n-well tied to the stage output, so no device sees body effect. The switches run in subthreshold, and their gate drive is the difference of the two branch nodes, which does not depend on VPP. The input of stage 1 is vss and the output of stage 6 is VPP. The pump has no output capacitor of its own, so the load must bring its own decoupling. Every figure below assumes 10 pF on VPP.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - clock, plus and minus Vdd/2 about vss
+   * - clkb
+     - input
+     - complementary clock
+   * - vpp
+     - output
+     - pumped rail
+   * - vss
+     - ground
+     - substrate, guard rings and shields
+
+The symbol is ``xschem/xc_pump.sym``, the abstract ``lef/xc_pump.lef`` and a behavioural model ``veriloga/xc_pump.va``, with the pins in the order above.
+
+Operating conditions
+--------------------
+
+CLK and CLKB each swing by plus and minus Vdd/2 about vss, and CLKB is the complement of CLK, so CLK minus CLKB swings by plus and minus Vdd. Vdd is the clock amplitude, 400 mV unless a row names 200 mV or 50 mV. A row states Vdd in its condition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drive
+     - Waveform
+     - Used by
+   * - Trapezoids
+     - 1 MHz, 20 ns edges, plus and minus Vdd/2 on each clock
+     - every row and figure except those below, and every binding row
+   * - Sines
+     - 1 MHz, the same amplitude as the trapezoids
+     - the rows vpp_load_sine and held_load_sine, and the figures marked "sines"
+
+A sine spends most of each half cycle well below its peak, and in subthreshold that costs the switches about a factor of four in current. Drive the pump with square clocks where you can.
+
+The pump is signed off at the corners below, with a 100 nA load where a row names one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 27 C
+     - nominal
+   * - ss_cold
+     - ss
+     - -20 C
+     - low
+   * - ff_hot
+     - ff
+     - 85 C
+     - low
+   * - sf_cold
+     - sf
+     - -20 C
+     - low
+
+Specification
+-------------
+
+The rows of the specification are the locked rows of ``signoff/xc_pump.limits.toml``. The own rows of ``signoff/xc_pump.toml`` back each binding row by holding VPP at the row's limit with a source and reading the current that the pump delivers beyond the load, so that no charge stored at the start of a run can pass a row (see "Benches", section "Held output"). A stretch row is printed and gates nothing.
+
+.. include:: datasheet_rows.rst
+
+Results
+-------
+
+The table gives every row at every corner of the sign-off run. The margin is the figure less the limit in the row's sense, so it is positive where the row is met. A Monte Carlo row gives the least, mean and sigma of its samples, and its margin is that of its worst sample.
+
+.. include:: datasheet_table.rst
+
+Other figures
+-------------
+
+The table below gathers the figures that you need to use the block, with the run that made each one. The trapezoid and sine figures stand side by side. The unloaded level at 400 mV comes from the start-up bench with no load, run for 2,000 cycles, and the line below it gives its change over the last 100 cycles, so you can see that it has settled. The sweep line gives the greatest level of the output sweep at which the pump still delivers current. It reads "at least" where the pump still delivered at the sweep's top level of 2.2 V, and so only confirms the unloaded level from below.
+
+.. include:: datasheet_figures.rst
+
+VPP can never exceed six times the clock amplitude, 2.4 V at 400 mV. The unloaded level lies above the 1.95 V that a 1.8 V device may see, so every device of a load that sees VPP across two of its terminals must be a 5 V device.
+
+At ff_hot the unloaded level lies well below the other corners, and the sweep shows the pump drawing current from VPP above it. The off PMOS of each latch sits at a gate drive of about 0 V and leaks back more than the pump delivers there. Note that a storage capacitor on VPP charged above that level will discharge into the pump at ff_hot.
+
+Mismatch
+--------
+
+``make mc400`` runs 400 mismatch samples of the held load row (VPP held at 1.5 V, 100 nA, 400 mV) at tt and at sf_cold, the signed-off corner with the least margin. A sample below 0 nA could not hold VPP at 1.5 V.
+
+.. include:: datasheet_mc400.rst
+
+Plots
+-----
+
+The output curve gives VPP against the load current at every corner, from the sweep. The dashed lines mark the 100 nA load and the 1.6 V limit.
+
+.. image:: datasheet_sweep.png
+
+The start-up waveform gives VPP from every node at 0 V with the 100 nA load, at tt and at ss_cold. The dashed line marks the 1.5 V of the start-up time.
+
+.. image:: datasheet_startup.png
+
+The histogram gives the margin of each of the 400 mismatch samples at tt and at sf_cold.
+
+.. image:: datasheet_mc400.png
+
+What is not met
+---------------
+
+Every binding row is met at every corner, and the sign-off run ends in SIGNOFF PASS. These items are not met, as ``signoff/pending`` lists them:
+
+- The reverse leakage with the clocks stopped exceeds 2 nA at tt and at ff_hot (stretch row leak_stopped). The latched stage leaks through its off PMOS at a gate drive of about 0 V. At ss_cold and sf_cold it stays far below 2 nA.
+- The open-circuit level at 50 mV reads just below 0.1 V at ss_cold (stretch row vpp_open_50mv). The open bench starts there from recorded levels that had not settled, and reads its start back. The held row held_open_50mv delivers a positive current into 0.1 V at every corner.
+- Under a sinusoidal drive the pump does not hold 1.6 V at 100 nA at ss_cold, ff_hot and sf_cold (stretch row vpp_load_sine). The design review found the sine out of reach for this topology.
+- At a clock amplitude of 360 mV the load row misses at ss_cold and sf_cold, and no switch size that was tried mends it. Keep the amplitude at 400 mV or more at 100 nA.
+- The brown-out and power-on monitor and the single-diode peer are not built yet. Until the monitor exists, nothing holds the load off while VPP rises.
+
+Runs
+----
+
+Every figure above comes from one of the runs below, and every generated table names its run in its first line. The sign-off run took 452 s on eight cores, with 1,488 s of user and 33 s of system processor time (``/usr/bin/time`` around ``signoff run``). Run ``make datasheet`` after a sign-off run to write the tables and plots again. It reruns only the simulations that are missing or were made from another extracted pump, and it fails when a row, a corner or a sample of the sign-off run is missing.
+
+.. include:: datasheet_runs.rst
