@@ -183,3 +183,5 @@ Run budget
 ----------
 
 Every run of the sign-off run above stayed within the budget of its bench (``tclsh bench/timing.tcl`` on its run folders): held runs took 7.9 s to 21.9 s against 60 s, load runs with their two output-resistance points 29.8 s to 45.6 s against 60 s, start-up runs 19.4 s to 30.4 s against 90 s, and every other run at most 8.5 s against 20 s. These are wall times with other simulations sharing the machine. The whole run took 28.2 minutes of one core with four corners, against the 100 minutes that CI allows.
+
+The whole of ``.ci/run`` on a clean clone, pinned to two cores with an empty HOME, took 1,026 s (17 minutes) with the four corners, on 2026-12-24 with the pump's views in place. Its sign-off run ended in SIGNOFF PASS, and its tests in 152 passed and 2 failed, the two listed misses.
