@@ -2,12 +2,12 @@
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= $(or $(PYTHON_EXE),python3)
-CONFIGS = signoff/xc_pump.toml
-GENERATED_MAG = xc_switch mim_unit
+CONFIGS = signoff/xc_pump.toml signoff/vpp_monitor.toml
+GENERATED_MAG = xc_switch mim_unit vpp_monitor
 BUILT_MAG = xc_branch xc_stage xc_pump
 RING_CELLS = xc_switch xc_branch xc_stage xc_pump
 
-.PHONY: all layout gds lef lef-commit mag sweeps model size confirm reach warm load110 crossings mc400 datasheet va test tcltest check-rings signoff clean
+.PHONY: all layout gds lef lef-commit mag sweeps model size confirm reach warm load110 crossings monitor-crossings mc400 datasheet va test tcltest check-rings signoff clean
 
 all: layout gds signoff
 
@@ -94,9 +94,17 @@ warm: layout
 crossings: layout
 	tclsh bench/crossings.tcl $(CROSSINGS_FLAGS)
 
+# Run the monitor's ramp bench at every crossing of the corners, outside CI
+monitor-crossings: layout
+	tclsh bench/monitor_crossings.tcl
+
 # Run 400 mismatch samples of the held load row at tt and at the corner with the least margin
 mc400: layout
 	tclsh bench/mc400.tcl
+
+# Print the model against the extracted pump at the reference's three conditions, outside CI
+study: layout
+	tclsh model/study.tcl
 
 # Run the extracted load bench at 110 nA for the model tests
 load110: layout

@@ -36,7 +36,7 @@ The plan was reviewed once before any design work, by reading and hand calculati
      - A pump fitted to exactly 100 nA at ss_cold is nearly a current source. The monitor's 10 nA on top pulls VPP below the release point, and the rail cycles while every pump row passes.
      - serious
      - The pump is sized for 1.6 V at 110 nA at every corner. A system bench starts the pump with the monitor and a 100 nA load at ss_cold, and must release once and hold 1.6 V.
-     - Not built yet: the monitor's system_releases and system_vpp rows.
+     - The monitor's system_releases and system_vpp rows in ``signoff/vpp_monitor.toml``: at ss_cold the extracted pump and monitor release once and hold 1.943 V (``doc/monitor.rst``). At sf_cold, the pump's weakest corner, the monitor releases above what the pump holds, and that case stands in ``signoff/pending``.
    * - R6
      - Four planted faults could go uncaught: a 2% widening of one finger is within netgen's 1% on the summed width, swapped clocks match, stage 1's deep n-well changes nothing, and a deleted outer ring leaves every other ring closed.
      - moderate
@@ -109,7 +109,7 @@ A second review of the plan, also by reading, raised two more cases. Each was ch
    * - 1
      - The monitor runs from VPP and is built from 1.8 V devices, while nothing limits VPP away from ss_cold, so its devices could sit above their 1.95 V maximum in use while every monitor row passes.
      - Held. The open bench at 400 mV and tt reads 2.27 V and still rising, and the load bench at 100 nA reads 2.22 V (schematic, 2026-12-23).
-     - The monitor is not built yet. Its row in ``signoff/pending`` states that every monitor device that sees VPP must be a 5 V device, and the datasheet must give the greatest VPP.
+     - Fixed. Every monitor device is a 5 V device, and the monitor's stress bench checks every device against its rating with VPP at 2.4 V (``doc/monitor.rst``). The datasheet gives the greatest unloaded VPP.
    * - 2
      - Branches started at the levels their clocks give hold charge ready to deliver, so the last stage can lift VPP above a limit that the pump does not sustain, and an open-circuit row can pass on it.
      - Held. At ss_cold and 200 mV the open bench read 0.746 V from that start and 0.727 V from a start with no charge to give, after the same 100 cycles.

@@ -16,13 +16,13 @@ The specification is in `signoff/xc_pump.limits.toml`, a copy of the locked file
 | Cell | View | Contents |
 |---|---|---|
 | xc_switch | `mag/xc_switch.mag`, drawn by `mag/xc_switch.tcl`; schematic `netlist/xc_switch.spice` | the four switches of one stage (NMOS M1 and M2 of 8 fingers of 10 um in an isolated p-well tied to in, PMOS M3 and M4 of 4 fingers of 10 um in the n-well ring tied to out, all at L = 0.35 um), dummies at each row end, the deep n-well and a substrate ring tied to vss |
-
 | mim_unit | `mag/mim_unit.mag`, drawn by `mag/mim_unit.tcl`; schematic `netlist/mim_unit.spice` | one 25 um by 25 um `cap_mim_m3_1` (1.27 pF at nominal, 1.12 pF at low passives), the bottom plate on metal 3 with its clock feed over a metal 2 shield, the top plate on metal 4 |
 | xc_branch | `build/mag/xc_branch.mag`, tiled by `layout/xc_branch.tcl`; schematic `netlist/xc_branch.spice` | two by two units (5.06 pF nominal, 4.47 pF low) with a substrate ring tied to vss that also ties the shields |
 | xc_stage | `build/mag/xc_stage.mag`, tiled by `layout/xc_stage.tcl`; schematic `netlist/xc_stage.spice` | branch a's array, the switch and branch b's array (flipped), with the clock feeds carried to the sides over metal 2 shields and in and out on a metal 2 column at the centre |
 | xc_pump | `build/mag/xc_pump.mag`, tiled by `layout/xc_pump.tcl`; schematic `netlist/xc_pump.spice`, typed out by `netlist/chain.tcl` | six stages stacked, every other one flipped, stage 1's input on vss; CLK and CLKB up both sides over metal 2 shields; the chain's substrate ring, an n-well ring tied to vpp and the outer substrate ring; 59,062 um2 |
+| vpp_monitor | `mag/vpp_monitor.mag`, drawn by `mag/vpp_monitor.tcl`; schematic `netlist/vpp_monitor.spice` | the brown-out and power-on monitor with its load switch, 24 devices of 5 V, three n-wells and an isolated p-well, 2,760 um2 (`doc/monitor.rst`) |
 
-The leaf cells are drawn by Magic Tcl scripts that paints every shape, so a change of finger count or width is an edit of the script followed by `make mag`. Never edit a generated `.mag` file. Cells above the leaves are tiled by the procedures of `layout/tiles.tcl` into `build/mag`, and are never committed.
+The leaf cells are drawn by Magic Tcl scripts that paint every shape, so a change of finger count or width is an edit of the script followed by `make mag`. Never edit a generated `.mag` file. Cells above the leaves are tiled by the procedures of `layout/tiles.tcl` into `build/mag`, and are never committed.
 
 ## Views
 
@@ -71,11 +71,11 @@ The held, load, open and sine benches start every inner node from settled levels
 
 ## Corners
 
-The pump is signed off at tt, ss_cold, ff_hot and sf_cold (sf at -20 C with low passives, where the kit's PMOS is slowest). `make crossings` runs the load and open rows and their held rows at every other crossing of the kit's corners and at the lower clock amplitudes, and `make mc400` runs 400 mismatch samples of the held load row. Both run outside CI. `doc/crossings.rst` gives their tables.
+The pump is signed off at tt, ss_cold, ff_hot and sf_cold (sf at -20 C with low passives, where the kit's PMOS is slowest). `make crossings` runs the load and open rows and their held rows at every other crossing of the kit's corners and at the lower clock amplitudes, and `make mc400` runs 400 mismatch samples of the held load row. Both run outside CI. `doc/crossings.rst` gives their tables. `make monitor-crossings` runs the monitor's ramp bench at the same crossings, and `doc/monitor.rst` gives its table.
 
 ## Sign-off
 
-`signoff run signoff/xc_pump.toml` judges DRC, LVS, extraction, the specification's rows and the planted faults of `tests/faults/`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, and no release is cut while that list holds a row.
+`signoff run signoff/xc_pump.toml` judges DRC, LVS, extraction, the specification's rows and the planted faults of `tests/faults/`, and `signoff run signoff/vpp_monitor.toml` does the same for the monitor, whose system bench runs the extracted pump. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, and no release is cut while that list holds a row.
 
 ## Tests
 
