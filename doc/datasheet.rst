@@ -94,7 +94,7 @@ The table below gathers the figures that you need to use the block, with the run
 
 .. include:: datasheet_figures.rst
 
-VPP can never exceed six times the clock amplitude, 2.4 V at 400 mV. The unloaded level lies above the 1.95 V that a 1.8 V device may see, so every device of a load that sees VPP across two of its terminals must be a 5 V device.
+VPP can never exceed six times the clock amplitude, 2.4 V at 400 mV. The unloaded level lies above the 1.95 V that a 1.8 V device may see, so every device of a load that sees VPP across two of its terminals must be a 5 V device. The monitor's stress bench (``signoff run signoff/vpp_monitor.toml`` of 2026-12-24, ``doc/monitor.rst``) runs VPP up to 2.4 V, above that greatest unloaded level, and finds every monitor device at least 2.6 V inside its rating.
 
 At ff_hot the unloaded level lies well below the other corners, and the sweep shows the pump drawing current from VPP above it. The off PMOS of each latch sits at a gate drive of about 0 V and leaks back more than the pump delivers there. Note that a storage capacitor on VPP charged above that level will discharge into the pump at ff_hot.
 
