@@ -6,6 +6,18 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Order two coordinates
+proc ordered {a b} {
+    if {$a <= $b} { return [list $a $b] }
+    return [list $b $a]
+}
+
+# Paint a rectangle between two heights given in either order
+proc vrect {layer x1 x2 ya yb} {
+    lassign [ordered $ya $yb] y1 y2
+    rect $layer $x1 $y1 $x2 $y2
+}
+
 # Place a port label on a drawn layer
 proc port_label {name layer x1 y1 x2 y2 index} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um

@@ -33,18 +33,6 @@ foreach net $upper_nets {
     incr index
 }
 
-# Order two coordinates
-proc ordered {a b} {
-    if {$a <= $b} { return [list $a $b] }
-    return [list $b $a]
-}
-
-# Paint a rectangle between two heights given in either order
-proc vrect {layer x1 x2 ya yb} {
-    lassign [ordered $ya $yb] y1 y2
-    rect $layer $x1 $y1 $x2 $y2
-}
-
 # Draw a contacted strip of 5 V tap
 #   horizontal when the box is wider than tall; metal 1 only when metal is set
 proc thick_tap_strip {kind x1 y1 x2 y2 {metal 1}} {

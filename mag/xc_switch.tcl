@@ -110,18 +110,6 @@ proc draw_row {kind x0 yd w nf side tracks} {
     return [list $stubs $xl $xr [lindex $bus 0] [lindex $bus 1]]
 }
 
-# Order two coordinates
-proc ordered {a b} {
-    if {$a <= $b} { return [list $a $b] }
-    return [list $b $a]
-}
-
-# Paint a rectangle between two heights given in either order
-proc vrect {layer x1 x2 ya yb} {
-    lassign [ordered $ya $yb] y1 y2
-    rect $layer $x1 $y1 $x2 $y2
-}
-
 # Name the net of a diffusion region: src, drain_a or drain_b
 proc region_role {i nf} {
     set npoly [expr {2 * $nf + 2}]
