@@ -7,7 +7,7 @@ GENERATED_MAG = xc_switch mim_unit vpp_monitor
 BUILT_MAG = xc_branch xc_stage xc_pump
 RING_CELLS = xc_switch xc_branch xc_stage xc_pump
 
-.PHONY: all layout gds lef lef-commit mag sweeps model size confirm reach warm load110 crossings monitor-crossings mc400 datasheet va test tcltest check-rings signoff clean
+.PHONY: all layout gds lef lef-commit mag sweeps model size confirm reach warm load110 crossings monitor-crossings mc400 study datasheet va test tcltest check-rings signoff clean
 
 all: layout gds signoff
 

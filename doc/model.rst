@@ -246,3 +246,48 @@ On the extracted layout
 With VPP held at 1.6 V, the extracted pump of the drawn switch delivers 130.9 nA at sf_cold, 129.3 nA at fs_cold, 168.7 nA at ss_cold, 817.4 nA at tt, 474.0 nA at ff_hot and 823.3 nA at ff_hot_high (warm runs of the held bench, 2026-12-24), at least 110 nA at every one.
 
 ``make load110`` runs the load bench at every corner with its load at 110 nA instead of 100 nA, on the extracted pump, from VPP = 1.6 V and the recorded levels (``doc/bench.rst``), and writes ``tests/cases/extracted_load_110na.txt``. The tests model-vs-extracted-ss-cold and model-vs-extracted-ff-hot compare the model's VPP at 110 nA with it within 0.15 V, and stand as listed misses in ``tests/misses``.
+
+Reference conditions
+--------------------
+
+The reference compares the short-circuit current Isc, the output resistance Ro and the open-circuit voltage Voc of its 24-stage pump between SPICE, measurement and its model (13) at three conditions, and reports agreement within a factor of 2 to 3. Its Voc is Ro times Isc, the linear intercept, and not the level at which the pump stops delivering. This pump has 6 steps where the reference has 25, so the output voltages are scaled by 6/25, and the conditions become (400 mV, 0.6 V), (200 mV, 0.24 V) and (50 mV, 0.048 V).
+
+``make study`` runs ``model/study.tcl``, which prints the model's three figures beside those of the extracted pump at each condition, at the signed-off corners tt, ss_cold, ff_hot and sf_cold, and for both the trapezoid and the sine drive. It gates nothing. A run that fails or prints no current is shown as failed, never as a number, and the script then exits non-zero. If a study breaks off, ``tclsh model/study.tcl -resume 1`` keeps every run that was read with the same command.
+
+Each figure comes from three held levels of VPP. Isc is the current at 0 V, Ro is the chord between the scaled Vpp less 5% and plus 5%, and Voc is Ro times Isc. The model is solved at the same three levels. Each level of the extracted pump is one run of ``bench/study.sp`` through ``signoff sim signoff/study.toml study``, in its own folder under ``build/study``, two runs at a time with one ngspice thread each. The run holds VPP with a source and starts every inner node from the ladder of ``bench/pump.spice`` for the held level, in which no branch holds charge to give. A current that has not settled therefore reads low.
+
+The current is averaged over the last quarter of a fixed count of cycles and compared with the quarter before it. A simulated figure that moved by more than 1% between the two is marked unsettled in the table. The counts were chosen from single runs measured first, which took about 0.035 s a cycle at 200 mV and 50 mV and 0.07 s a cycle at 400 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Cycles at tt and ff_hot
+     - Cycles at ss_cold and sf_cold
+   * - 400 mV
+     - 400
+     - 400
+   * - 200 mV
+     - 1,600
+     - 4,000
+   * - 50 mV
+     - 2,400
+     - 4,000
+
+The deck counts the charge that the source takes on a 1 fF capacitor fed by a current-controlled source, and reads the count at the start of whole cycles. The capacitor is integrated by the same rule as the pump's own charges, so the count is exact whatever steps ngspice takes. An average of the source current by ``meas`` is not exact, because the first step after each clock edge is a backward Euler step that the trapezoidal sum of ``meas`` does not match. On the stand-in pump of the test study-deck-count, which feeds 2 pA into VPP beside 1 pF of clock coupling at 50 mV, ``meas`` reads 1.49 nA with trapezoids and -1.66 pA with sines, where the count gives 2.000 pA.
+
+The table comes from ``make study`` on 2026-12-24, which ran all 72 runs in 51 minutes (3,057 s) on two workers, and none failed. The table was then written again from the same runs by ``tclsh model/study.tcl -resume 1``, after the ratios were limited to rows whose simulated Isc is positive. A ratio is the model's figure over the simulated one. "Not falling" means that the current at the higher level was not below the one at the lower level, so no Ro can be formed.
+
+.. include:: study_table.rst
+
+With trapezoids at 50 mV, the model lies within the reference's factor of three at tt and ff_hot in all three figures. Its Isc is 1.8 and 2.3 times the simulated one, its Ro 1.3 and 1.2 times and its Voc 2.3 and 2.7 times. The simulated Isc at tt was still rising by 1.7% per window, so its ratio of 1.8 is an upper bound. At 200 mV the model's Isc lies within three at every corner (0.40 to 0.71 of the simulation), but its Ro is 3.3 to 16 times the simulated one and its Voc 2.4 to 8.7 times, within three only at sf_cold. At 400 mV only Voc at sf_cold lies within three (2.2). There the model's Isc is 3.1 to 4.0 times too low and its Ro 8.8 to 55 times too high.
+
+The model's Isc at 400 mV is held down by the ripple term of equation (6), which takes 27 mV to 148 mV off its gate drive at its own current. Without that term the model gives 3.5 uA at tt and 19 uA at ff_hot, above the simulated 1.45 uA and 2.10 uA, and 0.30 uA and 0.48 uA at ss_cold and sf_cold, still below the simulated 0.47 uA and 0.61 uA. The ripple term therefore accounts for the shortfall at tt and ff_hot, but not for all of it at the cold corners.
+
+The model depends on Vpp only through the drain factor (1 - exp(-Vds/VT)) and the small drain-induced barrier lowering of each device. At 50 mV each switch drops about one VT, the drain factor is steep, and the model's Ro comes within 1.3 of the simulation. At 200 mV and 400 mV the drops are several VT, so the model is nearly a current source, with Ro of 26 MOhm to 14 GOhm against 1.9 MOhm to 1.4 GOhm simulated. Because the model reads Isc low and Ro high, the two errors partly cancel in Voc, as the reference also found.
+
+With sines the model misses by more than three at every point but two, Isc at ff_hot and 400 mV (0.52) and Voc at sf_cold and 400 mV (2.0). Equation (3) ties the conduction angle to the charge delivered, so where the peak current is small the angle is small too, and the model's current at 200 mV and 50 mV is 1/3 to 1/3,000 of the simulated one. The angle also widens as Vd falls, so the model's current rises with Vpp at tt, ss_cold and ff_hot at 400 mV and 200 mV, and it has no Ro there. The simulated current rises too at ss_cold and 400 mV (102.0 nA at 0.57 V and 105.5 nA at 0.63 V), so no Ro is formed on either side there.
+
+At ss_cold and sf_cold the bounded runs do not settle at 200 mV and 50 mV. At 200 mV their currents still moved by 2.7% to 23% per window, and they read low. At 50 mV the held current is still negative after 4,000 cycles, because the inner nodes are still filling from the ladder start. They must take up about 1.4 pC (twelve branches of 4.5 pF by about 25 mV), which at a few picoamperes takes some hundred thousand cycles. Those rows give no ratio, and the comparison at 50 mV rests on tt and ff_hot alone.
+
+The model therefore agrees with the extracted pump as closely as the reference's model agrees with its own SPICE only with trapezoids at 50 mV, and in Isc at 200 mV. Elsewhere it gives the order of the current under trapezoids, but not Ro, and under sines it is no guide at 200 mV and below.

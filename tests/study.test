@@ -1,0 +1,171 @@
+# Study tests: reading the held runs and forming Isc, Ro and Voc
+
+source [file join [file dirname [info script]] common.tcl]
+source model/study.tcl
+
+set dir [scratch study]
+
+# Write a run output into the scratch folder
+proc run_text {name lines} {
+    set path [file join $::dir $name]
+    set fh [open $path w]
+    puts $fh [join $lines \n]
+    close $fh
+    return $path
+}
+
+# Check figures against a hand calculation
+#   Isc is 100 nA. The currents at 0.57 V and 0.63 V are 90 nA and 88 nA, so
+#   Ro = 0.06 V / 2 nA = 30 MOhm and Voc = 30 MOhm * 100 nA = 3.0 V.
+
+test study-hand-figures {known currents give the hand-calculated Ro and Voc} -body {
+    set figures [study_figures 100e-9 0.57 90e-9 0.63 88e-9]
+    list [format %.4g [dict get $figures isc]] [format %.4g [dict get $figures ro]] \
+        [format %.4g [dict get $figures voc]]
+} -result {1e-07 3e+07 3}
+
+test study-ro-either-order {Ro is the same with the two points in either order} -body {
+    set forward [ro_from_points 0.57 90e-9 0.63 88e-9]
+    set backward [ro_from_points 0.63 88e-9 0.57 90e-9]
+    list [format %.6g $forward] [expr {$forward == $backward}]
+} -result {3e+07 1}
+
+test study-ro-not-positive {a current that rises with Vpp fails with a clear message} -body {
+    ro_from_points 0.57 88e-9 0.63 90e-9
+} -returnCodes error -result "study: the current does not fall with Vpp: 88 nA at 0.57 V and 90 nA at 0.63 V"
+
+test study-ro-flat {a current that does not move with Vpp fails} -body {
+    ro_from_points 0.57 90e-9 0.63 90e-9
+} -returnCodes error -match glob -result "study: the current does not fall with Vpp*"
+
+test study-figures-keep-reason {a figure set whose Ro cannot be formed keeps Isc and the reason} -body {
+    set figures [study_figures 100e-9 0.57 88e-9 0.63 90e-9]
+    list [format %.4g [dict get $figures isc]] [dict exists $figures ro] [dict exists $figures voc] \
+        [string match "study: the current does not fall*" [dict get $figures error]]
+} -result {1e-07 0 0 1}
+
+test study-levels {the held levels are 0 V and the scaled Vpp less and plus 5%} -body {
+    lmap level {zero low high} { format %.4f [level_vpp 400mV $level] }
+} -result {0.0000 0.5700 0.6300}
+
+# Read a run's output
+
+test study-read-run {the two window currents are read from a run output} -body {
+    set path [run_text good.log {
+        "No. of Data Rows : 12960"
+        "i_last = 4.705143266205e-07"
+        "i_prior = 4.705803301144e-07"
+        "Note: Simulation executed from .control section"
+    }]
+    set currents [read_run_currents $path]
+    list [dict get $currents last] [dict get $currents prior]
+} -result {4.705143266205e-07 4.705803301144e-07}
+
+test study-read-missing {a missing run output fails with a clear message} -body {
+    read_run_currents [file join $dir absent.log]
+} -returnCodes error -match glob -result "study: cannot read the run output *absent.log"
+
+test study-read-garbled {a garbled current line fails with its line number} -body {
+    read_run_currents [run_text garbled.log {"i_prior = 4.7e-07" "i_last = 4.7e-07x"}]
+} -returnCodes error -match glob -result "study: *garbled.log line 2 cannot be read: 'i_last = 4.7e-07x'"
+
+test study-read-empty-value {a current line without a value fails} -body {
+    read_run_currents [run_text blank.log {"i_last =" "i_prior = 4.7e-07"}]
+} -returnCodes error -match glob -result "study: *blank.log line 1 cannot be read: 'i_last ='"
+
+test study-read-nothing {a run that printed no current fails} -body {
+    read_run_currents [run_text nothing.log {"Error: no such vector count" "i_prior = 4.7e-07"}]
+} -returnCodes error -match glob -result "study: *nothing.log prints no i_last"
+
+test study-read-twice {a run that printed a current twice fails} -body {
+    read_run_currents [run_text twice.log {"i_last = 1e-9" "i_prior = 1e-9" "i_last = 2e-9"}]
+} -returnCodes error -match glob -result "study: *twice.log prints i_last twice"
+
+test study-run-output-none {a run folder without a run output fails} -body {
+    file mkdir [file join $dir empty_run spec study]
+    run_output [file join $dir empty_run]
+} -returnCodes error -match glob -result "study: expected one run output in *empty_run, found 0"
+
+test study-change {the change over the last window is relative to the last window} -body {
+    list [format %.4g [change_of 2.0 1.9]] [change_of 2.0 2.0] [change_of 0.0 1.0]
+} -result {0.05 0.0 Inf}
+
+# Format the table cells
+
+test study-unsettled-mark {a simulated figure that moved by more than 1% is marked unsettled} -body {
+    set simulated [dict create isc 1e-9 ro 1e9 voc 1.0 change_isc 0.02 change_ro 0.005 change_voc 0.0]
+    list [figure_cell $simulated isc] [figure_cell $simulated ro] [figure_cell $simulated voc]
+} -result {{1 (unsettled)} 1e+03 1}
+
+test study-cell-failed {a failed run shows as failed, never as a number} -body {
+    set simulated [dict create failed "study: signoff failed on a run"]
+    list [figure_cell $simulated isc] [table_ratio [dict create isc 1e-9] $simulated isc]
+} -result {failed {}}
+
+test study-cell-not-falling {a Ro that could not be formed says why} -body {
+    figure_cell [study_figures 100e-9 0.57 88e-9 0.63 90e-9] ro
+} -result {not falling}
+
+test study-ratio {the ratio is model over simulation} -body {
+    table_ratio [dict create isc 1e-9] [dict create isc 4e-9] isc
+} -result 0.25
+
+test study-ratio-negative {a simulated Isc that is still negative gives no ratio in its row} -body {
+    set model [dict create isc 3e-12 ro 1e11 voc 0.3]
+    set simulated [dict create isc -2e-12 ro 1e12 voc -2.0]
+    lmap name {isc ro voc} { table_ratio $model $simulated $name }
+} -result {{} {} {}}
+
+# Form the model's figures
+
+test study-model-figures {the model gives Isc, Ro and Voc = Ro Isc at tt and 400 mV} -body {
+    source model/params.tcl
+    set figures [model_figures [dict get $::params tt] 400mV trapezoid]
+    list [expr {[dict get $figures isc] > 0}] [expr {[dict get $figures ro] > 0}] \
+        [expr {abs([dict get $figures voc] / ([dict get $figures ro] * [dict get $figures isc]) - 1) < 1e-12}]
+} -result {1 1 1}
+
+test study-model-nokit {a corner the parameters do not hold fails} -body {
+    source model/params.tcl
+    model_figures [dict get $::params nokit] 400mV trapezoid
+} -returnCodes error -match glob -result "key \"nokit\" not known in dictionary"
+
+# Check the deck's count of the held current
+#   A stand-in pump feeds 2 pA into VPP and couples the clock into it through 1 pF, whose
+#   displacement current at each edge is some microamperes. Over whole cycles the count must
+#   give back the 2 pA, with either drive.
+proc stand_in_deck {drive} {
+    set lines [list "Study count check" ".subckt xc_pump clk clkb vpp vss"]
+    for {set k 1} {$k <= 6} {incr k} {
+        set out [expr {$k == 6 ? "vpp" : "n$k"}]
+        lassign [expr {$k % 2 ? {clk clkb} : {clkb clk}}] clock_a clock_b
+        lappend lines "ca$k xs$k.a $clock_a 5p" "cb$k xs$k.b $clock_b 5p" "rout$k $out vss 1e15"
+    }
+    lappend lines "ccouple clk vpp 1p" "ifeed vss vpp 2p" ".ends xc_pump"
+    lappend lines ".param vdd = 0.05 vhold = 0.048"
+    foreach line [lrange [split [slurp bench/study.sp] \n] 1 end] {
+        lappend lines [string map [list {$ROOT} $::root] $line]
+
+        # Override the deck's own defaults, since the last .param wins
+        if {[regexp {^\.param amplitude} $line]} { lappend lines ".param drive = $drive cycles = 40 window = 10" }
+    }
+    set deck [file join $::dir study_count_$drive.sp]
+    set fh [open $deck w]
+    puts $fh [join $lines \n]
+    close $fh
+    return $deck
+}
+
+test study-deck-count {the deck's count gives back a known current under both drives} -body {
+    set result {}
+    foreach drive {0 1} {
+        lassign [run_ngspice [stand_in_deck $drive]] status output
+        if {$status} { error $output }
+        set currents [read_run_currents [run_text count_$drive.log [split $output \n]]]
+        lappend result [format %.4f [expr {1e12 * [dict get $currents last]}]] \
+            [format %.4f [expr {1e12 * [dict get $currents prior]}]]
+    }
+    set result
+} -result {2.0000 2.0000 2.0000 2.0000}
+
+cleanupTests
