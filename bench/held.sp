@@ -1,8 +1,9 @@
 Held-output bench of the cross-coupled pump
 * VPP is held at vstart by a source. Every stage output and branch node starts from the level
 * that a long run recorded, less a margin, so that no node holds charge to give (start.spice,
-* written by bench/held.tcl). The current into the source is averaged over the last window
-* cycles of the run, and every inner node is printed at the start and the end of that window.
+* written by bench/held.tcl). The charge delivered into the source is counted over the last
+* window cycles of the run, and every inner node is printed at the start and the end of that
+* window.
 
 xdut clk clkb vpp 0 xc_pump
 .param amplitude = {vdd} start = 0 top = 0
@@ -16,6 +17,19 @@ vhold vpp 0 {vstart}
 .csparam cycles = {cycles}
 .csparam window = {window}
 
+* Count the held current's charge on a capacitor of 1 fF
+*   The capacitor takes each step by the same integration rule as the pump's own charges, so
+*   its charge over whole cycles is exact. An average of i(vhold) by meas is not: the first step
+*   after each clock edge is a backward Euler step, and its mismatch with the trapezoidal sum
+*   of meas read about 90 pA high at 200 mV and ss_cold.
+fcount 0 count vhold 1
+ccount count 0 1f
+.ic v(count)=0
+
+* Put a time point at the start of every cycle, for the sine drive too
+vmark mark 0 pulse(0 1 0 {period/2} {period/2} 0 {period})
+rmark mark 0 1meg
+
 * Resolve the picoamperes that the switches carry at 200 mV and ss_cold
 .option num_threads=1 abstol=1e-16
 .tran {period/10} {(cycles + 0.5)*period} uic
@@ -25,11 +39,26 @@ set noaskquit
 set numdgt = 12
 run
 
-* Average the delivered current over whole cycles of the window
+* Read the count at both ends of the window
+*   meas keeps seven digits only, so the count is read from the vectors, between the two time
+*   points around each end.
 let t_from = (cycles - window) * period
 let t_to = cycles * period
-meas tran mean_current avg i(vhold) from=$&t_from to=$&t_to
-let delivered = mean_current
+let ends = vector(2)
+let ends[0] = t_from
+let ends[1] = t_to
+let counts = vector(2)
+let j = 0
+while j < 2
+  let t_at = ends[j]
+  let n = floor(length(time) * mean(time lt t_at) + 0.5)
+  let k = n - 1
+  let counts[j] = v(count)[k] + (v(count)[n] - v(count)[k]) * (t_at - time[k]) / (time[n] - time[k])
+  let j = j + 1
+end
+
+* Average the delivered current over whole cycles of the window
+let delivered = 1e-15 * (counts[1] - counts[0]) / (t_to - t_from)
 print delivered
 
 * Print every inner node at both ends of the window

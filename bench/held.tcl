@@ -145,18 +145,33 @@ proc assemble_deck {body_path header netlist parameters flat} {
     dict for {name value} $parameters {
         lappend lines ".param $name = $value"
     }
-    foreach line [lrange $body 1 end] {
-        if {[regexp {^\.include \$ROOT/(\S+)$} $line -> path]} {
-            lappend lines {*}[split [string trimright [slurp [file join $::root $path]] \n] \n]
-        } else {
-            lappend lines $line
-        }
-    }
+    lappend lines {*}[inline_includes [lrange $body 1 end] [file dirname [file normalize $body_path]]]
     set text [join $lines \n]
     if {$flat} {
         regsub -all {xdut\.xs([1-6])\.([ab])} $text {xdut.xs\1_\2} text
     }
     return $text
+}
+
+# Inline the project's included files, and theirs in turn
+#   An include of $ROOT/path is read from the project's root, and a plain relative include
+#   from the folder of the file that holds it, as ngspice itself would.
+proc inline_includes {lines folder} {
+    set result {}
+    foreach line $lines {
+        if {[regexp {^\.include \$ROOT/(\S+)$} $line -> path]} {
+            set path [file join $::root $path]
+        } elseif {[regexp {^\.include ([^/$\s]\S*)$} $line -> path] && [file extension $path] eq ".spice"
+                  && [file exists [file join $folder $path]]} {
+            set path [file join $folder $path]
+        } else {
+            lappend result $line
+            continue
+        }
+        set included [split [string trimright [slurp $path] \n] \n]
+        lappend result {*}[inline_includes $included [file dirname $path]]
+    }
+    return $result
 }
 
 # Run ngspice on a deck in a folder and return its output

@@ -5,24 +5,7 @@
 *   drive      0 for trapezoids, 1 for sines, 2 for both clocks held at 0 V
 *   start      1 for the ladder below, 0 for every node at 0 V
 *   top        the level of VPP that the ladder starts from, the row's vstart
-.param period = 1u edge = 20n
-.csparam period = {period}
-
-* Drive CLK and CLKB by plus and minus amplitude/2 about vss
-*   A trapezoid and a sine source sit in series, and the drive gives one of them the amplitude.
-*   The kit's models fail to load in a deck that holds an .if block, so none is used here.
-.param trap_amp = {drive == 0 ? amplitude/2 : 0} sine_amp = {drive == 1 ? amplitude/2 : 0}
-vclk clk clk_sine pulse({-trap_amp} {trap_amp} 0 {edge} {edge} {period/2-edge} {period})
-vclk_sine clk_sine 0 sin(0 {sine_amp} {1/period} 0 0 -90)
-vclkb clkb clkb_sine pulse({trap_amp} {-trap_amp} 0 {edge} {edge} {period/2-edge} {period})
-vclkb_sine clkb_sine 0 sin(0 {sine_amp} {1/period} 0 0 90)
-
-* Start the clock nodes at their own first levels
-*   With uic a capacitor starts at the difference of its two nodes' .ic levels, and a node with
-*   none counts as 0 V. Without these lines every branch would start half a swing off the level
-*   given below, the one on the high clock above its stage output.
-.ic v(clk)={-trap_amp-sine_amp} v(clkb)={trap_amp+sine_amp}
-+ v(clk_sine)={-sine_amp} v(clkb_sine)={sine_amp}
+.include clocks.spice
 
 * Start stage k's output at k top/6 with each branch holding no charge to give
 *   The branch whose clock starts high sits at its stage output and the other a full swing

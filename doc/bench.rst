@@ -95,7 +95,7 @@ The first benches started each branch with no charge to give: the branch whose c
 Figures
 -------
 
-The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extracted pump of the drawn switch (8 NMOS and 4 PMOS fingers), on 2026-12-24, which ended in SIGNOFF PASS after 493 s on eight cores, with 1,654 s of user and 36 s of system processor time (``/usr/bin/time`` around the run).
+The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extracted pump of the drawn switch (8 NMOS and 4 PMOS fingers), on 2026-12-24 after the held bench was changed to count the delivered charge (see below), which ended in SIGNOFF PASS after 344 s on eight cores, with 1,207 s of user and 31 s of system processor time (``/usr/bin/time`` around the run).
 
 .. list-table::
    :header-rows: 1
@@ -111,24 +111,24 @@ The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extr
      - 1.698
      - 1.681
    * - held_load, margin at 1.6 V (nA)
-     - 717.4
-     - 68.7
-     - 374.2
-     - 30.9
+     - 713.2
+     - 68.1
+     - 360.6
+     - 30.2
    * - open.vpp at 200 mV (V)
      - 0.746
      - 0.703
      - 1.054
      - 0.703
    * - held_open_200mv, margin at 0.7 V (nA)
-     - 11.81
-     - 0.416
-     - 172.7
-     - 0.423
+     - 11.60
+     - 0.327
+     - 171.0
+     - 0.323
    * - load.ro_mohm at 100 nA (MOhm)
-     - 0.522
+     - 0.525
      - 4.03
-     - 0.204
+     - 0.203
      - 4.81
    * - sweep chord about 100 nA (MOhm)
      - 0.563
@@ -141,19 +141,19 @@ The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extr
      - 0.1058
      - 0.1000
    * - held_open_50mv, margin at 0.1 V (nA)
-     - 0.0975
-     - 0.0069
-     - 1.229
-     - 0.0064
+     - 0.0890
+     - 0.0010
+     - 1.141
+     - 0.0004
    * - sine.vpp at 100 nA (V)
      - 1.875
      - 1.371
      - 1.453
      - 1.310
    * - held_load_sine, margin at 1.6 V (nA)
-     - 209.5
+     - 209.1
      - -60.4
-     - -391.4
+     - -391.3
      - -71.2
    * - stopped.ileak_na (nA)
      - 9.03
@@ -171,7 +171,9 @@ The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extr
      - 30.0
      - 213.3
 
-The held Monte Carlo row at sf_cold gave a least margin of 49.1 nA over its 40 samples (sample 9), and the locked Monte Carlo row at tt a least VPP of 2.1727 V.
+The held Monte Carlo row at sf_cold gave a least margin of 48.4 nA over its 40 samples (sample 9), and the locked Monte Carlo row at tt a least VPP of 2.1727 V.
+
+The held bench counts the delivered charge on a capacitor of 1 fF fed by a current-controlled source, and reads the count at the two ends of its window, which fall at the start of a cycle. The capacitor is integrated by the same rule as the pump's own charges, so the count is exact whatever steps ngspice takes. The first held bench averaged the source current with ``meas``, which is not exact, because the first step after each clock edge is a backward Euler step that the trapezoidal sum of ``meas`` does not match. On a stand-in pump that feeds 2 pA into VPP beside 1 pF of clock coupling, the average read -2,148 pA where the count gives 2.000 pA (the test ``held-deck-count``, which runs the deck on that stand-in with both drives). On the extracted pump the average read high by up to 14 nA at 400 mV (ff_hot) and by about 0.09 nA at 200 mV. Every held row still passed with the average, and passes with the count. The figures of the warm runs quoted elsewhere (the delivered currents at 1.6 V in ``doc/crossings.rst`` and ``doc/model.rst``) were read with the average, and the ``sweep`` bench still averages its points with ``meas``.
 
 The output resistance is taken from two held points 50 mV either side of the level that delivers 100 nA, which the warm bench found at 2.180 V (tt), 1.942 V (ss_cold), 1.685 V (ff_hot) and 1.744 V (sf_cold). The sweep chord in the table is taken between the two levels of the extracted sweep that enclose the same 100 nA (2.0 V and 2.2 V at tt, 1.8 V and 2.0 V at ss_cold, 1.6 V and 1.7 V at ff_hot, 1.7 V and 1.8 V at sf_cold), from the ``sweep`` runs of ``signoff sim`` on 2026-12-24 copied into ``veriloga/extracted_sweep.txt``. The two agree within 10% at every corner. The test ``bench-ro-second-sim`` repeats the comparison at tt within a factor of 1.3. Where the sweep prints voc_intercept, it is the linear intercept of the reference's method, Ro times Isc, and not the level at which the pump stops delivering.
 
@@ -182,6 +184,6 @@ The stopped bench reaches the latched state at every corner of the configuration
 Run budget
 ----------
 
-Every run of the sign-off run above stayed within the budget of its bench (``tclsh bench/timing.tcl`` on its run folders): held runs took 7.9 s to 21.9 s against 60 s, load runs with their two output-resistance points 29.8 s to 45.6 s against 60 s, start-up runs 19.4 s to 30.4 s against 90 s, and every other run at most 8.5 s against 20 s. These are wall times with other simulations sharing the machine. The whole run took 28.2 minutes of one core with four corners, against the 100 minutes that CI allows.
+Every run of the sign-off run above stayed within the budget of its bench (``tclsh bench/timing.tcl`` on its run folders): held runs took 5.7 s to 15.3 s against 60 s, load runs with their two output-resistance points 3.8 s to 23.0 s against 60 s, start-up runs 15.0 s to 21.9 s against 90 s, and every other run at most 4.4 s against 20 s. These are wall times with other simulations sharing the machine. The whole run took 20.6 minutes of one core with four corners, against the 100 minutes that CI allows.
 
 The whole of ``.ci/run`` on a clean clone, pinned to two cores with an empty HOME, took 1,026 s (17 minutes) with the four corners, on 2026-12-24 with the pump's views in place. Its sign-off run ended in SIGNOFF PASS, and its tests in 152 passed and 2 failed, the two listed misses.

@@ -40,7 +40,7 @@ The rows are the locked load and open rows (load.vpp at least 1.6 V at 100 nA, o
 The sf_cold miss
 ----------------
 
-The first switch, of 8 NMOS and 2 PMOS fingers of 10 um, was run held at 1.6 V and 400 mV at every corner and crossing by the warm bench (``signoff sim`` of the warm bench on ``signoff/xc_pump.toml`` and ``signoff/crossings.toml``, 1,000-cycle rounds until settled, on 2026-12-24). It delivered less than the 100 nA load only at sf_cold:
+The delivered currents in this section come from warm runs of the held bench, which averaged the source current with ``meas`` and read high by up to about 14 nA at 400 mV (``doc/bench.rst``). The first switch, of 8 NMOS and 2 PMOS fingers of 10 um, was run held at 1.6 V and 400 mV at every corner and crossing by the warm bench (``signoff sim`` of the warm bench on ``signoff/xc_pump.toml`` and ``signoff/crossings.toml``, 1,000-cycle rounds until settled, on 2026-12-24). It delivered less than the 100 nA load only at sf_cold:
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ The stopped bench is not a row of the crossings, but it was run at sf_cold, fs_c
 Results
 -------
 
-The table below was written by ``make crossings`` on 2026-12-24, on the extracted pump of the drawn switch and the recorded levels of ``netlist/xc_pump.warm``. Its first pass ran the load rows with their output-resistance points, which are recorded only at the signed-off corners, so those runs failed. The load rows were then run again without them by ``make crossings CROSSINGS_FLAGS="-resume 1"``, which kept every other run of the first pass. 48 of the 52 rows are met. The four misses are the load row and its held row at 360 mV at ss_cold and sf_cold, described above. Every crossing at 400 mV, and every signed-off corner at 180 mV, holds every row.
+The table below was written by ``make crossings`` on 2026-12-24, on the extracted pump of the drawn switch and the recorded levels of ``netlist/xc_pump.warm``. Its first pass ran the load rows with their output-resistance points, which are recorded only at the signed-off corners, so those runs failed. The load rows were then run again without them by ``make crossings CROSSINGS_FLAGS="-resume 1"``, which kept every other run of the first pass. After the held bench was changed to count the delivered charge (``doc/bench.rst``), every held run was deleted and run again the same way, and the table below holds those figures. The count read lower than the first pass's average by up to 14 nA at 400 mV (fs_cold, 15.2 nA where the average gave 28.8 nA) and by about 0.1 nA at 180 mV and 200 mV, and every held row that was met stayed met. 48 of the 52 rows are met. The four misses are the load row and its held row at 360 mV at ss_cold and sf_cold, described above. Every crossing at 400 mV, and every signed-off corner at 180 mV, holds every row.
 
 .. include:: crossings_table.rst
 

@@ -188,7 +188,7 @@ The drawn size was therefore chosen from the model's shares and confirmed by hol
 Check by simulation
 -------------------
 
-``model/confirm.tcl`` simulates the six-stage pump on the schematic with any switch size. It builds the pump from the cells of ``netlist/`` with a trial switch in place of ``xc_switch``, and starts it from the ladder of ``bench/pump.spice``, in which no branch holds charge to give. With ``hold=1.6`` it holds VPP at 1.6 V for 1,000 cycles and prints the current delivered over the last 100. ``make confirm`` runs the trials below (run of 2026-12-24).
+``model/confirm.tcl`` simulates the six-stage pump on the schematic with any switch size. It builds the pump from the cells of ``netlist/`` with a trial switch in place of ``xc_switch``, and starts it from the ladder of ``bench/pump.spice``, in which no branch holds charge to give. With ``hold=1.6`` it holds VPP at 1.6 V for 1,000 cycles and prints the current delivered over the last 100. ``make confirm`` runs the trials below (run of 2026-12-24). It averages the source current with ``meas``, which reads high by up to some nanoamperes (``doc/bench.rst``, where the held bench's count is described), so the trials compare sizes under the same error rather than give exact margins.
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +243,7 @@ The misses of the sizing were the forward current of a slow device, not the reve
 On the extracted layout
 -----------------------
 
-With VPP held at 1.6 V, the extracted pump of the drawn switch delivers 130.9 nA at sf_cold, 129.3 nA at fs_cold, 168.7 nA at ss_cold, 817.4 nA at tt, 474.0 nA at ff_hot and 823.3 nA at ff_hot_high (warm runs of the held bench, 2026-12-24), at least 110 nA at every one.
+With VPP held at 1.6 V, the extracted pump of the drawn switch delivers 130.9 nA at sf_cold, 129.3 nA at fs_cold, 168.7 nA at ss_cold, 817.4 nA at tt, 474.0 nA at ff_hot and 823.3 nA at ff_hot_high (warm runs of the held bench, 2026-12-24), at least 110 nA at every one. Those runs averaged the source current with ``meas``, which read high by up to about 14 nA at 400 mV (``doc/bench.rst``). The held bench now counts the delivered charge, and at fs_cold it reads 115.2 nA, still above 110 nA (``make crossings``, the held_load row, 15.2 nA over the load).
 
 ``make load110`` runs the load bench at every corner with its load at 110 nA instead of 100 nA, on the extracted pump, from VPP = 1.6 V and the recorded levels (``doc/bench.rst``), and writes ``tests/cases/extracted_load_110na.txt``. The tests model-vs-extracted-ss-cold and model-vs-extracted-ff-hot compare the model's VPP at 110 nA with it within 0.15 V, and stand as listed misses in ``tests/misses``.
 

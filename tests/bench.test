@@ -17,6 +17,15 @@ proc deck_ics {path} {
     return $ics
 }
 
+# Read the .ic values of a deck that start a node of the pump, leaving out the bench's own
+proc pump_ics {path} {
+    set ics {}
+    foreach {node value} [deck_ics $path] {
+        if {$node eq "vpp" || [string match xdut.* $node]} { lappend ics $node $value }
+    }
+    return $ics
+}
+
 # Evaluate a start level for a stage's share of VPP: {k*vstart/6-vdd} and the like
 proc start_level {expression vstart vdd} {
     set expression [string trim $expression "{}"]
@@ -84,7 +93,7 @@ foreach bench {load open sine held} {
         set include [string first {.include $ROOT/bench/pump.spice} $text]
         set start [string first ".include start.spice" $text]
         list [dict get [deck_start bench/$bench.sp] start] [dict get [deck_start bench/$bench.sp] top] \
-            [expr {$include >= 0 && $start > $include}] [llength [deck_ics bench/$bench.sp]]
+            [expr {$include >= 0 && $start > $include}] [llength [pump_ics bench/$bench.sp]]
     } -result {0 0 1 0}
 }
 
@@ -101,7 +110,8 @@ test bench-start-simulated {the included ladder is the level every branch starts
     }
     lappend lines ".ends stand_in" "xdut clk clkb vpp 0 stand_in" "rload vpp 0 1e15"
     lappend lines ".param amplitude = {vdd} drive = 0 start = 1 top = {vstart}"
-    lappend lines [string trimright [slurp bench/pump.spice]]
+    lappend lines [string map [list ".include clocks.spice" ".include [file join $::root bench clocks.spice]"] \
+        [string trimright [slurp bench/pump.spice]]]
     lappend lines ".tran 0.01n 1n uic" ".control" "set numdgt = 8" "run"
     for {set k 1} {$k <= 6} {incr k} {
         foreach branch {a b} {

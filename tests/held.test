@@ -283,4 +283,43 @@ test held-refuses-charged-start {a start 20 mV above the recorded levels is refu
         [expr {1e6 * [dict get $run worst]}] [expr {1e6 * [dict get $run limit]}]]
 } -match glob -result {1 *}
 
+# Check the held deck's count of the delivered current
+#   A stand-in pump feeds 2 pA into VPP and couples the clock into it through 1 pF, whose
+#   displacement current at each edge is some microamperes. Over whole cycles the count must
+#   give back the 2 pA, with either drive, as a second simulation of the delivered figure.
+proc held_stand_in_deck {drive} {
+    set lines [list "Held count check" ".subckt xc_pump clk clkb vpp vss"]
+    for {set k 1} {$k <= 6} {incr k} {
+        set out [expr {$k == 6 ? "vpp" : "n$k"}]
+        lassign [expr {$k % 2 ? {clk clkb} : {clkb clk}}] clock_a clock_b
+        lappend lines "ca$k xs$k.a $clock_a 5p" "cb$k xs$k.b $clock_b 5p" "rout$k $out vss 1e15"
+    }
+    lappend lines "ccouple clk vpp 1p" "ifeed vss vpp 2p" ".ends xc_pump"
+    lappend lines ".param vdd = 0.05 vstart = 0.048 drive = $drive cycles = 40 window = 10"
+    foreach line [lrange [split [slurp bench/held.sp] \n] 1 end] {
+        lappend lines [string map [list {$ROOT} $::root] $line]
+    }
+    set folder [file join $::dir count_$drive]
+    file mkdir $folder
+    set fh [open [file join $folder start.spice] w]
+    puts $fh "* no recorded levels"
+    close $fh
+    set deck [file join $folder held.sp]
+    set fh [open $deck w]
+    puts $fh [join $lines \n]
+    close $fh
+    return $deck
+}
+
+test held-deck-count {the held deck's count gives back a known current under both drives} -body {
+    set result {}
+    foreach drive {0 1} {
+        set deck [held_stand_in_deck $drive]
+        set status [catch {exec sh -c "cd [file dirname $deck] && ngspice -b held.sp" 2>@1} output]
+        if {$status} { error $output }
+        lappend result [format %.4f [expr {1e12 * [dict get [parse_held $output] delivered]}]]
+    }
+    set result
+} -result {2.0000 2.0000}
+
 cleanupTests
