@@ -2,12 +2,12 @@
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= $(or $(PYTHON_EXE),python3)
-CONFIGS = signoff/xc_pump.toml signoff/vpp_monitor.toml
-GENERATED_MAG = xc_switch mim_unit vpp_monitor
-BUILT_MAG = xc_branch xc_stage xc_pump
-RING_CELLS = xc_switch xc_branch xc_stage xc_pump
+CONFIGS = signoff/xc_pump.toml signoff/vpp_monitor.toml signoff/sd_pump.toml
+GENERATED_MAG = xc_switch mim_unit vpp_monitor sd_diode
+BUILT_MAG = xc_branch xc_stage xc_pump sd_stage sd_pump
+RING_CELLS = xc_switch xc_branch xc_stage xc_pump sd_diode sd_stage sd_pump
 
-.PHONY: all layout gds lef lef-commit mag sweeps model size confirm reach warm load110 crossings monitor-crossings mc400 study datasheet va test tcltest check-rings signoff clean
+.PHONY: all layout gds lef lef-commit mag sweeps model size confirm reach warm load110 crossings monitor-crossings mc400 study peer datasheet va test tcltest check-rings signoff clean
 
 all: layout gds signoff
 
@@ -29,6 +29,10 @@ build/mag/xc_branch.mag: layout/xc_branch.tcl layout/tiles.tcl mag/mim_unit.mag
 build/mag/xc_stage.mag: layout/xc_stage.tcl layout/tiles.tcl mag/xc_switch.mag build/leaf/xc_switch.mag \
     build/mag/xc_branch.mag
 build/mag/xc_pump.mag: layout/xc_pump.tcl layout/tiles.tcl build/mag/xc_stage.mag
+build/mag/sd_stage.mag: layout/sd_stage.tcl layout/tiles.tcl mag/sd_diode.mag build/leaf/sd_diode.mag \
+    build/mag/xc_branch.mag
+build/mag/sd_pump.mag: layout/sd_pump.tcl layout/tiles.tcl mag/sd_diode.mag build/leaf/sd_diode.mag \
+    build/mag/sd_stage.mag
 
 $(BUILT_MAG:%=build/mag/%.mag): build/mag/%.mag: layout/%.tcl
 	@mkdir -p build/mag
@@ -49,6 +53,7 @@ lef-commit: build/lef/xc_pump.lef
 gds: $(RING_CELLS:%=build/gds/%.gds)
 
 build/gds/xc_switch.gds: build/leaf/xc_switch.mag
+build/gds/sd_diode.gds: build/leaf/sd_diode.mag
 build/gds/%.gds: build/mag/%.mag layout/write_gds.tcl
 	@mkdir -p build/gds
 	rm -f $@; GDS_CELL=$* GDS_OUT=build/gds $(MAGIC) layout/write_gds.tcl > build/gds/$*.out 2>&1 || { cat build/gds/$*.out; exit 1; }; test -f $@
@@ -105,6 +110,10 @@ mc400: layout
 # Print the model against the extracted pump at the reference's three conditions, outside CI
 study: layout
 	tclsh model/study.tcl
+
+# Print the Dickson peer against the cross-coupled pump at the reference's conditions, outside CI
+peer: layout
+	tclsh model/peer.tcl
 
 # Run the extracted load bench at 110 nA for the model tests
 load110: layout

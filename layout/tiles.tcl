@@ -70,6 +70,116 @@ proc tap_strip {diff contact x1 y1 x2 y2} {
     rect m1 $x1 $y1 $x2 $y2
 }
 
+# Draw one row of dummy, A fingers, B fingers, dummy
+#   side is +1 when the gap lies above the diffusion, -1 when below
+#   The leaf script sets the finger pitch and the half gate length as globals pitch and half.
+#   tracks maps the drain and gate nets to the centre line of their metal 2 track
+proc draw_row {kind x0 yd w nf side tracks} {
+    global pitch half
+    if {$kind eq "n"} {
+        lassign {ndiff nfetlvt ndc psd psc} diff fet contact tap tapcontact
+    } else {
+        lassign {pdiff pfetlvt pdc nsd nsc} diff fet contact tap tapcontact
+    }
+    set npoly [expr {2 * $nf + 2}]
+    if {$side > 0} {
+        set gap_edge [expr {$yd + $w}]
+        set outer_edge $yd
+    } else {
+        set gap_edge $yd
+        set outer_edge [expr {$yd + $w}]
+    }
+    set gy [list apply {{edge side d} {expr {$edge + $side * $d}}} $gap_edge $side]
+    set oy [list apply {{edge side d} {expr {$edge - $side * $d}}} $outer_edge $side]
+
+    # Paint the diffusion
+    set xl [expr {$x0 - 0.145}]
+    set xr [expr {$x0 + $npoly * $pitch + 0.145}]
+    rect $diff $xl $yd $xr [expr {$yd + $w}]
+
+    # Paint the gates, dummies at both ends
+    for {set i 0} {$i < $npoly} {incr i} {
+        set cx [expr {$x0 + $i * $pitch + $pitch / 2.0}]
+        if {$i == 0 || $i == $npoly - 1} {
+            vrect poly [expr {$cx - $half}] [expr {$cx + $half}] [{*}$gy 0.13] [{*}$oy 0.615]
+        } else {
+            vrect poly [expr {$cx - $half}] [expr {$cx + $half}] [{*}$oy 0.13] [{*}$gy 0.85]
+        }
+        box values [expr {$cx - $half}]um ${yd}um [expr {$cx + $half}]um [expr {$yd + $w}]um
+        paint $fet
+    }
+
+    # Paint the gate bars of the two devices, contacted at their outer ends
+    set bar [ordered [{*}$gy 0.40] [{*}$gy 0.85]]
+    set pad [ordered [{*}$gy 0.54] [{*}$gy 0.71]]
+    set ax1 [expr {$x0 + $pitch - $half}]
+    set ax2 [expr {$x0 + $nf * $pitch + $pitch / 2.0 + $half}]
+    set bx1 [expr {$x0 + ($nf + 1) * $pitch + $pitch / 2.0 - $half}]
+    set bx2 [expr {$x0 + ($npoly - 1) * $pitch + $half}]
+    rect poly $ax1 [lindex $bar 0] $ax2 [lindex $bar 1]
+    rect poly $bx1 [lindex $bar 0] $bx2 [lindex $bar 1]
+    set stubs {}
+    foreach {column net} [list 1 [dict get $tracks gate_a] [expr {$npoly - 1}] [dict get $tracks gate_b]] {
+        set cx [expr {$x0 + $column * $pitch}]
+        rect pc [expr {$cx - 0.085}] [lindex $pad 0] [expr {$cx + 0.085}] [lindex $pad 1]
+        rect li [expr {$cx - 0.085}] [expr {[lindex $pad 0] - 0.08}] [expr {$cx + 0.085}] [expr {[lindex $pad 1] + 0.08}]
+        rect mcon [expr {$cx - 0.085}] [lindex $pad 0] [expr {$cx + 0.085}] [lindex $pad 1]
+        lappend stubs $cx [{*}$gy 0.48] $net
+    }
+
+    # Paint the source and drain strips
+    set bus [ordered [{*}$oy 0.85] [{*}$oy 1.35]]
+    for {set i 0} {$i <= $npoly} {incr i} {
+        set cx [expr {$x0 + $i * $pitch}]
+        rect $contact [expr {$cx - 0.085}] [expr {$yd + 0.06}] [expr {$cx + 0.085}] [expr {$yd + $w - 0.06}]
+        rect li [expr {$cx - 0.085}] [expr {$yd - 0.02}] [expr {$cx + 0.085}] [expr {$yd + $w + 0.02}]
+        rect mcon [expr {$cx - 0.085}] [expr {$yd + 0.1}] [expr {$cx + 0.085}] [expr {$yd + $w - 0.1}]
+        rect m1 [expr {$cx - 0.13}] [expr {$yd + 0.04}] [expr {$cx + 0.13}] [expr {$yd + $w - 0.04}]
+        set role [region_role $i $nf]
+        if {$role eq "src"} {
+            vrect m1 [expr {$cx - 0.13}] [expr {$cx + 0.13}] [{*}$oy -0.1] [{*}$oy 0.9]
+        } else {
+            lappend stubs $cx [{*}$gy -0.1] [dict get $tracks $role]
+        }
+    }
+
+    # Tie each dummy gate to the source bus
+    foreach {column region} [list 0 0 [expr {$npoly - 1}] [expr {$npoly - 1}]] {
+        set cx [expr {$x0 + $column * $pitch + $pitch / 2.0}]
+        set dpad [ordered [{*}$oy 0.365] [{*}$oy 0.535]]
+        rect pc [expr {$cx - 0.085}] [lindex $dpad 0] [expr {$cx + 0.085}] [lindex $dpad 1]
+        rect li [expr {$cx - 0.085}] [expr {[lindex $dpad 0] - 0.08}] [expr {$cx + 0.085}] [expr {[lindex $dpad 1] + 0.08}]
+        rect mcon [expr {$cx - 0.085}] [lindex $dpad 0] [expr {$cx + 0.085}] [lindex $dpad 1]
+        set rx [expr {$x0 + $region * $pitch}]
+        vrect m1 [expr {$rx - 0.13}] [expr {$rx + $pitch + 0.13}] [{*}$oy -0.1] [{*}$oy 0.9]
+    }
+
+    # Paint the well tap under the source bus
+    tap_strip $tap $tapcontact $xl [lindex $bus 0] $xr [lindex $bus 1]
+
+    return [list $stubs $xl $xr [lindex $bus 0] [lindex $bus 1]]
+}
+
+# Name the net of a diffusion region: src, drain_a or drain_b
+proc region_role {i nf} {
+    set npoly [expr {2 * $nf + 2}]
+    if {$i <= 1 || $i >= $npoly - 1} { return src }
+    if {$i <= $nf} {
+        return [expr {($i - 1) % 2 ? "drain_a" : "src"}]
+    }
+    return [expr {($i - $nf - 1) % 2 ? "drain_b" : "src"}]
+}
+
+# Draw a metal 1 stub from a column to its track, with a via at the track
+proc stub {x y0 ytrack} {
+    if {$y0 < $ytrack} {
+        rect m1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {$ytrack + 0.16}]
+    } else {
+        rect m1 [expr {$x - 0.13}] [expr {$ytrack - 0.16}] [expr {$x + 0.13}] $y0
+    }
+    rect via1 [expr {$x - 0.13}] [expr {$ytrack - 0.13}] [expr {$x + 0.13}] [expr {$ytrack + 0.13}]
+}
+
 # Draw a closed guard ring whose inner edge lies gap outside the box
 #   kind ptap: p+ tap on local interconnect and metal 1 (substrate or isolated p-well)
 #   kind ntap: n+ tap in an n-well band of nwidth
@@ -206,13 +316,14 @@ proc via_stack_m2_m4 {x y} {
 }
 
 # Place the parts of a stage from the rings of the branch array and the switch
-#   The switch's a and b tracks lie 11.4 um and 12.2 um above its origin (mag/xc_switch.tcl), and
-#   the array's top plate leaves it 12.5 um above its origin, so the b track is set level with it.
-proc stage_geometry {} {
+#   Every switch cell keeps its a and b tracks 11.4 um and 12.2 um above its origin
+#   (mag/xc_switch.tcl; mag/sd_diode.tcl keeps its out strap over both), and the array's top plate leaves it 12.5 um above its
+#   origin, so the b track is set level with it.
+proc stage_geometry {switch} {
     set gap 3.0
     set array_ring [ring_box xc_branch xc_branch_sub]
-    set switch_ring [ring_box xc_switch xc_switch_sub]
-    set nwell_ring [ring_box xc_switch xc_switch_nwell]
+    set switch_ring [ring_box $switch ${switch}_sub]
+    set nwell_ring [ring_box $switch ${switch}_nwell]
     set track_a 11.4
     set track_b 12.2
     set ys [expr {12.5 - $track_b}]
@@ -228,15 +339,18 @@ proc stage_geometry {} {
 #   middle and branch b's array flipped on the right, with each clock feed carried out over a
 #   metal 2 shield to its side. The chain flips every other stage, so that the left arrays
 #   always face CLK. Return the stage's box and the x of its in and out column.
-proc tile_stage {} {
-    set geometry [stage_geometry]
+#   reach_b is the x, from the switch's origin, at which branch b's join meets the b track.
+#   With clocks 1 both arrays hang on one clock, joined under the stage, and the shield is
+#   broken where the in column passes.
+proc tile_stage {switch {reach_b 11.4} {clocks 2}} {
+    set geometry [stage_geometry $switch]
     dict with geometry {}
     set array_right [lindex $array_ring 2]
     set switch_right [expr {$xs + [lindex $switch_ring 2]}]
 
     # Place the arrays and the switch
     place_cell xc_branch xa 0 0
-    place_cell xc_switch x1 $xs $ys
+    place_cell $switch x1 $xs $ys
     place_cell xc_branch xb $xb 0 h
 
     # Join branch a to the left array on metal 4 through the switch's lower a track
@@ -249,14 +363,16 @@ proc tile_stage {} {
     # Join branch b to the right array on metal 4 through the switch's b track
     set yb [expr {$ys + $track_b}]
     set bx [expr {$xb - $array_right - 2.3}]
-    rect m2 [expr {$xs + 11.4}] [expr {$yb - 0.2}] [expr {$bx + 1.0}] [expr {$yb + 0.2}]
+    rect m2 [expr {$xs + $reach_b}] [expr {$yb - 0.2}] [expr {$bx + 1.0}] [expr {$yb + 0.2}]
     via_stack_m2_m4 $bx [expr {$yb - 0.5}]
     rect m4 $bx [expr {$yb - 0.5}] [expr {$xb - $array_right - 0.5}] [expr {$yb + 0.5}]
 
     # Strap the switch's substrate ring to both array rings
+    #   The strap sits 19 um up, or lower where a shorter switch's ring ends below that.
     set switch_left [expr {$xs + [lindex $switch_ring 0]}]
-    rect m1 [expr {$array_right - 0.5}] 19.0 [expr {$switch_left + 0.5}] 19.5
-    rect m1 [expr {$switch_right - 0.5}] 19.0 [expr {$xb - $array_right + 0.5}] 19.5
+    set strap [expr {min(19.0, $ys + [lindex $switch_ring 3] - 2.0)}]
+    rect m1 [expr {$array_right - 0.5}] $strap [expr {$switch_left + 0.5}] [expr {$strap + 0.5}]
+    rect m1 [expr {$switch_right - 0.5}] $strap [expr {$xb - $array_right + 0.5}] [expr {$strap + 0.5}]
 
     # Carry the in and out of the switch to the stage's centre column on metal 2
     set in_y [expr {$ys - 1.1}]
@@ -268,6 +384,13 @@ proc tile_stage {} {
 
     # Carry the two clock feeds out to the stage's sides over metal 2 shields
     set right [lindex $box 2]
+    if {$clocks == 1} {
+        # Join both feeds under the stage
+        rect m3 -5.0 -4.0 $right -3.0
+        rect m2 -5.0 -4.5 [expr {$column - 1.0}] -2.5
+        rect m2 [expr {$column + 1.0}] -4.5 $right -2.5
+        return [concat $box $column]
+    }
     rect m3 -5.0 -4.0 13.5 -3.0
     rect m2 -5.0 -4.5 14.0 -2.5
     rect m3 [expr {$xb - 13.5}] -4.0 $right -3.0
@@ -281,8 +404,10 @@ proc tile_stage {} {
 #   substrate ring tied to vss closes around the lot.
 #   Return the outer box of the ring, the centre column, the x of the two clock buses and the top
 #   of the last stage.
-proc tile_chain {name stages} {
-    set geometry [stage_geometry]
+#   With clocks 1 a stage's arrays hang on one clock, so only the side that faces its clock is
+#   joined to a bus, and the branch nodes, which are the stage outputs, get no names of their own.
+proc tile_chain {name stage switch stages {clocks 2}} {
+    set geometry [stage_geometry $switch]
     set column [dict get $geometry column]
     lassign [dict get $geometry box] sx1 sy1 sx2 sy2
     set pitch [expr {$sy2 - $sy1}]
@@ -293,14 +418,18 @@ proc tile_chain {name stages} {
     for {set k 1} {$k <= $stages} {incr k} {
         set y [expr {($k - 1) * $pitch}]
         if {$k % 2} {
-            place_cell xc_stage xs$k 0 $y
+            place_cell $stage xs$k 0 $y
         } else {
-            place_cell xc_stage xs$k $flip_x $y h
+            place_cell $stage xs$k $flip_x $y h
         }
 
-        # Carry both clock stubs out to the buses
-        rect m3 $clk_x [expr {$y - 4.0}] $sx1 [expr {$y - 3.0}]
-        rect m3 $sx2 [expr {$y - 4.0}] [expr {$clkb_x + 2.0}] [expr {$y - 3.0}]
+        # Carry the clock stubs out to the buses
+        if {$clocks == 2 || $k % 2} {
+            rect m3 $clk_x [expr {$y - 4.0}] $sx1 [expr {$y - 3.0}]
+        }
+        if {$clocks == 2 || $k % 2 == 0} {
+            rect m3 $sx2 [expr {$y - 4.0}] [expr {$clkb_x + 2.0}] [expr {$y - 3.0}]
+        }
 
         # Join this stage's out to the next stage's in
         if {$k < $stages} {
@@ -311,6 +440,7 @@ proc tile_chain {name stages} {
 
         # Name the branch nodes in the chain, where benches that start them can reach them
         #   under a layout fault too
+        if {$clocks == 1} { continue }
         set near [expr {[lindex [dict get $geometry array_ring] 2] + 1.0}]
         set far [expr {$flip_x - $near - 0.5}]
         lassign [expr {$k % 2 ? [list $near $far] : [list $far $near]}] xa xb

@@ -7,7 +7,7 @@ addpath build/mag
 load xc_pump
 select top cell
 erase *
-lassign [tile_chain xc_chain 6] x1 y1 x2 y2 column clk_x clkb_x top
+lassign [tile_chain xc_chain xc_stage xc_switch 6] x1 y1 x2 y2 column clk_x clkb_x top
 
 # Tie stage 1's in to the chain ring on vss
 rect m2 [expr {$column - 0.3}] [expr {$y1 + 0.1}] [expr {$column + 0.3}] -4.5

@@ -7,7 +7,7 @@ addpath build/mag
 load xc_stage
 select top cell
 erase *
-lassign [tile_stage] x1 y1 x2 y2 column
+lassign [tile_stage xc_switch] x1 y1 x2 y2 column
 
 # Label the ports on metal
 port_label in m2 [expr {$column - 0.3}] -5.0 [expr {$column + 0.3}] -4.5 1

@@ -85,8 +85,8 @@ proc slurp {path} {
 }
 
 # Find the one run output of a run folder
-proc run_output {out} {
-    set logs [glob -nocomplain [file join $out spec study * run.log]]
+proc run_output {out {bench study}} {
+    set logs [glob -nocomplain [file join $out spec $bench * run.log]]
     if {[llength $logs] != 1} {
         error "study: expected one run output in $out, found [llength $logs]"
     }

@@ -1,0 +1,117 @@
+Dickson peer
+============
+
+``sd_pump`` is a six-stage Dickson pump that is compared with ``xc_pump`` at the reference's three conditions. Each stage is one diode-connected nfet_01v8_lvt of 80 um (eight fingers of 10 um) at L = 0.35 um in its own isolated p-well, with its body on its output, and 10 pF from its output node to its clock. The chain runs from vss through the six stage diodes and a seventh output diode to VPP, and the odd stages hang on CLK and the even ones on CLKB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pump
+     - Switch per stage
+     - Capacitance
+   * - ``xc_pump``
+     - cross-coupled switch of two NMOS of 80 um and two PMOS of 40 um
+     - 10 pF per stage, 60 pF in all
+   * - ``sd_pump``
+     - one diode-connected NMOS of 80 um
+     - 10 pF per stage, 60 pF in all
+
+The diode is as wide as one NMOS of the cross-coupled switch, so the two pumps are compared at the same device width and the same total capacitance.
+
+Running the comparison
+----------------------
+
+``make peer`` runs ``model/peer.tcl``, which prints Isc, Ro and Voc of both pumps on their extracted layouts at (400 mV, 0.6 V), (200 mV, 0.24 V) and (50 mV, 0.048 V), at the corners tt, ss_cold and ff_hot, with the trapezoidal drive. Every figure is formed as in ``make study`` (see the section Reference conditions of the switch model page). Isc is the current into VPP held at 0 V, Ro is the chord between the scaled Vpp less 5% and plus 5%, and Voc is Ro times Isc. The cross-coupled figures are read from the study's runs in ``build/study`` and are not run again.
+
+Each level of the Dickson pump is one run of ``bench/sd_study.sp`` through ``signoff sim signoff/peer.toml sd_study``, in its own folder under ``build/peer``, two runs at a time with one ngspice thread each. The deck holds VPP with a source and counts the charge that the source takes on 1 fF, read at whole cycles, as ``bench/study.sp`` does. Every inner node starts from the ladder in which all seven diodes carry the same forward drop, (6 Vdd - Vpp)/7, which is the periodic state of a chain of equal diodes. The nodes do not start at 0 V. The current is averaged over the last quarter of the run and compared with the quarter before it, and a figure that moved by more than 1% is marked unsettled. Because the start is not exactly the periodic state of the extracted pump, an unsettled Dickson current can read either high or low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Cycles at tt and ff_hot
+     - Cycles at ss_cold
+   * - 400 mV
+     - 2,000
+     - 4,000
+   * - 200 mV
+     - 4,000
+     - 8,000
+   * - 50 mV
+     - 4,000
+     - 8,000
+
+The counts were chosen from single runs measured first, which took 12 ms to 15 ms a cycle. Ro at 100 nA and 400 mV is given as well. For ``xc_pump`` it is the figure ``load.ro_mohm`` of the sign-off run listed in the benches page. For ``sd_pump`` it is the chord between the two neighbouring held levels, on a grid of 0.05 V from 0 V to 0.55 V, whose currents lie either side of 100 nA. These levels are run only at a corner where the pump delivers at least 100 nA into 0 V.
+
+A run that fails or prints no current is shown as failed, never as a number, and the script then exits non-zero. A missing study run of ``xc_pump`` fails the same way. If a comparison breaks off, ``tclsh model/peer.tcl -resume 1`` keeps every run whose printout names the same corner, cycles, Vdd and held level.
+
+Results
+-------
+
+The table below comes from ``make peer`` on 2026-12-24, which ran all 49 runs of the Dickson pump (27 at the three conditions and 22 about 100 nA) in 20 minutes of wall time (1,199 s) on two workers, and none failed. The cross-coupled figures come from the runs of ``make study`` on the same day in ``build/study``, and its Ro at 100 nA from the sign-off run of the benches page. The table was then written again from the same runs by ``tclsh model/peer.tcl -resume 1``, after that sign-off run was repeated and its Ro at 100 nA moved from 0.522 to 0.525 MOhm at tt and from 0.204 to 0.203 MOhm at ff_hot. A ratio is the cross-coupled figure over the Dickson one, and it is left empty where either figure is negative or could not be formed. At ss_cold the Dickson pump delivers only 13.5 nA into 0 V at 400 mV, so it has no Ro at 100 nA.
+
+The figures at 200 mV and ss_cold, and those at 50 mV at tt and ss_cold, are not settled on either pump. At ss_cold and 50 mV the diodes carry femtoamperes, far too little to move the chain within the run, so that row does not describe the Dickson pump.
+
+The Dickson runs were made with clock sources written into ``bench/sd_study.sp``. The deck has since taken its clocks from ``bench/clocks.spice``, which every pump bench includes, and whose trapezoids are the same.
+
+.. include:: peer_table.rst
+
+Why the ratio
+-------------
+
+In the Dickson pump the diode's gate is tied to its drain, so its gate drive is its own drop, Vgs = Vds = Vd. The seven drops share what the clock swing leaves above VPP, about (6 Vdd - VPP)/7 each, so every millivolt of VPP takes a seventh of a millivolt from the gate drive of every diode. In subthreshold the current depends on that drive exponentially, and the Dickson current therefore falls steeply with VPP and its Ro is low for its current. In the cross-coupled pump the gate drive of a switch is the difference of the two branch nodes of its stage, which is set by the clock swing and does not depend on VPP. Its current depends on VPP only through the drain factor and DIBL, so its Ro is high for its current. The diode also needs about a threshold of drop per stage before it conducts well. At 400 mV and ss_cold the Dickson pump can hardly pump at all, and at every condition and corner where both currents are positive its Isc is a third or less of the cross-coupled one.
+
+The reference found the cross-coupled Ro larger than the Dickson one by a factor of 2.5 or more. These runs do not show that at the scaled conditions. The Ro ratio is between 0.017 and 0.45 at every corner and condition, so the cross-coupled Ro is the lower one, and it is lower at 100 nA as well (0.24 at tt and 0.16 at ff_hot). Isc is 2.5 to 35 times larger on the cross-coupled pump. The Voc ratio is near 1 at 400 mV and between 1.6 and 2.7 at 200 mV and 50 mV.
+
+The reason is that a ratio at the same VPP compares the two pumps at very different currents. At the scaled Vpp the Dickson pump is near the end of its range. At tt and 400 mV it delivers 206 nA into 0 V but only about 4 nA at 0.6 V, where the cross-coupled pump still delivers about 1.2 uA. A chord at a few nanoamperes is large even on a steep exponential. The comparison by current is Ro times the current at the held level, the change of VPP over which the current would fall to zero on the chord. The table below gives it for both pumps, worked out from the currents at the two held levels of the same runs, at the mean of the two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Corner
+     - Ro times I, XC (V)
+     - Ro times I, SD (V)
+     - Ratio
+   * - 400 mV, 0.6 V
+     - tt
+     - 3.33
+     - 0.079
+     - 42
+   * - 400 mV, 0.6 V
+     - ss_cold
+     - 1.76
+     - 0.085
+     - 21
+   * - 400 mV, 0.6 V
+     - ff_hot
+     - 3.45
+     - 0.030
+     - 114
+   * - 200 mV, 0.24 V
+     - tt
+     - 0.80
+     - 0.19
+     - 4.3
+   * - 200 mV, 0.24 V
+     - ss_cold
+     - 0.81
+     - 0.21
+     - 3.9
+   * - 200 mV, 0.24 V
+     - ff_hot
+     - 1.20
+     - 0.18
+     - 6.6
+   * - 50 mV, 0.048 V
+     - tt
+     - 0.16
+     - 0.078
+     - 2.0
+   * - 50 mV, 0.048 V
+     - ff_hot
+     - 0.11
+     - 0.042
+     - 2.6
+
+By this measure the cross-coupled pump holds its current over a range of VPP 2 to 114 times wider than the Dickson pump, which agrees with the reference's finding and with the switch drops above. The 200 mV row at ss_cold and the 50 mV row at tt are built from unsettled currents, and the 50 mV row at ss_cold is left out because the cross-coupled current there is still negative. At 100 nA the cross-coupled pump sits at about 2.2 V at tt, near the top of its own range, where its current falls away quickly, so its Ro at 100 nA is lower than the Dickson one.

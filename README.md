@@ -20,6 +20,9 @@ The specification is in `signoff/xc_pump.limits.toml`, a copy of the locked file
 | xc_branch | `build/mag/xc_branch.mag`, tiled by `layout/xc_branch.tcl`; schematic `netlist/xc_branch.spice` | two by two units (5.06 pF nominal, 4.47 pF low) with a substrate ring tied to vss that also ties the shields |
 | xc_stage | `build/mag/xc_stage.mag`, tiled by `layout/xc_stage.tcl`; schematic `netlist/xc_stage.spice` | branch a's array, the switch and branch b's array (flipped), with the clock feeds carried to the sides over metal 2 shields and in and out on a metal 2 column at the centre |
 | xc_pump | `build/mag/xc_pump.mag`, tiled by `layout/xc_pump.tcl`; schematic `netlist/xc_pump.spice`, typed out by `netlist/chain.tcl` | six stages stacked, every other one flipped, stage 1's input on vss; CLK and CLKB up both sides over metal 2 shields; the chain's substrate ring, an n-well ring tied to vpp and the outer substrate ring; 59,062 um2 |
+| sd_diode | `mag/sd_diode.mag`, drawn by `mag/sd_diode.tcl`; schematic `netlist/sd_diode.spice` | the peer's diode: one diode-connected NMOS of 8 fingers of 10 um at L = 0.35 um, the width of one NMOS of the cross-coupled switch, in an isolated p-well tied to out, with its deep n-well, dummies and a substrate ring |
+| sd_stage | `build/mag/sd_stage.mag`, tiled by `layout/sd_stage.tcl`; schematic `netlist/sd_stage.spice` | the diode between two arrays on one clock, 10 pF from the stage output to its clock |
+| sd_pump | `build/mag/sd_pump.mag`, tiled by `layout/sd_pump.tcl`; schematic `netlist/sd_pump.spice`, typed out by `netlist/chain.tcl` | the single-diode Dickson peer: six stages and an output diode, 60 pF in all as in xc_pump, with the same outer rings and ports; 60,631 um2 (`doc/peer.rst`) |
 | vpp_monitor | `mag/vpp_monitor.mag`, drawn by `mag/vpp_monitor.tcl`; schematic `netlist/vpp_monitor.spice` | the brown-out and power-on monitor with its load switch, 24 devices of 5 V, three n-wells and an isolated p-well, 2,760 um2 (`doc/monitor.rst`) |
 
 The leaf cells are drawn by Magic Tcl scripts that paint every shape, so a change of finger count or width is an edit of the script followed by `make mag`. Never edit a generated `.mag` file. Cells above the leaves are tiled by the procedures of `layout/tiles.tcl` into `build/mag`, and are never committed.
@@ -43,8 +46,9 @@ The symbol's pins are clk, clkb, vpp and vss, in the order of the `xc_pump` subc
 | draw_guard_ring | a closed substrate ring (p tap) or n-well ring (n tap in an n-well band) around any box, recorded in the cell's ring list |
 | tile_cap_array | rows by columns of `mim_unit` with abutting plates, the shields tied to a substrate ring around the lot |
 | place_cell | one subcell, plain or flipped left to right, with its rings taken over into the parent's ring list |
-| tile_stage | one stage: two arrays and a switch, joined on metal 4 and metal 2 |
-| tile_chain | N stages with alternating clocks, outputs joined to the next inputs, a substrate ring around the lot |
+| draw_row | one row of transistor fingers with a dummy at each end, drains and gates carried to metal 2 tracks, used by the leaf scripts |
+| tile_stage | one stage around a given switch cell: two arrays and the switch, joined on metal 4 and metal 2, each array on its own clock or both on one |
+| tile_chain | N stages of a given stage cell with alternating clocks, outputs joined to the next inputs, a substrate ring around the lot |
 
 Each tiled cell writes its ring list beside its layout (`build/mag/CELL.rings`). `make check-rings` runs `layout/check_wells_rings.py` (KLayout Python) on the GDS of every ring-bearing cell. It fails when an nfet lies outside deep n-well, or when a listed ring is missing or not closed.
 
@@ -75,7 +79,7 @@ The pump is signed off at tt, ss_cold, ff_hot and sf_cold (sf at -20 C with low 
 
 ## Sign-off
 
-`signoff run signoff/xc_pump.toml` judges DRC, LVS, extraction, the specification's rows and the planted faults of `tests/faults/`, and `signoff run signoff/vpp_monitor.toml` does the same for the monitor, whose system bench runs the extracted pump. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, and no release is cut while that list holds a row.
+`signoff run signoff/xc_pump.toml` judges DRC, LVS, extraction, the specification's rows and the planted faults of `tests/faults/`, `signoff run signoff/vpp_monitor.toml` does the same for the monitor, whose system bench runs the extracted pump, and `signoff run signoff/sd_pump.toml` for the single-diode peer. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, and no release is cut while that list holds a row.
 
 ## Tests
 
