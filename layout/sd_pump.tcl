@@ -41,15 +41,8 @@ rect m2 [expr {$column - 0.3}] [expr {$out_y - 0.2}] [expr {$column + 0.3}] [exp
 set ring_y [expr {$ny2 - 1.0}]
 rect via1 [expr {$column - 0.13}] [expr {$ring_y - 0.13}] [expr {$column + 0.13}] [expr {$ring_y + 0.13}]
 
-# Carry the clock buses down past the outer ring
-rect m3 $clk_x [expr {$oy1 - 1.0}] [expr {$clk_x + 2.0}] [expr {$y1 + 1.0}]
-rect m3 $clkb_x [expr {$oy1 - 1.0}] [expr {$clkb_x + 2.0}] [expr {$y1 + 1.0}]
-
-# Label the ports on metal
-port_label clk m3 $clk_x [expr {$oy1 - 1.0}] [expr {$clk_x + 2.0}] [expr {$oy1 - 0.5}] 1
-port_label clkb m3 $clkb_x [expr {$oy1 - 1.0}] [expr {$clkb_x + 2.0}] [expr {$oy1 - 0.5}] 2
-port_label vpp m2 [expr {$column - 0.3}] [expr {$oy2 + 0.5}] [expr {$column + 0.3}] [expr {$oy2 + 1.0}] 3
-port_label vss m1 $ox1 [expr {$oy1 + 5.0}] [expr {$ox1 + 0.5}] [expr {$oy1 + 6.0}] 4
+# Carry the clocks out and label the ports
+pump_ports $column $clk_x $clkb_x $y1 $outer
 
 # Save the cell and its ring list
 save_built sd_pump

@@ -465,3 +465,15 @@ proc tile_chain {name stage switch stages {clocks 2}} {
     }
     return [list $rx1 $ry1 $rx2 $ry2 $column $clk_x $clkb_x $top]
 }
+
+# Carry a pump's clock buses down past its outer ring and label its ports on metal
+#   The chain's box starts at y1, and outer is the box of the outer substrate ring.
+proc pump_ports {column clk_x clkb_x y1 outer} {
+    lassign $outer ox1 oy1 ox2 oy2
+    rect m3 $clk_x [expr {$oy1 - 1.0}] [expr {$clk_x + 2.0}] [expr {$y1 + 1.0}]
+    rect m3 $clkb_x [expr {$oy1 - 1.0}] [expr {$clkb_x + 2.0}] [expr {$y1 + 1.0}]
+    port_label clk m3 $clk_x [expr {$oy1 - 1.0}] [expr {$clk_x + 2.0}] [expr {$oy1 - 0.5}] 1
+    port_label clkb m3 $clkb_x [expr {$oy1 - 1.0}] [expr {$clkb_x + 2.0}] [expr {$oy1 - 0.5}] 2
+    port_label vpp m2 [expr {$column - 0.3}] [expr {$oy2 + 0.5}] [expr {$column + 0.3}] [expr {$oy2 + 1.0}] 3
+    port_label vss m1 $ox1 [expr {$oy1 + 5.0}] [expr {$ox1 + 0.5}] [expr {$oy1 + 6.0}] 4
+}

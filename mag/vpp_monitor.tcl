@@ -141,16 +141,6 @@ proc device_strip {kind x0 y0 w side items} {
     return [list $stubs $x0 $x1]
 }
 
-# Draw a metal 1 stub from a terminal to its track, with a via at the track
-proc stub {x y0 ytrack} {
-    if {$y0 < $ytrack} {
-        rect m1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {$ytrack + 0.16}]
-    } else {
-        rect m1 [expr {$x - 0.13}] [expr {$ytrack - 0.16}] [expr {$x + 0.13}] $y0
-    }
-    rect via1 [expr {$x - 0.13}] [expr {$ytrack - 0.13}] [expr {$x + 0.13}] [expr {$ytrack + 0.13}]
-}
-
 # Lead every stub of a row to its track
 #   across a ring's metal 1 on metal 2 between the heights of hop when it is given
 proc lead {stubs row {hop {}}} {
