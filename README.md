@@ -73,6 +73,8 @@ The held, load, open and sine benches start every inner node from settled levels
 
 `make model` extracts Is0, eta and VT of both switches, alpha and the branch capacitance at every corner and crossing from the drawn cells into `model/params.tcl`. `make size` sizes the switches with equation (13), and `make confirm` checks sizes by holding VPP of the schematic pump at 1.6 V. See `doc/model.rst` for the figures and for why the drawn size differs from the model's choice.
 
+Three studies run outside CI, each with one command. `make study` prints the model against the extracted pump at the reference's three conditions (`doc/model.rst`), `make peer` compares the single-diode peer with the cross-coupled pump (`doc/peer.rst`), and `make datasheet` writes the tables and plots of `doc/datasheet.rst` from the last sign-off run.
+
 ## Corners
 
 The pump is signed off at tt, ss_cold, ff_hot and sf_cold (sf at -20 C with low passives, where the kit's PMOS is slowest). `make crossings` runs the load and open rows and their held rows at every other crossing of the kit's corners and at the lower clock amplitudes, and `make mc400` runs 400 mismatch samples of the held load row. Both run outside CI. `doc/crossings.rst` gives their tables. `make monitor-crossings` runs the monitor's ramp bench at the same crossings, and `doc/monitor.rst` gives its table.
