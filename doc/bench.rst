@@ -186,4 +186,4 @@ Run budget
 
 Every run of the sign-off run above stayed within the budget of its bench (``tclsh bench/timing.tcl`` on its run folders): held runs took 5.7 s to 15.3 s against 60 s, load runs with their two output-resistance points 3.8 s to 23.0 s against 60 s, start-up runs 15.0 s to 21.9 s against 90 s, and every other run at most 4.4 s against 20 s. These are wall times with other simulations sharing the machine. The whole run took 20.6 minutes of one core with four corners, against the 100 minutes that CI allows.
 
-The whole of ``.ci/run`` on a clean clone, pinned to two cores with an empty HOME, took 1,026 s (17 minutes) with the four corners, on 2026-12-24 with the pump's views in place. Its sign-off run ended in SIGNOFF PASS, and its tests in 152 passed and 2 failed, the two listed misses.
+The whole of ``.ci/run`` on a clean clone, pinned to two cores with an empty HOME, took 1,237 s (21 minutes) on 2026-12-24, with the pump's four corners, the monitor and the single-diode peer, while a second CI run shared the machine. The sign-off runs of the pump, the monitor and the peer took 1,040 s, 199 s and 713 s of user processor time, each ended in SIGNOFF PASS, and the tests ended in 233 passed and 2 failed, the two listed misses.
