@@ -18,6 +18,6 @@ vclkb_sine clkb_sine 0 sin(0 {sine_amp} {1/period} 0 0 90)
 * Start the clock nodes at their own first levels
 *   With uic a capacitor starts at the difference of its two nodes' .ic levels, and a node with
 *   none counts as 0 V. Without these lines every branch would start half a swing off the level
-*   given below, the one on the high clock above its stage output.
+*   that the deck's start gives it, the one on the high clock above its stage output.
 .ic v(clk)={-trap_amp-sine_amp} v(clkb)={trap_amp+sine_amp}
 + v(clk_sine)={-sine_amp} v(clkb_sine)={sine_amp}
