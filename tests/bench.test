@@ -327,4 +327,29 @@ foreach corner {tt ss_cold ff_hot} {
     } -match glob -result {1 1 *}
 }
 
+# Check the sweep's average of the forced current against a known current
+#   A stand-in pump feeds 2 nA into VPP and couples the clock into it through 1 pF. The sweep
+#   averages i(vforce) with meas, which the held bench found to read off after clock edges, so
+#   this case is expected to miss until the sweep counts charge as the held bench does.
+test bench-sweep-count {the sweep's short-circuit current gives back a known current within 1%} -body {
+    set lines [list "Sweep count check" ".param vdd = 0.4" ".subckt xc_pump clk clkb vpp vss"]
+    for {set k 1} {$k <= 6} {incr k} {
+        set out [expr {$k == 6 ? "vpp" : "n$k"}]
+        lassign [expr {$k % 2 ? {clk clkb} : {clkb clk}}] clock_a clock_b
+        lappend lines "ca$k xs$k.a $clock_a 5p" "cb$k xs$k.b $clock_b 5p" "rout$k $out vss 1e15"
+    }
+    lappend lines "ccouple clk vpp 1p" "ifeed vss vpp 2n" ".ends xc_pump"
+    foreach line [lrange [split [slurp bench/sweep.sp] \n] 1 end] {
+        lappend lines [string map [list {$ROOT} $::root] $line]
+    }
+    set deck [file join $dir sweep_count.sp]
+    set fh [open $deck w]
+    puts $fh [join $lines \n]
+    close $fh
+    lassign [run_ngspice $deck] status output
+    if {$status} { error $output }
+    set isc [figure $output isc_na]
+    list [expr {abs($isc - 2.0) < 0.02}] [format "isc_na %.4g against 2" $isc]
+} -match glob -result {1 *}
+
 cleanupTests
