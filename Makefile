@@ -7,7 +7,7 @@ GENERATED_MAG = xc_switch mim_unit vpp_monitor sd_diode
 BUILT_MAG = xc_branch xc_stage xc_pump sd_stage sd_pump
 RING_CELLS = xc_switch xc_branch xc_stage xc_pump sd_diode sd_stage sd_pump
 
-.PHONY: all layout gds lef lef-commit mag sweeps model size confirm reach warm load110 crossings monitor-crossings mc400 study peer datasheet va test tcltest check-rings signoff clean
+.PHONY: all layout gds lef lef-commit mag sweeps model size confirm reach warm warm-peer load110 crossings monitor-crossings mc400 study peer datasheet va test tcltest check-rings signoff clean
 
 all: layout gds signoff
 
@@ -68,6 +68,7 @@ mag: layout
 # Sweep the extracted switch, extract its parameters and size the switches
 sweeps: layout
 	signoff extract signoff/xc_pump.toml xc_switch xc_branch xc_pump
+	signoff extract signoff/sd_pump.toml sd_pump
 	tclsh model/sweep.tcl
 
 model: sweeps
@@ -93,6 +94,10 @@ reach:
 #   WARM_FLAGS="-resume 1" keeps the conditions that a broken-off run finished.
 warm: layout
 	tclsh bench/warm.tcl $(WARM_FLAGS)
+
+# Record the settled levels of the Dickson peer for its held rows, outside CI
+warm-peer: layout
+	tclsh bench/warm.tcl -cell sd_pump $(WARM_FLAGS)
 
 # Run the load and open rows and their held rows at every crossing of the corners, outside CI
 #   CROSSINGS_FLAGS="-resume 1" keeps every run that printed its figure last time.

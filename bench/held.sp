@@ -1,16 +1,16 @@
-Held-output bench of the cross-coupled pump
-* VPP is held at vstart by a source. Every stage output and branch node starts from the level
-* that a long run recorded, less a margin, so that no node holds charge to give (start.spice,
-* written by bench/held.tcl). The charge delivered into the source is counted over the last
-* window cycles of the run, and every inner node is printed at the start and the end of that
-* window.
+Held-output bench of the pumps
+* VPP is held at vstart by a source. Every inner node starts from the level that a long run
+* recorded, less a margin, so that no node holds charge to give (start.spice, written by
+* bench/held.tcl). The charge delivered into the source is counted over the last window cycles
+* of the run, and every inner node is printed at the start and the end of that window.
+* bench/held.tcl puts the pump of the netlist it runs in place of xc_pump below, and that pump's
+* inner nodes in the foreach line.
 
 xdut clk clkb vpp 0 xc_pump
-.param amplitude = {vdd} start = 0 top = 0
-.include $ROOT/bench/pump.spice
+.param amplitude = {vdd}
+.include $ROOT/bench/clocks.spice
 
-* Start from the recorded levels
-*   A later .ic of a node overrides an earlier one, so these replace the zeros of pump.spice.
+* Start VPP and every inner node from the recorded levels
 .include start.spice
 
 vhold vpp 0 {vstart}

@@ -4,13 +4,35 @@
 set ::bench_dir [file dirname [file normalize [info script]]]
 set ::root [file dirname $::bench_dir]
 
-# Inner nodes of the pump: stage outputs, then both branches of every stage
-set ::inner_nodes {n1 n2 n3 n4 n5 xs1.a xs1.b xs2.a xs2.b xs3.a xs3.b xs4.a xs4.b xs5.a xs5.b
-    xs6.a xs6.b}
+# The pumps that the bench holds: their inner nodes (stage outputs, then for the cross-coupled
+#   pump both branches of every stage), the subcircuit of a stage, which only the hierarchical
+#   netlist holds, and the whole capacitance of the inner nodes
+#   xc_pump: 12 branches of 5.13 pF at nominal passives and about 0.3 pF of switch and wiring on
+#   each, rounded up. sd_pump: 6 stage outputs of two branches, 10.26 pF, and about 0.4 pF of
+#   diode and wiring on each (the extracted stage has 370 fF of wiring), 64.4 pF, taken as the
+#   same 66 pF.
+set ::pumps {
+    xc_pump {
+        nodes {n1 n2 n3 n4 n5 xs1.a xs1.b xs2.a xs2.b xs3.a xs3.b xs4.a xs4.b xs5.a xs5.b
+            xs6.a xs6.b}
+        stage xc_stage
+        capacitance 66e-12
+    }
+    sd_pump {
+        nodes {n1 n2 n3 n4 n5 n6}
+        stage sd_stage
+        capacitance 66e-12
+    }
+}
 
-# Whole capacitance of the inner nodes: 12 branches of 5.13 pF at nominal passives and about
-#   0.3 pF of switch and wiring on each, rounded up
-set ::branch_capacitance 66e-12
+# Take one pump's nodes and capacitance as the bench's
+proc use_pump {cell} {
+    if {![dict exists $::pumps $cell]} { error "held: '$cell' is not a pump that the bench holds" }
+    set ::pump $cell
+    set ::inner_nodes [dict get $::pumps $cell nodes]
+    set ::branch_capacitance [dict get $::pumps $cell capacitance]
+}
+use_pump xc_pump
 
 # Share of the judged current that falling inner nodes may release
 set ::fall_share 0.1
@@ -33,17 +55,33 @@ proc net_name {node flat} {
 
 # Read the inner node's own name back from a net name of either netlist
 proc node_of_net {net} {
-    if {![regexp {^xdut\.(n[1-5]|xs[1-6][._][ab])$} $net -> node]} {
+    if {![regexp {^xdut\.(\S+)$} $net -> node]
+        || [set node [string map {_ .} $node]] ni $::inner_nodes} {
         error "held: '$net' is not an inner node of the pump"
     }
-    return [string map {_ .} $node]
+    return $node
 }
 
-# Say whether a pump netlist is the flat extracted one
+# Say which pump a netlist holds, and whether it is the flat extracted one
+#   The hierarchical netlist holds the stage's subcircuit beside the pump's.
+proc netlist_pump {text} {
+    set found {}
+    dict for {cell pump} $::pumps {
+        if {[regexp -line "^\\.subckt $cell\\M" $text]} { lappend found $cell }
+    }
+    if {[llength $found] != 1} {
+        error "held: the netlist holds [expr {[llength $found] ? {more than one} : {no}}] pump ([join [dict keys $::pumps] { or }])"
+    }
+    set cell [lindex $found 0]
+    set flat [expr {![regexp -line "^\\.subckt [dict get $::pumps $cell stage]\\M" $text]}]
+    list $cell $flat
+}
+
+# Say whether a netlist of the bench's pump is the flat extracted one
 proc netlist_is_flat {text} {
-    if {[regexp -line {^\.subckt xc_stage\M} $text]} { return 0 }
-    if {[regexp -line {^\.subckt xc_pump\M} $text]} { return 1 }
-    error "held: the netlist holds no .subckt xc_pump"
+    lassign [netlist_pump $text] cell flat
+    if {$cell ne $::pump} { error "held: the netlist holds $cell, not $::pump" }
+    return $flat
 }
 
 # Read the recorded levels: a netlist digest line and one line per condition
@@ -147,6 +185,11 @@ proc assemble_deck {body_path header netlist parameters flat} {
     }
     lappend lines {*}[inline_includes [lrange $body 1 end] [file dirname [file normalize $body_path]]]
     set text [join $lines \n]
+
+    # Hold the netlist's pump, and print its inner nodes
+    regsub -line {^xdut clk clkb vpp 0 \S+$} $text "xdut clk clkb vpp 0 $::pump" text
+    set nets [lmap node $::inner_nodes { string cat xdut. $node }]
+    regsub -line {^foreach node xdut\..*$} $text "foreach node [join $nets]" text
     if {$flat} {
         regsub -all {xdut\.xs([1-6])\.([ab])} $text {xdut.xs\1_\2} text
     }
@@ -254,10 +297,23 @@ proc signoff_value {name {default ""}} {
     error "held: $key is not set"
 }
 
-# Write the ladder start of pump.spice as levels: stage k's output at k vhold/6, the branch
-#   whose clock starts high at its stage output and the other a full swing below it
+# Write a ladder start as levels, at the start of a cycle (the nodes on CLK low, those on
+#   CLKB high)
+#   xc_pump, as pump.spice starts it: stage k's output at k vhold/6, the branch whose clock
+#   starts high at its stage output and the other a full swing below it.
+#   sd_pump, as the Dickson study starts it: all seven diodes carry the same forward drop,
+#   (6 vdd - vhold)/7, and node k sits at its low level (k-1) vdd - k drop, or a swing above it
+#   on a high clock.
 proc ladder_levels {vhold vdd} {
     set levels [dict create]
+    if {$::pump eq "sd_pump"} {
+        set drop [expr {(6 * $vdd - $vhold) / 7.0}]
+        for {set k 1} {$k <= 6} {incr k} {
+            set low [expr {($k - 1) * $vdd - $k * $drop}]
+            dict set levels n$k [expr {$k % 2 ? $low : $low + $vdd}]
+        }
+        return $levels
+    }
     for {set k 1} {$k <= 6} {incr k} {
         set level [expr {$k * $vhold / 6.0}]
         if {$k < 6} { dict set levels n$k $level }
@@ -325,6 +381,36 @@ proc ro_from_points {vlow ilow vhigh ihigh iload} {
             $vlow $vhigh [expr {1e9 * $ilow}] [expr {1e9 * $ihigh}] [expr {1e9 * $iload}]]
     }
     expr {($vhigh - $vlow) / ($ilow - $ihigh)}
+}
+
+# Run the two recorded held points about the load current of 100 nA and print the output
+#   resistance between them, the held level that delivers the load, and whether both points
+#   were settled and on either side of the load
+#   A failure is printed as ro_valid = 0 with its reason on the error stream, and leaves the
+#   other figures of the bench standing, so that a planted fault is judged by them and not by a
+#   crash.
+proc print_ro_points {warm dir corner vdd header netlist flat} {
+    if {[catch {
+        if {![dict exists $warm ro $corner]} { error "held: no output resistance points are recorded for $corner" }
+        lassign [dict get $warm ro $corner] vlow vhigh
+        set low [held_run $dir ro_low $warm $corner 0 $vdd $vlow 1e-7 $header $netlist $flat]
+        set high [held_run $dir ro_high $warm $corner 0 $vdd $vhigh 1e-7 $header $netlist $flat]
+        print_held ro_low_ $low
+        print_held ro_high_ $high
+        foreach run [list $low $high] {
+            set reason [unsettled_reason $run]
+            if {$reason ne ""} { error "held: an output resistance point: $reason" }
+        }
+        set ilow [dict get $low delivered]
+        set ro [ro_from_points $vlow $ilow $vhigh [dict get $high delivered] 1e-7]
+        puts [format "ro_mohm = %.6g" [expr {$ro / 1e6}]]
+        puts [format "vpp_100na = %.6g" [expr {$vlow + $ro * ($ilow - 1e-7)}]]
+    } message]} {
+        puts stderr $message
+        puts "ro_valid = 0"
+    } else {
+        puts "ro_valid = 1"
+    }
 }
 
 # Warm one condition: rounds of long held runs, each from the last one's end levels
@@ -421,11 +507,18 @@ proc find_load_point {dir levels vdd vhold drive iload header netlist flat} {
     error "held: no held level within 2% of the load current was found in 10 steps"
 }
 
-# Scale levels to a new held level, every node in proportion
+# Move levels to a new held level
+#   xc_pump: every node in proportion. sd_pump: node k by k/7 of the move, as the equal-drop
+#   ladder moves, which also holds where the held level is 0 V or below.
 proc scaled_levels {levels from to} {
     set scaled [dict create]
     dict for {node level} $levels {
-        dict set scaled $node [expr {$level * $to / $from}]
+        if {$::pump eq "sd_pump"} {
+            set k [string range $node 1 end]
+            dict set scaled $node [expr {$level + $k * ($to - $from) / 7.0}]
+        } else {
+            dict set scaled $node [expr {$level * $to / $from}]
+        }
     }
     return $scaled
 }
@@ -439,23 +532,29 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set corner [signoff_value corner]
         set vdd [signoff_value vdd]
         set drive [signoff_value drive 0]
-        set flat [netlist_is_flat [slurp $netlist]]
+        lassign [netlist_pump [slurp $netlist]] cell flat
+        use_pump $cell
+        set warm_path [file join $::root netlist $cell.warm]
         switch -- $mode {
             held {
-                set warm [read_warm [file join $::root netlist xc_pump.warm]]
+                set warm [read_warm $warm_path]
                 set run [held_run $dir held $warm $corner $drive $vdd [signoff_value vstart] \
                     [signoff_value iload 0] $header $netlist $flat]
                 print_held "" $run
                 set reason [unsettled_reason $run]
                 if {$reason ne ""} { error "held: $reason" }
             }
+            points {
+                print_ro_points [read_warm $warm_path] $dir $corner $vdd $header $netlist $flat
+            }
             load - open - sine {
+                if {$cell ne "xc_pump"} { error "held: the $mode mode holds xc_pump only" }
                 set drive [expr {$mode eq "sine" ? 1 : 0}]
                 set vstart [signoff_value vstart]
                 set iload [signoff_value iload 1e-7]
                 set parameters [dict create vdd $vdd vstart $vstart]
                 if {$mode ne "open"} { dict set parameters iload $iload }
-                set warm [read_warm [file join $::root netlist xc_pump.warm]]
+                set warm [read_warm $warm_path]
                 set levels [warm_levels $warm $corner $drive $vdd $vstart]
                 set text [run_from_levels $dir $mode $mode.sp $levels [expr {$::margin_share * $vdd}] \
                     $vstart $parameters $header $netlist $flat]
@@ -464,29 +563,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 }
 
                 # Take the output resistance at the load current on the nominal pump only
-                #   A failure here is printed as ro_valid = 0 and leaves the load figures standing,
-                #   so that a planted fault is judged by them and not by a crash. A run with ro = 0,
-                #   such as a crossing with no recorded points, leaves it out.
+                #   A run with ro = 0, such as a crossing with no recorded points, leaves it out.
                 if {$mode eq "load" && [signoff_value seed none] eq "none" && [signoff_value ro 1]} {
-                    if {[catch {
-                        if {![dict exists $warm ro $corner]} { error "held: no output resistance points are recorded for $corner" }
-                        lassign [dict get $warm ro $corner] vlow vhigh
-                        set low [held_run $dir ro_low $warm $corner 0 $vdd $vlow 1e-7 $header $netlist $flat]
-                        set high [held_run $dir ro_high $warm $corner 0 $vdd $vhigh 1e-7 $header $netlist $flat]
-                        print_held ro_low_ $low
-                        print_held ro_high_ $high
-                        foreach run [list $low $high] {
-                            set reason [unsettled_reason $run]
-                            if {$reason ne ""} { error "held: an output resistance point: $reason" }
-                        }
-                        set ro [ro_from_points $vlow [dict get $low delivered] $vhigh [dict get $high delivered] 1e-7]
-                        puts [format "ro_mohm = %.6g" [expr {$ro / 1e6}]]
-                    } message]} {
-                        puts stderr $message
-                        puts "ro_valid = 0"
-                    } else {
-                        puts "ro_valid = 1"
-                    }
+                    print_ro_points $warm $dir $corner $vdd $header $netlist $flat
                 }
             }
             warm {
@@ -521,7 +600,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 puts $fh [join $lines \n]
                 close $fh
             }
-            default { error "held: unknown mode '$mode' (held, load, open, sine or warm)" }
+            default { error "held: unknown mode '$mode' (held, points, load, open, sine or warm)" }
         }
     } message]} {
         puts stderr $message

@@ -115,3 +115,14 @@ The reason is that a ratio at the same VPP compares the two pumps at very differ
      - 2.6
 
 By this measure the cross-coupled pump holds its current over a range of VPP 2 to 114 times wider than the Dickson pump, which agrees with the reference's finding and with the switch drops above. The 200 mV row at ss_cold and the 50 mV row at tt are built from unsettled currents, and the 50 mV row at ss_cold is left out because the cross-coupled current there is still negative. At 100 nA the cross-coupled pump sits at about 2.2 V at tt, near the top of its own range, where its current falls away quickly, so its Ro at 100 nA is lower than the Dickson one.
+
+Held rows of the peer
+---------------------
+
+The peer's load, open and sweep benches start every node from 0 V and read VPP after a fixed count of cycles. Its held rows start instead from settled levels, as the cross-coupled pump's do (see the held-output bench in the benches page). ``bench/held.tcl`` reads the pump from the netlist that signoff gives it and holds either pump: for ``sd_pump`` the inner nodes are the six stage outputs ``n1`` to ``n6``, their capacitance is taken as 66 pF (six outputs of 10.26 pF and about 0.4 pF of diode and wiring each, 64.4 pF, rounded up), and the ladder start is the equal-drop ladder of ``bench/sd_study.sp``. ``make warm-peer`` runs ``bench/warm.tcl -cell sd_pump``, which records the levels in ``netlist/sd_pump.warm`` at tt, ss_cold and ff_hot: VPP held at 0.25 V at 200 mV, and the two held points 50 mV either side of the level that delivers 100 nA at 400 mV, found by the search of the warm bench from 0.2 V.
+
+The ``points`` bench runs the two held points from those levels less the margin, judges that no inner node falls, and prints the chord's Ro and the held level on the chord that delivers 100 nA. The rows of ``signoff/sd_pump.toml`` are ``ro_points`` (binding: both points settled and on either side of 100 nA), ``held_ro`` and ``held_vpp_load`` (stretch, measured).
+
+In ``make warm-peer`` of 2026-12-24 the warm search found the 100 nA level at 0.1753 V at tt, -0.4182 V at ss_cold and 0.4016 V at ff_hot, against the load bench's 0.171 V, -0.422 V and 0.400 V in the sign-off run of the same day. At ss_cold the peer carries 100 nA only with VPP pulled below ground, since it delivers 13.5 nA into 0 V there. ``signoff sim signoff/sd_pump.toml points`` at the three corners gave Ro of 2.20, 2.17 and 1.07 MOhm at tt, ss_cold and ff_hot (load bench 2.15, 2.16 and 1.07 MOhm) and the 100 nA level 0.1774, -0.4148 and 0.4103 V.
+
+A held open row at 200 mV, VPP held at 0.25 V, is not a row yet. At tt and ff_hot it delivers 0.600 nA and 12.2 nA with no node falling, but at ss_cold, where the peer delivers 13.5 pA, the odd outputs fall by up to 13.1 uV over the 100 counted cycles while the even ones rise, against a limit of 2.05 uV. The same fall appears with no margin at the start, so the recorded levels are not settled in that mode, although the warm rounds estimated 82 uV left, below their tolerance. The row stands in ``signoff/pending`` and the case ``held-sd-open-200mv-ss-cold`` is a listed miss.

@@ -194,6 +194,96 @@ test held-warm-netlist {the recorded levels were made from the pump's present ne
     expr {[dict get $warm netlist] eq [netlist_digest build/extracted/xc_pump.spice]}
 } -result 1
 
+# The Dickson peer's nodes, netlists and start levels
+
+test held-pump-of-netlist {the pump and its netlist kind are read from either pump's netlists} -body {
+    list [netlist_pump ".subckt sd_stage in out clk vss\n.ends\n.subckt sd_pump clk clkb vpp vss\n.ends"] \
+        [netlist_pump "* extracted\n.subckt sd_pump clk clkb vpp vss\n.ends"] \
+        [netlist_pump ".subckt xc_stage in out clk clkb vss\n.ends\n.subckt xc_pump clk clkb vpp vss\n.ends"] \
+        [netlist_pump ".subckt xc_pump clk clkb vpp vss\n.ends"]
+} -result {{sd_pump 0} {sd_pump 1} {xc_pump 0} {xc_pump 1}}
+
+test held-pump-of-netlist-none {a netlist that holds no pump fails} -body {
+    netlist_pump ".subckt sd_pumpx clk clkb vpp vss\n.ends"
+} -returnCodes error -result "held: the netlist holds no pump (xc_pump or sd_pump)"
+
+test held-pump-of-netlist-both {a netlist that holds both pumps fails} -body {
+    netlist_pump ".subckt sd_pump clk clkb vpp vss\n.ends\n.subckt xc_pump clk clkb vpp vss\n.ends"
+} -returnCodes error -result "held: the netlist holds more than one pump (xc_pump or sd_pump)"
+
+test held-pump-unknown {a pump that the bench does not hold fails} -body {
+    use_pump nokit_pump
+} -returnCodes error -result "held: 'nokit_pump' is not a pump that the bench holds"
+
+test held-sd-nodes {the Dickson's inner nodes are its six stage outputs, and no branch node} -setup {
+    use_pump sd_pump
+} -body {
+    list [node_of_net xdut.n6] [catch {node_of_net xdut.xs1_a}] [llength $::inner_nodes]
+} -cleanup { use_pump xc_pump } -result {n6 1 6}
+
+test held-xc-no-n6 {n6 is not an inner node of the cross-coupled pump, whose sixth output is VPP} -body {
+    node_of_net xdut.n6
+} -returnCodes error -result "held: 'xdut.n6' is not an inner node of the pump"
+
+# The equal-drop ladder at 400 mV and VPP 0.2 V: drop = (2.4 - 0.2)/7 = 0.314286 V, so
+#   n1 = -drop, n2 = 2(0.4) - 2 drop, n5 = 4(0.4) - 5 drop, n6 = 6(0.4) - 6 drop
+test held-sd-ladder-hand {the Dickson's ladder has equal diode drops, nodes on CLKB a swing up} -setup {
+    use_pump sd_pump
+} -body {
+    set levels [ladder_levels 0.2 0.4]
+    lmap node {n1 n2 n5 n6} { format %.6f [dict get $levels $node] }
+} -cleanup { use_pump xc_pump } -result {-0.314286 0.171429 0.028571 0.514286}
+
+test held-sd-ladder-last-drop {the Dickson's last node sits one drop above VPP at a high clock} -setup {
+    use_pump sd_pump
+} -body {
+    set levels [ladder_levels -0.3 0.4]
+    expr {abs([dict get $levels n6] - (-0.3) - (2.4 + 0.3) / 7) < 1e-12}
+} -cleanup { use_pump xc_pump } -result 1
+
+test held-sd-scaled-through-zero {the Dickson's levels move to a held level of 0 V or below as its ladder does} -setup {
+    use_pump sd_pump
+} -body {
+    set moved [scaled_levels [ladder_levels 0.2 0.4] 0.2 -0.3]
+    set ladder [ladder_levels -0.3 0.4]
+    lmap node $::inner_nodes { expr {abs([dict get $moved $node] - [dict get $ladder $node]) < 1e-12} }
+} -cleanup { use_pump xc_pump } -result {1 1 1 1 1 1}
+
+test held-sd-deck {the held deck holds the netlist's pump and prints its nodes} -setup {
+    use_pump sd_pump
+} -body {
+    set text [assemble_deck bench/held.sp h.spice n.spice {vdd 0.2} 1]
+    list [regexp -all -line {^xdut clk clkb vpp 0 sd_pump$} $text] \
+        [regexp -all -line {^foreach node xdut.n1 xdut.n2 xdut.n3 xdut.n4 xdut.n5 xdut.n6$} $text] \
+        [regexp -all -line {^[^*].*(xc_pump|xdut\.xs)} $text]
+} -cleanup { use_pump xc_pump } -result {1 1 0}
+
+test held-xc-deck {the held deck holds the cross-coupled pump with both branches of every stage} -body {
+    set text [assemble_deck bench/held.sp h.spice n.spice {vdd 0.2} 1]
+    list [regexp -all -line {^xdut clk clkb vpp 0 xc_pump$} $text] \
+        [regexp -all {xdut\.xs[1-6]_[ab]} $text]
+} -result {1 12}
+
+test held-netlist-other-pump {a netlist of the other pump fails} -body {
+    netlist_is_flat ".subckt sd_pump clk clkb vpp vss\n.ends"
+} -returnCodes error -result "held: the netlist holds sd_pump, not xc_pump"
+
+test held-sd-warm-netlist {the Dickson's recorded levels were made from its present netlist} -setup {
+    use_pump sd_pump
+} -body {
+    set warm [read_warm netlist/sd_pump.warm]
+    expr {[dict get $warm netlist] eq [netlist_digest build/extracted/sd_pump.spice]}
+} -cleanup { use_pump xc_pump } -result 1
+
+# The Dickson's held level at 100 nA by the chord of its two held points, against the load
+#   bench's own reading, a second simulation of the figure: the sign-off run of 14:47 on
+#   2026-12-24 read 0.1774 V (points) and 0.1712 V (load) at tt
+test held-sd-vpp-chord-hand {the held level at 100 nA lies on the chord of the two points} -body {
+    # tt: 123.7 nA at 0.1253 V and 78.24 nA at 0.2253 V
+    set ro [ro_from_points 0.1253 123.7e-9 0.2253 78.24e-9 1e-7]
+    format "%.4f %.4f" [expr {$ro / 1e6}] [expr {0.1253 + $ro * (123.7e-9 - 1e-7)}]
+} -result {2.1997 0.1774}
+
 # Load bench at another current
 
 source bench/load_at.tcl
@@ -282,6 +372,17 @@ test held-refuses-charged-start {a start 20 mV above the recorded levels is refu
     list [expr {[unsettled_reason $run] ne ""}] [format "greatest fall %.3g uV against %.3g uV" \
         [expr {1e6 * [dict get $run worst]}] [expr {1e6 * [dict get $run limit]}]]
 } -match glob -result {1 *}
+
+# The Dickson's held open condition at 200 mV and ss_cold, where it settles slowest, from the
+#   levels that make warm-peer recorded (a listed miss: the odd nodes still fall)
+test held-sd-open-200mv-ss-cold {the Dickson held at 0.25 V at 200 mV settles and delivers at ss_cold} -body {
+    set out [file join $dir sd_sim]
+    set command [list signoff sim signoff/sd_pump.toml held --corner ss_cold --samples 0 --out $out \
+        --at vdd=0.2 --at vstart=0.25 --at iload=0 --at drive=0]
+    if {[catch {exec {*}$command 2>@1} output]} { error $output }
+    if {![regexp -line {inet_na=(\S+?),} $output -> inet]} { error "no held figure in: $output" }
+    expr {$inet > 0}
+} -result 1
 
 # Check the held deck's count of the delivered current
 #   A stand-in pump feeds 2 pA into VPP and couples the clock into it through 1 pF, whose
