@@ -87,7 +87,7 @@ proc nodes_above_share {path vstart vdd} {
 #   bench/held.tcl writes their start.spice, each level less a margin (tests/held.test). The
 #   deck must take no ladder from the include and must read start.spice after it, because the
 #   later .ic of a node wins.
-foreach bench {load open sine held} {
+foreach bench {load open sine} {
     test bench-start-$bench "the $bench bench starts from the recorded levels alone" -body {
         set text [slurp bench/$bench.sp]
         set include [string first {.include $ROOT/bench/pump.spice} $text]
@@ -96,6 +96,15 @@ foreach bench {load open sine held} {
             [expr {$include >= 0 && $start > $include}] [llength [pump_ics bench/$bench.sp]]
     } -result {0 0 1 0}
 }
+
+# The held bench holds either pump, so it includes the clocks alone and takes no ladder at all
+test bench-start-held {the held bench starts from the recorded levels alone} -body {
+    set text [slurp bench/held.sp]
+    set include [string first {.include $ROOT/bench/clocks.spice} $text]
+    set start [string first ".include start.spice" $text]
+    list [string first {bench/pump.spice} $text] [expr {$include >= 0 && $start > $include}] \
+        [llength [pump_ics bench/held.sp]]
+} -result {-1 1 0}
 
 # Start levels as ngspice takes them
 #   A stand-in pump of branch capacitors alone runs for 1 ns from the included ladder. Every
