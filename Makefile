@@ -21,7 +21,7 @@ MAGIC_RUN = rm -f $@; $(MAGIC) $< > $(@:.mag=.out) 2>&1; \
 	if [ ! -f $@ ] || grep -E "^Error parsing|^File .* couldn't be read" $(@:.mag=.out); then \
 	    cat $(@:.mag=.out); echo "$@: the Magic run failed" >&2; exit 1; fi
 
-build/leaf/%.mag: mag/%.tcl layout/tiles.tcl
+build/leaf/%.mag: layout/%.tcl layout/tiles.tcl
 	@mkdir -p build/leaf
 	MAG_OUT=build/leaf $(MAGIC_RUN)
 

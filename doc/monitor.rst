@@ -1,7 +1,7 @@
 VPP monitor
 ===========
 
-``vpp_monitor`` holds the tag's load off while VPP comes up, connects it once VPP rises through about 1.56 V, and takes it off again when VPP falls about 0.15 V below that point. It runs from VPP alone and draws 0.5 nA at tt. Every device is a 5 V device of the kit (``nfet_g5v0d10v5`` and ``pfet_g5v0d10v5``), because VPP reaches about 2.27 V when the pump is unloaded. The schematic is ``netlist/vpp_monitor.spice``. The layout is ``mag/vpp_monitor.mag``, drawn by ``mag/vpp_monitor.tcl``.
+``vpp_monitor`` holds the tag's load off while VPP comes up, connects it once VPP rises through about 1.56 V, and takes it off again when VPP falls about 0.15 V below that point. It runs from VPP alone and draws 0.5 nA at tt. Every device is a 5 V device of the kit (``nfet_g5v0d10v5`` and ``pfet_g5v0d10v5``), because VPP reaches about 2.27 V when the pump is unloaded. The schematic is ``netlist/vpp_monitor.spice``. The layout is ``mag/vpp_monitor.mag``, drawn by ``layout/vpp_monitor.tcl``.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,7 @@ A missing crossing prints no figure, so its row fails rather than reading zero. 
 Layout
 ------
 
-``mag/vpp_monitor.tcl`` draws the cell into ``mag/vpp_monitor.mag`` (``make mag``), 77 um by 35 um including its ring, 2,760 um2. The top row holds the n-well at vpp, with the divider's upper half and the bias stack as one strip of eight gates sharing the vpp contact, the inverter's PMOS and the load switch, and the n-well at tail with the pair split into two 5 um fingers each in the order left, right, right, left. The bottom row holds xtop in its isolated p-well inside a deep n-well, whose n-well ring is tied to vpp, the NMOS on the substrate, and the lower half of the divider in its n-well at half. A substrate ring tied to vss surrounds the cell. The ports vpp and vload are labelled on metal 2, and vss on the ring.
+``layout/vpp_monitor.tcl`` draws the cell into ``mag/vpp_monitor.mag`` (``make mag``), 77 um by 35 um including its ring, 2,760 um2. The top row holds the n-well at vpp, with the divider's upper half and the bias stack as one strip of eight gates sharing the vpp contact, the inverter's PMOS and the load switch, and the n-well at tail with the pair split into two 5 um fingers each in the order left, right, right, left. The bottom row holds xtop in its isolated p-well inside a deep n-well, whose n-well ring is tied to vpp, the NMOS on the substrate, and the lower half of the divider in its n-well at half. A substrate ring tied to vss surrounds the cell. The ports vpp and vload are labelled on metal 2, and vss on the ring.
 
 The cell is not in ``make check-rings``, because that check asks every nfet of a pump cell to lie inside a deep n-well, and six of the monitor's NMOS sit on the substrate by design.
 

@@ -317,7 +317,7 @@ proc via_stack_m2_m4 {x y} {
 
 # Place the parts of a stage from the rings of the branch array and the switch
 #   Every switch cell keeps its a and b tracks 11.4 um and 12.2 um above its origin
-#   (mag/xc_switch.tcl; mag/sd_diode.tcl keeps its out strap over both), and the array's top plate leaves it 12.5 um above its
+#   (layout/xc_switch.tcl; layout/sd_diode.tcl keeps its out strap over both), and the array's top plate leaves it 12.5 um above its
 #   origin, so the b track is set level with it.
 proc stage_geometry {switch} {
     set gap 3.0

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1798065739
+timestamp 1798132424
 << checkpaint >>
 rect -680 -680 3180 3180
 rect 470 -780 2030 -680
@@ -35,5 +35,5 @@ port 2 nsew
 rlabel metal2 1200 2500 1300 2550 0 vss
 port 3 nsew
 << properties >>
-string generated_by mag/mim_unit.tcl
+string generated_by layout/mim_unit.tcl
 << end >>

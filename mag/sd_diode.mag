@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798097328
+timestamp 1798132425
 << checkpaint >>
 rect -2009 -2240 3289 4350
 << dnwell >>
@@ -455,5 +455,5 @@ port 2 nsew
 rlabel metal1 -749 -780 -649 -680 0 vss
 port 3 nsew
 << properties >>
-string generated_by mag/sd_diode.tcl
+string generated_by layout/sd_diode.tcl
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798095769
+timestamp 1798132424
 << checkpaint >>
 rect -1560 -3780 16360 5800
 << dnwell >>
@@ -1286,5 +1286,5 @@ port 2 nsew
 rlabel metal1 -300 -2320 -200 -2220 0 vss
 port 3 nsew
 << properties >>
-string generated_by mag/vpp_monitor.tcl
+string generated_by layout/vpp_monitor.tcl
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798084618
+timestamp 1798132423
 << checkpaint >>
 rect -2009 -2210 4473 7090
 << dnwell >>
@@ -800,5 +800,5 @@ port 4 nsew
 rlabel metal1 -749 -750 -649 -650 0 vss
 port 5 nsew
 << properties >>
-string generated_by mag/xc_switch.tcl
+string generated_by layout/xc_switch.tcl
 << end >>

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 set dir [scratch switch]
 
-lassign [run_magic mag/xc_switch.tcl MAG_OUT $dir] status output
+lassign [run_magic layout/xc_switch.tcl MAG_OUT $dir] status output
 if {$status} { error $output }
 
 test switch-ring-list {the generator records its two rings} -body {

@@ -43,7 +43,7 @@ port_label vss m2 [expr {$mid - 0.5}] [expr {$hi - 0.5}] [expr {$mid + 0.5}] $hi
 
 # Save the cell
 select top cell
-property generated_by mag/mim_unit.tcl
+property generated_by layout/mim_unit.tcl
 set outdir [expr {[info exists ::env(MAG_OUT)] ? $::env(MAG_OUT) : "build/leaf"}]
 file mkdir $outdir
 save $outdir/mim_unit

@@ -283,7 +283,7 @@ port_label vss m1 $substrate_x1 [expr {$substrate_y1 + 1.0}] [expr {$substrate_x
 
 # Save the cell and its ring list
 select top cell
-property generated_by mag/vpp_monitor.tcl
+property generated_by layout/vpp_monitor.tcl
 set outdir [expr {[info exists ::env(MAG_OUT)] ? $::env(MAG_OUT) : "build/leaf"}]
 file mkdir $outdir
 save $outdir/vpp_monitor

@@ -15,15 +15,15 @@ The specification is in `signoff/xc_pump.limits.toml`, a copy of the locked file
 
 | Cell | View | Contents |
 |---|---|---|
-| xc_switch | `mag/xc_switch.mag`, drawn by `mag/xc_switch.tcl`; schematic `netlist/xc_switch.spice` | the four switches of one stage (NMOS M1 and M2 of 8 fingers of 10 um in an isolated p-well tied to in, PMOS M3 and M4 of 4 fingers of 10 um in the n-well ring tied to out, all at L = 0.35 um), dummies at each row end, the deep n-well and a substrate ring tied to vss |
-| mim_unit | `mag/mim_unit.mag`, drawn by `mag/mim_unit.tcl`; schematic `netlist/mim_unit.spice` | one 25 um by 25 um `cap_mim_m3_1` (1.27 pF at nominal, 1.12 pF at low passives), the bottom plate on metal 3 with its clock feed over a metal 2 shield, the top plate on metal 4 |
+| xc_switch | `mag/xc_switch.mag`, drawn by `layout/xc_switch.tcl`; schematic `netlist/xc_switch.spice` | the four switches of one stage (NMOS M1 and M2 of 8 fingers of 10 um in an isolated p-well tied to in, PMOS M3 and M4 of 4 fingers of 10 um in the n-well ring tied to out, all at L = 0.35 um), dummies at each row end, the deep n-well and a substrate ring tied to vss |
+| mim_unit | `mag/mim_unit.mag`, drawn by `layout/mim_unit.tcl`; schematic `netlist/mim_unit.spice` | one 25 um by 25 um `cap_mim_m3_1` (1.27 pF at nominal, 1.12 pF at low passives), the bottom plate on metal 3 with its clock feed over a metal 2 shield, the top plate on metal 4 |
 | xc_branch | `build/mag/xc_branch.mag`, tiled by `layout/xc_branch.tcl`; schematic `netlist/xc_branch.spice` | two by two units (5.06 pF nominal, 4.47 pF low) with a substrate ring tied to vss that also ties the shields |
 | xc_stage | `build/mag/xc_stage.mag`, tiled by `layout/xc_stage.tcl`; schematic `netlist/xc_stage.spice` | branch a's array, the switch and branch b's array (flipped), with the clock feeds carried to the sides over metal 2 shields and in and out on a metal 2 column at the centre |
 | xc_pump | `build/mag/xc_pump.mag`, tiled by `layout/xc_pump.tcl`; schematic `netlist/xc_pump.spice`, typed out by `netlist/chain.tcl` | six stages stacked, every other one flipped, stage 1's input on vss; CLK and CLKB up both sides over metal 2 shields; the chain's substrate ring, an n-well ring tied to vpp and the outer substrate ring; 59,062 um2 |
-| sd_diode | `mag/sd_diode.mag`, drawn by `mag/sd_diode.tcl`; schematic `netlist/sd_diode.spice` | the peer's diode: one diode-connected NMOS of 8 fingers of 10 um at L = 0.35 um, the width of one NMOS of the cross-coupled switch, in an isolated p-well tied to out, with its deep n-well, dummies and a substrate ring |
+| sd_diode | `mag/sd_diode.mag`, drawn by `layout/sd_diode.tcl`; schematic `netlist/sd_diode.spice` | the peer's diode: one diode-connected NMOS of 8 fingers of 10 um at L = 0.35 um, the width of one NMOS of the cross-coupled switch, in an isolated p-well tied to out, with its deep n-well, dummies and a substrate ring |
 | sd_stage | `build/mag/sd_stage.mag`, tiled by `layout/sd_stage.tcl`; schematic `netlist/sd_stage.spice` | the diode between two arrays on one clock, 10 pF from the stage output to its clock |
 | sd_pump | `build/mag/sd_pump.mag`, tiled by `layout/sd_pump.tcl`; schematic `netlist/sd_pump.spice`, typed out by `netlist/chain.tcl` | the single-diode Dickson peer: six stages and an output diode, 60 pF in all as in xc_pump, with the same outer rings and ports; 60,631 um2 (`doc/peer.rst`) |
-| vpp_monitor | `mag/vpp_monitor.mag`, drawn by `mag/vpp_monitor.tcl`; schematic `netlist/vpp_monitor.spice` | the brown-out and power-on monitor with its load switch, 24 devices of 5 V, three n-wells and an isolated p-well, 2,760 um2 (`doc/monitor.rst`) |
+| vpp_monitor | `mag/vpp_monitor.mag`, drawn by `layout/vpp_monitor.tcl`; schematic `netlist/vpp_monitor.spice` | the brown-out and power-on monitor with its load switch, 24 devices of 5 V, three n-wells and an isolated p-well, 2,760 um2 (`doc/monitor.rst`) |
 
 The leaf cells are drawn by Magic Tcl scripts that paint every shape, so a change of finger count or width is an edit of the script followed by `make mag`. Never edit a generated `.mag` file. Cells above the leaves are tiled by the procedures of `layout/tiles.tcl` into `build/mag`, and are never committed.
 
