@@ -54,20 +54,25 @@ proc save_built {name} {
 
 # Draw a contacted strip of tap or diffusion
 #   horizontal when the box is wider than tall
-proc tap_strip {diff contact x1 y1 x2 y2} {
+#   metals is li alone, or li and m1 joined by a contact over the whole strip
+proc tap_strip {diff contact x1 y1 x2 y2 {metals {li m1}}} {
+    if {$metals ni {li {li m1}}} {
+        error "tap_strip: the metals must be li, or li and m1, not '$metals'"
+    }
     rect $diff $x1 $y1 $x2 $y2
-    set h [expr {($x2 - $x1) >= ($y2 - $y1)}]
-    if {$h} {
+    if {($x2 - $x1) >= ($y2 - $y1)} {
         set yc [expr {($y1 + $y2) / 2.0}]
-        rect $contact [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]
-        rect mcon [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]
+        set cut [list [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]]
     } else {
         set xc [expr {($x1 + $x2) / 2.0}]
-        rect $contact [expr {$xc - 0.085}] [expr {$y1 + 0.12}] [expr {$xc + 0.085}] [expr {$y2 - 0.12}]
-        rect mcon [expr {$xc - 0.085}] [expr {$y1 + 0.12}] [expr {$xc + 0.085}] [expr {$y2 - 0.12}]
+        set cut [list [expr {$xc - 0.085}] [expr {$y1 + 0.12}] [expr {$xc + 0.085}] [expr {$y2 - 0.12}]]
     }
+    rect $contact {*}$cut
     rect li $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
+    if {"m1" in $metals} {
+        rect mcon {*}$cut
+        rect m1 $x1 $y1 $x2 $y2
+    }
 }
 
 # Draw one row of dummy, A fingers, B fingers, dummy
@@ -181,40 +186,57 @@ proc stub {x y0 ytrack} {
 }
 
 # Draw a closed guard ring whose inner edge lies gap outside the box
-#   kind ptap: p+ tap on local interconnect and metal 1 (substrate or isolated p-well)
-#   kind ntap: n+ tap in an n-well band of nwidth
+#   kind ptap: p+ tap (substrate or isolated p-well)
+#   kind ntap: n+ tap in a well band of nwidth
+#   Options: -taps {diffusion contact} in place of psd psc or nsd nsc (mvpsd mvpsc and mvnsd
+#   mvnsc for 5 V), -well for the band's layer (nwell), -metals li or {li m1} (li m1) and
+#   -tap_width (0.5).
 # Return the outer box of the ring
-proc draw_guard_ring {name kind net box {gap 0.0} {nwidth 2.0}} {
+proc draw_guard_ring {name kind net box {gap 0.0} {nwidth 2.0} args} {
+    # Read the options over the defaults of the kind
+    if {$kind eq "ptap"} {
+        set options [dict create -taps {psd psc}]
+    } elseif {$kind eq "ntap"} {
+        set options [dict create -taps {nsd nsc}]
+    } else {
+        error "draw_guard_ring: unknown ring kind '$kind'"
+    }
+    dict set options -well nwell
+    dict set options -metals {li m1}
+    dict set options -tap_width 0.5
+    if {[llength $args] % 2} {
+        error "draw_guard_ring: options come in pairs, not '$args'"
+    }
+    foreach {option value} $args {
+        if {![dict exists $options $option]} {
+            error "draw_guard_ring: unknown option '$option' (use -taps, -well, -metals or -tap_width)"
+        }
+        dict set options $option $value
+    }
+    lassign [dict get $options -taps] diff contact
+    set metals [dict get $options -metals]
+    set tw [dict get $options -tap_width]
+
+    # Place the ring's edges
     lassign $box bx1 by1 bx2 by2
     set x1 [expr {$bx1 - $gap}]
     set y1 [expr {$by1 - $gap}]
     set x2 [expr {$bx2 + $gap}]
     set y2 [expr {$by2 + $gap}]
-    set tw 0.5
-    if {$kind eq "ptap"} {
-        set width $tw
-        set inset 0.0
-        set diff psd
-        set contact psc
-    } elseif {$kind eq "ntap"} {
-        set width $nwidth
-        set inset [expr {($nwidth - $tw) / 2.0}]
-        set diff nsd
-        set contact nsc
-    } else {
-        error "draw_guard_ring: unknown ring kind '$kind'"
-    }
+    set width [expr {$kind eq "ntap" ? $nwidth : $tw}]
+    set inset [expr {($width - $tw) / 2.0}]
     set ox1 [expr {$x1 - $width}]
     set oy1 [expr {$y1 - $width}]
     set ox2 [expr {$x2 + $width}]
     set oy2 [expr {$y2 + $width}]
 
-    # Paint the n-well band
+    # Paint the well band
     if {$kind eq "ntap"} {
-        rect nwell $ox1 $oy1 $ox2 $y1
-        rect nwell $ox1 $y2 $ox2 $oy2
-        rect nwell $ox1 $oy1 $x1 $oy2
-        rect nwell $x2 $oy1 $ox2 $oy2
+        set well [dict get $options -well]
+        rect $well $ox1 $oy1 $ox2 $y1
+        rect $well $ox1 $y2 $ox2 $oy2
+        rect $well $ox1 $oy1 $x1 $oy2
+        rect $well $x2 $oy1 $ox2 $oy2
     }
 
     # Paint the four sides of the tap
@@ -222,10 +244,10 @@ proc draw_guard_ring {name kind net box {gap 0.0} {nwidth 2.0}} {
     set ty1 [expr {$oy1 + $inset}]
     set tx2 [expr {$ox2 - $inset}]
     set ty2 [expr {$oy2 - $inset}]
-    tap_strip $diff $contact $tx1 $ty1 $tx2 [expr {$ty1 + $tw}]
-    tap_strip $diff $contact $tx1 [expr {$ty2 - $tw}] $tx2 $ty2
-    tap_strip $diff $contact $tx1 $ty1 [expr {$tx1 + $tw}] $ty2
-    tap_strip $diff $contact [expr {$tx2 - $tw}] $ty1 $tx2 $ty2
+    tap_strip $diff $contact $tx1 $ty1 $tx2 [expr {$ty1 + $tw}] $metals
+    tap_strip $diff $contact $tx1 [expr {$ty2 - $tw}] $tx2 $ty2 $metals
+    tap_strip $diff $contact $tx1 $ty1 [expr {$tx1 + $tw}] $ty2 $metals
+    tap_strip $diff $contact [expr {$tx2 - $tw}] $ty1 $tx2 $ty2 $metals
 
     lappend ::rings [list $name $kind $net {*}[lmap v [list $tx1 $ty1 $tx2 $ty2] {format %.3f $v}] $tw]
     return [list $ox1 $oy1 $ox2 $oy2]

@@ -33,66 +33,6 @@ foreach net $upper_nets {
     incr index
 }
 
-# Draw a contacted strip of 5 V tap
-#   horizontal when the box is wider than tall; metal 1 only when metal is set
-proc thick_tap_strip {kind x1 y1 x2 y2 {metal 1}} {
-    lassign [expr {$kind eq "n" ? {mvnsd mvnsc} : {mvpsd mvpsc}}] diff contact
-    rect $diff $x1 $y1 $x2 $y2
-    if {($x2 - $x1) >= ($y2 - $y1)} {
-        set middle_y [expr {($y1 + $y2) / 2.0}]
-        set cut [list [expr {$x1 + 0.12}] [expr {$middle_y - 0.085}] [expr {$x2 - 0.12}] [expr {$middle_y + 0.085}]]
-    } else {
-        set middle_x [expr {($x1 + $x2) / 2.0}]
-        set cut [list [expr {$middle_x - 0.085}] [expr {$y1 + 0.12}] [expr {$middle_x + 0.085}] [expr {$y2 - 0.12}]]
-    }
-    rect $contact {*}$cut
-    rect li $x1 $y1 $x2 $y2
-    if {$metal} {
-        rect mcon {*}$cut
-        rect m1 $x1 $y1 $x2 $y2
-    }
-}
-
-# Draw a closed ring of 5 V tap whose inner edge lies gap outside the box
-#   kind p: p+ tap in the substrate; kind n: n+ tap in an n-well band of nwidth
-#   Return the outer box of the ring
-proc thick_ring {name kind net box gap metal {nwidth 2.0}} {
-    lassign $box box_x1 box_y1 box_x2 box_y2
-    set x1 [expr {$box_x1 - $gap}]
-    set y1 [expr {$box_y1 - $gap}]
-    set x2 [expr {$box_x2 + $gap}]
-    set y2 [expr {$box_y2 + $gap}]
-    set tap_width 0.5
-    set width [expr {$kind eq "n" ? $nwidth : $tap_width}]
-    set inset [expr {($width - $tap_width) / 2.0}]
-    set outer_x1 [expr {$x1 - $width}]
-    set outer_y1 [expr {$y1 - $width}]
-    set outer_x2 [expr {$x2 + $width}]
-    set outer_y2 [expr {$y2 + $width}]
-
-    # Paint the n-well band
-    if {$kind eq "n"} {
-        rect nwell $outer_x1 $outer_y1 $outer_x2 $y1
-        rect nwell $outer_x1 $y2 $outer_x2 $outer_y2
-        rect nwell $outer_x1 $outer_y1 $x1 $outer_y2
-        rect nwell $x2 $outer_y1 $outer_x2 $outer_y2
-    }
-
-    # Paint the four sides of the tap
-    set tap_x1 [expr {$outer_x1 + $inset}]
-    set tap_y1 [expr {$outer_y1 + $inset}]
-    set tap_x2 [expr {$outer_x2 - $inset}]
-    set tap_y2 [expr {$outer_y2 - $inset}]
-    thick_tap_strip $kind $tap_x1 $tap_y1 $tap_x2 [expr {$tap_y1 + $tap_width}] $metal
-    thick_tap_strip $kind $tap_x1 [expr {$tap_y2 - $tap_width}] $tap_x2 $tap_y2 $metal
-    thick_tap_strip $kind $tap_x1 $tap_y1 [expr {$tap_x1 + $tap_width}] $tap_y2 $metal
-    thick_tap_strip $kind [expr {$tap_x2 - $tap_width}] $tap_y1 $tap_x2 $tap_y2 $metal
-
-    lappend ::rings [list $name [expr {$kind eq "n" ? "ntap" : "ptap"}] $net \
-        {*}[lmap v [list $tap_x1 $tap_y1 $tap_x2 $tap_y2] {format %.3f $v}] $tap_width]
-    return [list $outer_x1 $outer_y1 $outer_x2 $outer_y2]
-}
-
 # Draw one strip of 5 V devices in series along x
 #   side is +1 when the diffusion lies above y0 and the channel below, -1 the other way round
 #   items: {c net} a contacted region, {i} an inner node without contact, {g length net} a gate
@@ -177,7 +117,7 @@ proc draw_well_row {x y0 side row wells} {
         set left $x
         set tap_x [expr {$x + $well_margin}]
         lassign [ordered $y0 [{*}$at $height]] column_y1 column_y2
-        thick_tap_strip n $tap_x $column_y1 [expr {$tap_x + 0.5}] $column_y2
+        tap_strip mvnsd mvnsc $tap_x $column_y1 [expr {$tap_x + 0.5}] $column_y2
         lead [list [list [expr {$tap_x + 0.25}] $y0 $net]] $row
         set strip_x [expr {$tap_x + 0.5 + 0.5}]
         foreach strip $strips {
@@ -190,7 +130,7 @@ proc draw_well_row {x y0 side row wells} {
 
         # Tap the well along its far side too, so that no diffusion lies far from a tap
         lassign [ordered [{*}$at [expr {$height + 0.5}]] [{*}$at [expr {$height + 1.0}]]] far_y1 far_y2
-        thick_tap_strip n $tap_x $far_y1 [expr {$right - $well_margin}] $far_y2 0
+        tap_strip mvnsd mvnsc $tap_x $far_y1 [expr {$right - $well_margin}] $far_y2 li
         set edge [{*}$at [expr {$height + 1.0 + $well_margin}]]
         vrect nwell $left $right [{*}$at -1.0] $edge
         set far [expr {$side > 0 ? max($far, $edge) : min($far, $edge)}]
@@ -216,13 +156,13 @@ set diode_y [expr {$nmos_y - 3.2}]
 set diode_x 2.9
 lassign [device_strip n $diode_x $diode_y $diode_width -1 {{c reference} {g 6 reference} {c middle}}] stubs - right
 set body_x [expr {$right + 0.4}]
-thick_tap_strip p $body_x [expr {$diode_y - $diode_width}] [expr {$body_x + 0.5}] $diode_y
+tap_strip mvpsd mvpsc $body_x [expr {$diode_y - $diode_width}] [expr {$body_x + 0.5}] $diode_y
 lappend stubs [list [expr {$body_x + 0.25}] $diode_y middle]
 set content [list [expr {$diode_x - 0.9}] [expr {$diode_y - $diode_width - 0.9}] [expr {$body_x + 0.5 + 0.9}] [expr {$diode_y + 1.0}]]
 rect pwell {*}$content
 
 # Draw its n-well ring tied to vpp and the deep n-well
-set well_ring [thick_ring vpp_monitor_nwell n vpp $content 0.0 1]
+set well_ring [draw_guard_ring vpp_monitor_nwell ntap vpp $content 0.0 2.0 -taps {mvnsd mvnsc}]
 lassign $well_ring ring_x1 ring_y1 ring_x2 ring_y2
 rect dnwell [expr {$ring_x1 + 0.6}] [expr {$ring_y1 + 0.6}] [expr {$ring_x2 - 0.6}] [expr {$ring_y2 - 0.6}]
 lead $stubs lower [list [expr {$ring_y2 - 1.75}] [expr {$ring_y2 - 0.25}]]
@@ -260,7 +200,7 @@ set right_end [expr {$join_x - $track_pitch + 0.5}]
 
 # Draw the substrate ring tied to vss around everything
 set box [list [expr {$ring_x1}] [expr {$ring_y1}] [expr {$right_end}] [expr {$pmos_top}]]
-set substrate_ring [thick_ring vpp_monitor_sub p vss $box 1.0 1]
+set substrate_ring [draw_guard_ring vpp_monitor_sub ptap vss $box 1.0 2.0 -taps {mvpsd mvpsc}]
 lassign $substrate_ring substrate_x1 substrate_y1 substrate_x2 substrate_y2
 
 # Paint the tracks, the vss ones out to the ring

@@ -43,7 +43,7 @@ The symbol's pins are clk, clkb, vpp and vss, in the order of the `xc_pump` subc
 
 | Procedure | What it draws |
 |---|---|
-| draw_guard_ring | a closed substrate ring (p tap) or n-well ring (n tap in an n-well band) around any box, recorded in the cell's ring list |
+| draw_guard_ring | a closed substrate ring (p tap) or n-well ring (n tap in an n-well band) around any box, recorded in the cell's ring list. The tap and contact layers, the well layer, the metals and the tap width are arguments, so the monitor's 5 V rings are drawn by it too |
 | tile_cap_array | rows by columns of `mim_unit` with abutting plates, the shields tied to a substrate ring around the lot |
 | place_cell | one subcell, plain or flipped left to right, with its rings taken over into the parent's ring list |
 | draw_row | one row of transistor fingers with a dummy at each end, drains and gates carried to metal 2 tracks, used by the leaf scripts |
