@@ -25,6 +25,8 @@ build/leaf/%.mag: layout/%.tcl layout/tiles.tcl
 	@mkdir -p build/leaf
 	MAG_OUT=build/leaf $(MAGIC_RUN)
 
+build/leaf/xc_switch.mag: layout/xc_switch_sizes.tcl
+
 build/mag/xc_branch.mag: layout/xc_branch.tcl layout/tiles.tcl mag/mim_unit.mag
 build/mag/xc_stage.mag: layout/xc_stage.tcl layout/tiles.tcl mag/xc_switch.mag build/leaf/xc_switch.mag \
     build/mag/xc_branch.mag
@@ -61,9 +63,11 @@ build/gds/%.gds: build/leaf/%.mag layout/write_gds.tcl
 	@mkdir -p build/gds
 	rm -f $@; GDS_CELL=$* GDS_OUT=build/gds $(MAGIC) layout/write_gds.tcl > build/gds/$*.out 2>&1 || { cat build/gds/$*.out; exit 1; }; test -f $@
 
-# Copy freshly drawn leaf cells over the committed ones
+# Copy freshly drawn leaf cells over the committed ones, and write the switch's schematic from
+#   the sizes that its layout is drawn from
 mag: layout
 	for cell in $(GENERATED_MAG); do cp build/leaf/$$cell.mag mag/$$cell.mag; done
+	tclsh netlist/switch.tcl
 
 # Sweep the extracted switch, extract its parameters and size the switches
 sweeps: layout

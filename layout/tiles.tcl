@@ -81,6 +81,9 @@ proc tap_strip {diff contact x1 y1 x2 y2 {metals {li m1}}} {
 #   tracks maps the drain and gate nets to the centre line of their metal 2 track
 proc draw_row {kind x0 yd w nf side tracks} {
     global pitch half
+    if {![string is integer -strict $nf] || $nf < 2 || $nf % 2} {
+        error "draw_row: a device's fingers start and end on its source, so its finger count must be even, not '$nf'"
+    }
     if {$kind eq "n"} {
         lassign {ndiff nfetlvt ndc psd psc} diff fet contact tap tapcontact
     } else {

@@ -67,6 +67,61 @@ test switch-sense {a high b turns on M1 only, so a discharges into in} -body {
     list [expr {$ia < -1e-9}] [expr {abs($ia) > 100 * abs($ib)}]
 } -result {1 1}
 
+# Run the schematic writer on a sizes file and return its exit status and output
+proc write_switch {sizes out} {
+    set status [catch {exec [info nameofexecutable] netlist/switch.tcl $sizes $out 2>@1} output]
+    return [list $status $output]
+}
+
+# Write a sizes file from the committed one with one line changed or dropped
+proc sizes_variant {name from to} {
+    set path [file join $::dir $name]
+    set text [regsub -line $from [slurp layout/xc_switch_sizes.tcl] $to]
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    return $path
+}
+
+test switch-netlist-generated {the committed schematic is what its writer types out from the committed sizes} -body {
+    set out [file join $dir xc_switch.spice]
+    lassign [write_switch layout/xc_switch_sizes.tcl $out] status output
+    if {$status} { error $output }
+    expr {[slurp netlist/xc_switch.spice] eq [slurp $out]}
+} -result 1
+
+test switch-netlist-odd-fingers {the writer refuses an odd finger count, which the cell cannot draw} -body {
+    set out [file join $dir odd.spice]
+    lassign [write_switch [sizes_variant odd_sizes.tcl {^set nf_p 4$} {set nf_p 3}] $out] status output
+    list $status [string match "*nf_p is 3 in*the count must be even*" $output] [file exists $out]
+} -result {1 1 0}
+
+test switch-netlist-missing-size {the writer refuses a sizes file that leaves a size out} -body {
+    set out [file join $dir missing.spice]
+    lassign [write_switch [sizes_variant missing_sizes.tcl {^set gate_l .*$} {}] $out] status output
+    list $status [string match "*missing_sizes.tcl' set no gate_l*" $output] [file exists $out]
+} -result {1 1 0}
+
+test switch-subckt-trial {a sizing trial gets one instance per finger, an odd count included} -body {
+    set child [interp create]
+    $child eval [list source netlist/switch.tcl]
+    set text [$child eval {switch_subckt 6 3 8 5.5 0.35}]
+    interp delete $child
+    set counts {}
+    foreach device {M1 M2 M3 M4} {
+        lappend counts [regexp -all -line "^X${device}_\\d+ " $text]
+    }
+    list $counts [regexp -all -line {^XM3_\d+ a b out out sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35$} $text]
+} -result {{6 6 3 3} 3}
+
+test switch-subckt-bad-width {a sizing trial refuses a width that is not a positive number} -body {
+    set child [interp create]
+    $child eval [list source netlist/switch.tcl]
+    set status [catch {$child eval {switch_subckt 8 4 10 -1 0.35}} message]
+    interp delete $child
+    list $status $message
+} -result {1 {switch.tcl: w_p must be a positive size in microns, not '-1'}}
+
 test switch-fault-headers {every planted fault says first that it is a deliberate test bug} -body {
     set bad {}
     foreach patch [glob tests/faults/*.patch] {

@@ -15,7 +15,7 @@ The specification is in `signoff/xc_pump.limits.toml`, a copy of the locked file
 
 | Cell | View | Contents |
 |---|---|---|
-| xc_switch | `mag/xc_switch.mag`, drawn by `layout/xc_switch.tcl`; schematic `netlist/xc_switch.spice` | the four switches of one stage (NMOS M1 and M2 of 8 fingers of 10 um in an isolated p-well tied to in, PMOS M3 and M4 of 4 fingers of 10 um in the n-well ring tied to out, all at L = 0.35 um), dummies at each row end, the deep n-well and a substrate ring tied to vss |
+| xc_switch | `mag/xc_switch.mag`, drawn by `layout/xc_switch.tcl`; schematic `netlist/xc_switch.spice`, typed out by `netlist/switch.tcl` from the same sizes (`layout/xc_switch_sizes.tcl`) | the four switches of one stage (NMOS M1 and M2 of 8 fingers of 10 um in an isolated p-well tied to in, PMOS M3 and M4 of 4 fingers of 10 um in the n-well ring tied to out, all at L = 0.35 um), dummies at each row end, the deep n-well and a substrate ring tied to vss |
 | mim_unit | `mag/mim_unit.mag`, drawn by `layout/mim_unit.tcl`; schematic `netlist/mim_unit.spice` | one 25 um by 25 um `cap_mim_m3_1` (1.27 pF at nominal, 1.12 pF at low passives), the bottom plate on metal 3 with its clock feed over a metal 2 shield, the top plate on metal 4 |
 | xc_branch | `build/mag/xc_branch.mag`, tiled by `layout/xc_branch.tcl`; schematic `netlist/xc_branch.spice` | two by two units (5.06 pF nominal, 4.47 pF low) with a substrate ring tied to vss that also ties the shields |
 | xc_stage | `build/mag/xc_stage.mag`, tiled by `layout/xc_stage.tcl`; schematic `netlist/xc_stage.spice` | branch a's array, the switch and branch b's array (flipped), with the clock feeds carried to the sides over metal 2 shields and in and out on a metal 2 column at the centre |
@@ -25,14 +25,14 @@ The specification is in `signoff/xc_pump.limits.toml`, a copy of the locked file
 | sd_pump | `build/mag/sd_pump.mag`, tiled by `layout/sd_pump.tcl`; schematic `netlist/sd_pump.spice`, typed out by `netlist/chain.tcl` | the single-diode Dickson peer: six stages and an output diode, 60 pF in all as in xc_pump, with the same outer rings and ports; 60,631 um2 (`doc/peer.rst`) |
 | vpp_monitor | `mag/vpp_monitor.mag`, drawn by `layout/vpp_monitor.tcl`; schematic `netlist/vpp_monitor.spice` | the brown-out and power-on monitor with its load switch, 24 devices of 5 V, three n-wells and an isolated p-well, 2,760 um2 (`doc/monitor.rst`) |
 
-The leaf cells are drawn by Magic Tcl scripts that paint every shape, so a change of finger count or width is an edit of the script followed by `make mag`. Never edit a generated `.mag` file. Cells above the leaves are tiled by the procedures of `layout/tiles.tcl` into `build/mag`, and are never committed.
+The leaf cells are drawn by Magic Tcl scripts in `layout/` that paint every shape, and `mag/` holds only their committed views. The switch's finger counts, widths and gate length are set once in `layout/xc_switch_sizes.tcl`, which both its Magic script and its schematic writer read. A change of size is an edit of that file followed by `make mag`, which writes the layout and the schematic. Each finger count must be even. Never edit a generated `.mag` file or the switch's schematic. Cells above the leaves are tiled by the procedures of `layout/tiles.tcl` into `build/mag`, and are never committed.
 
 ## Views
 
 | View | File | Made by | Checked by |
 |---|---|---|---|
 | layout | `build/mag/xc_pump.mag` | the tiling procedures below | `signoff` DRC and LVS, `make check-rings` |
-| schematic | `netlist/*.spice` | hand-written leaf and stage cells, the chain typed out by `netlist/chain.tcl` | `signoff` LVS |
+| schematic | `netlist/*.spice` | hand-written leaf and stage cells, the switch typed out by `netlist/switch.tcl` and the chain by `netlist/chain.tcl` | `signoff` LVS, and `tests/switch.test` for the switch |
 | symbol | `xschem/xc_pump.sym` | hand-written, with the test schematic `xschem/xc_pump_tb.sch` | `tests/symbol.test`, which netlists the test schematic with xschem and matches its instance line with the ports of `xc_pump` |
 | LEF | `lef/xc_pump.lef` | `make lef` (Magic, pins on their metal and obstructions over the rest), copied over the committed file by `make lef-commit` | `signoff` lef and rebuilt checks |
 | Verilog-A | `veriloga/xc_pump.va` | hand-written behavioural model of equation (13), compiled by `make va` (OpenVAF) into `build/va/xc_pump.osdi` | `tests/veriloga.test`, against `model/xcmodel.tcl` within 5% at every corner |
@@ -61,7 +61,7 @@ make          # builds every layout, netlist and view, and runs sign-off
 make test     # runs the tests and sign-off; CI calls this
 ```
 
-`make mag` draws the generated cells into `build/mag` and copies them over the committed ones. Everything built goes under `build/`.
+`make mag` draws the generated cells into `build/leaf`, copies them over the committed ones and writes the switch's schematic. Everything built goes under `build/`.
 
 ## Benches
 
