@@ -43,7 +43,7 @@ $(BUILT_MAG:%=build/mag/%.mag): build/mag/%.mag: layout/%.tcl
 # Write the pump's LEF abstract, which signoff compares with the committed lef/xc_pump.lef
 lef: build/lef/xc_pump.lef
 
-build/lef/%.lef: build/mag/%.mag layout/write_lef.tcl
+build/lef/%.lef: build/mag/%.mag layout/write_lef.tcl layout/tiles.tcl
 	@mkdir -p build/lef
 	rm -f $@; LEF_CELL=$* LEF_OUT=build/lef $(MAGIC) layout/write_lef.tcl > build/lef/$*.out 2>&1 || { cat build/lef/$*.out; exit 1; }; test -f $@
 
@@ -56,10 +56,10 @@ gds: $(RING_CELLS:%=build/gds/%.gds)
 
 build/gds/xc_switch.gds: build/leaf/xc_switch.mag
 build/gds/sd_diode.gds: build/leaf/sd_diode.mag
-build/gds/%.gds: build/mag/%.mag layout/write_gds.tcl
+build/gds/%.gds: build/mag/%.mag layout/write_gds.tcl layout/tiles.tcl
 	@mkdir -p build/gds
 	rm -f $@; GDS_CELL=$* GDS_OUT=build/gds $(MAGIC) layout/write_gds.tcl > build/gds/$*.out 2>&1 || { cat build/gds/$*.out; exit 1; }; test -f $@
-build/gds/%.gds: build/leaf/%.mag layout/write_gds.tcl
+build/gds/%.gds: build/leaf/%.mag layout/write_gds.tcl layout/tiles.tcl
 	@mkdir -p build/gds
 	rm -f $@; GDS_CELL=$* GDS_OUT=build/gds $(MAGIC) layout/write_gds.tcl > build/gds/$*.out 2>&1 || { cat build/gds/$*.out; exit 1; }; test -f $@
 

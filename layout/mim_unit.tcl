@@ -42,9 +42,5 @@ port_label bot m3 [expr {$mid - 0.5}] $feed_y [expr {$mid + 0.5}] [expr {$feed_y
 port_label vss m2 [expr {$mid - 0.5}] [expr {$hi - 0.5}] [expr {$mid + 0.5}] $hi 3
 
 # Save the cell
-select top cell
-property generated_by layout/mim_unit.tcl
-set outdir [expr {[info exists ::env(MAG_OUT)] ? $::env(MAG_OUT) : "build/leaf"}]
-file mkdir $outdir
-save $outdir/mim_unit
+save_built mim_unit build/leaf layout/mim_unit.tcl
 quit -noprompt

@@ -67,10 +67,5 @@ port_label out m1 [expr {$xl + 0.2}] $out_y1 [expr {$xl + 0.6}] $out_y2 2
 port_label vss m1 $sx1 [expr {$sy1 + 1.0}] [expr {$sx1 + 0.5}] [expr {$sy1 + 1.5}] 3
 
 # Save the cell and its ring list
-select top cell
-property generated_by layout/sd_diode.tcl
-set outdir [expr {[info exists ::env(MAG_OUT)] ? $::env(MAG_OUT) : "build/leaf"}]
-file mkdir $outdir
-save $outdir/sd_diode
-ring_list_write $outdir/sd_diode.rings
+save_built sd_diode build/leaf layout/sd_diode.tcl
 quit -noprompt

@@ -26,23 +26,15 @@ rect m1 [expr {$diode_x + $sx1}] [expr {$y2 - 0.5}] [expr {$diode_x + $sx1 + 0.5
 rect m2 [expr {$column - 0.3}] [expr {$top - 0.5}] [expr {$column + 0.3}] [expr {$diode_y - 0.9}]
 net_label n6 m2 [expr {$column - 0.3}] [expr {$top}] [expr {$column + 0.3}] [expr {$top + 0.5}]
 
-# Draw the n-well ring tied to vpp and the outer substrate ring
-#   The ring keeps 4.5 um from the diode's deep n-well, so it stands 3 um clear of its substrate ring.
-set inner [list $x1 $y1 $x2 [expr {$diode_y + $sy2 + 3.0}]]
-set nring [draw_guard_ring sd_pump_nwell ntap vpp $inner 0.5]
-lassign $nring nx1 ny1 nx2 ny2
-set outer [draw_guard_ring sd_pump_sub ptap vss $nring 1.0]
-lassign $outer ox1 oy1 ox2 oy2
-
-# Carry vpp from the diode's out up through the n-well ring and out past the outer ring
+# Take vpp from the diode's out
 set out_y [expr {$diode_y + [lindex [ring_box sd_diode sd_diode_nwell] 3] - 0.25}]
 rect via1 [expr {$column - 0.13}] [expr {$out_y - 0.13}] [expr {$column + 0.13}] [expr {$out_y + 0.13}]
-rect m2 [expr {$column - 0.3}] [expr {$out_y - 0.2}] [expr {$column + 0.3}] [expr {$oy2 + 1.0}]
-set ring_y [expr {$ny2 - 1.0}]
-rect via1 [expr {$column - 0.13}] [expr {$ring_y - 0.13}] [expr {$column + 0.13}] [expr {$ring_y + 0.13}]
 
-# Carry the clocks out and label the ports
-pump_ports $column $clk_x $clkb_x $y1 $outer
+# Close the n-well ring tied to vpp and the outer substrate ring around the chain and the diode,
+#   with the ports
+#   The ring keeps 4.5 um from the diode's deep n-well, so it stands 3 um clear of its substrate ring.
+set inner [list $x1 $y1 $x2 [expr {$diode_y + $sy2 + 3.0}]]
+close_pump sd_pump $inner $column [expr {$out_y - 0.2}] $clk_x $clkb_x $y1
 
 # Save the cell and its ring list
 save_built sd_pump

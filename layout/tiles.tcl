@@ -43,13 +43,33 @@ proc ring_list_write {path} {
     close $out
 }
 
-# Save the edit cell into $MAG_OUT (build/mag by default) with its ring list beside it
-proc save_built {name} {
+# Save the edit cell into $MAG_OUT, or folder when it is not set, with its ring list beside it
+#   A leaf cell names its script in the generated_by property. A cell that drew no ring gets no
+#   ring list.
+proc save_built {name {folder build/mag} {generator ""}} {
     select top cell
-    set outdir [expr {[info exists ::env(MAG_OUT)] ? $::env(MAG_OUT) : "build/mag"}]
+    if {$generator ne ""} {
+        property generated_by $generator
+    }
+    set outdir [expr {[info exists ::env(MAG_OUT)] ? $::env(MAG_OUT) : $folder}]
     file mkdir $outdir
     save $outdir/$name
-    ring_list_write $outdir/$name.rings
+    if {[llength $::rings]} {
+        ring_list_write $outdir/$name.rings
+    }
+}
+
+# Load the cell named by ${prefix}_CELL from mag/ or build/mag, to be written into ${prefix}_OUT
+#   Return the cell's name and the output folder
+proc load_for_writing {prefix} {
+    set cell $::env(${prefix}_CELL)
+    set outdir $::env(${prefix}_OUT)
+    addpath mag
+    addpath build/mag
+    load $cell
+    select top cell
+    file mkdir $outdir
+    return [list $cell $outdir]
 }
 
 # Draw a contacted strip of tap or diffusion
@@ -489,6 +509,22 @@ proc tile_chain {name stage switch stages {clocks 2}} {
         rect m1 [expr {$flip_x + 1.6}] $y [expr {$rx2 - 0.1}] [expr {$y + 0.5}]
     }
     return [list $rx1 $ry1 $rx2 $ry2 $column $clk_x $clkb_x $top]
+}
+
+# Close a pump around its inner box with an n-well ring tied to vpp and the outer substrate ring
+#   vpp runs up the centre column from vpp_y, ties the n-well ring and leaves past the outer ring,
+#   and the clocks and ports follow as in pump_ports. Return the box of the outer ring.
+proc close_pump {name inner column vpp_y clk_x clkb_x y1} {
+    set nring [draw_guard_ring ${name}_nwell ntap vpp $inner 0.5]
+    set outer [draw_guard_ring ${name}_sub ptap vss $nring 1.0]
+
+    # Carry vpp through the n-well ring and out
+    rect m2 [expr {$column - 0.3}] $vpp_y [expr {$column + 0.3}] [expr {[lindex $outer 3] + 1.0}]
+    set ring_y [expr {[lindex $nring 3] - 1.0}]
+    rect via1 [expr {$column - 0.13}] [expr {$ring_y - 0.13}] [expr {$column + 0.13}] [expr {$ring_y + 0.13}]
+
+    pump_ports $column $clk_x $clkb_x $y1 $outer
+    return $outer
 }
 
 # Carry a pump's clock buses down past its outer ring and label its ports on metal

@@ -222,10 +222,5 @@ foreach {net layer index} {vpp m2 1 vload m2 2} {
 port_label vss m1 $substrate_x1 [expr {$substrate_y1 + 1.0}] [expr {$substrate_x1 + 0.5}] [expr {$substrate_y1 + 1.5}] 3
 
 # Save the cell and its ring list
-select top cell
-property generated_by layout/vpp_monitor.tcl
-set outdir [expr {[info exists ::env(MAG_OUT)] ? $::env(MAG_OUT) : "build/leaf"}]
-file mkdir $outdir
-save $outdir/vpp_monitor
-ring_list_write $outdir/vpp_monitor.rings
+save_built vpp_monitor build/leaf layout/vpp_monitor.tcl
 quit -noprompt

@@ -1,12 +1,8 @@
 # GDS writer for one cell
 
-# Read the cell name and the output folder from the environment
-set cell $::env(GDS_CELL)
-set outdir $::env(GDS_OUT)
-addpath mag
-addpath build/mag
-load $cell
-select top cell
-file mkdir $outdir
+source layout/tiles.tcl
+
+# Load the cell named by GDS_CELL and write it into GDS_OUT
+lassign [load_for_writing GDS] cell outdir
 gds write $outdir/$cell.gds
 quit -noprompt

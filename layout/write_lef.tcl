@@ -1,13 +1,9 @@
 # LEF writer for one cell
 
-# Read the cell name and the output folder from the environment
-set cell $::env(LEF_CELL)
-set outdir $::env(LEF_OUT)
-addpath mag
-addpath build/mag
-load $cell
-select top cell
-file mkdir $outdir
+source layout/tiles.tcl
+
+# Load the cell named by LEF_CELL
+lassign [load_for_writing LEF] cell outdir
 
 # Write the abstract
 #   -hide covers everything but the pins with obstructions, so that a router keeps off the

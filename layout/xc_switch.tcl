@@ -68,10 +68,5 @@ lassign $sring sx1 sy1 sx2 sy2
 port_label vss m1 $sx1 [expr {$sy1 + 1.0}] [expr {$sx1 + 0.5}] [expr {$sy1 + 1.5}] 5
 
 # Save the cell and its ring list
-select top cell
-property generated_by layout/xc_switch.tcl
-set outdir [expr {[info exists ::env(MAG_OUT)] ? $::env(MAG_OUT) : "build/leaf"}]
-file mkdir $outdir
-save $outdir/xc_switch
-ring_list_write $outdir/xc_switch.rings
+save_built xc_switch build/leaf layout/xc_switch.tcl
 quit -noprompt

@@ -49,6 +49,7 @@ The symbol's pins are clk, clkb, vpp and vss, in the order of the `xc_pump` subc
 | draw_row | one row of transistor fingers with a dummy at each end, drains and gates carried to metal 2 tracks, used by the leaf scripts |
 | tile_stage | one stage around a given switch cell: two arrays and the switch, joined on metal 4 and metal 2, each array on its own clock or both on one |
 | tile_chain | N stages of a given stage cell with alternating clocks, outputs joined to the next inputs, a substrate ring around the lot |
+| close_pump | the n-well ring tied to vpp and the outer substrate ring around a pump's chain, with vpp carried out through both and the clocks and ports labelled on metal |
 
 Each tiled cell writes its ring list beside its layout (`build/mag/CELL.rings`). `make check-rings` runs `layout/check_wells_rings.py` (KLayout Python) on the GDS of every ring-bearing cell. It fails when an nfet lies outside deep n-well, or when a listed ring is missing or not closed.
 
