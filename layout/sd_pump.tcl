@@ -30,9 +30,9 @@ net_label n6 m2 [expr {$column - 0.3}] [expr {$top}] [expr {$column + 0.3}] [exp
 set out_y [expr {$diode_y + [lindex [ring_box sd_diode sd_diode_nwell] 3] - 0.25}]
 rect via1 [expr {$column - 0.13}] [expr {$out_y - 0.13}] [expr {$column + 0.13}] [expr {$out_y + 0.13}]
 
-# Close the n-well ring tied to vpp and the outer substrate ring around the chain and the diode,
-#   with the ports
-#   The ring keeps 4.5 um from the diode's deep n-well, so it stands 3 um clear of its substrate ring.
+# Close the pump's rings around the chain and the diode, with vpp and the ports
+#   The n-well ring keeps 4.5 um from the diode's deep n-well, so it stands 3 um clear of its
+#   substrate ring.
 set inner [list $x1 $y1 $x2 [expr {$diode_y + $sy2 + 3.0}]]
 close_pump sd_pump $inner $column [expr {$out_y - 0.2}] $clk_x $clkb_x $y1
 
