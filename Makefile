@@ -2,12 +2,14 @@
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= $(or $(PYTHON_EXE),python3)
-CONFIGS = signoff/xc_pump.toml signoff/vpp_monitor.toml signoff/sd_pump.toml
+# Sign-off configurations, the longest first so that two side by side end together
+CONFIGS = signoff/xc_pump.toml signoff/sd_pump.toml signoff/vpp_monitor.toml
+SIGNOFF_RUNS = $(CONFIGS:signoff/%.toml=signoff-%)
 GENERATED_MAG = xc_switch mim_unit vpp_monitor sd_diode
 BUILT_MAG = xc_branch xc_stage xc_pump sd_stage sd_pump
 RING_CELLS = xc_switch xc_branch xc_stage xc_pump sd_diode sd_stage sd_pump
 
-.PHONY: all layout gds lef lef-commit mag sweeps model size confirm reach warm warm-peer load110 crossings monitor-crossings mc400 study peer datasheet va test tcltest check-rings signoff clean
+.PHONY: all layout gds lef lef-commit mag sweeps model size confirm reach warm warm-peer load110 crossings monitor-crossings mc400 study peer datasheet va test tcltest check-rings signoff $(SIGNOFF_RUNS) clean
 
 all: layout gds signoff
 
@@ -151,12 +153,14 @@ check-rings: gds
 	    $(PYTHON) layout/check_wells_rings.py build/gds/$$cell.gds $$rings || exit 1; \
 	done
 
-# Run sign-off on every configuration and print its run and processor time
+# Run sign-off on every configuration, two side by side, and print each one's run and processor time
+#   Each configuration's output is held back until it ends, so that the two logs do not mix.
 signoff: layout lef
-	@for config in $(CONFIGS); do \
-	    /usr/bin/time -f "signoff run $$config took %e s, and %U s user and %S s system processor time" \
-	        signoff run $$config || exit 1; \
-	done
+	$(MAKE) -j2 -k --output-sync=target $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%:
+	@/usr/bin/time -f "signoff run signoff/$*.toml took %e s, and %U s user and %S s system processor time" \
+	    signoff run signoff/$*.toml
 
 clean:
 	rm -rf build

@@ -4,11 +4,10 @@ Open-circuit bench of the cross-coupled pump
 * by bench/held.tcl, which runs this deck).
 
 xdut clk clkb vpp 0 xc_pump
-.param amplitude = {vdd} drive = 0 start = 0 top = 0
-.include $ROOT/bench/pump.spice
+.param amplitude = {vdd} drive = 0
+.include $ROOT/bench/clocks.spice
 
 * Start from the recorded levels
-*   A later .ic of a node overrides an earlier one, so these replace the zeros of pump.spice.
 .include start.spice
 cload vpp 0 10p
 

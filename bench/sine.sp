@@ -3,11 +3,10 @@ Sine drive bench of the cross-coupled pump
 * their extremes, and the inner nodes at the levels recorded under the same drive.
 
 xdut clk clkb vpp 0 xc_pump
-.param amplitude = {vdd} drive = 1 start = 0 top = 0
-.include $ROOT/bench/pump.spice
+.param amplitude = {vdd} drive = 1
+.include $ROOT/bench/clocks.spice
 
 * Start from the recorded levels
-*   A later .ic of a node overrides an earlier one, so these replace the zeros of pump.spice.
 .include start.spice
 cload vpp 0 10p
 iload vpp 0 {iload}

@@ -2,8 +2,8 @@ Start-up bench of the cross-coupled pump
 * Every node at 0 V and a 100 nA load on 10 pF. The rise time is the first crossing of 1.5 V.
 
 xdut clk clkb vpp 0 xc_pump
-.param amplitude = {vdd} drive = 0 start = 0 top = 0
-.include $ROOT/bench/pump.spice
+.param amplitude = {vdd} drive = 0
+.include $ROOT/bench/clocks.spice
 cload vpp 0 10p
 iload vpp 0 100n
 

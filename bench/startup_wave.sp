@@ -3,9 +3,9 @@ Start-up waveform bench of the cross-coupled pump
 * cycles. The waveform of VPP is written into the run folder for the datasheet's plots.
 
 xdut clk clkb vpp 0 xc_pump
-.param amplitude = {vdd} drive = 0 start = 0 top = 0
+.param amplitude = {vdd} drive = 0
 .param iload = 100n cycles = 500
-.include $ROOT/bench/pump.spice
+.include $ROOT/bench/clocks.spice
 .csparam cycles = {cycles}
 cload vpp 0 10p
 iload vpp 0 {iload}

@@ -5,8 +5,8 @@ Stopped-clock bench of the cross-coupled pump
 
 .param vhold = 1.6
 xdut clk clkb vpp 0 xc_pump
-.param amplitude = {vdd} drive = 2 start = 1 top = {vhold}
-.include $ROOT/bench/pump.spice
+.param amplitude = {vdd} drive = 2
+.include $ROOT/bench/clocks.spice
 vhold vpp 0 {vhold}
 
 * Steer the DC solution to the latched state

@@ -1,8 +1,7 @@
 #!/usr/bin/env tclsh
 # Device stress of the VPP monitor
 
-set ::bench_dir [file dirname [file normalize [info script]]]
-set ::root [file dirname $::bench_dir]
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
 
 # Ratings of the kit's devices, the greatest voltage across any two terminals
 #   A g5v0d10v5 device is taken at its gate rating of 5.0 V, the g5v0 of the kit's name, for
@@ -14,14 +13,6 @@ set ::ratings {
 
 # Terminal names of a MOS device, in the order of its instance line
 set ::mos_terminals {d g s b}
-
-# Read a file whole
-proc slurp {path} {
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
 
 # Give the rating of a kit device by its model name
 proc device_rating {model} {
@@ -185,29 +176,6 @@ proc check_stress {monitor printed} {
     expr {-[greatest $least]}
 }
 
-# Assemble the run deck: title, kit header, netlist, the bench and the printing lines
-proc assemble_deck {header netlist lines} {
-    set body [split [slurp [file join $::bench_dir stress.sp]] \n]
-    set deck [list [lindex $body 0] ".include $header" ".include $netlist"]
-    set placed 0
-    foreach line [lrange $body 1 end] {
-        if {[string trim $line] eq ".endc"} {
-            lappend deck {*}$lines
-            set placed 1
-        }
-        lappend deck $line
-    }
-    if {!$placed} { error "stress: bench/stress.sp has no .endc line" }
-    join $deck \n
-}
-
-# Read a value that signoff gives a command
-proc signoff_value {name} {
-    set key SIGNOFF_[string toupper $name]
-    if {![info exists ::env($key)] || $::env($key) eq ""} { error "stress: $key is not set" }
-    return $::env($key)
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
         set dir [signoff_value dir]
@@ -222,20 +190,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {![regexp -line {^xmonitor (.*) vpp_monitor$} [slurp [file join $::bench_dir stress.sp]] -> outer]} {
             error "stress: bench/stress.sp has no line 'xmonitor ... vpp_monitor'"
         }
-        set deck [file join $dir stress.sp]
-        set fh [open $deck w]
-        puts $fh [assemble_deck $header $netlist [stress_lines $monitor [split $outer]]]
-        close $fh
+        set deck [assemble_deck [file join $::bench_dir stress.sp] $header $netlist {} 0]
+        set deck [insert_control $deck [stress_lines $monitor [split $outer]]]
 
         puts stderr "stress: running ngspice at $corner"
-        set log [file join $dir stress.log]
-        if {[catch {exec sh -c "cd '$dir' && exec ngspice -b stress.sp" > $log 2>@1} message]} {
-            error "stress: ngspice failed on $deck: $message"
-        }
-        set text [slurp $log]
-        if {[regexp -line {^.*(Error|ERROR|error:).*$} $text line]} {
-            error "stress: ngspice reported an error on $deck: $line"
-        }
+        set text [run_spice $dir stress $deck]
 
         set printed [read_stress $text]
         set margins [stress_margins $monitor $printed]
@@ -250,7 +209,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts "margin_v = $margin"
         puts stderr "stress: every device within its rating, least margin $margin V"
     } message]} {
-        puts stderr $message
+        puts stderr [expr {[string match "stress: *" $message] ? $message : "stress: $message"}]
         exit 1
     }
 }

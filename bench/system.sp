@@ -1,8 +1,8 @@
 System bench of the pump and the VPP monitor
 
 xdut clk clkb vpp 0 xc_pump
-.param amplitude = {vdd} drive = 0 start = 0 top = 0
-.include $ROOT/bench/pump.spice
+.param amplitude = {vdd} drive = 0
+.include $ROOT/bench/clocks.spice
 cload vpp 0 10p
 
 * Feed the load through the monitor

@@ -41,30 +41,29 @@ proc node_share {node vstart} {
     error "no share is defined for node $node"
 }
 
-# Read the parameters that a deck gives the included clocks and start
+# Read the parameters that a deck gives the included clocks and ladder
 proc deck_start {path} {
-    if {![regexp -line {^\.include \$ROOT/bench/pump\.spice$} [slurp $path]]} {
-        error "$path does not include bench/pump.spice"
+    set text [slurp $path]
+    if {![regexp -line {^\.include \$ROOT/bench/clocks\.spice$} $text]} {
+        error "$path does not include bench/clocks.spice"
     }
-    if {![regexp -line {^\.param amplitude = (\S+)(?: drive = (\d))? start = ([01]) top = (\S+)} [slurp $path] \
-            -> amplitude drive start top]} {
-        error "$path gives the included start no amplitude, drive, start and top"
+    if {![regexp -line {^\.param amplitude = (\S+)(?: drive = (\d))?(?: top = (\S+))?} $text -> amplitude drive top]} {
+        error "$path gives the included clocks no amplitude"
     }
-    dict create amplitude $amplitude drive $drive start $start top $top
+    set ladder [regexp -line {^\.include \$ROOT/bench/ladder_xc_pump\.spice$} $text]
+    if {$ladder && $top eq ""} { error "$path gives the included ladder no top" }
+    dict create amplitude $amplitude drive $drive ladder $ladder top $top
 }
 
 # Evaluate the start of a deck: the included ladder with the deck's parameters, and its own .ic
 proc start_levels {path vstart vdd} {
     set levels {}
-    if {[regexp -line {^\.include \$ROOT/bench/pump\.spice$} [slurp $path]]} {
+    if {[regexp -line {^\.include \$ROOT/bench/ladder_xc_pump\.spice$} [slurp $path]]} {
         set start [deck_start $path]
         set top [start_level [dict get $start top] $vstart $vdd]
         set amplitude [start_level [dict get $start amplitude] $vstart $vdd]
-        set ladder [expr {[dict get $start start] == 1 ? $top / 6.0 : 0.0}]
-        set swing [expr {[dict get $start start] == 1 ? $amplitude : 0.0}]
-        foreach {node value} [deck_ics bench/pump.spice] {
-            if {$node ne "vpp" && ![string match xdut.* $node]} { continue }
-            set value [string map [list ladder $ladder swing $swing] [string trim $value "{}"]]
+        foreach {node value} [deck_ics bench/ladder_xc_pump.spice] {
+            set value [string map [list ladder [expr {$top / 6.0}] amplitude $amplitude] [string trim $value "{}"]]
             lappend levels $node [expr $value]
         }
     }
@@ -90,11 +89,11 @@ proc nodes_above_share {path vstart vdd} {
 foreach bench {load open sine} {
     test bench-start-$bench "the $bench bench starts from the recorded levels alone" -body {
         set text [slurp bench/$bench.sp]
-        set include [string first {.include $ROOT/bench/pump.spice} $text]
+        set include [string first {.include $ROOT/bench/clocks.spice} $text]
         set start [string first ".include start.spice" $text]
-        list [dict get [deck_start bench/$bench.sp] start] [dict get [deck_start bench/$bench.sp] top] \
-            [expr {$include >= 0 && $start > $include}] [llength [pump_ics bench/$bench.sp]]
-    } -result {0 0 1 0}
+        list [dict get [deck_start bench/$bench.sp] ladder] [expr {$include >= 0 && $start > $include}] \
+            [llength [pump_ics bench/$bench.sp]]
+    } -result {0 1 0}
 }
 
 # The held bench holds either pump, so it includes the clocks alone and takes no ladder at all
@@ -102,7 +101,7 @@ test bench-start-held {the held bench starts from the recorded levels alone} -bo
     set text [slurp bench/held.sp]
     set include [string first {.include $ROOT/bench/clocks.spice} $text]
     set start [string first ".include start.spice" $text]
-    list [string first {bench/pump.spice} $text] [expr {$include >= 0 && $start > $include}] \
+    list [string first {bench/ladder_} $text] [expr {$include >= 0 && $start > $include}] \
         [llength [pump_ics bench/held.sp]]
 } -result {-1 1 0}
 
@@ -118,9 +117,8 @@ test bench-start-simulated {the included ladder is the level every branch starts
         lappend lines "ca$k xs$k.a $clock_a 5p" "cb$k xs$k.b $clock_b 5p" "rout$k $out vss 1e15"
     }
     lappend lines ".ends stand_in" "xdut clk clkb vpp 0 stand_in" "rload vpp 0 1e15"
-    lappend lines ".param amplitude = {vdd} drive = 0 start = 1 top = {vstart}"
-    lappend lines [string map [list ".include clocks.spice" ".include [file join $::root bench clocks.spice]"] \
-        [string trimright [slurp bench/pump.spice]]]
+    lappend lines ".param amplitude = {vdd} drive = 0 top = {vstart}"
+    lappend lines ".include [file join $::root bench clocks.spice]" ".include [file join $::root bench ladder_xc_pump.spice]"
     lappend lines ".tran 0.01n 1n uic" ".control" "set numdgt = 8" "run"
     for {set k 1} {$k <= 6} {incr k} {
         foreach branch {a b} {
@@ -147,8 +145,8 @@ test bench-start-simulated {the included ladder is the level every branch starts
 } -result {}
 
 test bench-start-startup {the start-up bench starts every node at 0 V} -body {
-    lsort -unique [dict values [start_levels bench/startup.sp 1.6 0.4]]
-} -result 0.0
+    list [dict get [deck_start bench/startup.sp] ladder] [llength [pump_ics bench/startup.sp]]
+} -result {0 0}
 
 # Read every .nodeset value of a deck as node and expression, continuation lines joined
 proc deck_nodesets {path} {
@@ -183,10 +181,10 @@ test bench-start-sweep {the sweep bench starts every node at or below 0 V} -body
 test bench-start-no-include {a deck that does not include the clocks and start fails} -body {
     set path [file join $dir bare.sp]
     set fh [open $path w]
-    puts $fh "bare deck\n.param amplitude = {vdd} drive = 0 start = 1 top = {vstart}"
+    puts $fh "bare deck\n.param amplitude = {vdd} drive = 0 top = {vstart}"
     close $fh
     deck_start $path
-} -returnCodes error -match glob -result "*bare.sp does not include bench/pump.spice"
+} -returnCodes error -match glob -result "*bare.sp does not include bench/clocks.spice"
 
 test bench-start-catches-high {the start check finds a branch started above its share} -body {
     set path [file join $dir high.sp]
@@ -199,8 +197,9 @@ test bench-start-catches-high {the start check finds a branch started above its 
 test bench-start-catches-top {the start check finds an included ladder started above vstart} -body {
     set path [file join $dir top.sp]
     set fh [open $path w]
-    puts $fh "high ladder\n.param amplitude = {vdd} drive = 0 start = 1 top = {vstart+0.1}"
-    puts $fh {.include $ROOT/bench/pump.spice}
+    puts $fh "high ladder\n.param amplitude = {vdd} drive = 0 top = {vstart+0.1}"
+    puts $fh {.include $ROOT/bench/clocks.spice}
+    puts $fh {.include $ROOT/bench/ladder_xc_pump.spice}
     close $fh
     llength [nodes_above_share $path 1.6 0.4]
 } -result 12

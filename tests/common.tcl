@@ -60,3 +60,31 @@ proc figure {output name} {
     }
     return $value
 }
+
+# Evaluate the .ic levels of a start file for given parameters
+#   The file's own .param lines are evaluated in order, then every .ic expression, with each
+#   parameter name replaced by its value. Continuation lines are joined.
+proc ic_levels {path parameters} {
+    set text [string map {"\n+" " "} [slurp $path]]
+    set levels [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\.param (\w+) = \{(.*)\}$} $line -> name expression]} {
+            dict set parameters $name [spice_value $expression $parameters]
+        } elseif {[string match ".ic *" $line]} {
+            foreach {- node expression} [regexp -all -inline {v\(([^)]+)\)=\{([^\}]*)\}} $line] {
+                dict set levels $node [spice_value $expression $parameters]
+            }
+        }
+    }
+    return $levels
+}
+
+# Evaluate a SPICE expression of known parameters
+proc spice_value {expression parameters} {
+    set names [lsort -decreasing -command {apply {{a b} {expr {[string length $a] - [string length $b]}}}} \
+        [dict keys $parameters]]
+    foreach name $names {
+        regsub -all "\\m$name\\M" $expression "([dict get $parameters $name])" expression
+    }
+    expr $expression
+}

@@ -7,7 +7,7 @@ set dir [scratch held]
 
 # Write a held printout: the delivered current, then every node with its two levels
 proc printout {delivered {levels {}} {skip {}}} {
-    set lines [list "delivered = $delivered"]
+    set lines [list "delivered = $delivered" "delivered_prior = $delivered"]
     foreach node $::inner_nodes {
         if {$node in $skip} { continue }
         set ends [expr {[dict exists $levels $node] ? [dict get $levels $node] : {0.5 0.5}}]
@@ -90,6 +90,14 @@ test held-printout-missing-node {a printout that leaves a node out fails} -body 
 test held-printout-no-current {a printout with no delivered current fails} -body {
     parse_held [join [lrange [split [printout 1e-7] \n] 1 end] \n]
 } -returnCodes error -result "held: the run printed no delivered current"
+
+test held-printout-no-prior {a printout with no current of the window before fails} -body {
+    parse_held [string map {"delivered_prior = 1e-7\n" ""} [printout 1e-7]]
+} -returnCodes error -result "held: the run printed no delivered_prior current"
+
+test held-printout-twice {a printout that gives the delivered current twice fails} -body {
+    parse_held "delivered = 2e-7\n[printout 1e-7]"
+} -returnCodes error -result "held: the run printed the delivered current twice"
 
 test held-printout-garbled-level {a level that is not a number fails} -body {
     parse_held [string map {"node xdut.n3\nlevel_from = 0.5" "node xdut.n3\nlevel_from = 0.5e"} [printout 1e-7]]
@@ -179,15 +187,25 @@ test held-warm-ro-order {output resistance points in the wrong order fail} -body
 # Start levels
 
 test held-start-below {every inner node starts a margin below its recorded level} -body {
-    set levels [ladder_levels 1.6 0.4]
+    set levels [dict get [read_warm netlist/xc_pump.warm] levels [condition_key tt 0 0.4 1.6]]
     set high {}
-    foreach line [lrange [split [start_lines $levels 0.004 1.6 1] \n] 1 end] {
+    set lines [split [start_lines [levels_start $levels 0.004] 1.6 1] \n]
+    foreach line [lrange $lines 1 end] {
         regexp {^\.ic v\(xdut\.(\S+)\)=(\S+)$} $line -> net value
         set node [node_of_net xdut.$net]
         if {$value > [dict get $levels $node] - 0.004 + 1e-6} { lappend high $node }
     }
-    list [llength [split [start_lines $levels 0.004 1.6 1] \n]] $high
-} -result {18 {}}
+    list [llength $lines] [lindex $lines 0] $high
+} -result {18 {.ic v(vpp)=1.600000} {}}
+
+test held-start-ladder {a ladder start takes the pump's ladder at the held level, in flat names} -body {
+    set text [start_lines [ladder_start] 1.6 1]
+    list [lindex [split $text \n] 0] [regexp -all {xdut\.xs[1-6]_[ab]} $text] [regexp -all {xdut\.xs[1-6]\.} $text]
+} -result {{.param top = 1.6} 12 0}
+
+test held-start-unknown {a start of an unknown kind fails} -body {
+    start_lines [dict create kind guess] 1.6 1
+} -returnCodes error -result "held: unknown start 'guess'"
 
 test held-warm-netlist {the recorded levels were made from the pump's present netlist} -body {
     set warm [read_warm netlist/xc_pump.warm]
@@ -227,39 +245,44 @@ test held-xc-no-n6 {n6 is not an inner node of the cross-coupled pump, whose six
 
 # The equal-drop ladder at 400 mV and VPP 0.2 V: drop = (2.4 - 0.2)/7 = 0.314286 V, so
 #   n1 = -drop, n2 = 2(0.4) - 2 drop, n5 = 4(0.4) - 5 drop, n6 = 6(0.4) - 6 drop
-test held-sd-ladder-hand {the Dickson's ladder has equal diode drops, nodes on CLKB a swing up} -setup {
-    use_pump sd_pump
-} -body {
-    set levels [ladder_levels 0.2 0.4]
-    lmap node {n1 n2 n5 n6} { format %.6f [dict get $levels $node] }
-} -cleanup { use_pump xc_pump } -result {-0.314286 0.171429 0.028571 0.514286}
+test held-sd-ladder-hand {the Dickson's ladder has equal diode drops, nodes on CLKB a swing up} -body {
+    set levels [ic_levels bench/ladder_sd_pump.spice {amplitude 0.4 top 0.2}]
+    lmap node {n1 n2 n5 n6} { format %.6f [dict get $levels xdut.$node] }
+} -result {-0.314286 0.171429 0.028571 0.514286}
 
-test held-sd-ladder-last-drop {the Dickson's last node sits one drop above VPP at a high clock} -setup {
-    use_pump sd_pump
-} -body {
-    set levels [ladder_levels -0.3 0.4]
-    expr {abs([dict get $levels n6] - (-0.3) - (2.4 + 0.3) / 7) < 1e-12}
-} -cleanup { use_pump xc_pump } -result 1
+test held-sd-ladder-last-drop {the Dickson's last node sits one drop above VPP at a high clock} -body {
+    set levels [ic_levels bench/ladder_sd_pump.spice {amplitude 0.4 top -0.3}]
+    list [dict get $levels vpp] [expr {abs([dict get $levels xdut.n6] - (-0.3) - (2.4 + 0.3) / 7) < 1e-12}]
+} -result {-0.3 1}
+
+# Ladder levels of the Dickson as node names of the bench
+proc sd_ladder {top} {
+    set levels [dict create]
+    dict for {net level} [ic_levels bench/ladder_sd_pump.spice [list amplitude 0.4 top $top]] {
+        if {$net ne "vpp"} { dict set levels [string range $net 5 end] $level }
+    }
+    return $levels
+}
 
 test held-sd-scaled-through-zero {the Dickson's levels move to a held level of 0 V or below as its ladder does} -setup {
     use_pump sd_pump
 } -body {
-    set moved [scaled_levels [ladder_levels 0.2 0.4] 0.2 -0.3]
-    set ladder [ladder_levels -0.3 0.4]
+    set moved [scaled_levels [sd_ladder 0.2] 0.2 -0.3]
+    set ladder [sd_ladder -0.3]
     lmap node $::inner_nodes { expr {abs([dict get $moved $node] - [dict get $ladder $node]) < 1e-12} }
 } -cleanup { use_pump xc_pump } -result {1 1 1 1 1 1}
 
 test held-sd-deck {the held deck holds the netlist's pump and prints its nodes} -setup {
     use_pump sd_pump
 } -body {
-    set text [assemble_deck bench/held.sp h.spice n.spice {vdd 0.2} 1]
+    set text [held_deck bench/held.sp h.spice n.spice {vdd 0.2} 1]
     list [regexp -all -line {^xdut clk clkb vpp 0 sd_pump$} $text] \
         [regexp -all -line {^foreach node xdut.n1 xdut.n2 xdut.n3 xdut.n4 xdut.n5 xdut.n6$} $text] \
         [regexp -all -line {^[^*].*(xc_pump|xdut\.xs)} $text]
 } -cleanup { use_pump xc_pump } -result {1 1 0}
 
 test held-xc-deck {the held deck holds the cross-coupled pump with both branches of every stage} -body {
-    set text [assemble_deck bench/held.sp h.spice n.spice {vdd 0.2} 1]
+    set text [held_deck bench/held.sp h.spice n.spice {vdd 0.2} 1]
     list [regexp -all -line {^xdut clk clkb vpp 0 xc_pump$} $text] \
         [regexp -all {xdut\.xs[1-6]_[ab]} $text]
 } -result {1 12}
@@ -308,8 +331,8 @@ test held-load-at-empty {a printout with no load run fails} -body {
 
 proc search_on_curve {curve vstart} {
     rename warm_condition real_warm_condition
-    proc warm_condition {dir name levels vdd vhold drive header netlist flat} "[list apply [list v $curve]] \$vhold"
-    set status [catch {find_load_point $::dir [ladder_levels $vstart 0.4] 0.4 $vstart 0 1e-7 h n 1} result]
+    proc warm_condition {dir name start vdd vhold drive header netlist flat} "[list apply [list v $curve]] \$vhold"
+    set status [catch {find_load_point $::dir [ladder_start] 0.4 $vstart 0 1e-7 h n 1} result]
     rename warm_condition {}
     rename real_warm_condition warm_condition
     if {$status} { error $result }
@@ -319,12 +342,12 @@ proc search_on_curve {curve vstart} {
 # A pump of 2.28 V open circuit and 0.55 MOhm with a bent top, 100 nA at 2.2145 V
 set steep {
     set i [expr {(2.28 - $v) / 0.55e6 - 0.05e-6 * (($v - 1.6) ** 2)}]
-    dict create levels [ladder_levels $v 0.4] delivered $i
+    dict create levels [dict create n1 [expr {$v / 6}]] delivered $i
 }
 # A weak pump of 383 nA short circuit and 6.4 MOhm, 100 nA at 1.8199 V
 set weak {
     set i [expr {383e-9 - 155.5e-9 * $v}]
-    dict create levels [ladder_levels $v 0.4] delivered $i
+    dict create levels [dict create n1 [expr {$v / 6}]] delivered $i
 }
 
 # Each found level delivers within 2 nA of 100 nA: within 5 mV at 0.55 MOhm, 13 mV at 6.4 MOhm
@@ -337,7 +360,7 @@ test held-search-from-above {the search finds the load point below its start} -b
 } -result 1
 
 test held-search-never {a curve that never reaches the load fails} -body {
-    search_on_curve {dict create levels [ladder_levels $v 0.4] delivered 5e-8} 1.6
+    search_on_curve {dict create levels [dict create n1 [expr {$v / 6}]] delivered 5e-8} 1.6
 } -returnCodes error -result "held: no held level within 2% of the load current was found in 10 steps"
 
 # Held runs on the extracted pump at ss_cold and 200 mV, where the pump settles slowest

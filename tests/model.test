@@ -178,20 +178,22 @@ test model-sizing-weak-pmos {the sizing widens a weaker PMOS} -body {
 
 source model/confirm.tcl
 
-test model-confirm-unknown-corner {a trial at a corner that model/corners.tcl does not hold fails} -body {
+test model-confirm-unknown-corner {a trial at a corner that the configurations do not hold fails} -body {
     set status [catch {exec tclsh model/confirm.tcl nokit_cold:8:4:10:10 2>@1} output]
-    list $status [string match "*with a corner of model/corners.tcl, not 'nokit_cold:8:4:10:10'*" $output]
+    list $status [string match "*with a corner of the configurations, not 'nokit_cold:8:4:10:10'*" $output]
 } -result {1 1}
 
-test model-confirm-held-deck {a held trial holds VPP and prints the delivered current} -body {
-    set deck [confirm_deck sf_cold 8 4 10 10 0 1.6 1000 1]
-    list [regexp -line {^vhold vpp 0 1.6$} $deck] [regexp -line {^meas tran delivered avg i\(vhold\) from=900u to=1000u$} $deck] \
-        [regexp -line {^iload } $deck] [regexp -all -line {^XM3_\d+ a b out out } $deck]
-} -result {1 1 0 4}
+test model-confirm-trial-netlist {a trial pump is the schematic with the trial switch in place of xc_switch} -body {
+    set text [trial_netlist 8 3 10 7.5]
+    set included {}
+    foreach {- path} [regexp -all -inline -line {^\.include (\S+)$} $text] { lappend included [file tail $path] }
+    list $included [regexp -all -line {^XM1_\d+ a b in in \S+ w=10 l=0.35$} $text] \
+        [regexp -all -line {^XM4_\d+ b a out out \S+ w=7.5 l=0.35$} $text]
+} -result {{mim_unit.spice xc_branch.spice xc_stage.spice xc_pump.spice} 8 3}
 
 test model-confirm-bad-trial {a garbled trial size fails with a clear message} -body {
     set status [catch {exec tclsh model/confirm.tcl ss_cold:8:2 2>@1} output]
-    list $status [string match "*a trial is corner:nf_n:nf_p:wn:wp with a corner of model/corners.tcl, not 'ss_cold:8:2'*" $output]
+    list $status [string match "*a trial is corner:nf_n:nf_p:wn:wp with a corner of the configurations, not 'ss_cold:8:2'*" $output]
 } -result {1 1}
 
 test model-confirm-start {the check deck builds the schematic pump and starts it from the bench start} -body {
@@ -200,9 +202,9 @@ test model-confirm-start {the check deck builds the schematic pump and starts it
     foreach {- path} [regexp -all -inline -line {^\.include (\S+)$} $deck] {
         if {![string match *sky130A* $path]} { lappend included [file tail $path] }
     }
-    list $included [regexp -line {^\.param amplitude = \{vdd\} drive = 0 start = 1 top = \{vstart\}$} $deck] \
+    list $included [regexp -line {^\.param amplitude = \{vdd\} drive = 0 top = \{vstart\}$} $deck] \
         [regexp -all -line {^XM1_\d+ a b in in } $deck] [regexp -all -line {^XM3_\d+ a b out out } $deck]
-} -result {{mim_unit.spice xc_branch.spice xc_stage.spice xc_pump.spice pump.spice} 1 8 2}
+} -result {{mim_unit.spice xc_branch.spice xc_stage.spice xc_pump.spice clocks.spice ladder_xc_pump.spice} 1 8 2}
 
 # Model against the extracted pump
 #   Equation (13) has no reverse current of the off PMOS, which takes back much of the charge at

@@ -1,0 +1,96 @@
+# Pumps of the held bench
+
+# Inner nodes, stage subcircuit, inner capacitance and level move of each pump
+#   The inner nodes are the stage outputs, then for the cross-coupled pump both branches of
+#   every stage. Only the hierarchical netlist holds the stage's subcircuit.
+#   xc_pump: 12 branches of 5.13 pF at nominal passives and about 0.3 pF of switch and wiring on
+#   each, rounded up. sd_pump: 6 stage outputs of two branches, 10.26 pF, and about 0.4 pF of
+#   diode and wiring on each (the extracted stage has 370 fF of wiring), 64.4 pF, taken as the
+#   same 66 pF.
+#   A move to another held level scales every node of the cross-coupled pump in proportion, and
+#   moves node k of the Dickson by k/7 of it, as its equal-drop ladder does, which also holds
+#   where the held level is 0 V or below.
+set ::pumps {
+    xc_pump {
+        nodes {n1 n2 n3 n4 n5 xs1.a xs1.b xs2.a xs2.b xs3.a xs3.b xs4.a xs4.b xs5.a xs5.b
+            xs6.a xs6.b}
+        stage xc_stage
+        capacitance 66e-12
+        move proportional
+    }
+    sd_pump {
+        nodes {n1 n2 n3 n4 n5 n6}
+        stage sd_stage
+        capacitance 66e-12
+        move {equal_drop 7}
+    }
+}
+
+# Take one pump's nodes and capacitance as the bench's
+proc use_pump {cell} {
+    if {![dict exists $::pumps $cell]} { error "held: '$cell' is not a pump that the bench holds" }
+    set ::pump $cell
+    set ::inner_nodes [dict get $::pumps $cell nodes]
+    set ::branch_capacitance [dict get $::pumps $cell capacitance]
+}
+use_pump xc_pump
+
+# Name a node of the pump as the netlist does
+proc net_name {node flat} {
+    if {$flat} { set node [string map {. _} $node] }
+    return "xdut.$node"
+}
+
+# Read the inner node's own name back from a net name of either netlist
+proc node_of_net {net} {
+    if {![regexp {^xdut\.(\S+)$} $net -> node]
+        || [set node [string map {_ .} $node]] ni $::inner_nodes} {
+        error "held: '$net' is not an inner node of the pump"
+    }
+    return $node
+}
+
+# Say which pump a netlist holds, and whether it is the flat extracted one
+proc netlist_pump {text} {
+    set found {}
+    dict for {cell pump} $::pumps {
+        if {[regexp -line "^\\.subckt $cell\\M" $text]} { lappend found $cell }
+    }
+    if {[llength $found] != 1} {
+        error "held: the netlist holds [expr {[llength $found] ? {more than one} : {no}}] pump ([join [dict keys $::pumps] { or }])"
+    }
+    set cell [lindex $found 0]
+    set flat [expr {![regexp -line "^\\.subckt [dict get $::pumps $cell stage]\\M" $text]}]
+    list $cell $flat
+}
+
+# Say whether a netlist of the bench's pump is the flat extracted one
+proc netlist_is_flat {text} {
+    lassign [netlist_pump $text] cell flat
+    if {$cell ne $::pump} { error "held: the netlist holds $cell, not $::pump" }
+    return $flat
+}
+
+# Find the ladder start of the bench's pump
+proc ladder_path {} {
+    file join $::bench_dir ladder_$::pump.spice
+}
+
+# Move levels to a new held level
+proc scaled_levels {levels from to} {
+    set move [dict get $::pumps $::pump move]
+    set scaled [dict create]
+    dict for {node level} $levels {
+        switch -- [lindex $move 0] {
+            proportional {
+                dict set scaled $node [expr {$level * $to / $from}]
+            }
+            equal_drop {
+                if {![regexp {^n(\d+)$} $node -> k]} { error "held: $node is not a stage output" }
+                dict set scaled $node [expr {$level + $k * ($to - $from) / double([lindex $move 1])}]
+            }
+            default { error "held: unknown level move '$move' of $::pump" }
+        }
+    }
+    return $scaled
+}
