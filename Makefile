@@ -85,7 +85,7 @@ confirm:
 
 # Search the sizes for the 360 mV load crossing with the model, and hold three of them on the schematic
 reach:
-	tclsh model/reach.tcl -vdd 0.36
+	tclsh study/reach.tcl -vdd 0.36
 	tclsh model/confirm.tcl hold=1.6 vdd=0.36 ss_cold:8:4:10:10 ss_cold:12:4:10:10 ss_cold:12:8:10:10 \
 	    sf_cold:8:4:10:10 sf_cold:4:12:10:10 sf_cold:12:8:10:10
 
@@ -93,42 +93,42 @@ reach:
 #   Run again whenever the pump changes: a test compares the digest of the extracted pump.
 #   WARM_FLAGS="-resume 1" keeps the conditions that a broken-off run finished.
 warm: layout
-	tclsh bench/warm.tcl $(WARM_FLAGS)
+	tclsh study/warm.tcl $(WARM_FLAGS)
 
 # Record the settled levels of the Dickson peer for its held rows, outside CI
 warm-peer: layout
-	tclsh bench/warm.tcl -cell sd_pump $(WARM_FLAGS)
+	tclsh study/warm.tcl -cell sd_pump $(WARM_FLAGS)
 
 # Run the load and open rows and their held rows at every crossing of the corners, outside CI
 #   CROSSINGS_FLAGS="-resume 1" keeps every run that printed its figure last time.
 crossings: layout
-	tclsh bench/crossings.tcl $(CROSSINGS_FLAGS)
+	tclsh study/crossings.tcl $(CROSSINGS_FLAGS)
 
 # Run the monitor's ramp bench at every crossing of the corners, outside CI
 monitor-crossings: layout
-	tclsh bench/monitor_crossings.tcl
+	tclsh study/monitor_crossings.tcl
 
 # Run 400 mismatch samples of the held load row at tt and at the corner with the least margin
 mc400: layout
-	tclsh bench/mc400.tcl
+	tclsh study/mc400.tcl
 
 # Print the model against the extracted pump at the reference's three conditions, outside CI
 study: layout
-	tclsh model/study.tcl
+	tclsh study/model_study.tcl
 
 # Print the Dickson peer against the cross-coupled pump at the reference's conditions, outside CI
 peer: layout
-	tclsh model/peer.tcl
+	tclsh study/peer.tcl
 
 # Run the extracted load bench at 110 nA for the model tests
 load110: layout
-	tclsh bench/load_at.tcl 1.1e-7 tests/cases/extracted_load_110na.txt
+	tclsh study/load_at.tcl 1.1e-7 tests/cases/extracted_load_110na.txt
 
 # Write the datasheet's tables and plots from the last sign-off run, outside CI
 #   It runs the sweeps and start-up runs that are missing or were made from another pump.
 #   DATASHEET_FLAGS="-simulate all" runs them all again.
 datasheet: layout
-	tclsh bench/datasheet.tcl $(DATASHEET_FLAGS)
+	tclsh study/datasheet.tcl $(DATASHEET_FLAGS)
 
 # Compile the Verilog-A pump model for ngspice
 #   OpenVAF compiles for the host's processor unless told otherwise, so generic is asked for.

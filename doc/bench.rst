@@ -81,7 +81,7 @@ A held run is judged over its last window. Each inner node (the five stage outpu
 Recorded levels
 ---------------
 
-At ss_cold and 200 mV the inner nodes settle over some 10,000 cycles, so a held run in CI could not start from guessed levels. ``make warm`` runs ``bench/warm.tcl``, which runs the ``warm`` bench through ``signoff sim`` at every corner of the configuration for every held condition. The warm bench runs rounds of 1,000 cycles (2,000 at 200 mV and below) from the ladder start, each from the end levels of the last, and stops when the change of the last round, carried on at the ratio of the last two, leaves less than a fifth of the margin to go. Where one slow mode leads, every node is carried on along its last change, and the rounds go on from there. For the output resistance, the warm bench also finds the held level that delivers 100 nA and records the levels 50 mV either side of it.
+At ss_cold and 200 mV the inner nodes settle over some 10,000 cycles, so a held run in CI could not start from guessed levels. ``make warm`` runs ``study/warm.tcl``, which runs the ``warm`` bench through ``signoff sim`` at every corner of the configuration for every held condition. The warm bench runs rounds of 1,000 cycles (2,000 at 200 mV and below) from the ladder start, each from the end levels of the last, and stops when the change of the last round, carried on at the ratio of the last two, leaves less than a fifth of the margin to go. Where one slow mode leads, every node is carried on along its last change, and the rounds go on from there. For the output resistance, the warm bench also finds the held level that delivers 100 nA and records the levels 50 mV either side of it.
 
 The levels are written to ``netlist/xc_pump.warm`` with the digest of the extracted netlist that they were made from, and the test ``held-warm-netlist`` fails when the pump's netlist has changed since. Run ``make warm`` again after any change to the pump or the benches, and commit the file.
 
@@ -184,6 +184,6 @@ The stopped bench reaches the latched state at every corner of the configuration
 Run budget
 ----------
 
-Every run of the sign-off run above stayed within the budget of its bench (``tclsh bench/timing.tcl`` on its run folders): held runs took 5.7 s to 15.3 s against 60 s, load runs with their two output-resistance points 3.8 s to 23.0 s against 60 s, start-up runs 15.0 s to 21.9 s against 90 s, and every other run at most 4.4 s against 20 s. These are wall times with other simulations sharing the machine. The whole run took 20.6 minutes of one core with four corners, against the 100 minutes that CI allows.
+Every run of the sign-off run above stayed within the budget of its bench (``tclsh study/timing.tcl`` on its run folders): held runs took 5.7 s to 15.3 s against 60 s, load runs with their two output-resistance points 3.8 s to 23.0 s against 60 s, start-up runs 15.0 s to 21.9 s against 90 s, and every other run at most 4.4 s against 20 s. These are wall times with other simulations sharing the machine. The whole run took 20.6 minutes of one core with four corners, against the 100 minutes that CI allows.
 
 The whole of ``.ci/run`` on a clean clone, pinned to two cores with an empty HOME, took 1,237 s (21 minutes) on 2026-12-24, with the pump's four corners, the monitor and the single-diode peer, while a second CI run shared the machine. The sign-off runs of the pump, the monitor and the peer took 1,040 s, 199 s and 713 s of user processor time, each ended in SIGNOFF PASS, and the tests ended in 233 passed and 2 failed, the two listed misses.

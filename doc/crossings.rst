@@ -99,7 +99,7 @@ At 360 mV the drawn switch delivers 42.8 nA at ss_cold and 31.5 nA at sf_cold in
      - 53.0, 55.0, (not run)
      - (not run), 47.1, 89.9
 
-``make reach`` runs ``model/reach.tcl`` for the model and ``model/confirm.tcl`` with ``hold=1.6 vdd=0.36`` for the schematic (run of 2026-12-24). The best figure is 55.0 nA at ss_cold on the schematic, with 12 NMOS and 8 PMOS fingers. A wider switch adds gate capacitance to every branch node and lowers alpha, which takes back most of what its width gives, so no size that was tried reaches 100 nA at 1.6 V at ss_cold and 360 mV, in the model or on the schematic. The 360 mV load crossing therefore stays out of the configuration and is listed under ``seglatch:study:crossings`` in ``signoff/pending`` with its best figure.
+``make reach`` runs ``study/reach.tcl`` for the model and ``model/confirm.tcl`` with ``hold=1.6 vdd=0.36`` for the schematic (run of 2026-12-24). The best figure is 55.0 nA at ss_cold on the schematic, with 12 NMOS and 8 PMOS fingers. A wider switch adds gate capacitance to every branch node and lowers alpha, which takes back most of what its width gives, so no size that was tried reaches 100 nA at 1.6 V at ss_cold and 360 mV, in the model or on the schematic. The 360 mV load crossing therefore stays out of the configuration and is listed under ``seglatch:study:crossings`` in ``signoff/pending`` with its best figure.
 
 Stopped clocks at fs_cold
 -------------------------
@@ -111,11 +111,11 @@ Results
 
 The table below was written by ``make crossings`` on 2026-12-24, on the extracted pump of the drawn switch and the recorded levels of ``netlist/xc_pump.warm``. Its first pass ran the load rows with their output-resistance points, which are recorded only at the signed-off corners, so those runs failed. The load rows were then run again without them by ``make crossings CROSSINGS_FLAGS="-resume 1"``, which kept every other run of the first pass. After the held bench was changed to count the delivered charge (``doc/bench.rst``), every held run was deleted and run again the same way, and the table below holds those figures. The count read lower than the first pass's average by up to 14 nA at 400 mV (fs_cold, 15.2 nA where the average gave 28.8 nA) and by about 0.1 nA at 180 mV and 200 mV, and every held row that was met stayed met. 48 of the 52 rows are met. The four misses are the load row and its held row at 360 mV at ss_cold and sf_cold, described above. Every crossing at 400 mV, and every signed-off corner at 180 mV, holds every row.
 
-.. include:: crossings_table.rst
+.. include:: generated/crossings_table.rst
 
 Mismatch
 --------
 
-``make mc400`` runs 400 mismatch samples of the held load row (VPP held at 1.5 V, 100 nA, 400 mV) at tt and at the signed-off corner with the least margin, sf_cold, outside CI. A sample below 0 nA could not hold VPP at 1.5 V. The table below is from the run of 2026-12-24 on the extracted pump of the drawn switch, which took about 40 minutes on eight cores, shared with other runs. Every sample of both corners holds VPP at 1.5 V. At sf_cold the least sample lies 3.5 sigma below the mean and still delivers 46 nA more than the load. ``doc/mc400_samples.txt`` holds every sample's margin.
+``make mc400`` runs 400 mismatch samples of the held load row (VPP held at 1.5 V, 100 nA, 400 mV) at tt and at the signed-off corner with the least margin, sf_cold, outside CI. A sample below 0 nA could not hold VPP at 1.5 V. The table below is from the run of 2026-12-24 on the extracted pump of the drawn switch, which took about 40 minutes on eight cores, shared with other runs. Every sample of both corners holds VPP at 1.5 V. At sf_cold the least sample lies 3.5 sigma below the mean and still delivers 46 nA more than the load. ``doc/generated/mc400_samples.txt`` holds every sample's margin.
 
-.. include:: mc400_table.rst
+.. include:: generated/mc400_table.rst

@@ -78,21 +78,21 @@ Specification
 
 The rows of the specification are the locked rows of ``signoff/xc_pump.limits.toml``. The own rows of ``signoff/xc_pump.toml`` back each binding row by holding VPP at the row's limit with a source and reading the current that the pump delivers beyond the load, so that no charge stored at the start of a run can pass a row (see "Benches", section "Held output"). A stretch row is printed and gates nothing.
 
-.. include:: datasheet_rows.rst
+.. include:: generated/datasheet_rows.rst
 
 Results
 -------
 
 The table gives every row at every corner of the sign-off run. The margin is the figure less the limit in the row's sense, so it is positive where the row is met. A Monte Carlo row gives the least, mean and sigma of its samples, and its margin is that of its worst sample.
 
-.. include:: datasheet_table.rst
+.. include:: generated/datasheet_table.rst
 
 Other figures
 -------------
 
 The table below gathers the figures that you need to use the block, with the run that made each one. The trapezoid and sine figures stand side by side. The unloaded level at 400 mV comes from the start-up bench with no load, run for 2,000 cycles, and the line below it gives its change over the last 100 cycles, so you can see that it has settled. The sweep line gives the greatest level of the output sweep at which the pump still delivers current. It reads "at least" where the pump still delivered at the sweep's top level of 2.2 V, and so only confirms the unloaded level from below.
 
-.. include:: datasheet_figures.rst
+.. include:: generated/datasheet_figures.rst
 
 VPP can never exceed six times the clock amplitude, 2.4 V at 400 mV. The unloaded level lies above the 1.95 V that a 1.8 V device may see, so every device of a load that sees VPP across two of its terminals must be a 5 V device. The monitor's stress bench (``signoff run signoff/vpp_monitor.toml`` of 2026-12-24, ``doc/monitor.rst``) runs VPP up to 2.4 V, above that greatest unloaded level, and finds every monitor device at least 2.6 V inside its rating.
 
@@ -103,22 +103,22 @@ Mismatch
 
 ``make mc400`` runs 400 mismatch samples of the held load row (VPP held at 1.5 V, 100 nA, 400 mV) at tt and at sf_cold, the signed-off corner with the least margin. A sample below 0 nA could not hold VPP at 1.5 V.
 
-.. include:: datasheet_mc400.rst
+.. include:: generated/datasheet_mc400.rst
 
 Plots
 -----
 
 The output curve gives VPP against the load current at every corner, from the sweep. The dashed lines mark the 100 nA load and the 1.6 V limit.
 
-.. image:: datasheet_sweep.png
+.. image:: generated/datasheet_sweep.png
 
 The start-up waveform gives VPP from every node at 0 V with the 100 nA load, at tt and at ss_cold. The dashed line marks the 1.5 V of the start-up time.
 
-.. image:: datasheet_startup.png
+.. image:: generated/datasheet_startup.png
 
 The histogram gives the margin of each of the 400 mismatch samples at tt and at sf_cold.
 
-.. image:: datasheet_mc400.png
+.. image:: generated/datasheet_mc400.png
 
 What is not met
 ---------------
@@ -137,4 +137,4 @@ Runs
 
 Every figure above comes from one of the runs below, and every generated table names its run in its first line. The sign-off run took 344 s on eight cores, with 1,207 s of user and 31 s of system processor time (``/usr/bin/time`` around ``signoff run``). Run ``make datasheet`` after a sign-off run to write the tables and plots again. It reruns only the simulations that are missing or were made from another extracted pump, and it fails when a row, a corner or a sample of the sign-off run is missing.
 
-.. include:: datasheet_runs.rst
+.. include:: generated/datasheet_runs.rst

@@ -51,7 +51,7 @@ The plan was reviewed once before any design work, by reading and hand calculati
      - 174 transients of 30 s each made 87 minutes of one core before DRC, LVS and extraction, against 60 minutes on two cores.
      - serious
      - Ro comes from load steps inside the one load transient, and the plan carries a counted run table of 54 minutes.
-     - CI prints each configuration's sign-off run time, and ``bench/timing.tcl`` times one run of every bench and condition against its budget (``doc/bench.rst``).
+     - CI prints each configuration's sign-off run time, and ``study/timing.tcl`` times one run of every bench and condition against its budget (``doc/bench.rst``).
    * - R9
      - With equal widths, the PMOS loses a factor of about 28 against the NMOS from tt to ss_cold and carries almost all of the switch drop, while the NMOS only adds gate load.
      - moderate

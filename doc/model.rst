@@ -252,7 +252,7 @@ Reference conditions
 
 The reference compares the short-circuit current Isc, the output resistance Ro and the open-circuit voltage Voc of its 24-stage pump between SPICE, measurement and its model (13) at three conditions, and reports agreement within a factor of 2 to 3. Its Voc is Ro times Isc, the linear intercept, and not the level at which the pump stops delivering. This pump has 6 steps where the reference has 25, so the output voltages are scaled by 6/25, and the conditions become (400 mV, 0.6 V), (200 mV, 0.24 V) and (50 mV, 0.048 V).
 
-``make study`` runs ``model/study.tcl``, which prints the model's three figures beside those of the extracted pump at each condition, at the signed-off corners tt, ss_cold, ff_hot and sf_cold, and for both the trapezoid and the sine drive. It gates nothing. A run that fails or prints no current is shown as failed, never as a number, and the script then exits non-zero. If a study breaks off, ``tclsh model/study.tcl -resume 1`` keeps every run that was read with the same command.
+``make study`` runs ``study/model_study.tcl``, which prints the model's three figures beside those of the extracted pump at each condition, at the signed-off corners tt, ss_cold, ff_hot and sf_cold, and for both the trapezoid and the sine drive. It gates nothing. A run that fails or prints no current is shown as failed, never as a number, and the script then exits non-zero. If a study breaks off, ``tclsh study/model_study.tcl -resume 1`` keeps every run that was read with the same command.
 
 Each figure comes from three held levels of VPP. Isc is the current at 0 V, Ro is the chord between the scaled Vpp less 5% and plus 5%, and Voc is Ro times Isc. The model is solved at the same three levels. Each level of the extracted pump is one run of ``bench/study.sp`` through ``signoff sim signoff/study.toml study``, in its own folder under ``build/study``, two runs at a time with one ngspice thread each. The run holds VPP with a source and starts every inner node from the ladder of ``bench/pump.spice`` for the held level, in which no branch holds charge to give. A current that has not settled therefore reads low.
 
@@ -276,9 +276,9 @@ The current is averaged over the last quarter of a fixed count of cycles and com
 
 The deck counts the charge that the source takes on a 1 fF capacitor fed by a current-controlled source, and reads the count at the start of whole cycles. The capacitor is integrated by the same rule as the pump's own charges, so the count is exact whatever steps ngspice takes. An average of the source current by ``meas`` is not exact, because the first step after each clock edge is a backward Euler step that the trapezoidal sum of ``meas`` does not match. On the stand-in pump of the test study-deck-count, which feeds 2 pA into VPP beside 1 pF of clock coupling at 50 mV, ``meas`` reads 1.49 nA with trapezoids and -1.66 pA with sines, where the count gives 2.000 pA.
 
-The table comes from ``make study`` on 2026-12-24, which ran all 72 runs in 51 minutes (3,057 s) on two workers, and none failed. The table was then written again from the same runs by ``tclsh model/study.tcl -resume 1``, after the ratios were limited to rows whose simulated Isc is positive. A ratio is the model's figure over the simulated one. "Not falling" means that the current at the higher level was not below the one at the lower level, so no Ro can be formed.
+The table comes from ``make study`` on 2026-12-24, which ran all 72 runs in 51 minutes (3,057 s) on two workers, and none failed. The table was then written again from the same runs by ``tclsh study/model_study.tcl -resume 1``, after the ratios were limited to rows whose simulated Isc is positive. A ratio is the model's figure over the simulated one. "Not falling" means that the current at the higher level was not below the one at the lower level, so no Ro can be formed.
 
-.. include:: study_table.rst
+.. include:: generated/study_table.rst
 
 With trapezoids at 50 mV, the model lies within the reference's factor of three at tt and ff_hot in all three figures. Its Isc is 1.8 and 2.3 times the simulated one, its Ro 1.3 and 1.2 times and its Voc 2.3 and 2.7 times. The simulated Isc at tt was still rising by 1.7% per window, so its ratio of 1.8 is an upper bound. At 200 mV the model's Isc lies within three at every corner (0.40 to 0.71 of the simulation), but its Ro is 3.3 to 16 times the simulated one and its Voc 2.4 to 8.7 times, within three only at sf_cold. At 400 mV only Voc at sf_cold lies within three (2.2). There the model's Isc is 3.1 to 4.0 times too low and its Ro 8.8 to 55 times too high.
 

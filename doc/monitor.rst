@@ -226,7 +226,7 @@ Crossings
 
 ``make monitor-crossings`` runs the ramp bench on the extracted monitor at every crossing of the Corners section, outside CI, one run folder a corner under ``build/monitor_crossings``. The table below is from its run of 2026-12-24. The monitor holds no resistor or capacitor, so the passives change nothing, and ss_cold_high and ff_hot_high read as ss_cold and ff_hot.
 
-.. include:: monitor_crossings_table.rst
+.. include:: generated/monitor_crossings_table.rst
 
 The release point misses at seven of the ten crossings. It follows the difference of the PMOS and NMOS thresholds, which the skewed processes move apart (sf, release from 2.01 V to 2.09 V, and no release at all by 2.2 V at sf_hot) or together (fs, from 0.84 V to 1.09 V), and ss_hot moves it to 1.69 V. The quiescent current reaches 10.2 nA at fs_hot. A reference that does not rest on the difference of two device types would be needed to hold the release point over the skewed processes. These misses stand in ``signoff/pending``.
 

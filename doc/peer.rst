@@ -21,7 +21,7 @@ The diode is as wide as one NMOS of the cross-coupled switch, so the two pumps a
 Running the comparison
 ----------------------
 
-``make peer`` runs ``model/peer.tcl``, which prints Isc, Ro and Voc of both pumps on their extracted layouts at (400 mV, 0.6 V), (200 mV, 0.24 V) and (50 mV, 0.048 V), at the corners tt, ss_cold and ff_hot, with the trapezoidal drive. Every figure is formed as in ``make study`` (see the section Reference conditions of the switch model page). Isc is the current into VPP held at 0 V, Ro is the chord between the scaled Vpp less 5% and plus 5%, and Voc is Ro times Isc. The cross-coupled figures are read from the study's runs in ``build/study`` and are not run again.
+``make peer`` runs ``study/peer.tcl``, which prints Isc, Ro and Voc of both pumps on their extracted layouts at (400 mV, 0.6 V), (200 mV, 0.24 V) and (50 mV, 0.048 V), at the corners tt, ss_cold and ff_hot, with the trapezoidal drive. Every figure is formed as in ``make study`` (see the section Reference conditions of the switch model page). Isc is the current into VPP held at 0 V, Ro is the chord between the scaled Vpp less 5% and plus 5%, and Voc is Ro times Isc. The cross-coupled figures are read from the study's runs in ``build/study`` and are not run again.
 
 Each level of the Dickson pump is one run of ``bench/sd_study.sp`` through ``signoff sim signoff/peer.toml sd_study``, in its own folder under ``build/peer``, two runs at a time with one ngspice thread each. The deck holds VPP with a source and counts the charge that the source takes on 1 fF, read at whole cycles, as ``bench/study.sp`` does. Every inner node starts from the ladder in which all seven diodes carry the same forward drop, (6 Vdd - Vpp)/7, which is the periodic state of a chain of equal diodes. The nodes do not start at 0 V. The current is averaged over the last quarter of the run and compared with the quarter before it, and a figure that moved by more than 1% is marked unsettled. Because the start is not exactly the periodic state of the extracted pump, an unsettled Dickson current can read either high or low.
 
@@ -43,18 +43,18 @@ Each level of the Dickson pump is one run of ``bench/sd_study.sp`` through ``sig
 
 The counts were chosen from single runs measured first, which took 12 ms to 15 ms a cycle. Ro at 100 nA and 400 mV is given as well. For ``xc_pump`` it is the figure ``load.ro_mohm`` of the sign-off run listed in the benches page. For ``sd_pump`` it is the chord between the two neighbouring held levels, on a grid of 0.05 V from 0 V to 0.55 V, whose currents lie either side of 100 nA. These levels are run only at a corner where the pump delivers at least 100 nA into 0 V.
 
-A run that fails or prints no current is shown as failed, never as a number, and the script then exits non-zero. A missing study run of ``xc_pump`` fails the same way. If a comparison breaks off, ``tclsh model/peer.tcl -resume 1`` keeps every run whose printout names the same corner, cycles, Vdd and held level.
+A run that fails or prints no current is shown as failed, never as a number, and the script then exits non-zero. A missing study run of ``xc_pump`` fails the same way. If a comparison breaks off, ``tclsh study/peer.tcl -resume 1`` keeps every run whose printout names the same corner, cycles, Vdd and held level.
 
 Results
 -------
 
-The table below comes from ``make peer`` on 2026-12-24, which ran all 49 runs of the Dickson pump (27 at the three conditions and 22 about 100 nA) in 20 minutes of wall time (1,199 s) on two workers, and none failed. The cross-coupled figures come from the runs of ``make study`` on the same day in ``build/study``, and its Ro at 100 nA from the sign-off run of the benches page. The table was then written again from the same runs by ``tclsh model/peer.tcl -resume 1``, after that sign-off run was repeated and its Ro at 100 nA moved from 0.522 to 0.525 MOhm at tt and from 0.204 to 0.203 MOhm at ff_hot. A ratio is the cross-coupled figure over the Dickson one, and it is left empty where either figure is negative or could not be formed. At ss_cold the Dickson pump delivers only 13.5 nA into 0 V at 400 mV, so it has no Ro at 100 nA.
+The table below comes from ``make peer`` on 2026-12-24, which ran all 49 runs of the Dickson pump (27 at the three conditions and 22 about 100 nA) in 20 minutes of wall time (1,199 s) on two workers, and none failed. The cross-coupled figures come from the runs of ``make study`` on the same day in ``build/study``, and its Ro at 100 nA from the sign-off run of the benches page. The table was then written again from the same runs by ``tclsh study/peer.tcl -resume 1``, after that sign-off run was repeated and its Ro at 100 nA moved from 0.522 to 0.525 MOhm at tt and from 0.204 to 0.203 MOhm at ff_hot. A ratio is the cross-coupled figure over the Dickson one, and it is left empty where either figure is negative or could not be formed. At ss_cold the Dickson pump delivers only 13.5 nA into 0 V at 400 mV, so it has no Ro at 100 nA.
 
 The figures at 200 mV and ss_cold, and those at 50 mV at tt and ss_cold, are not settled on either pump. At ss_cold and 50 mV the diodes carry femtoamperes, far too little to move the chain within the run, so that row does not describe the Dickson pump.
 
 The Dickson runs were made with clock sources written into ``bench/sd_study.sp``. The deck has since taken its clocks from ``bench/clocks.spice``, which every pump bench includes, and whose trapezoids are the same.
 
-.. include:: peer_table.rst
+.. include:: generated/peer_table.rst
 
 Why the ratio
 -------------
@@ -119,7 +119,7 @@ By this measure the cross-coupled pump holds its current over a range of VPP 2 t
 Held rows of the peer
 ---------------------
 
-The peer's load, open and sweep benches start every node from 0 V and read VPP after a fixed count of cycles. Its held rows start instead from settled levels, as the cross-coupled pump's do (see the held-output bench in the benches page). ``bench/held.tcl`` reads the pump from the netlist that signoff gives it and holds either pump: for ``sd_pump`` the inner nodes are the six stage outputs ``n1`` to ``n6``, their capacitance is taken as 66 pF (six outputs of 10.26 pF and about 0.4 pF of diode and wiring each, 64.4 pF, rounded up), and the ladder start is the equal-drop ladder of ``bench/sd_study.sp``. ``make warm-peer`` runs ``bench/warm.tcl -cell sd_pump``, which records the levels in ``netlist/sd_pump.warm`` at tt, ss_cold and ff_hot: VPP held at 0.25 V at 200 mV, and the two held points 50 mV either side of the level that delivers 100 nA at 400 mV, found by the search of the warm bench from 0.2 V.
+The peer's load, open and sweep benches start every node from 0 V and read VPP after a fixed count of cycles. Its held rows start instead from settled levels, as the cross-coupled pump's do (see the held-output bench in the benches page). ``bench/held.tcl`` reads the pump from the netlist that signoff gives it and holds either pump: for ``sd_pump`` the inner nodes are the six stage outputs ``n1`` to ``n6``, their capacitance is taken as 66 pF (six outputs of 10.26 pF and about 0.4 pF of diode and wiring each, 64.4 pF, rounded up), and the ladder start is the equal-drop ladder of ``bench/sd_study.sp``. ``make warm-peer`` runs ``study/warm.tcl -cell sd_pump``, which records the levels in ``netlist/sd_pump.warm`` at tt, ss_cold and ff_hot: VPP held at 0.25 V at 200 mV, and the two held points 50 mV either side of the level that delivers 100 nA at 400 mV, found by the search of the warm bench from 0.2 V.
 
 The ``points`` bench runs the two held points from those levels less the margin, judges that no inner node falls, and prints the chord's Ro and the held level on the chord that delivers 100 nA. The rows of ``signoff/sd_pump.toml`` are ``ro_points`` (binding: both points settled and on either side of 100 nA), ``held_ro`` and ``held_vpp_load`` (stretch, measured).
 

@@ -235,9 +235,9 @@ test bench-lengths-in-cycles {no bench gives a length in seconds} -body {
     set found
 } -result {}
 
-# Run budget of bench/timing.tcl
+# Run budget of study/timing.tcl
 
-source bench/timing.tcl
+source study/timing.tcl
 
 test bench-budget-limits {a run just past its budget is over, just under is within} -body {
     list [within_budget open 20.1] [within_budget open 19.9] [within_budget startup 90.1] \

@@ -1,8 +1,8 @@
 # Crossing and mismatch study tests
 
 source [file join [file dirname [info script]] common.tcl]
-source bench/crossings.tcl
-source bench/mc400.tcl
+source study/crossings.tcl
+source study/mc400.tcl
 
 set dir [scratch crossings]
 

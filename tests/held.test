@@ -286,7 +286,7 @@ test held-sd-vpp-chord-hand {the held level at 100 nA lies on the chord of the t
 
 # Load bench at another current
 
-source bench/load_at.tcl
+source study/load_at.tcl
 
 test held-load-at-reads {the load figures of every corner are read from the printout} -body {
     load_figures "load tt vstart=1.6 iload=1.1e-07: vpp=2.19, drift_mv=3.1\nload ss_cold vstart=1.6 iload=1.1e-07: drift_mv=9, vpp=1.67"

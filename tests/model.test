@@ -268,7 +268,7 @@ test model-params-current {model/params.tcl is what the sweeps of the drawn swit
 
 # Best size at a reduced amplitude
 
-source model/reach.tcl
+source study/reach.tcl
 
 test model-reach-greatest-either-order {the widest switch of a grid is found whichever order the grid lists} -body {
     set entry [simple_entry]
@@ -282,7 +282,7 @@ test model-reach-amplitude {a lower clock amplitude gives less current at the sa
 } -result 1
 
 test model-reach-unknown-corner {a corner without parameters fails} -body {
-    catch {exec tclsh model/reach.tcl -corners nocorner 2>@1} message
+    catch {exec tclsh study/reach.tcl -corners nocorner 2>@1} message
     set message
 } -match glob -result "*no parameters for corner 'nocorner'*"
 

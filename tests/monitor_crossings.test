@@ -1,7 +1,7 @@
 # Monitor crossing tests
 
 source [file join [file dirname [info script]] common.tcl]
-source bench/monitor_crossings.tcl
+source study/monitor_crossings.tcl
 
 set dir [scratch monitor_crossings]
 

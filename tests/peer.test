@@ -1,7 +1,7 @@
 # Peer tests: the ratios and readings of the Dickson comparison
 
 source [file join [file dirname [info script]] common.tcl]
-source model/peer.tcl
+source study/peer.tcl
 
 set dir [scratch peer]
 

@@ -1,7 +1,7 @@
 # Study tests: reading the held runs and forming Isc, Ro and Voc
 
 source [file join [file dirname [info script]] common.tcl]
-source model/study.tcl
+source study/model_study.tcl
 
 set dir [scratch study]
 

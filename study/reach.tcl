@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 # Best current at a reduced clock amplitude over a grid of switch sizes
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here xcmodel.tcl]
-source [file join $here params.tcl]
+set ::root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $::root model xcmodel.tcl]
+source [file join $::root model params.tcl]
 
 # Search the grid at each corner for the size that delivers most at the held level
 proc best_size {entry vdd vpp nmos_fingers pmos_fingers finger} {
