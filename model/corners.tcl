@@ -1,25 +1,22 @@
 # Corner table of the model runs
 
-# Name, process, resistor and capacitor passives, temperature in C, clock amplitude in V
-#   The signed-off corners come first, then the crossings of the corner study.
-set ::corners {
-    tt           {process tt res nom cap nom temp 27  vdd 0.4}
-    ss_cold      {process ss res low cap low temp -20 vdd 0.4}
-    ff_hot       {process ff res low cap low temp 85  vdd 0.4}
-    ss_cold_high {process ss res high cap high temp -20 vdd 0.4}
-    ff_hot_high  {process ff res high cap high temp 85 vdd 0.4}
-    ss_hot       {process ss res low cap low temp 85  vdd 0.4}
-    ff_cold      {process ff res low cap low temp -20 vdd 0.4}
-    sf_cold      {process sf res low cap low temp -20 vdd 0.4}
-    sf_room      {process sf res low cap low temp 27  vdd 0.4}
-    sf_hot       {process sf res low cap low temp 85  vdd 0.4}
-    fs_cold      {process fs res low cap low temp -20 vdd 0.4}
-    fs_room      {process fs res low cap low temp 27  vdd 0.4}
-    fs_hot       {process fs res low cap low temp 85  vdd 0.4}
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] bench config.tcl]
+
+# Read every corner from the crossings configuration
+#   It includes the pump's configuration and through it the locked limits file, so it holds the
+#   signed-off corners and every crossing. The order is the one that model/params.tcl has always
+#   been written in, the locked corners first and then the crossings with the mended sf_cold among
+#   them, so that make model writes the same file. The reader fails unless the configuration holds
+#   exactly these corners.
+set ::corner_configuration signoff/crossings.toml
+set ::corner_order {tt ss_cold ff_hot ss_cold_high ff_hot_high ss_hot ff_cold sf_cold sf_room sf_hot fs_cold fs_room fs_hot}
+set ::corners [corner_table [read_configuration $::corner_configuration] $::corner_order]
 
 # Write the kit's model set for one corner as SPICE lines
 proc kit_header {corner} {
+    if {![dict exists $::corners $corner]} {
+        error "corners: $::corner_configuration holds no corner '$corner'"
+    }
     set c [dict get $::corners $corner]
     set dir [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     set lines {}

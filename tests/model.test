@@ -178,6 +178,59 @@ test model-sizing-weak-pmos {the sizing widens a weaker PMOS} -body {
 
 source model/confirm.tcl
 
+# Corner table read from the configurations
+
+test model-corners-configured {the corner table read from the configurations is the one the model has always used} -body {
+    set former {
+        tt           {process tt res nom cap nom temp 27  vdd 0.4}
+        ss_cold      {process ss res low cap low temp -20 vdd 0.4}
+        ff_hot       {process ff res low cap low temp 85  vdd 0.4}
+        ss_cold_high {process ss res high cap high temp -20 vdd 0.4}
+        ff_hot_high  {process ff res high cap high temp 85 vdd 0.4}
+        ss_hot       {process ss res low cap low temp 85  vdd 0.4}
+        ff_cold      {process ff res low cap low temp -20 vdd 0.4}
+        sf_cold      {process sf res low cap low temp -20 vdd 0.4}
+        sf_room      {process sf res low cap low temp 27  vdd 0.4}
+        sf_hot       {process sf res low cap low temp 85  vdd 0.4}
+        fs_cold      {process fs res low cap low temp -20 vdd 0.4}
+        fs_room      {process fs res low cap low temp 27  vdd 0.4}
+        fs_hot       {process fs res low cap low temp 85  vdd 0.4}
+    }
+    set differ {}
+    foreach {name values} $former wanted [dict keys $::corners] {
+        if {$name ne $wanted} { lappend differ "$name stands where $wanted does" }
+        foreach {key value} $values {
+            if {[dict get $::corners $name $key] != $value} { lappend differ "$name $key" }
+        }
+        if {[dict keys [dict get $::corners $name]] ne [dict keys $values]} { lappend differ "$name keys" }
+    }
+    list [dict size $::corners] $differ
+} -result {13 {}}
+
+test model-corners-params-order {model/params.tcl holds the corners in the order of the table} -body {
+    source model/params.tcl
+    expr {[dict keys $::params] eq [dict keys $::corners]}
+} -result 1
+
+test model-corners-order-short {an order that leaves out a corner of the configuration fails} -body {
+    corner_table [read_configuration signoff/crossings.toml] [lrange $::corner_order 0 end-1]
+} -returnCodes error -result "config: the configuration holds the corner fs_hot, which the order leaves out"
+
+test model-corners-order-unknown {an order that names a corner the configuration lacks fails} -body {
+    corner_table [read_configuration signoff/crossings.toml] [concat $::corner_order nokit_cold]
+} -returnCodes error -result "config: the order names the corner nokit_cold, which the configuration does not hold"
+
+test model-kit-header-unknown {the kit header of a corner that the configuration lacks fails} -body {
+    kit_header nokit_cold
+} -returnCodes error -result "corners: signoff/crossings.toml holds no corner 'nokit_cold'"
+
+test model-kit-header-passives {the kit header takes the passives and temperature of the configuration} -body {
+    set header [kit_header ss_cold_high]
+    list [regexp -line {parameters_fet_ss\.spice$} $header] [regexp -line {parameters_res_high\.spice$} $header] \
+        [regexp -line {parameters_cap_high\.spice$} $header] [regexp -line {^\.temp -20$} $header] \
+        [regexp -line {parameters_res_nom\.spice$} [kit_header tt]]
+} -result {1 1 1 1 1}
+
 test model-confirm-unknown-corner {a trial at a corner that model/corners.tcl does not hold fails} -body {
     set status [catch {exec tclsh model/confirm.tcl nokit_cold:8:4:10:10 2>@1} output]
     list $status [string match "*with a corner of model/corners.tcl, not 'nokit_cold:8:4:10:10'*" $output]
