@@ -270,6 +270,11 @@ proc corner_table {configuration order} {
     return $table
 }
 
+# Say whether a row is a size of a cell's layout (CELL.area_um2, width_um or height_um)
+proc is_size {row} {
+    expr {[lindex [split [dict get $row figure] .] end] in {area_um2 width_um height_um}}
+}
+
 # Name the typical corner: process tt with nominal passives
 proc typical_corner {configuration} {
     dict for {name corner} [dict get $configuration corners] {
