@@ -4,6 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source bench/held.tcl
+source study/pool.tcl
 
 # Held conditions of each pump: the corners, the drive, the clock amplitude, the held VPP, and
 #   whether to find the output resistance points about the load current from there
@@ -35,109 +36,102 @@ proc pump_conditions {cell} {
         [list $signed 0 0.36 1.6 0]
 }
 
-# Read the options
-#   -resume 1 keeps the runs of a condition that recorded levels at every corner last time.
-set cell xc_pump
-set output ""
-set resume 0
-foreach {option value} $argv {
-    switch -- $option {
-        -cell { set cell $value }
-        -output { set output $value }
-        -resume { set resume $value }
-        default {
-            puts stderr "warm.tcl: unknown option '$option' (use -cell xc_pump|sd_pump, -output FILE or -resume 1)"
-            exit 2
-        }
-    }
+# Name the run folder of a condition
+proc condition_folder {cell condition} {
+    set corners [lindex $condition 0]
+    return build/warm/${cell}_[lindex $corners 0]_[join [lrange $condition 1 end] _]
 }
-switch -- $cell {
-    xc_pump { set config signoff/crossings.toml }
-    sd_pump { set config signoff/sd_pump.toml }
-    default {
-        puts stderr "warm.tcl: '$cell' is not a pump with recorded levels (xc_pump or sd_pump)"
-        exit 2
-    }
-}
-if {$output eq ""} { set output netlist/$cell.warm }
-set conditions [pump_conditions $cell]
 
-# Extract the pump that the levels belong to
-if {[catch {exec signoff extract $config $cell 2>@1} message]} {
-    puts stderr "warm.tcl: signoff extract failed: $message"
-    exit 1
-}
-set digest [netlist_digest build/extracted/$cell.spice]
-
-# Say whether a condition's folder holds recorded levels of every run in it
-proc finished {out} {
-    set runs [glob -nocomplain -type d $out/spec/warm/*]
-    if {[llength $runs] == 0} { return 0 }
+# Read the recorded levels of a condition's folder
+#   Every corner of the condition must have its own run, and every run its levels.
+proc condition_levels {corners out} {
+    set runs [lsort [glob -nocomplain -type d $out/spec/warm/*]]
+    if {[llength $runs] != [llength $corners]} {
+        error "expected [llength $corners] warm runs in $out, one per corner, found [llength $runs]"
+    }
+    set lines {}
     foreach run $runs {
-        if {![file exists $run/warm.txt]} { return 0 }
+        if {![file exists $run/warm.txt]} { error "the run in $run recorded no levels" }
+        foreach line [split [string trim [slurp $run/warm.txt]] \n] { lappend lines $line }
     }
-    return 1
+    return $lines
 }
 
-# Run every condition at its corners, each in its own folder, four conditions at a time
-set lines {}
-set failed 0
-set pending $conditions
-set running {}
-while {[llength $pending] || [llength $running]} {
-    while {[llength $pending] && [llength $running] < 4} {
-        set pending [lassign $pending condition]
+# Make one job per condition, all its corners in one signoff run
+proc warm_jobs {cell config conditions} {
+    set jobs {}
+    foreach condition $conditions {
         lassign $condition corners drive vdd vhold ro
-        set out build/warm/${cell}_[lindex $corners 0]_[join [lrange $condition 1 end] _]
-        if {$resume && [finished $out]} {
-            puts "warm.tcl: keeping the recorded levels in $out"
-            lappend running [list "" $out]
-            continue
-        }
-        file delete -force $out
+        set out [condition_folder $cell $condition]
         set command [list signoff sim $config warm --corner [join $corners ,] --samples 0 --out $out \
             -j [llength $corners] --at vdd=$vdd --at vstart=$vhold --at drive=$drive --at ro=$ro]
-        puts "warm.tcl: [join $command]"
-        flush stdout
-        set pipe [open "|$command 2>@1" r]
-        fconfigure $pipe -blocking 0
-        lappend running [list $pipe $out]
+        lappend jobs [pool_job [file tail $out] $command $out [list condition_levels $corners]]
     }
-    after 5000
-    set still {}
-    foreach job $running {
-        lassign $job pipe out
-        if {$pipe ne ""} {
-            puts -nonewline [read $pipe]
-            if {![eof $pipe]} { lappend still $job; continue }
-            fconfigure $pipe -blocking 1
-            if {[catch {close $pipe} message]} {
-                puts stderr "warm.tcl: the runs in $out failed: $message"
-                set failed 1
-                continue
+    return $jobs
+}
+
+# Name the configuration of a pump
+proc pump_config {cell} {
+    switch -- $cell {
+        xc_pump { return signoff/crossings.toml }
+        sd_pump { return signoff/sd_pump.toml }
+    }
+    error "warm.tcl: '$cell' is not a pump with recorded levels (xc_pump or sd_pump)"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+
+    # Read the options
+    #   -resume 1 keeps every condition whose folder holds a finished run of the same command.
+    set cell xc_pump
+    set output ""
+    set resume 0
+    foreach {option value} $argv {
+        switch -- $option {
+            -cell { set cell $value }
+            -output { set output $value }
+            -resume { set resume $value }
+            default {
+                puts stderr "warm.tcl: unknown option '$option' (use -cell xc_pump|sd_pump, -output FILE or -resume 1)"
+                exit 2
             }
         }
-        set found [glob -nocomplain $out/spec/warm/*/warm.txt]
-        if {[llength $found] == 0} {
-            puts stderr "warm.tcl: the runs in $out recorded no levels"
-            set failed 1
-        }
-        foreach path [lsort $found] {
-            foreach line [split [string trim [slurp $path]] \n] { lappend lines $line }
-        }
     }
-    set running $still
-}
-if {$failed} { exit 1 }
+    if {[catch {pump_config $cell} config]} {
+        puts stderr $config
+        exit 2
+    }
+    if {$output eq ""} { set output netlist/$cell.warm }
 
-# Write the levels with the digest of the netlist they were made from
-set fh [open $output w]
-puts $fh "# Settled levels of the extracted $cell at the start of a cycle, VPP held"
-puts $fh "# Generated by study/warm.tcl (make warm) from signoff sim runs of $config: do not edit."
-puts $fh "netlist $digest"
-foreach line [lsort -unique $lines] { puts $fh $line }
-foreach line $lines {
-    if {[string index $line 0] eq "#"} { puts "warm.tcl: $line" }
+    # Extract the pump that the levels belong to
+    if {[catch {exec signoff extract $config $cell 2>@1} message]} {
+        puts stderr "warm.tcl: signoff extract failed: $message"
+        exit 1
+    }
+    set digest [netlist_digest build/extracted/$cell.spice]
+
+    # Run every condition at its corners, four conditions at a time
+    set jobs [warm_jobs $cell $config [pump_conditions $cell]]
+    puts "warm.tcl: [llength $jobs] conditions of $cell, 4 at a time, in build/warm"
+    set result [pool_run $jobs -workers 4 -resume $resume -prefix warm.tcl -echo 1]
+
+    # Keep the recorded file whole when a condition failed
+    #   A file without that condition would leave the held rows that read it with no levels.
+    if {[dict size [dict get $result failures]]} {
+        puts stderr "warm.tcl: [dict size [dict get $result failures]] conditions failed, $output is left as it was"
+        exit 1
+    }
+    set lines [concat {*}[dict values [dict get $result figures]]]
+
+    # Write the levels with the digest of the netlist they were made from
+    set fh [open $output w]
+    puts $fh "# Settled levels of the extracted $cell at the start of a cycle, VPP held"
+    puts $fh "# Generated by study/warm.tcl (make warm) from signoff sim runs of $config: do not edit."
+    puts $fh "netlist $digest"
+    foreach line [lsort -unique $lines] { puts $fh $line }
+    foreach line $lines {
+        if {[string index $line 0] eq "#"} { puts "warm.tcl: $line" }
+    }
+    close $fh
+    puts "warm.tcl: wrote $output"
 }
-close $fh
-puts "warm.tcl: wrote $output"
