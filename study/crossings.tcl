@@ -3,6 +3,11 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source study/pool.tcl
+
+# Name the crossings and the signed-off corners
+set ::crossing_corners {ss_cold_high ff_hot_high ss_hot ff_cold sf_room sf_hot fs_cold fs_room fs_hot}
+set ::signed_corners {tt ss_cold ff_hot sf_cold}
 
 # Runs at each crossing: bench, the parameters of its run, and the figure that its rows judge
 #   The load and open runs carry the locked rows' figures, the held runs the own rows'.
@@ -47,6 +52,35 @@ proc run_figures {out bench} {
     return $figures
 }
 
+# Read the one figure that a run's rows judge
+proc run_figure {bench figure out} {
+    set figures [run_figures $out $bench]
+    if {![dict exists $figures $figure]} { error "crossings.tcl: the run in $out printed no $figure" }
+    set value [dict get $figures $figure]
+    if {![string is double -strict $value]} { error "crossings.tcl: the figure '$value' of $out is not a number" }
+    return $value
+}
+
+# Make one job per corner and row, each in its own folder
+#   The crossings take the rows at 400 mV and 200 mV, the signed-off corners those at the lower
+#   clock amplitudes.
+proc crossing_jobs {} {
+    set jobs {}
+    foreach {corners runs} [list $::crossing_corners $::crossing_runs $::signed_corners $::amplitude_runs] {
+        foreach corner $corners {
+            foreach {row run figure} $runs {
+                lassign $run bench parameters
+                set out build/crossings/$corner/$row
+                set command [list signoff sim signoff/crossings.toml $bench --corner $corner --samples 0 --out $out -j 1]
+                dict for {name value} $parameters { lappend command --at $name=$value }
+                lappend jobs [pool_job "$corner $row" $command $out [list run_figure $bench $figure] \
+                    -summary [list format "$figure = %s"]]
+            }
+        }
+    }
+    return $jobs
+}
+
 # Judge one figure against its limit: met, missed, or not measured
 proc verdict {figure limit} {
     if {$figure eq ""} { return "not measured" }
@@ -55,11 +89,9 @@ proc verdict {figure limit} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set crossings {ss_cold_high ff_hot_high ss_hot ff_cold sf_room sf_hot fs_cold fs_room fs_hot}
-    set signed {tt ss_cold ff_hot sf_cold}
 
     # Read the options
-    #   -resume 1 keeps every run of the last time that printed its figure.
+    #   -resume 1 keeps every run whose folder holds a finished run of the same command.
     set resume 0
     foreach {option value} $argv {
         switch -- $option {
@@ -71,59 +103,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
     }
 
-    # Start every run in its own folder, at most twelve at a time
-    set plan {}
-    foreach corner $crossings {
-        foreach {row run figure} $::crossing_runs { lappend plan $corner $row $run $figure }
-    }
-    foreach corner $signed {
-        foreach {row run figure} $::amplitude_runs { lappend plan $corner $row $run $figure }
-    }
-    set results [dict create]
-    set pending $plan
-    set running {}
-    while {[llength $pending] || [llength $running]} {
-        while {[llength $pending] && [llength $running] < 12} {
-            set pending [lassign $pending corner row run figure]
-            lassign $run bench parameters
-            set out build/crossings/$corner/$row
-            if {$resume && ![catch {run_figures $out $bench} figures] && [dict exists $figures $figure]} {
-                dict set results $corner $row [dict get $figures $figure]
-                puts "crossings.tcl: keeping $corner $row = [dict get $figures $figure]"
-                continue
-            }
-            file delete -force $out
-            set command [list signoff sim signoff/crossings.toml $bench --corner $corner --samples 0 --out $out -j 1]
-            dict for {name value} $parameters { lappend command --at $name=$value }
-            puts "crossings.tcl: $corner $row"
-            flush stdout
-            set pipe [open "|$command 2>@1" r]
-            fconfigure $pipe -blocking 0
-            lappend running [list $pipe $corner $row $bench $figure $out]
-        }
-        after 2000
-        set still {}
-        foreach job $running {
-            lassign $job pipe corner row bench figure out
-            read $pipe
-            if {![eof $pipe]} { lappend still $job; continue }
-            fconfigure $pipe -blocking 1
-            catch {close $pipe}
-            set value ""
-            if {[catch {run_figures $out $bench} figures]} {
-                puts "crossings.tcl: $figures"
-            } elseif {[dict exists $figures $figure]} {
-                set value [dict get $figures $figure]
-            }
-            dict set results $corner $row $value
-            puts "crossings.tcl: $corner $row = [expr {$value eq "" ? "not measured" : $value}]"
-            flush stdout
-        }
-        set running $still
-    }
+    # Run every corner and row, twelve at a time
+    set jobs [crossing_jobs]
+    puts "crossings.tcl: [llength $jobs] runs, 12 at a time, in build/crossings"
+    set result [pool_run $jobs -workers 12 -resume $resume -prefix crossings.tcl]
+    set figures [dict get $result figures]
 
     # Write the table of every crossing and row
-    set fh [open doc/generated/crossings_table.rst w]
+    #   A run that failed is not measured, and the study then exits non-zero.
+    set path doc/generated/crossings_table.rst
+    set fh [open $path w]
     puts $fh ".. Generated by study/crossings.tcl (make crossings) on [clock format [clock seconds] -format %Y-%m-%d]: do not edit."
     puts $fh ""
     puts $fh ".. list-table::"
@@ -135,19 +124,18 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts $fh "     - Limit"
     puts $fh "     - Verdict"
     set missed 0
-    set total 0
-    dict for {corner rows} $results {
-        dict for {row value} $rows {
-            set state [verdict $value [dict get $::limits $row]]
-            incr total
-            if {$state ne "met"} { incr missed }
-            puts $fh "   * - $corner"
-            puts $fh "     - $row"
-            puts $fh "     - [expr {$value eq "" ? "" : [format %.4g $value]}]"
-            puts $fh "     - at least [dict get $::limits $row]"
-            puts $fh "     - $state"
-        }
+    foreach job $jobs {
+        lassign [dict get $job name] corner row
+        set value [expr {[dict exists $figures "$corner $row"] ? [dict get $figures "$corner $row"] : ""}]
+        set state [verdict $value [dict get $::limits $row]]
+        if {$state ne "met"} { incr missed }
+        puts $fh "   * - $corner"
+        puts $fh "     - $row"
+        puts $fh "     - [expr {$value eq "" ? "" : [format %.4g $value]}]"
+        puts $fh "     - at least [dict get $::limits $row]"
+        puts $fh "     - $state"
     }
     close $fh
-    puts "crossings.tcl: wrote doc/generated/crossings_table.rst, $missed of $total not met"
+    puts "crossings.tcl: wrote $path, $missed of [llength $jobs] not met"
+    if {[dict size [dict get $result failures]]} { exit 1 }
 }
