@@ -43,4 +43,9 @@ test monitor-crossings-missing {a folder with no run fails} -body {
     ramp_figures [file join $dir absent]
 } -returnCodes error -match glob -result "*expected one ramp run*found 0"
 
+test monitor-crossings-jobs {the ramp runs at every crossing, one folder a corner} -body {
+    set jobs [monitor_jobs]
+    list [lmap job $jobs { dict get $job name }] [dict get [lindex $jobs 0] command] [dict get [lindex $jobs 0] folder]
+} -result {{sf_cold ss_cold_high ff_hot_high ss_hot ff_cold sf_room sf_hot fs_cold fs_room fs_hot} {signoff sim signoff/monitor_crossings.toml ramp --corner sf_cold --samples 0 --out build/monitor_crossings/sf_cold -j 1} build/monitor_crossings/sf_cold}
+
 cleanupTests
