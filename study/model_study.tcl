@@ -4,6 +4,7 @@
 set ::study_dir [file dirname [file normalize [info script]]]
 set ::root [file dirname $::study_dir]
 source [file join $::root model xcmodel.tcl]
+source [file join $::study_dir pool.tcl]
 
 # Set the reference's conditions
 #   Its Vpp is scaled by 6/25, from its 25 steps to the six of this pump.
@@ -203,6 +204,43 @@ proc change_cell {simulated} {
     join $changes ", "
 }
 
+# Read the currents of a finished run folder
+proc study_currents {out} {
+    read_run_currents [run_output $out]
+}
+
+# Put a run's currents into words for its progress line
+proc currents_words {currents} {
+    format "%.5g nA, moved %.2g%% over the last window" [expr {1e9 * [dict get $currents last]}] \
+        [expr {100 * [change_of [dict get $currents last] [dict get $currents prior]]}]
+}
+
+# Make the jobs of every condition, corner, drive and level, the longest first
+#   cycles, when given, runs every point for that many cycles. Each job also carries its place
+#   in the table.
+proc study_jobs {{cycles ""}} {
+    set plan {}
+    foreach {condition -} $::conditions {
+        foreach corner $::corners {
+            foreach {drive code} $::drives {
+                foreach level {zero low high} {
+                    set count [expr {$cycles eq "" ? [run_cycles $condition $corner] : $cycles}]
+                    set name ${corner}_${condition}_${drive}_$level
+                    set vhold [format %.4f [level_vpp $condition $level]]
+                    set command [list nice -n 10 signoff sim signoff/study.toml study --corner $corner \
+                        --samples 0 --out build/study/$name -j 1 --at vdd=[dict get $::conditions $condition vdd] \
+                        --at vhold=$vhold --at drive=$code --at cycles=$count --at window=[run_window $count]]
+                    set job [pool_job $name $command build/study/$name study_currents -says {^study .*$} \
+                        -summary currents_words]
+                    lappend plan [list $count [dict merge $job [dict create condition $condition corner $corner \
+                        drive $drive level $level]]]
+                }
+            }
+        }
+    }
+    lmap entry [lsort -integer -decreasing -index 0 $plan] { lindex $entry 1 }
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     cd $::root
     source [file join $::root model params.tcl]
@@ -210,7 +248,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
     # Read the options
     #   -cycles N runs every point for N cycles, a quick check of the flow and not the study.
-    #   -resume 1 keeps every run that was read last time with the same command.
+    #   -resume 1 keeps every run whose folder holds a finished run of the same command.
     set forced ""
     set resume 0
     foreach {option value} $argv {
@@ -230,101 +268,26 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
     }
 
-    # Plan every run, the longest first so that the two workers end together
-    set plan {}
-    foreach {condition -} $::conditions {
-        foreach corner $::corners {
-            foreach {drive code} $::drives {
-                foreach level {zero low high} {
-                    set cycles [expr {$forced eq "" ? [run_cycles $condition $corner] : $forced}]
-                    set name ${corner}_${condition}_${drive}_$level
-                    set vhold [format %.4f [level_vpp $condition $level]]
-                    set command [list nice -n 10 signoff sim signoff/study.toml study --corner $corner \
-                        --samples 0 --out build/study/$name -j 1 --at vdd=[dict get $::conditions $condition vdd] \
-                        --at vhold=$vhold --at drive=$code --at cycles=$cycles --at window=[run_window $cycles]]
-                    lappend plan [list $cycles $name $condition $corner $drive $level $vhold $command]
-                }
-            }
-        }
-    }
-    set plan [lsort -integer -decreasing -index 0 $plan]
-    set total [llength $plan]
+    # Run the plan through signoff, each run in its own folder, the longest first
+    set jobs [study_jobs $forced]
+    set total [llength $jobs]
     puts "study: $total runs on the extracted pump, $::workers at a time, in build/study"
     flush stdout
+    set result [pool_run $jobs -workers $::workers -resume $resume -prefix study]
+    set reused [llength [dict get $result kept]]
+    set failures [dict keys [dict get $result failures]]
 
-    # Run the plan through signoff, each run in its own folder
-    #   signoff's own printout of a run is kept beside its folder, and the command of a run that
-    #   was read, for -resume.
-    file mkdir build/study
+    # Sort the currents of every run by condition, corner, drive and level
+    #   A failed run stands for its whole figure set, with its reason.
     set results [dict create]
-    set failures {}
-    set running {}
-    set done 0
-    set reused 0
-    while {[llength $plan] || [llength $running]} {
-        while {[llength $plan] && [llength $running] < $::workers} {
-            set plan [lassign $plan job]
-            lassign $job cycles name condition corner drive level vhold command
-            set kept ""
-            if {$resume && ![catch {slurp build/study/$name.cmd} last] && $last eq $command} {
-                catch {read_run_currents [run_output build/study/$name]} kept
-            }
-            if {[dict exists $kept last]} {
-                incr done
-                incr reused
-                dict set results $condition $corner $drive $level $kept
-                puts [format "study: \[%d/%d\] %s kept from the last run: %.5g nA" $done $total $name \
-                    [expr {1e9 * [dict get $kept last]}]]
-                continue
-            }
-            file delete -force build/study/$name build/study/$name.cmd
-            puts [format "study: start %s %s %s at %s V, %d cycles" $corner $condition $drive $vhold $cycles]
-            flush stdout
-            set pipe [open "|$command 2>@1" r]
-            fconfigure $pipe -blocking 0
-            lappend running [list $pipe $job [clock seconds] ""]
+    foreach job $jobs {
+        set name [dict get $job name]
+        set place [list [dict get $job condition] [dict get $job corner] [dict get $job drive]]
+        if {[dict exists $result figures $name]} {
+            dict set results {*}$place [dict get $job level] [dict get $result figures $name]
+        } else {
+            dict set results {*}$place failed [dict get $result failures $name]
         }
-        after 2000
-        set still {}
-        foreach run $running {
-            lassign $run pipe job begun said
-            lassign $job cycles name condition corner drive level vhold command
-            append said [read $pipe]
-            if {![eof $pipe]} {
-                lset run end $said
-                lappend still $run
-                continue
-            }
-            fconfigure $pipe -blocking 1
-            set status [catch {close $pipe} message]
-            set fh [open build/study/$name.out w]
-            puts -nonewline $fh $said
-            close $fh
-            incr done
-            set seconds [expr {[clock seconds] - $begun}]
-            if {[catch {
-                if {$status} {
-                    set reason [lindex [regexp -all -inline -line {^study .*$} $said] 0]
-                    if {$reason eq ""} { set reason [string trim $message] }
-                    error "study: signoff failed on $name: $reason"
-                }
-                read_run_currents [run_output build/study/$name]
-            } currents]} {
-                lappend failures $name
-                dict set results $condition $corner $drive failed $currents
-                puts [format "study: \[%d/%d\] %s FAILED after %d s: %s" $done $total $name $seconds $currents]
-            } else {
-                set fh [open build/study/$name.cmd w]
-                puts -nonewline $fh $command
-                close $fh
-                dict set results $condition $corner $drive $level $currents
-                puts [format "study: \[%d/%d\] %s at %s V: %.5g nA, moved %.2g%% over the last window (%d s)" \
-                    $done $total $name $vhold [expr {1e9 * [dict get $currents last]}] \
-                    [expr {100 * [change_of [dict get $currents last] [dict get $currents prior]]}] $seconds]
-            }
-            flush stdout
-        }
-        set running $still
     }
 
     # Form the figures of both sides

@@ -109,96 +109,58 @@ proc hundred_chord {points} {
     dict create error [format "still delivers %.3g nA at %g V" [expr {1e9 * [lindex $points end 1]}] [lindex $points end 0]]
 }
 
-# Tell whether a run folder holds a finished run of a job
-#   signoff's printout of the run must name the same corner, cycles, vdd, held level and window.
-proc kept_run {job {folder build/peer}} {
-    lassign $job name corner vdd vhold cycles
-    if {[catch {slurp [file join $folder $name.out]} said]} { return "" }
-    if {![regexp -line {^sd_study (\S+) ([^:]*):} $said -> ran settings] || $ran ne $corner} { return "" }
+# Read a finished Dickson run
+#   signoff's printout of the run, kept beside its folder, must name the same corner, cycles, vdd,
+#   held level and window as the job. Settings is a name, a corner, a vdd, a held level and a
+#   cycle count.
+proc peer_currents {settings out} {
+    lassign $settings name corner vdd vhold cycles
+    if {[catch {slurp $out.out} said]} { error "peer: $name left no printout $out.out" }
     set wanted [dict create cycles $cycles vdd $vdd vhold $vhold window [run_window $cycles]]
-    foreach pair $settings {
+    set ran ""
+    set pairs {}
+    regexp -line {^sd_study (\S+) ([^:]*):} $said -> ran pairs
+    if {$ran ne $corner} { error "peer: the printout of $name names no run at $corner" }
+    foreach pair $pairs {
         lassign [split $pair =] key value
         if {![dict exists $wanted $key] || ![string is double -strict $value] || $value != [dict get $wanted $key]} {
-            return ""
+            error "peer: the printout of $name gives $pair, not the job's setting"
         }
         dict unset wanted $key
     }
-    if {[dict size $wanted]} { return "" }
-    if {[catch {read_run_currents [run_output [file join $folder $name] sd_study]} currents]} { return "" }
-    return $currents
+    if {[dict size $wanted]} { error "peer: the printout of $name does not give [join [dict keys $wanted] {, }]" }
+    read_run_currents [run_output $out sd_study]
 }
 
-# Run a list of held runs, two at a time
-#   Each job is a name, a corner, a vdd, a held level and a cycle count. The currents of every
-#   run that could be read are returned, and the reason of every run that could not.
-proc run_jobs {jobs} {
-    set total [llength $jobs]
-    set results [dict create]
-    set failures [dict create]
-    set running {}
-    set done 0
-    while {[llength $jobs] || [llength $running]} {
-        while {[llength $jobs] && [llength $running] < $::workers} {
-            set jobs [lassign $jobs job]
-            lassign $job name corner vdd vhold cycles
-            set kept [expr {$::resume ? [kept_run $job] : ""}]
-            if {[dict exists $kept last]} {
-                incr done
-                incr ::reused
-                dict set results $name $kept
-                puts [format "peer: \[%d/%d\] %s kept from the last run: %.5g nA" $done $total $name \
-                    [expr {1e9 * [dict get $kept last]}]]
-                continue
+# Make the job of one held Dickson run in its own folder
+proc peer_job {settings} {
+    lassign $settings name corner vdd vhold cycles
+    set out build/peer/$name
+    set command [list nice -n 10 signoff sim signoff/peer.toml sd_study --corner $corner --samples 0 \
+        --out $out -j 1 --at vdd=$vdd --at vhold=$vhold --at cycles=$cycles --at window=[run_window $cycles]]
+    pool_job $name $command $out [list peer_currents $settings] -says {^sd_study .*$} -summary currents_words
+}
+
+# Make the jobs of the three conditions, the longest first
+proc condition_jobs {} {
+    set plan {}
+    foreach {condition -} $::conditions {
+        foreach corner $::peer_corners {
+            foreach level {zero low high} {
+                lappend plan [list ${corner}_${condition}_$level $corner [dict get $::conditions $condition vdd] \
+                    [format %.4f [level_vpp $condition $level]] [peer_cycles $condition $corner]]
             }
-            set out build/peer/$name
-            file delete -force $out
-            set command [list nice -n 10 signoff sim signoff/peer.toml sd_study --corner $corner --samples 0 \
-                --out $out -j 1 --at vdd=$vdd --at vhold=$vhold --at cycles=$cycles --at window=[run_window $cycles]]
-            puts "peer: start $name at $vhold V, $cycles cycles"
-            flush stdout
-            set pipe [open "|$command 2>@1" r]
-            fconfigure $pipe -blocking 0
-            lappend running [list $pipe $job [clock seconds] ""]
         }
-        after 1000
-        set still {}
-        foreach run $running {
-            lassign $run pipe job begun said
-            lassign $job name corner vdd vhold cycles
-            append said [read $pipe]
-            if {![eof $pipe]} {
-                lset run end $said
-                lappend still $run
-                continue
-            }
-            fconfigure $pipe -blocking 1
-            set status [catch {close $pipe} message]
-            set fh [open build/peer/$name.out w]
-            puts -nonewline $fh $said
-            close $fh
-            incr done
-            set seconds [expr {[clock seconds] - $begun}]
-            if {[catch {
-                if {$status} {
-                    set reason [lindex [regexp -all -inline -line {^sd_study .*$} $said] 0]
-                    if {$reason eq ""} { set reason [string trim $message] }
-                    error "peer: signoff failed on $name: $reason"
-                }
-                read_run_currents [run_output build/peer/$name sd_study]
-            } currents]} {
-                dict set failures $name $currents
-                puts [format "peer: \[%d/%d\] %s FAILED after %d s: %s" $done $total $name $seconds $currents]
-            } else {
-                dict set results $name $currents
-                puts [format "peer: \[%d/%d\] %s at %s V: %.5g nA, moved %.2g%% over the last window (%d s)" \
-                    $done $total $name $vhold [expr {1e9 * [dict get $currents last]}] \
-                    [expr {100 * [change_of [dict get $currents last] [dict get $currents prior]]}] $seconds]
-            }
-            flush stdout
-        }
-        set running $still
     }
-    list $results $failures
+    lmap settings [lsort -integer -decreasing -index 4 $plan] { peer_job $settings }
+}
+
+# Make the jobs of the levels about 100 nA at one corner
+proc hundred_jobs {corner} {
+    lmap vhold $::hundred_levels {
+        peer_job [list ${corner}_hundred_[format %.2f $vhold] $corner 0.4 [format %.4f $vhold] \
+            [peer_cycles 400mV $corner]]
+    }
 }
 
 # Format a ratio cell, marked where either figure has not settled
@@ -218,9 +180,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set started [clock seconds]
 
     # Read the options
-    #   -resume 1 keeps every run whose printout names the same settings.
+    #   -resume 1 keeps every run whose folder holds a finished run of the same command.
     set ::resume 0
-    set ::reused 0
     foreach {option value} $argv {
         switch -- $option {
             -resume { set ::resume [string is true -strict $value] }
@@ -253,25 +214,17 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     puts "peer: read the cross-coupled figures from build/study and doc/bench.rst"
 
-    # Plan the Dickson runs of the three conditions, the longest first
-    set jobs {}
-    foreach {condition -} $::conditions {
-        foreach corner $::peer_corners {
-            foreach level {zero low high} {
-                lappend jobs [list ${corner}_${condition}_$level $corner [dict get $::conditions $condition vdd] \
-                    [format %.4f [level_vpp $condition $level]] [peer_cycles $condition $corner]]
-            }
-        }
-    }
-    set jobs [lsort -integer -decreasing -index 4 $jobs]
-    file mkdir build/peer
+    # Run the Dickson pump at the three conditions, two at a time
+    set jobs [condition_jobs]
     puts "peer: [llength $jobs] runs of the extracted Dickson pump, $::workers at a time, in build/peer"
     flush stdout
-    lassign [run_jobs $jobs] runs failed
-    set failures [dict merge $failures $failed]
+    set result [pool_run $jobs -workers $::workers -resume $::resume -prefix peer]
+    set runs [dict get $result figures]
+    set failures [dict merge $failures [dict get $result failures]]
+    set reused [llength [dict get $result kept]]
     set total [llength $jobs]
 
-    # Plan the levels about 100 nA where the pump delivers that much into 0 V
+    # Run the levels about 100 nA where the pump delivers that much into 0 V
     set jobs {}
     foreach corner $::peer_corners {
         set name ${corner}_400mV_zero
@@ -281,16 +234,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 $corner [expr {1e9 * [dict get $runs $name last]}]]
             continue
         }
-        foreach vhold $::hundred_levels {
-            lappend jobs [list ${corner}_hundred_[format %.2f $vhold] $corner 0.4 [format %.4f $vhold] \
-                [peer_cycles 400mV $corner]]
-        }
+        lappend jobs {*}[hundred_jobs $corner]
     }
     if {[llength $jobs]} {
         puts "peer: [llength $jobs] runs at the levels about 100 nA"
-        lassign [run_jobs $jobs] more failed
-        set runs [dict merge $runs $more]
-        set failures [dict merge $failures $failed]
+        set result [pool_run $jobs -workers $::workers -resume $::resume -prefix peer]
+        set runs [dict merge $runs [dict get $result figures]]
+        set failures [dict merge $failures [dict get $result failures]]
+        incr reused [llength [dict get $result kept]]
         incr total [llength $jobs]
     }
 
@@ -346,7 +297,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
     # Write the table
     set lines [list ".. Generated by study/peer.tcl (make peer) on [clock format $started -format %Y-%m-%d]: do not edit."]
-    if {$::reused} { lappend lines ".. $::reused of the $total runs were kept from an earlier run in build/peer (-resume 1)." }
+    if {$reused} { lappend lines ".. $reused of the $total runs were kept from an earlier run in build/peer (-resume 1)." }
     lappend lines "" ".. list-table::" "   :header-rows: 1" "" "   * - Condition" "     - Corner"
     foreach name {isc ro voc} {
         lassign [dict get $::units $name] scale unit

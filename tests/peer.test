@@ -75,9 +75,32 @@ test peer-kept-run {a finished run is kept only when its printout names the same
     file mkdir [file join $dir kept spec sd_study tt]
     scratch_text [file join kept spec sd_study tt run.log] {"i_last = 5.2e-09" "i_prior = 5.3e-09"}
     scratch_text kept.out {"sd_study tt cycles=2000.0 vdd=0.4 vhold=0.57 window=500.0: i_last=5.2e-09"}
-    list [dict get [kept_run {kept tt 0.4 0.5700 2000} $dir] last] [kept_run {kept tt 0.4 0.6300 2000} $dir] \
-        [kept_run {kept nokit 0.4 0.5700 2000} $dir] [kept_run {kept tt 0.4 0.5700 4000} $dir]
-} -result {5.2e-09 {} {} {}}
+    set out [file join $dir kept]
+    list [dict get [peer_currents {kept tt 0.4 0.5700 2000} $out] last] \
+        [catch {peer_currents {kept tt 0.4 0.6300 2000} $out}] [catch {peer_currents {kept nokit 0.4 0.5700 2000} $out}] \
+        [catch {peer_currents {kept tt 0.4 0.5700 4000} $out} message] $message
+} -result {5.2e-09 1 1 1 {peer: the printout of kept gives cycles=2000.0, not the job's setting}}
+
+test peer-run-no-printout {a Dickson run that left no printout fails} -body {
+    file mkdir [file join $dir silent spec sd_study tt]
+    scratch_text [file join silent spec sd_study tt run.log] {"i_last = 5.2e-09" "i_prior = 5.3e-09"}
+    peer_currents {silent tt 0.4 0.5700 2000} [file join $dir silent]
+} -returnCodes error -match glob -result "peer: silent left no printout *silent.out"
+
+# Jobs of the comparison
+
+test peer-jobs {the Dickson runs are the three conditions at every corner, the longest first, each in its own folder} -body {
+    set jobs [condition_jobs]
+    set first [lindex $jobs 0]
+    set cycles [lmap job $jobs { lindex [dict get $job command] end-2 }]
+    list [llength $jobs] [dict get $first name] [dict get $first folder] [dict get $first command] \
+        [expr {$cycles eq [lsort -decreasing -dictionary $cycles]}] [llength [lsort -unique [lmap job $jobs { dict get $job folder }]]]
+} -result {27 ss_cold_200mV_zero build/peer/ss_cold_200mV_zero {nice -n 10 signoff sim signoff/peer.toml sd_study --corner ss_cold --samples 0 --out build/peer/ss_cold_200mV_zero -j 1 --at vdd=0.2 --at vhold=0.0000 --at cycles=8000 --at window=2000} 1 27}
+
+test peer-hundred-jobs {the levels about 100 nA are held at 400 mV} -body {
+    set jobs [hundred_jobs tt]
+    list [llength $jobs] [dict get [lindex $jobs 0] name] [lrange [dict get [lindex $jobs end] command] end-7 end]
+} -result {11 tt_hundred_0.05 {--at vdd=0.4 --at vhold=0.5500 --at cycles=2000 --at window=500}}
 
 # Check the deck's count of the held current
 #   A stand-in pump of capacitors feeds 2 pA into VPP and couples the clock into it through

@@ -90,6 +90,29 @@ test study-change {the change over the last window is relative to the last windo
     list [format %.4g [change_of 2.0 1.9]] [change_of 2.0 2.0] [change_of 0.0 1.0]
 } -result {0.05 0.0 Inf}
 
+# Jobs of the study
+
+test study-jobs {the study runs every condition, corner, drive and level once, the longest first} -body {
+    set jobs [study_jobs]
+    set first [lindex $jobs 0]
+    set cycles [lmap job $jobs { lindex [split [lindex [dict get $job command] end-2] =] 1 }]
+    list [llength $jobs] [dict get $first name] [dict get $first command] \
+        [expr {$cycles eq [lsort -integer -decreasing $cycles]}] [llength [lsort -unique [lmap job $jobs { dict get $job folder }]]]
+} -result {72 ss_cold_200mV_trapezoid_zero {nice -n 10 signoff sim signoff/study.toml study --corner ss_cold --samples 0 --out build/study/ss_cold_200mV_trapezoid_zero -j 1 --at vdd=0.2 --at vhold=0.0000 --at drive=0 --at cycles=4000 --at window=1000} 1 72}
+
+test study-jobs-quick {a forced cycle count runs every point for that count} -body {
+    lsort -unique [lmap job [study_jobs 8] { lrange [dict get $job command] end-2 end }]
+} -result {{cycles=8 --at window=2}}
+
+test study-job-reader {a job's reader gives the currents of its finished folder, and fails on an empty one} -body {
+    set out [file join $dir job]
+    file mkdir [file join $out spec study tt]
+    run_text [file join job spec study tt run.log] {"i_last = 1e-9" "i_prior = 1.1e-9"}
+    file mkdir [file join $dir nojob spec study]
+    list [study_currents $out] [catch {study_currents [file join $dir nojob]} message] \
+        [string match "study: expected one run output in *nojob, found 0" $message]
+} -result {{last 1e-9 prior 1.1e-9} 1 1}
+
 # Format the table cells
 
 test study-unsettled-mark {a simulated figure that moved by more than 1% is marked unsettled} -body {
