@@ -91,7 +91,7 @@ reach:
 
 # Record the settled levels that the held bench starts from, outside CI
 #   Run again whenever the pump changes: a test compares the digest of the extracted pump.
-#   WARM_FLAGS="-resume 1" keeps the conditions that a broken-off run finished.
+#   WARM_FLAGS="-resume 1" keeps the conditions that a broken-off run finished with the same command.
 warm: layout
 	tclsh study/warm.tcl $(WARM_FLAGS)
 
@@ -100,25 +100,30 @@ warm-peer: layout
 	tclsh study/warm.tcl -cell sd_pump $(WARM_FLAGS)
 
 # Run the load and open rows and their held rows at every crossing of the corners, outside CI
-#   CROSSINGS_FLAGS="-resume 1" keeps every run that printed its figure last time.
+#   CROSSINGS_FLAGS="-resume 1" keeps every run that finished with the same command and printed its figure.
 crossings: layout
 	tclsh study/crossings.tcl $(CROSSINGS_FLAGS)
 
 # Run the monitor's ramp bench at every crossing of the corners, outside CI
+#   MONITOR_FLAGS="-resume 1" keeps every corner that finished with the same command.
 monitor-crossings: layout
-	tclsh study/monitor_crossings.tcl
+	tclsh study/monitor_crossings.tcl $(MONITOR_FLAGS)
 
 # Run 400 mismatch samples of the held load row at tt and at the corner with the least margin
+#   MC400_FLAGS="-resume 1" keeps every corner that finished with the same command.
 mc400: layout
-	tclsh study/mc400.tcl
+	tclsh study/mc400.tcl $(MC400_FLAGS)
 
 # Print the model against the extracted pump at the reference's three conditions, outside CI
+#   STUDY_FLAGS="-resume 1" keeps every run that finished with the same command, and
+#   STUDY_FLAGS="-cycles 8" checks the flow quickly.
 study: layout
-	tclsh study/model_study.tcl
+	tclsh study/model_study.tcl $(STUDY_FLAGS)
 
 # Print the Dickson peer against the cross-coupled pump at the reference's conditions, outside CI
+#   PEER_FLAGS="-resume 1" keeps every run that finished with the same command.
 peer: layout
-	tclsh study/peer.tcl
+	tclsh study/peer.tcl $(PEER_FLAGS)
 
 # Run the extracted load bench at 110 nA for the model tests
 load110: layout

@@ -6,7 +6,7 @@ The switches of the pump are sized by the subthreshold model of "Modeling of Cro
 Parameters
 ----------
 
-``make model`` runs ``signoff extract`` on ``xc_switch`` and ``xc_branch``, then ``model/sweep.tcl``, which runs ``bench/switch_dc.sp`` and ``bench/alpha.sp`` at each corner in its own folder under ``build/model``, and ``model/extract.tcl``, which writes ``model/params.tcl``. The fit is
+``make model`` runs ``signoff extract`` on ``xc_switch`` and ``xc_branch``, then ``model/sweep.tcl``, which runs ``bench/switch_dc.sp`` and ``bench/alpha.sp`` at each corner in its own folder under ``build/model``, and ``model/extract.tcl``, which writes ``model/params.tcl``. Every corner of these runs, with its process, passives, temperature and clock amplitude, is read from ``signoff/crossings.toml``, which includes the pump's configuration and the locked limits file, so the model runs at exactly the corners that sign-off and the crossings study use. The fit is
 
   Id = Is0 W exp(Vgs/VT) exp(Vds/(eta VT)) (1 - exp(-Vds/VT))
 
@@ -252,7 +252,7 @@ Reference conditions
 
 The reference compares the short-circuit current Isc, the output resistance Ro and the open-circuit voltage Voc of its 24-stage pump between SPICE, measurement and its model (13) at three conditions, and reports agreement within a factor of 2 to 3. Its Voc is Ro times Isc, the linear intercept, and not the level at which the pump stops delivering. This pump has 6 steps where the reference has 25, so the output voltages are scaled by 6/25, and the conditions become (400 mV, 0.6 V), (200 mV, 0.24 V) and (50 mV, 0.048 V).
 
-``make study`` runs ``study/model_study.tcl``, which prints the model's three figures beside those of the extracted pump at each condition, at the signed-off corners tt, ss_cold, ff_hot and sf_cold, and for both the trapezoid and the sine drive. It gates nothing. A run that fails or prints no current is shown as failed, never as a number, and the script then exits non-zero. If a study breaks off, ``tclsh study/model_study.tcl -resume 1`` keeps every run that was read with the same command.
+``make study`` runs ``study/model_study.tcl``, which prints the model's three figures beside those of the extracted pump at each condition, at the signed-off corners tt, ss_cold, ff_hot and sf_cold, and for both the trapezoid and the sine drive. It gates nothing. A run that fails or prints no current is shown as failed, never as a number, and the script then exits non-zero. If a study breaks off, ``tclsh study/model_study.tcl -resume 1`` keeps every run whose folder holds a finished run of the same command.
 
 Each figure comes from three held levels of VPP. Isc is the current at 0 V, Ro is the chord between the scaled Vpp less 5% and plus 5%, and Voc is Ro times Isc. The model is solved at the same three levels. Each level of the extracted pump is one run of ``bench/study.sp`` through ``signoff sim signoff/study.toml study``, in its own folder under ``build/study``, two runs at a time with one ngspice thread each. The run holds VPP with a source and starts every inner node from the ladder of ``bench/pump.spice`` for the held level, in which no branch holds charge to give. A current that has not settled therefore reads low.
 

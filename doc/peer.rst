@@ -43,7 +43,7 @@ Each level of the Dickson pump is one run of ``bench/sd_study.sp`` through ``sig
 
 The counts were chosen from single runs measured first, which took 12 ms to 15 ms a cycle. Ro at 100 nA and 400 mV is given as well. For ``xc_pump`` it is the figure ``load.ro_mohm`` of the sign-off run listed in the benches page. For ``sd_pump`` it is the chord between the two neighbouring held levels, on a grid of 0.05 V from 0 V to 0.55 V, whose currents lie either side of 100 nA. These levels are run only at a corner where the pump delivers at least 100 nA into 0 V.
 
-A run that fails or prints no current is shown as failed, never as a number, and the script then exits non-zero. A missing study run of ``xc_pump`` fails the same way. If a comparison breaks off, ``tclsh study/peer.tcl -resume 1`` keeps every run whose printout names the same corner, cycles, Vdd and held level.
+A run that fails or prints no current is shown as failed, never as a number, and the script then exits non-zero. A missing study run of ``xc_pump`` fails the same way. If a comparison breaks off, ``tclsh study/peer.tcl -resume 1`` keeps every run whose folder holds a finished run of the same command. A run is read only when signoff's printout of it names the same corner, cycles, Vdd and held level as the job.
 
 Results
 -------

@@ -67,17 +67,35 @@ make test     # runs the tests and sign-off; CI calls this
 
 The decks in `bench/` measure the specification's rows: `load`, `open`, `sweep`, `stopped`, `startup` and `sine`, and the held-output bench `held`, which backs every binding row with the current that the pump delivers into VPP held at the row's limit. Run one with `signoff sim signoff/xc_pump.toml BENCH --corner ss_cold`, adding `--schematic` to simulate the schematic instead of the extracted layout. The clocks and the ladder start of every deck are in `bench/pump.spice`. `doc/bench.rst` explains how each bench starts and measures, and gives the figures.
 
-The held, load, open and sine benches start every inner node from settled levels that a long run recorded in `netlist/xc_pump.warm`. After any change to the pump or these benches, run `make warm` (about an hour on 8 cores, outside CI) and commit the file: a test fails when the extracted pump no longer matches the file's digest. The Dickson peer's held rows start from `netlist/sd_pump.warm`, which `make warm-peer` records in the same way (about 15 minutes on 8 cores), and the test `held-sd-warm-netlist` guards it. `make load110` runs the load bench at 110 nA at every corner into `tests/cases/extracted_load_110na.txt`, which the model tests read.
+The held, load, open and sine benches start every inner node from settled levels that a long run recorded in `netlist/xc_pump.warm`. After any change to the pump or these benches, run `make warm` (about an hour on 8 cores, outside CI, by `study/warm.tcl`) and commit the file: a test fails when the extracted pump no longer matches the file's digest. The Dickson peer's held rows start from `netlist/sd_pump.warm`, which `make warm-peer` records in the same way (about 15 minutes on 8 cores), and the test `held-sd-warm-netlist` guards it. `make load110` runs the load bench at 110 nA at every corner into `tests/cases/extracted_load_110na.txt`, which the model tests read.
 
 ## Model
 
-`make model` extracts Is0, eta and VT of both switches, alpha and the branch capacitance at every corner and crossing from the drawn cells into `model/params.tcl`. `make size` sizes the switches with equation (13), and `make confirm` checks sizes by holding VPP of the schematic pump at 1.6 V. See `doc/model.rst` for the figures and for why the drawn size differs from the model's choice.
+`make model` extracts Is0, eta and VT of both switches, alpha and the branch capacitance at every corner and crossing from the drawn cells into `model/params.tcl`. The corners of these runs are read from `signoff/crossings.toml` by the configuration reader `bench/config.tcl`, so they are always those of sign-off and the crossings study. `make size` sizes the switches with equation (13), and `make confirm` checks sizes by holding VPP of the schematic pump at 1.6 V. See `doc/model.rst` for the figures and for why the drawn size differs from the model's choice.
 
 Three studies run outside CI, each with one command. `make study` prints the model against the extracted pump at the reference's three conditions (`doc/model.rst`), `make peer` compares the single-diode peer with the cross-coupled pump (`doc/peer.rst`), and `make datasheet` writes the tables and plots of `doc/datasheet.rst` from the last sign-off run.
 
 ## Corners
 
 The pump is signed off at tt, ss_cold, ff_hot and sf_cold (sf at -20 C with low passives, where the kit's PMOS is slowest). `make crossings` runs the load and open rows and their held rows at every other crossing of the kit's corners and at the lower clock amplitudes, and `make mc400` runs 400 mismatch samples of the held load row. Both run outside CI. `doc/crossings.rst` gives their tables. `make monitor-crossings` runs the monitor's ramp bench at the same crossings, and `doc/monitor.rst` gives its table.
+
+## Studies
+
+The studies that run outside CI live in `study/`, and each one writes its tables, plots and samples into `doc/generated/`, whose files name their generator in their first lines.
+
+| Command | Script | Writes |
+|---|---|---|
+| `make warm`, `make warm-peer` | `study/warm.tcl` | `netlist/xc_pump.warm`, `netlist/sd_pump.warm` |
+| `make crossings` | `study/crossings.tcl` | `doc/generated/crossings_table.rst` |
+| `make monitor-crossings` | `study/monitor_crossings.tcl` | `doc/generated/monitor_crossings_table.rst` |
+| `make mc400` | `study/mc400.tcl` | `doc/generated/mc400_table.rst`, `doc/generated/mc400_samples.txt` |
+| `make study` | `study/model_study.tcl` | `doc/generated/study_table.rst` |
+| `make peer` | `study/peer.tcl` | `doc/generated/peer_table.rst` |
+| `make datasheet` | `study/datasheet.tcl` | `doc/generated/datasheet_*.rst` and `datasheet_*.png` |
+| `make reach` | `study/reach.tcl` | printout only |
+| `make load110` | `study/load_at.tcl` | `tests/cases/extracted_load_110na.txt` |
+
+The studies of many runs (warm, crossings, monitor crossings, mc400, the model study, the peer and the datasheet's simulations) run them through the worker pool of `study/pool.tcl`. Each job has its own run folder under `build/` with its printout kept beside it, and is read back by the study's reader as soon as it ends. The pool prints `[done/total] name` as each job starts and ends. A job that exits non-zero, leaves no folder or cannot be read fails the study with its reason, and the study exits non-zero. The tables show such a job as failed or not measured, or leave it out, while `make warm` and `make datasheet` then write nothing, because their files must come whole from one set of runs. If a study breaks off, run it again with `-resume 1` (for example `make crossings CROSSINGS_FLAGS="-resume 1"`), which keeps every job whose folder holds a finished run of the same command. `tclsh study/timing.tcl` times one run of every bench of a sign-off run against the run budget.
 
 ## Sign-off
 
