@@ -55,8 +55,9 @@ proc level_vpp {condition level} {
 }
 
 # Read a run's window currents
-#   A run that printed neither, printed one twice or printed a value that is not a number has
-#   failed, whatever signoff said of it.
+#   The held run prints the current of its last window and of the window before it, in nA. A run
+#   that printed neither, printed one twice or printed a value that is not a number has failed,
+#   whatever signoff said of it.
 proc read_run_currents {path} {
     if {![file readable $path]} { error "study: cannot read the run output $path" }
     set text [slurp $path]
@@ -64,15 +65,16 @@ proc read_run_currents {path} {
     set number 0
     foreach line [split $text \n] {
         incr number
-        if {![regexp {^\s*i_(last|prior)\M} $line -> name]} { continue }
-        if {![regexp {^\s*i_(?:last|prior)\s*=\s*(\S+)\s*$} $line -> value] || ![string is double -strict $value]} {
+        if {![regexp {^\s*delivered(_prior)?_na\M} $line -> prior]} { continue }
+        set name [expr {$prior eq "" ? "last" : "prior"}]
+        if {![regexp {^\s*delivered(?:_prior)?_na\s*=\s*(\S+)\s*$} $line -> value] || ![string is double -strict $value]} {
             error "study: $path line $number cannot be read: '$line'"
         }
-        if {[dict exists $currents $name]} { error "study: $path prints i_$name twice" }
-        dict set currents $name $value
+        if {[dict exists $currents $name]} { error "study: $path prints the $name window twice" }
+        dict set currents $name [expr {1e-9 * $value}]
     }
     foreach name {last prior} {
-        if {![dict exists $currents $name]} { error "study: $path prints no i_$name" }
+        if {![dict exists $currents $name]} { error "study: $path prints no current of the $name window" }
     }
     return $currents
 }
@@ -87,7 +89,7 @@ proc slurp {path} {
 
 # Find the one run output of a run folder
 proc run_output {out {bench study}} {
-    set logs [glob -nocomplain [file join $out spec $bench * run.log]]
+    set logs [glob -nocomplain [file join $out spec $bench * command.log]]
     if {[llength $logs] != 1} {
         error "study: expected one run output in $out, found [llength $logs]"
     }
@@ -229,7 +231,7 @@ proc study_jobs {{cycles ""}} {
                     set vhold [format %.4f [level_vpp $condition $level]]
                     set command [list nice -n 10 signoff sim signoff/study.toml study --corner $corner \
                         --samples 0 --out build/study/$name -j 1 --at vdd=[dict get $::conditions $condition vdd] \
-                        --at vhold=$vhold --at drive=$code --at cycles=$count --at window=[run_window $count]]
+                        --at vstart=$vhold --at drive=$code --at cycles=$count --at window=[run_window $count]]
                     set job [pool_job $name $command build/study/$name study_currents -says {^study .*$} \
                         -summary currents_words]
                     lappend plan [list $count [dict merge $job [dict create condition $condition corner $corner \

@@ -116,7 +116,7 @@ proc hundred_chord {points} {
 proc peer_currents {settings out} {
     lassign $settings name corner vdd vhold cycles
     if {[catch {slurp $out.out} said]} { error "peer: $name left no printout $out.out" }
-    set wanted [dict create cycles $cycles vdd $vdd vhold $vhold window [run_window $cycles]]
+    set wanted [dict create cycles $cycles vdd $vdd vstart $vhold window [run_window $cycles]]
     set ran ""
     set pairs {}
     regexp -line {^sd_study (\S+) ([^:]*):} $said -> ran pairs
@@ -137,7 +137,7 @@ proc peer_job {settings} {
     lassign $settings name corner vdd vhold cycles
     set out build/peer/$name
     set command [list nice -n 10 signoff sim signoff/peer.toml sd_study --corner $corner --samples 0 \
-        --out $out -j 1 --at vdd=$vdd --at vhold=$vhold --at cycles=$cycles --at window=[run_window $cycles]]
+        --out $out -j 1 --at vdd=$vdd --at vstart=$vhold --at cycles=$cycles --at window=[run_window $cycles]]
     pool_job $name $command $out [list peer_currents $settings] -says {^sd_study .*$} -summary currents_words
 }
 

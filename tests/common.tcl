@@ -88,3 +88,29 @@ proc spice_value {expression parameters} {
     }
     expr $expression
 }
+
+# Run the held bench's ladder mode on a stand-in netlist and return its printout
+#   Settings are SIGNOFF_ names without the prefix, such as vdd, vstart, cycles and window. The
+#   header is empty, since a stand-in of capacitors and sources needs no models.
+proc held_ladder_run {folder netlist_lines settings} {
+    file mkdir $folder
+    set netlist [file join $folder stand_in.spice]
+    set fh [open $netlist w]
+    puts $fh [join $netlist_lines \n]
+    close $fh
+    set header [file join $folder header.spice]
+    set fh [open $header w]
+    puts $fh "* no models"
+    close $fh
+    set env_save [array get ::env]
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_NETLIST) $netlist
+    set ::env(SIGNOFF_CORNER) tt
+    dict for {name value} $settings { set ::env(SIGNOFF_[string toupper $name]) $value }
+    set status [catch {exec tclsh [file join $::root bench held.tcl] ladder 2>@1} output]
+    array unset ::env
+    array set ::env $env_save
+    if {$status} { error $output }
+    return $output
+}

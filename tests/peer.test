@@ -51,11 +51,11 @@ test peer-xc-missing {a missing study run fails with a clear message} -body {
 test peer-run-garbled {a garbled current line of a Dickson run fails with its line number} -body {
     set out [file join $dir garbled]
     file mkdir [file join $out spec sd_study tt]
-    set fh [open [file join $out spec sd_study tt run.log] w]
-    puts $fh "i_last = 2.7e-11\ni_prior = 2.8e-1l"
+    set fh [open [file join $out spec sd_study tt command.log] w]
+    puts $fh "delivered_na = 0.027\ndelivered_prior_na = 0.028l"
     close $fh
     read_run_currents [run_output $out sd_study]
-} -returnCodes error -match glob -result "study: *run.log line 2 cannot be read: 'i_prior = 2.8e-1l'"
+} -returnCodes error -match glob -result "study: *command.log line 2 cannot be read: 'delivered_prior_na = 0.028l'"
 
 test peer-run-none {a Dickson run folder without a run output fails} -body {
     file mkdir [file join $dir empty spec sd_study]
@@ -73,17 +73,17 @@ test peer-bench-row {the cross-coupled Ro at 100 nA is read by corner from its t
 
 test peer-kept-run {a finished run is kept only when its printout names the same settings} -body {
     file mkdir [file join $dir kept spec sd_study tt]
-    scratch_text [file join kept spec sd_study tt run.log] {"i_last = 5.2e-09" "i_prior = 5.3e-09"}
-    scratch_text kept.out {"sd_study tt cycles=2000.0 vdd=0.4 vhold=0.57 window=500.0: i_last=5.2e-09"}
+    scratch_text [file join kept spec sd_study tt command.log] {"delivered_na = 5.2" "delivered_prior_na = 5.3"}
+    scratch_text kept.out {"sd_study tt cycles=2000.0 vdd=0.4 vstart=0.57 window=500.0: delivered_na=5.2, delivered_prior_na=5.3"}
     set out [file join $dir kept]
-    list [dict get [peer_currents {kept tt 0.4 0.5700 2000} $out] last] \
+    list [format %.6g [dict get [peer_currents {kept tt 0.4 0.5700 2000} $out] last]] \
         [catch {peer_currents {kept tt 0.4 0.6300 2000} $out}] [catch {peer_currents {kept nokit 0.4 0.5700 2000} $out}] \
         [catch {peer_currents {kept tt 0.4 0.5700 4000} $out} message] $message
 } -result {5.2e-09 1 1 1 {peer: the printout of kept gives cycles=2000.0, not the job's setting}}
 
 test peer-run-no-printout {a Dickson run that left no printout fails} -body {
     file mkdir [file join $dir silent spec sd_study tt]
-    scratch_text [file join silent spec sd_study tt run.log] {"i_last = 5.2e-09" "i_prior = 5.3e-09"}
+    scratch_text [file join silent spec sd_study tt command.log] {"delivered_na = 5.2" "delivered_prior_na = 5.3"}
     peer_currents {silent tt 0.4 0.5700 2000} [file join $dir silent]
 } -returnCodes error -match glob -result "peer: silent left no printout *silent.out"
 
@@ -95,40 +95,26 @@ test peer-jobs {the Dickson runs are the three conditions at every corner, the l
     set cycles [lmap job $jobs { lindex [dict get $job command] end-2 }]
     list [llength $jobs] [dict get $first name] [dict get $first folder] [dict get $first command] \
         [expr {$cycles eq [lsort -decreasing -dictionary $cycles]}] [llength [lsort -unique [lmap job $jobs { dict get $job folder }]]]
-} -result {27 ss_cold_200mV_zero build/peer/ss_cold_200mV_zero {nice -n 10 signoff sim signoff/peer.toml sd_study --corner ss_cold --samples 0 --out build/peer/ss_cold_200mV_zero -j 1 --at vdd=0.2 --at vhold=0.0000 --at cycles=8000 --at window=2000} 1 27}
+} -result {27 ss_cold_200mV_zero build/peer/ss_cold_200mV_zero {nice -n 10 signoff sim signoff/peer.toml sd_study --corner ss_cold --samples 0 --out build/peer/ss_cold_200mV_zero -j 1 --at vdd=0.2 --at vstart=0.0000 --at cycles=8000 --at window=2000} 1 27}
 
 test peer-hundred-jobs {the levels about 100 nA are held at 400 mV} -body {
     set jobs [hundred_jobs tt]
     list [llength $jobs] [dict get [lindex $jobs 0] name] [lrange [dict get [lindex $jobs end] command] end-7 end]
-} -result {11 tt_hundred_0.05 {--at vdd=0.4 --at vhold=0.5500 --at cycles=2000 --at window=500}}
+} -result {11 tt_hundred_0.05 {--at vdd=0.4 --at vstart=0.5500 --at cycles=2000 --at window=500}}
 
-# Check the deck's count of the held current
+# Check the count of a Dickson run
 #   A stand-in pump of capacitors feeds 2 pA into VPP and couples the clock into it through
-#   1 pF. Over whole cycles the count must give back the 2 pA.
-proc stand_in_deck {} {
-    set lines [list "Peer count check" ".subckt sd_pump clk clkb vpp vss"]
+#   1 pF. The held bench's ladder mode, which every peer run takes, must give back the 2 pA over
+#   whole cycles, as the peer study reads it.
+test peer-ladder-count {a Dickson run gives back a known current} -body {
+    set lines [list "* Peer count check" ".subckt sd_pump clk clkb vpp vss"]
     for {set k 1} {$k <= 6} {incr k} {
         set clock [expr {$k % 2 ? "clk" : "clkb"}]
         lappend lines "c$k n$k $clock 10p" "r$k n$k vss 1e15"
     }
     lappend lines "ccouple clk vpp 1p" "ifeed vss vpp 2p" ".ends sd_pump"
-    lappend lines ".param vdd = 0.05 vhold = 0.048"
-    foreach line [lrange [split [slurp bench/sd_study.sp] \n] 1 end] {
-        lappend lines [string map [list {$ROOT} $::root] $line]
-
-        # Override the deck's own defaults, since the last .param wins
-        if {[regexp {^\.param period} $line]} { lappend lines ".param cycles = 40 window = 10" }
-    }
-    set deck [file join $::dir peer_count.sp]
-    set fh [open $deck w]
-    puts $fh [join $lines \n]
-    close $fh
-    return $deck
-}
-
-test peer-deck-count {the Dickson deck's count gives back a known current} -body {
-    lassign [run_ngspice [stand_in_deck]] status output
-    if {$status} { error $output }
+    set output [held_ladder_run [file join $::dir count] $lines \
+        [dict create vdd 0.05 vstart 0.048 cycles 40 window 10]]
     set currents [read_run_currents [scratch_text count.log [split $output \n]]]
     list [format %.4f [expr {1e12 * [dict get $currents last]}]] [format %.4f [expr {1e12 * [dict get $currents prior]}]]
 } -result {2.0000 2.0000}

@@ -53,12 +53,12 @@ test study-levels {the held levels are 0 V and the scaled Vpp less and plus 5%} 
 test study-read-run {the two window currents are read from a run output} -body {
     set path [run_text good.log {
         "No. of Data Rows : 12960"
-        "i_last = 4.705143266205e-07"
-        "i_prior = 4.705803301144e-07"
+        "delivered_na = 470.5143266205"
+        "delivered_prior_na = 470.5803301144"
         "Note: Simulation executed from .control section"
     }]
     set currents [read_run_currents $path]
-    list [dict get $currents last] [dict get $currents prior]
+    list [format %.13g [dict get $currents last]] [format %.13g [dict get $currents prior]]
 } -result {4.705143266205e-07 4.705803301144e-07}
 
 test study-read-missing {a missing run output fails with a clear message} -body {
@@ -66,20 +66,20 @@ test study-read-missing {a missing run output fails with a clear message} -body 
 } -returnCodes error -match glob -result "study: cannot read the run output *absent.log"
 
 test study-read-garbled {a garbled current line fails with its line number} -body {
-    read_run_currents [run_text garbled.log {"i_prior = 4.7e-07" "i_last = 4.7e-07x"}]
-} -returnCodes error -match glob -result "study: *garbled.log line 2 cannot be read: 'i_last = 4.7e-07x'"
+    read_run_currents [run_text garbled.log {"delivered_prior_na = 470" "delivered_na = 470x"}]
+} -returnCodes error -match glob -result "study: *garbled.log line 2 cannot be read: 'delivered_na = 470x'"
 
 test study-read-empty-value {a current line without a value fails} -body {
-    read_run_currents [run_text blank.log {"i_last =" "i_prior = 4.7e-07"}]
-} -returnCodes error -match glob -result "study: *blank.log line 1 cannot be read: 'i_last ='"
+    read_run_currents [run_text blank.log {"delivered_na =" "delivered_prior_na = 470"}]
+} -returnCodes error -match glob -result "study: *blank.log line 1 cannot be read: 'delivered_na ='"
 
 test study-read-nothing {a run that printed no current fails} -body {
-    read_run_currents [run_text nothing.log {"Error: no such vector count" "i_prior = 4.7e-07"}]
-} -returnCodes error -match glob -result "study: *nothing.log prints no i_last"
+    read_run_currents [run_text nothing.log {"Error: no such vector count" "delivered_prior_na = 470"}]
+} -returnCodes error -match glob -result "study: *nothing.log prints no current of the last window"
 
 test study-read-twice {a run that printed a current twice fails} -body {
-    read_run_currents [run_text twice.log {"i_last = 1e-9" "i_prior = 1e-9" "i_last = 2e-9"}]
-} -returnCodes error -match glob -result "study: *twice.log prints i_last twice"
+    read_run_currents [run_text twice.log {"delivered_na = 1" "delivered_prior_na = 1" "delivered_na = 2"}]
+} -returnCodes error -match glob -result "study: *twice.log prints the last window twice"
 
 test study-run-output-none {a run folder without a run output fails} -body {
     file mkdir [file join $dir empty_run spec study]
@@ -98,7 +98,7 @@ test study-jobs {the study runs every condition, corner, drive and level once, t
     set cycles [lmap job $jobs { lindex [split [lindex [dict get $job command] end-2] =] 1 }]
     list [llength $jobs] [dict get $first name] [dict get $first command] \
         [expr {$cycles eq [lsort -integer -decreasing $cycles]}] [llength [lsort -unique [lmap job $jobs { dict get $job folder }]]]
-} -result {72 ss_cold_200mV_trapezoid_zero {nice -n 10 signoff sim signoff/study.toml study --corner ss_cold --samples 0 --out build/study/ss_cold_200mV_trapezoid_zero -j 1 --at vdd=0.2 --at vhold=0.0000 --at drive=0 --at cycles=4000 --at window=1000} 1 72}
+} -result {72 ss_cold_200mV_trapezoid_zero {nice -n 10 signoff sim signoff/study.toml study --corner ss_cold --samples 0 --out build/study/ss_cold_200mV_trapezoid_zero -j 1 --at vdd=0.2 --at vstart=0.0000 --at drive=0 --at cycles=4000 --at window=1000} 1 72}
 
 test study-jobs-quick {a forced cycle count runs every point for that count} -body {
     lsort -unique [lmap job [study_jobs 8] { lrange [dict get $job command] end-2 end }]
@@ -107,11 +107,11 @@ test study-jobs-quick {a forced cycle count runs every point for that count} -bo
 test study-job-reader {a job's reader gives the currents of its finished folder, and fails on an empty one} -body {
     set out [file join $dir job]
     file mkdir [file join $out spec study tt]
-    run_text [file join job spec study tt run.log] {"i_last = 1e-9" "i_prior = 1.1e-9"}
+    run_text [file join job spec study tt command.log] {"delivered_na = 1" "delivered_prior_na = 1.1"}
     file mkdir [file join $dir nojob spec study]
-    list [study_currents $out] [catch {study_currents [file join $dir nojob]} message] \
+    list [dict map {key value} [study_currents $out] { format %.6g $value }] [catch {study_currents [file join $dir nojob]} message] \
         [string match "study: expected one run output in *nojob, found 0" $message]
-} -result {{last 1e-9 prior 1.1e-9} 1 1}
+} -result {{last 1e-09 prior 1.1e-09} 1 1}
 
 # Format the table cells
 
@@ -153,37 +153,26 @@ test study-model-nokit {a corner the parameters do not hold fails} -body {
     model_figures [dict get $::params nokit] 400mV trapezoid
 } -returnCodes error -match glob -result "key \"nokit\" not known in dictionary"
 
-# Check the deck's count of the held current
-#   A stand-in pump feeds 2 pA into VPP and couples the clock into it through 1 pF, whose
-#   displacement current at each edge is some microamperes. Over whole cycles the count must
-#   give back the 2 pA, with either drive.
-proc stand_in_deck {drive} {
-    set lines [list "Study count check" ".subckt xc_pump clk clkb vpp vss"]
+# Check the count of a study run
+#   A stand-in pump in flat names feeds 2 pA into VPP and couples the clock into it through 1 pF,
+#   whose displacement current at each edge is some microamperes. The held bench's ladder mode,
+#   which every study run takes, must give back the 2 pA over whole cycles with either drive, as
+#   the study reads it.
+proc study_stand_in {} {
+    set lines [list "* Study count check" ".subckt xc_pump clk clkb vpp vss"]
     for {set k 1} {$k <= 6} {incr k} {
         set out [expr {$k == 6 ? "vpp" : "n$k"}]
         lassign [expr {$k % 2 ? {clk clkb} : {clkb clk}}] clock_a clock_b
-        lappend lines "ca$k xs$k.a $clock_a 5p" "cb$k xs$k.b $clock_b 5p" "rout$k $out vss 1e15"
+        lappend lines "ca$k xs${k}_a $clock_a 5p" "cb$k xs${k}_b $clock_b 5p" "rout$k $out vss 1e15"
     }
     lappend lines "ccouple clk vpp 1p" "ifeed vss vpp 2p" ".ends xc_pump"
-    lappend lines ".param vdd = 0.05 vhold = 0.048"
-    foreach line [lrange [split [slurp bench/study.sp] \n] 1 end] {
-        lappend lines [string map [list {$ROOT} $::root] $line]
-
-        # Override the deck's own defaults, since the last .param wins
-        if {[regexp {^\.param amplitude} $line]} { lappend lines ".param drive = $drive cycles = 40 window = 10" }
-    }
-    set deck [file join $::dir study_count_$drive.sp]
-    set fh [open $deck w]
-    puts $fh [join $lines \n]
-    close $fh
-    return $deck
 }
 
-test study-deck-count {the deck's count gives back a known current under both drives} -body {
+test study-ladder-count {a study run gives back a known current under both drives} -body {
     set result {}
     foreach drive {0 1} {
-        lassign [run_ngspice [stand_in_deck $drive]] status output
-        if {$status} { error $output }
+        set output [held_ladder_run [file join $::dir count_$drive] [study_stand_in] \
+            [dict create vdd 0.05 vstart 0.048 drive $drive cycles 40 window 10]]
         set currents [read_run_currents [run_text count_$drive.log [split $output \n]]]
         lappend result [format %.4f [expr {1e12 * [dict get $currents last]}]] \
             [format %.4f [expr {1e12 * [dict get $currents prior]}]]
