@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
 # Warm search: recorded levels and the load point
-#   Sourced by bench/held.tcl, whose warm mode runs it.
 
 # Warm one condition: rounds of long held runs, each from the last one's end levels
 #   Converged once the change of the last round, carried on at the ratio of the last two

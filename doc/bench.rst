@@ -3,7 +3,7 @@ Benches
 
 Every bench of the pump is an ngspice deck in ``bench/`` that instantiates ``xc_pump`` by name, drives CLK and CLKB from ``{vdd}`` and prints its figures as ``name = number``. ``signoff`` supplies the models, the corner and the parameters, and judges the rows of the specification. Every length in a deck is a count of clock cycles of 1 us.
 
-The clocks are trapezoids of plus and minus Vdd/2 about vss at 1 MHz with 20 ns edges, CLKB the complement of CLK, except where a row asks for sines of the same amplitude. Both drives, and the ladder start described below, are in one included file, ``bench/pump.spice``.
+The clocks are trapezoids of plus and minus Vdd/2 about vss at 1 MHz with 20 ns edges, CLKB the complement of CLK, except where a row asks for sines of the same amplitude. Both drives are in one included file, ``bench/clocks.spice``. Each pump's ladder start, described below, is written once, in ``bench/ladder_xc_pump.spice`` and ``bench/ladder_sd_pump.spice``, and the charge count of every held run and of the sweep once, in ``bench/count.spice``.
 
 .. list-table::
    :header-rows: 1
@@ -13,7 +13,7 @@ The clocks are trapezoids of plus and minus Vdd/2 about vss at 1 MHz with 20 ns 
      - Figures
      - Cycles
    * - ``held.sp``
-     - VPP held at vstart by a source, every inner node started from its recorded level less the margin; the current into the source is averaged over the last cycles of the run
+     - VPP held at vstart by a source, every inner node started from its recorded level less the margin; the charge into the source is counted over the last cycles of the run
      - inet_na (delivered less the load and less any charge given up), delivered_na, release_na, fall_uv and the fall of every inner node
      - 200, window 50 (at 200 mV and below: 400, window 100)
    * - ``load.sp``
@@ -29,7 +29,7 @@ The clocks are trapezoids of plus and minus Vdd/2 about vss at 1 MHz with 20 ns 
      - vpp, drift_mv
      - 100
    * - ``sweep.sp``
-     - VPP forced up 10 levels from 0 V to 2.2 V, 60 cycles each, current averaged over the last 10 of each
+     - VPP forced up 10 levels from 0 V to 2.2 V, 60 cycles each, charge into the source counted over the last 10 of each
      - isc_na, ro_mohm (1.5 V to 1.7 V), ro_top_mohm (2.0 V to 2.2 V), voc_intercept, and a ``point`` line per level
      - 600
    * - ``stopped.sp``
@@ -41,7 +41,7 @@ The clocks are trapezoids of plus and minus Vdd/2 about vss at 1 MHz with 20 ns 
      - t_rise_us
      - 500
 
-The held, load, open and sine benches are run by ``bench/held.tcl``, which ``signoff`` calls as the command of each bench. It writes the start of the run, assembles the deck with the kit header and the netlist that signoff gives it, runs ngspice, judges a held run and prints the figures.
+The held, load, open and sine benches are run by ``bench/held.tcl``, which ``signoff`` calls as the command of each bench. It writes the start of the run, assembles the deck with the kit header and the netlist that signoff gives it, runs ngspice, judges a held run and prints the figures. Each job has its own file beside it: ``bench/deck.tcl`` assembles decks (shared with ``bench/stress.tcl``), ``bench/pumps.tcl`` holds each pump's inner nodes, ``bench/levels.tcl`` reads and writes recorded levels and starts, ``bench/judge.tcl`` judges a held run, ``bench/ro.tcl`` takes the two output-resistance points and ``bench/warm.tcl`` holds the warm search. Its ``ladder`` mode runs the held deck from the pump's ladder rather than from recorded levels, and is what the model study and the peer study run at each of their held levels.
 
 Held output
 -----------
@@ -90,7 +90,7 @@ Every bench that starts from the recorded levels starts each inner node 0.25% of
 Starting under uic
 ------------------
 
-The first benches started each branch with no charge to give: the branch whose clock starts high at its stage output, and the other a full swing below. Under ``uic``, however, ngspice starts a capacitor at the difference of the ``.ic`` levels of its two nodes and counts a node without one as 0 V. The clock nodes had none, so at the first time point every branch moved by the level of its clock, and the branch on the high clock started half a swing above its stage output, with charge to give. ``bench/pump.spice`` now gives the clock nodes their own first levels, and the test ``bench-start-simulated`` runs the ladder on a stand-in pump of capacitors and checks every branch at its intended level. With the start mended, the first layout's open bench at ss_cold and 200 mV read 0.6995 V after 100 cycles, where it had read 0.725 V.
+The first benches started each branch with no charge to give: the branch whose clock starts high at its stage output, and the other a full swing below. Under ``uic``, however, ngspice starts a capacitor at the difference of the ``.ic`` levels of its two nodes and counts a node without one as 0 V. The clock nodes had none, so at the first time point every branch moved by the level of its clock, and the branch on the high clock started half a swing above its stage output, with charge to give. ``bench/clocks.spice`` now gives the clock nodes their own first levels, and the test ``bench-start-simulated`` runs the ladder on a stand-in pump of capacitors and checks every branch at its intended level. With the start mended, the first layout's open bench at ss_cold and 200 mV read 0.6995 V after 100 cycles, where it had read 0.725 V.
 
 Figures
 -------
@@ -131,10 +131,10 @@ The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extr
      - 0.203
      - 4.81
    * - sweep chord about 100 nA (MOhm)
-     - 0.563
-     - 4.16
-     - 0.224
-     - 4.74
+     - 0.562
+     - 4.17
+     - 0.221
+     - 4.76
    * - open.vpp at 50 mV (V)
      - 0.1004
      - 0.09999
@@ -173,7 +173,60 @@ The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extr
 
 The held Monte Carlo row at sf_cold gave a least margin of 48.4 nA over its 40 samples (sample 9), and the locked Monte Carlo row at tt a least VPP of 2.1727 V.
 
-The held bench counts the delivered charge on a capacitor of 1 fF fed by a current-controlled source, and reads the count at the two ends of its window, which fall at the start of a cycle. The capacitor is integrated by the same rule as the pump's own charges, so the count is exact whatever steps ngspice takes. The first held bench averaged the source current with ``meas``, which is not exact, because the first step after each clock edge is a backward Euler step that the trapezoidal sum of ``meas`` does not match. On a stand-in pump that feeds 2 pA into VPP beside 1 pF of clock coupling, the average read -2,148 pA where the count gives 2.000 pA (the test ``held-deck-count``, which runs the deck on that stand-in with both drives). On the extracted pump the average read high by up to 14 nA at 400 mV (ff_hot) and by about 0.09 nA at 200 mV. Every held row still passed with the average, and passes with the count. The figures of the warm runs quoted elsewhere (the delivered currents at 1.6 V in ``doc/crossings.rst`` and ``doc/model.rst``) were read with the average, and the ``sweep`` bench still averages its points with ``meas``.
+The held bench counts the delivered charge on a capacitor of 1 fF fed by a current-controlled source, and reads the count at the two ends of its window, which fall at the start of a cycle. The capacitor is integrated by the same rule as the pump's own charges, so the count is exact whatever steps ngspice takes. The first held bench averaged the source current with ``meas``, which is not exact, because the first step after each clock edge is a backward Euler step that the trapezoidal sum of ``meas`` does not match. On a stand-in pump that feeds 2 pA into VPP beside 1 pF of clock coupling, the average read -2,148 pA where the count gives 2.000 pA (the test ``held-deck-count``, which runs the deck on that stand-in with both drives). On the extracted pump the average read high by up to 14 nA at 400 mV (ff_hot) and by about 0.09 nA at 200 mV. Every held row still passed with the average, and passes with the count. The figures of the warm runs quoted elsewhere (the delivered currents at 1.6 V in ``doc/crossings.rst`` and ``doc/model.rst``) were read with the average.
+
+The count is one included file, ``bench/count.spice``, which the held deck, the sweeps of both pumps and the model's confirmation (``model/confirm.tcl``) include. The sweeps averaged each level's current with ``meas`` until 2026-12-24, and on a stand-in pump that feeds 2 nA into VPP beside 1 pF of clock coupling the average read -8.9 nA. With the count the sweep reads the 2 nA within 1% (the test ``bench-sweep-count``). The figures that moved are below: each sweep was run once with the deck before the change and once with the count, ``signoff sim signoff/xc_pump.toml sweep --corner CORNER`` and its ``sd_pump`` twin on the same extracted pumps, on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep figure
+     - tt, old / new
+     - ss_cold, old / new
+     - ff_hot, old / new
+     - sf_cold, old / new
+   * - xc_pump isc_na (nA)
+     - 1456.6 / 1451.0
+     - 456.07 / 455.29
+     - 2091.1 / 2088.6
+     - 581.59 / 580.62
+   * - xc_pump ro_mohm, 1.5 V to 1.7 V (MOhm)
+     - 1.7081 / 1.6941
+     - 9.7775 / 9.7874
+     - 0.25546 / 0.25303
+     - 5.4145 / 5.4224
+   * - xc_pump ro_top_mohm, 2.0 V to 2.2 V (MOhm)
+     - 0.5634 / 0.56219
+     - 3.2188 / 3.2192
+     - 0.27323 / 0.27079
+     - 5.3084 / 5.3172
+   * - xc_pump voc_intercept (V)
+     - 2.488 / 2.4582
+     - 4.4592 / 4.4561
+     - 0.5342 / 0.52846
+     - 3.149 / 3.1483
+   * - xc_pump chord about 100 nA (MOhm)
+     - 0.563 / 0.562
+     - 4.16 / 4.17
+     - 0.224 / 0.221
+     - 4.76 / 4.76
+   * - xc_pump point at 2.2 V (nA)
+     - 60.61 / 54.81
+     - 15.91 / 15.36
+     - -2218 / -2254
+     - 0.342 / -0.105
+   * - sd_pump isc_na (nA)
+     - 206.44 / 205.95
+     - 13.90 / 13.27
+     - 824.61 / 824.17
+     - not a corner of the peer
+   * - sd_pump ro_mohm (MOhm)
+     - 2.2338 / 2.1989
+     - 8.383 / 11.122
+     - 1.4805 / 1.4829
+     - not a corner of the peer
+
+Every point of the pump's sweep fell, since the average had read high: by 0.45 nA to 1.0 nA at ss_cold and sf_cold, by 3.6 nA to 5.8 nA at tt and by 2.6 nA to 36 nA at ff_hot. That is under 1.4% of the point's current up to 2.0 V (2.8% at ff_hot and 1.6 V), and more only near the level where the pump stops delivering (at 2.2 V, 9.6% at tt). The points are in ``veriloga/extracted_sweep.txt``, copied from the new runs. The chord at sf_cold in the figures table above had read 4.74 MOhm, which the points of the old deck do not give (they give 4.76 MOhm); the run that gave 4.74 MOhm is not recorded. The Dickson's sweep at ss_cold moved the most: with the average its points read 6.81 nA at 0.1 V, 1.80 nA at 0.15 V and -0.30 nA to -2.29 nA from 0.2 V up, not falling in order, while the count gives 5.86 nA, 3.76 nA, 2.24 nA and then a steady fall to 0.059 nA at 0.4 V and -0.013 nA at 0.6 V. Its Ro chord therefore moved from 8.38 MOhm to 11.1 MOhm. The sweep's figures are measured rows with no limit, so no verdict changed.
 
 The output resistance is taken from two held points 50 mV either side of the level that delivers 100 nA, which the warm bench found at 2.180 V (tt), 1.942 V (ss_cold), 1.685 V (ff_hot) and 1.744 V (sf_cold). The sweep chord in the table is taken between the two levels of the extracted sweep that enclose the same 100 nA (2.0 V and 2.2 V at tt, 1.8 V and 2.0 V at ss_cold, 1.6 V and 1.7 V at ff_hot, 1.7 V and 1.8 V at sf_cold), from the ``sweep`` runs of ``signoff sim`` on 2026-12-24 copied into ``veriloga/extracted_sweep.txt``. The two agree within 10% at every corner. The test ``bench-ro-second-sim`` repeats the comparison at tt within a factor of 1.3. Where the sweep prints voc_intercept, it is the linear intercept of the reference's method, Ro times Isc, and not the level at which the pump stops delivering.
 

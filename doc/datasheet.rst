@@ -129,7 +129,6 @@ Every binding row is met at every corner, and the sign-off run ends in SIGNOFF P
 - The open-circuit level at 50 mV reads just below 0.1 V at ss_cold (stretch row vpp_open_50mv). The open bench starts there from recorded levels that had not settled, and reads its start back. The held row held_open_50mv delivers a positive current into 0.1 V at every corner.
 - Under a sinusoidal drive the pump does not hold 1.6 V at 100 nA at ss_cold, ff_hot and sf_cold (stretch row vpp_load_sine). The design review found the sine out of reach for this topology.
 - At a clock amplitude of 360 mV the load row misses at ss_cold and sf_cold, and no switch size that was tried mends it. Keep the amplitude at 400 mV or more at 100 nA.
-- The single-diode peer pump is not built yet.
 - The brown-out and power-on monitor (``doc/monitor.rst``) holds the load off while VPP rises and releases it between 1.56 V and 1.59 V at tt, ss_cold and ff_hot. At sf_cold it releases at about 2.0 V, above the level that the pump holds at 100 nA there, so at that corner the load is released once and then held off.
 
 Runs

@@ -188,7 +188,7 @@ The drawn size was therefore chosen from the model's shares and confirmed by hol
 Check by simulation
 -------------------
 
-``model/confirm.tcl`` simulates the six-stage pump on the schematic with any switch size. It builds the pump from the cells of ``netlist/`` with a trial switch in place of ``xc_switch``, and starts it from the ladder of ``bench/pump.spice``, in which no branch holds charge to give. With ``hold=1.6`` it holds VPP at 1.6 V for 1,000 cycles and prints the current delivered over the last 100. ``make confirm`` runs the trials below (run of 2026-12-24). It averages the source current with ``meas``, which reads high by up to some nanoamperes (``doc/bench.rst``, where the held bench's count is described), so the trials compare sizes under the same error rather than give exact margins.
+``model/confirm.tcl`` simulates the six-stage pump on the schematic with any switch size. It builds the pump from the cells of ``netlist/`` with a trial switch in place of ``xc_switch``, and starts it from the ladder of ``bench/ladder_xc_pump.spice``, in which no branch holds charge to give. With ``hold=1.6`` it holds VPP at 1.6 V for 1,000 cycles and prints the current delivered over the last 100. ``make confirm`` runs the trials below (run of 2026-12-24). It averages the source current with ``meas``, which reads high by up to some nanoamperes (``doc/bench.rst``, where the held bench's count is described), so the trials compare sizes under the same error rather than give exact margins.
 
 .. list-table::
    :header-rows: 1
@@ -254,9 +254,9 @@ The reference compares the short-circuit current Isc, the output resistance Ro a
 
 ``make study`` runs ``study/model_study.tcl``, which prints the model's three figures beside those of the extracted pump at each condition, at the signed-off corners tt, ss_cold, ff_hot and sf_cold, and for both the trapezoid and the sine drive. It gates nothing. A run that fails or prints no current is shown as failed, never as a number, and the script then exits non-zero. If a study breaks off, ``tclsh study/model_study.tcl -resume 1`` keeps every run whose folder holds a finished run of the same command.
 
-Each figure comes from three held levels of VPP. Isc is the current at 0 V, Ro is the chord between the scaled Vpp less 5% and plus 5%, and Voc is Ro times Isc. The model is solved at the same three levels. Each level of the extracted pump is one run of ``bench/study.sp`` through ``signoff sim signoff/study.toml study``, in its own folder under ``build/study``, two runs at a time with one ngspice thread each. The run holds VPP with a source and starts every inner node from the ladder of ``bench/pump.spice`` for the held level, in which no branch holds charge to give. A current that has not settled therefore reads low.
+Each figure comes from three held levels of VPP. Isc is the current at 0 V, Ro is the chord between the scaled Vpp less 5% and plus 5%, and Voc is Ro times Isc. The model is solved at the same three levels. Each level of the extracted pump is one held run, ``tclsh bench/held.tcl ladder`` through ``signoff sim signoff/study.toml study``, in its own folder under ``build/study``, two runs at a time with one ngspice thread each. The run is the held deck of the sign-off rows: it holds VPP with a source, counts the delivered charge (``bench/count.spice``) and starts every inner node from the pump's ladder (``bench/ladder_xc_pump.spice``) for the held level, in which no branch holds charge to give. A current that has not settled therefore reads low.
 
-The current is averaged over the last quarter of a fixed count of cycles and compared with the quarter before it. A simulated figure that moved by more than 1% between the two is marked unsettled in the table. The counts were chosen from single runs measured first, which took about 0.035 s a cycle at 200 mV and 50 mV and 0.07 s a cycle at 400 mV.
+The current is counted over the last quarter of a fixed count of cycles and compared with the quarter before it. A simulated figure that moved by more than 1% between the two is marked unsettled in the table. The counts were chosen from single runs measured first, which took about 0.035 s a cycle at 200 mV and 50 mV and 0.07 s a cycle at 400 mV.
 
 .. list-table::
    :header-rows: 1

@@ -23,7 +23,7 @@ Running the comparison
 
 ``make peer`` runs ``study/peer.tcl``, which prints Isc, Ro and Voc of both pumps on their extracted layouts at (400 mV, 0.6 V), (200 mV, 0.24 V) and (50 mV, 0.048 V), at the corners tt, ss_cold and ff_hot, with the trapezoidal drive. Every figure is formed as in ``make study`` (see the section Reference conditions of the switch model page). Isc is the current into VPP held at 0 V, Ro is the chord between the scaled Vpp less 5% and plus 5%, and Voc is Ro times Isc. The cross-coupled figures are read from the study's runs in ``build/study`` and are not run again.
 
-Each level of the Dickson pump is one run of ``bench/sd_study.sp`` through ``signoff sim signoff/peer.toml sd_study``, in its own folder under ``build/peer``, two runs at a time with one ngspice thread each. The deck holds VPP with a source and counts the charge that the source takes on 1 fF, read at whole cycles, as ``bench/study.sp`` does. Every inner node starts from the ladder in which all seven diodes carry the same forward drop, (6 Vdd - Vpp)/7, which is the periodic state of a chain of equal diodes. The nodes do not start at 0 V. The current is averaged over the last quarter of the run and compared with the quarter before it, and a figure that moved by more than 1% is marked unsettled. Because the start is not exactly the periodic state of the extracted pump, an unsettled Dickson current can read either high or low.
+Each level of the Dickson pump is one held run, ``tclsh bench/held.tcl ladder`` through ``signoff sim signoff/peer.toml sd_study``, in its own folder under ``build/peer``, two runs at a time with one ngspice thread each. The run is the held deck of the sign-off rows: it holds VPP with a source and counts the charge that the source takes on 1 fF, read at whole cycles (``bench/count.spice``), as the model study's runs do. Every inner node starts from the ladder in which all seven diodes carry the same forward drop, (6 Vdd - Vpp)/7, which is the periodic state of a chain of equal diodes (``bench/ladder_sd_pump.spice``). The nodes do not start at 0 V. The current is averaged over the last quarter of the run and compared with the quarter before it, and a figure that moved by more than 1% is marked unsettled. Because the start is not exactly the periodic state of the extracted pump, an unsettled Dickson current can read either high or low.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +119,7 @@ By this measure the cross-coupled pump holds its current over a range of VPP 2 t
 Held rows of the peer
 ---------------------
 
-The peer's load, open and sweep benches start every node from 0 V and read VPP after a fixed count of cycles. Its held rows start instead from settled levels, as the cross-coupled pump's do (see the held-output bench in the benches page). ``bench/held.tcl`` reads the pump from the netlist that signoff gives it and holds either pump: for ``sd_pump`` the inner nodes are the six stage outputs ``n1`` to ``n6``, their capacitance is taken as 66 pF (six outputs of 10.26 pF and about 0.4 pF of diode and wiring each, 64.4 pF, rounded up), and the ladder start is the equal-drop ladder of ``bench/sd_study.sp``. ``make warm-peer`` runs ``study/warm.tcl -cell sd_pump``, which records the levels in ``netlist/sd_pump.warm`` at tt, ss_cold and ff_hot: VPP held at 0.25 V at 200 mV, and the two held points 50 mV either side of the level that delivers 100 nA at 400 mV, found by the search of the warm bench from 0.2 V.
+The peer's load, open and sweep benches start every node from 0 V and read VPP after a fixed count of cycles. Its held rows start instead from settled levels, as the cross-coupled pump's do (see the held-output bench in the benches page). ``bench/held.tcl`` reads the pump from the netlist that signoff gives it and holds either pump: for ``sd_pump`` the inner nodes are the six stage outputs ``n1`` to ``n6``, their capacitance is taken as 66 pF (six outputs of 10.26 pF and about 0.4 pF of diode and wiring each, 64.4 pF, rounded up), and the ladder start is the equal-drop ladder of ``bench/ladder_sd_pump.spice``. ``make warm-peer`` runs ``study/warm.tcl -cell sd_pump``, which records the levels in ``netlist/sd_pump.warm`` at tt, ss_cold and ff_hot: VPP held at 0.25 V at 200 mV, and the two held points 50 mV either side of the level that delivers 100 nA at 400 mV, found by the search of the warm bench from 0.2 V.
 
 The ``points`` bench runs the two held points from those levels less the margin, judges that no inner node falls, and prints the chord's Ro and the held level on the chord that delivers 100 nA. The rows of ``signoff/sd_pump.toml`` are ``ro_points`` (binding: both points settled and on either side of 100 nA), ``held_ro`` and ``held_vpp_load`` (stretch, measured).
 

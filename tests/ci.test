@@ -66,4 +66,26 @@ test ci-no-shared {CI never names the shared folder} -body {
     string match {*../shared*} [slurp .ci/run]
 } -result 0
 
+# Sign-off configurations side by side
+
+test ci-signoff-side-by-side {make signoff runs every design configuration, two at a time} -body {
+    set output [exec make -n signoff 2>@1]
+    if {![regexp -line {^make -j2 -k --output-sync=target (.*)$} $output -> targets]} {
+        error "make signoff runs no configurations side by side: $output"
+    }
+    set designs {}
+    foreach path [lsort [glob signoff/*.toml]] {
+        if {[string match *.limits.toml $path]} { continue }
+        if {[regexp -line {^include = .*\.limits\.toml"} [slurp $path]]} {
+            lappend designs signoff-[file rootname [file tail $path]]
+        }
+    }
+    list [lsort $targets] [lsort $designs]
+} -result {{signoff-sd_pump signoff-vpp_monitor signoff-xc_pump} {signoff-sd_pump signoff-vpp_monitor signoff-xc_pump}}
+
+test ci-signoff-timed {each configuration's sign-off prints its run and processor time} -body {
+    set output [exec make -n signoff-vpp_monitor 2>@1]
+    regexp {/usr/bin/time -f "signoff run signoff/vpp_monitor.toml took %e s, and %U s user} $output
+} -result 1
+
 cleanupTests
