@@ -228,6 +228,49 @@ The count is one included file, ``bench/count.spice``, which the held deck, the 
 
 Every point of the pump's sweep fell, since the average had read high: by 0.45 nA to 1.0 nA at ss_cold and sf_cold, by 3.6 nA to 5.8 nA at tt and by 2.6 nA to 36 nA at ff_hot. That is under 1.4% of the point's current up to 2.0 V (2.8% at ff_hot and 1.6 V), and more only near the level where the pump stops delivering (at 2.2 V, 9.6% at tt). The points are in ``veriloga/extracted_sweep.txt``, copied from the new runs. The chord at sf_cold in the figures table above had read 4.74 MOhm, which the points of the old deck do not give (they give 4.76 MOhm); the run that gave 4.74 MOhm is not recorded. The Dickson's sweep at ss_cold moved the most: with the average its points read 6.81 nA at 0.1 V, 1.80 nA at 0.15 V and -0.30 nA to -2.29 nA from 0.2 V up, not falling in order, while the count gives 5.86 nA, 3.76 nA, 2.24 nA and then a steady fall to 0.059 nA at 0.4 V and -0.013 nA at 0.6 V. Its Ro chord therefore moved from 8.38 MOhm to 11.1 MOhm. The sweep's figures are measured rows with no limit, so no verdict changed. One line of the datasheet moved with them: the greatest sweep level with current delivered at sf_cold fell from "at least 2.2" to 2.0 V, because the point at 2.2 V reads -0.105 nA with the count where the average read 0.342 nA. The sweep holds each level for only 60 cycles after the level below, so a point this close to the unloaded level reads low, and the open-circuit run, which reaches 2.244 V at sf_cold after 2,000 cycles, is the figure to use there. ``make datasheet`` was run again from the sign-off run of 2026-12-24 18:35, and every other figure of its tables is unchanged.
 
+The model's confirmation (``make confirm``, the schematic pump held at 1.6 V for 1,000 cycles, the current over the last 100) counts the same way since 2026-12-24. Its trials read, with the average and then with the count (run of 2026-12-24 18:58):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fingers (NMOS, PMOS)
+     - sf_cold (nA)
+     - fs_cold (nA)
+     - ss_cold (nA)
+     - ff_hot (nA)
+   * - 8, 2
+     - 87.4 / 87.4
+     -
+     -
+     - 604.2 / 602.1
+   * - 8, 3
+     - 122.3 / 122.5
+     -
+     -
+     - 513.8 / 516.4
+   * - 8, 4
+     - 152.2 / 152.4
+     - 147.6 / 142.8
+     - 197.0 / 197.1
+     - 477.7 / 482.3
+   * - 8, 6
+     - 199.2 / 199.5
+     -
+     -
+     - 418.1 / 423.9
+   * - 6, 4
+     - 171.7 / 171.9
+     - 131.0 / 127.7
+     - 184.0 / 184.1
+     -
+   * - 10, 4
+     - 134.2 / 134.3
+     -
+     -
+     - 290.9 / 293.5
+
+At ff_hot_high the drawn switch read 828 nA with the average and 834.8 nA with the count. The two readings differ by up to 4.8 nA (fs_cold, 8 and 4 fingers), in either direction, and the order of the trials at each corner is unchanged, so the choice of the drawn size stands.
+
 The output resistance is taken from two held points 50 mV either side of the level that delivers 100 nA, which the warm bench found at 2.180 V (tt), 1.942 V (ss_cold), 1.685 V (ff_hot) and 1.744 V (sf_cold). The sweep chord in the table is taken between the two levels of the extracted sweep that enclose the same 100 nA (2.0 V and 2.2 V at tt, 1.8 V and 2.0 V at ss_cold, 1.6 V and 1.7 V at ff_hot, 1.7 V and 1.8 V at sf_cold), from the ``sweep`` runs of ``signoff sim`` on 2026-12-24 copied into ``veriloga/extracted_sweep.txt``. The two agree within 10% at every corner. The test ``bench-ro-second-sim`` repeats the comparison at tt within a factor of 1.3. Where the sweep prints voc_intercept, it is the linear intercept of the reference's method, Ro times Isc, and not the level at which the pump stops delivering.
 
 The 50 mV figure of the open bench is still the start read back. At ss_cold and sf_cold the warm bench stopped after 30 rounds without settling, so the recorded levels there lie below the settled ones, and the open bench at ss_cold drifts by -0.003 mV over its run from 0.1 V. The held row is the figure to trust: the pump delivers a positive current into 0.1 V at every corner, and since its start lies below the settled levels, that current reads low.

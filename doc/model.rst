@@ -188,7 +188,7 @@ The drawn size was therefore chosen from the model's shares and confirmed by hol
 Check by simulation
 -------------------
 
-``model/confirm.tcl`` simulates the six-stage pump on the schematic with any switch size. It builds the pump from the cells of ``netlist/`` with a trial switch in place of ``xc_switch``, and starts it from the ladder of ``bench/ladder_xc_pump.spice``, in which no branch holds charge to give. With ``hold=1.6`` it holds VPP at 1.6 V for 1,000 cycles and prints the current delivered over the last 100. ``make confirm`` runs the trials below (run of 2026-12-24). It averages the source current with ``meas``, which reads high by up to some nanoamperes (``doc/bench.rst``, where the held bench's count is described), so the trials compare sizes under the same error rather than give exact margins.
+``model/confirm.tcl`` simulates the six-stage pump on the schematic with any switch size. It builds the pump from the cells of ``netlist/`` with a trial switch in place of ``xc_switch``, and starts it from the ladder of ``bench/ladder_xc_pump.spice``, in which no branch holds charge to give. With ``hold=1.6`` it holds VPP at 1.6 V for 1,000 cycles and prints the current delivered over the last 100. ``make confirm`` runs the trials below (run of 2026-12-24 18:58, 53 s on eight cores). It counts the delivered charge with the held bench's count (``bench/count.spice``). The first run of these trials averaged the source current with ``meas`` instead, and the benches page gives both readings of every trial.
 
 .. list-table::
    :header-rows: 1
@@ -204,39 +204,39 @@ Check by simulation
      - 87.4
      -
      -
-     - 604.2
+     - 602.1
    * - 8
      - 3
-     - 122.3
+     - 122.5
      -
      -
-     - 513.8
+     - 516.4
    * - 8
      - 4
-     - 152.2
-     - 147.6
-     - 197.0
-     - 477.7
+     - 152.4
+     - 142.8
+     - 197.1
+     - 482.3
    * - 8
      - 6
-     - 199.2
+     - 199.5
      -
      -
-     - 418.1
+     - 423.9
    * - 6
      - 4
-     - 171.7
-     - 131.0
-     - 184.0
+     - 171.9
+     - 127.7
+     - 184.1
      -
    * - 10
      - 4
-     - 134.2
+     - 134.3
      -
      -
-     - 290.9
+     - 293.5
 
-At ff_hot the PMOS that should be off sits at a gate drive of about 0 V and leaks back part of the forward charge, so the current at 1.6 V falls as the PMOS widens: 604 nA, 514 nA, 478 nA and 418 nA for 2, 3, 4 and 6 fingers. Equation (13) has no reverse current and cannot show this. A wider NMOS costs ff_hot more still (291 nA with 10 fingers). The drawn 8 NMOS and 4 PMOS fingers balance sf_cold against fs_cold, and leave ff_hot with four times the load. At ff_hot_high the same switch delivers 828 nA.
+At ff_hot the PMOS that should be off sits at a gate drive of about 0 V and leaks back part of the forward charge, so the current at 1.6 V falls as the PMOS widens: 602 nA, 516 nA, 482 nA and 424 nA for 2, 3, 4 and 6 fingers. Equation (13) has no reverse current and cannot show this. A wider NMOS costs ff_hot more still (294 nA with 10 fingers). The drawn 8 NMOS and 4 PMOS fingers balance sf_cold against fs_cold, and leave ff_hot with four times the load. At ff_hot_high the same switch delivers 835 nA.
 
 The misses of the sizing were the forward current of a slow device, not the reverse current of an off one (``doc/crossings.rst``), so no reverse term was added to ``model/xcmodel.tcl``. The model's VPP at 110 nA at ff_hot therefore still lies far above the extracted pump's.
 
