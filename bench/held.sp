@@ -1,10 +1,8 @@
 Held-output bench of the pumps
-* VPP is held at vstart by a source. Every inner node starts from start.spice, which
-* bench/held.tcl writes: the levels that a long run recorded, less a margin, or the pump's
-* ladder. The charge delivered into the source is counted over the last two windows of the run,
-* and every inner node is printed at the start and the end of the last one.
-* bench/held.tcl puts the pump of the netlist it runs in place of xc_pump below, and that pump's
-* inner nodes in the foreach line.
+
+* Place the pump
+*   bench/held.tcl puts the netlist's own pump in place of xc_pump, and its inner nodes in the
+*   foreach line below.
 
 xdut clk clkb vpp 0 xc_pump
 .param amplitude = {vdd}

@@ -1,15 +1,9 @@
 # Pumps of the held bench
 
 # Inner nodes, stage subcircuit, inner capacitance and level move of each pump
-#   The inner nodes are the stage outputs, then for the cross-coupled pump both branches of
-#   every stage. Only the hierarchical netlist holds the stage's subcircuit.
-#   xc_pump: 12 branches of 5.13 pF at nominal passives and about 0.3 pF of switch and wiring on
-#   each, rounded up. sd_pump: 6 stage outputs of two branches, 10.26 pF, and about 0.4 pF of
-#   diode and wiring on each (the extracted stage has 370 fF of wiring), 64.4 pF, taken as the
-#   same 66 pF.
-#   A move to another held level scales every node of the cross-coupled pump in proportion, and
-#   moves node k of the Dickson by k/7 of it, as its equal-drop ladder does, which also holds
-#   where the held level is 0 V or below.
+#   The capacitance is rounded up: 12 branches of 5.13 pF and about 0.3 pF each, or 6 Dickson
+#   outputs of 10.26 pF and about 0.4 pF each. Node k of the Dickson moves by k/7 of a change of
+#   the held level, as its ladder does, also to 0 V or below.
 set ::pumps {
     xc_pump {
         nodes {n1 n2 n3 n4 n5 xs1.a xs1.b xs2.a xs2.b xs3.a xs3.b xs4.a xs4.b xs5.a xs5.b

@@ -380,11 +380,7 @@ proc stage_geometry {switch} {
         box [list -5.0 -5.0 [expr {$xb + 5.0}] [expr {[lindex $array_ring 3] + 1.0}]]]
 }
 
-# Tile one stage into the current cell: branch a's array on the left, the switch in the
-#   middle and branch b's array flipped on the right, with each clock feed carried out over a
-#   metal 2 shield to its side. The chain flips every other stage, so that the left arrays
-#   always face CLK. Return the stage's box and the x of its in and out column.
-#   reach_b is the x, from the switch's origin, at which branch b's join meets the b track.
+# Tile one stage into the current cell
 #   With clocks 1 both arrays hang on one clock, joined under the stage, and the shield is
 #   broken where the in column passes.
 proc tile_stage {switch {reach_b 11.4} {clocks 2}} {
@@ -443,14 +439,9 @@ proc tile_stage {switch {reach_b 11.4} {clocks 2}} {
     return [concat $box $column]
 }
 
-# Tile N stages into the current cell, stacked upwards, every other stage flipped so that the
-#   left arrays face CLK and the right arrays CLKB. Each stage's out meets the next stage's in
-#   on the centre column. The clocks run up both sides on metal 3 over metal 2 shields, and a
-#   substrate ring tied to vss closes around the lot.
-#   Return the outer box of the ring, the centre column, the x of the two clock buses and the top
-#   of the last stage.
-#   With clocks 1 a stage's arrays hang on one clock, so only the side that faces its clock is
-#   joined to a bus, and the branch nodes, which are the stage outputs, get no names of their own.
+# Tile N stages into the current cell
+#   Every other stage is flipped so that the left arrays face CLK. With clocks 1 only the side
+#   that faces a stage's clock is joined to a bus, and the branch nodes get no names of their own.
 proc tile_chain {name stage switch stages {clocks 2}} {
     set geometry [stage_geometry $switch]
     set column [dict get $geometry column]

@@ -3,11 +3,7 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] bench config.tcl]
 
 # Read every corner from the crossings configuration
-#   It includes the pump's configuration and through it the locked limits file, so it holds the
-#   signed-off corners and every crossing. The order is the one that model/params.tcl has always
-#   been written in, the locked corners first and then the crossings with the mended sf_cold among
-#   them, so that make model writes the same file. The reader fails unless the configuration holds
-#   exactly these corners.
+#   Kept in the order that model/params.tcl is written in, so that make model writes the same file.
 set ::corner_configuration signoff/crossings.toml
 set ::corner_order {tt ss_cold ff_hot ss_cold_high ff_hot_high ss_hot ff_cold sf_cold sf_room sf_hot fs_cold fs_room fs_hot}
 set ::corners [corner_table [read_configuration $::corner_configuration] $::corner_order]

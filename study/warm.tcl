@@ -6,14 +6,8 @@ cd $root
 source bench/held.tcl
 source study/pool.tcl
 
-# Held conditions of each pump: the corners, the drive, the clock amplitude, the held VPP, and
-#   whether to find the output resistance points about the load current from there
-#   xc_pump: the signed-off corners take every condition that a bench of theirs starts from, the
-#   other crossings those of the load and open rows, and the signed-off corners also those of the
-#   lower clock amplitudes of the crossings. The slowest conditions, at the lowest amplitudes,
-#   come first.
-#   sd_pump: the held open row at 200 mV, and the output resistance points at 400 mV, searched
-#   from 0.2 V (the load point lies between -0.5 V and 0.5 V at the signed-off corners).
+# List the held conditions of each pump
+#   The Dickson's load point lies between -0.5 V and 0.5 V, so its search starts from 0.2 V.
 proc pump_conditions {cell} {
     if {$cell eq "sd_pump"} {
         set signed {tt ss_cold ff_hot}
