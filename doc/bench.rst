@@ -282,4 +282,26 @@ Run budget
 
 Every run of the sign-off run above stayed within the budget of its bench (``tclsh study/timing.tcl`` on its run folders): held runs took 5.7 s to 15.3 s against 60 s, load runs with their two output-resistance points 3.8 s to 23.0 s against 60 s, start-up runs 15.0 s to 21.9 s against 90 s, and every other run at most 4.4 s against 20 s. These are wall times with other simulations sharing the machine. The whole run took 20.6 minutes of one core with four corners, against the 100 minutes that CI allows.
 
-The whole of ``.ci/run`` on a clean clone, pinned to two cores with an empty HOME, took 1,237 s (21 minutes) on 2026-12-24, with the pump's four corners, the monitor and the single-diode peer, while a second CI run shared the machine. The sign-off runs of the pump, the monitor and the peer took 1,040 s, 199 s and 713 s of user processor time, each ended in SIGNOFF PASS, and the tests ended in 233 passed and 2 failed, the two listed misses.
+The whole of ``.ci/run`` on a clean clone of commit c2ddf7d, pinned to two cores with an empty HOME, took 1,310 s (21.8 minutes) on 2026-12-24, while a model study ran on four other cores. ``make signoff`` runs the configurations two side by side, the longest first, so that one of the two jobs is the pump and the other the peer and then the monitor. Each configuration's share, as the run printed it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Corners
+     - Run time
+     - Processor time, user and system
+   * - ``signoff/xc_pump.toml``
+     - 4
+     - 1,061 s
+     - 1,027 s and 29 s
+   * - ``signoff/sd_pump.toml``
+     - 3
+     - 794 s
+     - 722 s and 9 s
+   * - ``signoff/vpp_monitor.toml``
+     - 3
+     - 182 s
+     - 175 s and 5 s
+
+The peer and the monitor ran one after the other beside the pump, 976 s against its 1,061 s, so the sign-off part of CI took the pump's 1,061 s. The layout, the sweeps, the tests (335 passed and 3 failed, the three listed misses) and the wells and rings check took the other 249 s. Before the configurations ran side by side, CI took 1,175 s to 1,237 s with one at a time. A configuration joins CI only after a run measured like these, with its share added to this table.

@@ -114,3 +114,23 @@ A second review of the plan, also by reading, raised two more cases. Each was ch
      - Branches started at the levels their clocks give hold charge ready to deliver, so the last stage can lift VPP above a limit that the pump does not sustain, and an open-circuit row can pass on it.
      - Held. At ss_cold and 200 mV the open bench read 0.746 V from that start and 0.727 V from a start with no charge to give, after the same 100 cycles.
      - Fixed. Every bench starts each branch with no charge to give (``doc/bench.rst``), and the ``bench-start-*`` tests check it.
+
+Review of the signed-off pumps
+------------------------------
+
+A third review measured the signed-off project and read the plan for the later pumps. Its finding on the run budget is built; D1, D2, D3 and D5 belong to the later pumps and the monitor's trip point, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D4
+     - The run budget does not close with the later work. The pump's sign-off took about 260 s of one core per corner, the peer 713 s and the monitor 199 s, and CI 1,175 s to 1,237 s on two cores with one configuration at a time; four more pump configurations, a peer and fs_cold add about 52 minutes on two cores.
+     - serious
+     - ``make signoff`` runs the sign-off configurations two side by side (``-j2`` with each log held back until its run ends), the longest first, and prints each one's run and processor time. A configuration joins CI only after a measured run, with its share written in the run budget.
+     - The tests ``ci-signoff-side-by-side`` (every configuration of ``signoff/`` is run, two at a time) and ``ci-signoff-timed``, and the measured clean-clone CI run in Benches, Run budget.
