@@ -8,6 +8,9 @@ foreach part {deck pumps levels judge ro warm} {
 # Start below the recorded levels by this share of the clock amplitude
 set ::margin_share 0.0025
 
+# Clock period of the pumps
+set ::clock_period 1e-6
+
 # Cycles of a run and of its averaging window, by clock amplitude
 #   At 200 mV and below the pump carries picoamperes at ss_cold and its nodes move slowly.
 proc run_counts {vdd} {
@@ -52,7 +55,7 @@ proc held_run {dir name warm corner drive vdd vhold iload header netlist flat} {
     set margin [expr {$::margin_share * $vdd}]
     set result [held_once $dir $name [levels_start $levels $margin] $vdd $vhold $drive $counts \
         $header $netlist $flat]
-    set verdict [judge_held $result $iload [dict get $counts window] 1e-6]
+    set verdict [judge_held $result $iload [dict get $counts window] $::clock_period]
     dict merge $result $verdict [dict create margin $margin]
 }
 
