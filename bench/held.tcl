@@ -15,7 +15,7 @@ set ::clock_period 1e-6
 #   At 200 mV and below the pump carries picoamperes at ss_cold and its nodes move slowly.
 proc run_counts {vdd} {
     if {$vdd >= 0.3} { return {cycles 200 window 50} }
-    return {cycles 400 window 100}
+    dict create cycles [dict get $::pumps $::pump slow_cycles] window 100
 }
 
 # Assemble the held deck around the netlist's pump and its inner nodes

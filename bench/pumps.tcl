@@ -1,9 +1,12 @@
 # Pumps of the held bench
 
-# Inner nodes, stage subcircuit, inner capacitance and level move of each pump
+# Inner nodes, stage subcircuit, inner capacitance, level move and slow run of each pump
 #   The capacitance is rounded up: 12 branches of 5.13 pF and about 0.3 pF each, or 6 Dickson
 #   outputs of 10.26 pF and about 0.4 pF each. Node k of the Dickson moves by k/7 of a change of
 #   the held level, as its ladder does, also to 0 V or below.
+#   The slow run is the cycle count of a held run at 200 mV and below. At ss_cold the Dickson
+#   carries some 13 pA through diodes into 10 pF nodes, and the start's margin stirs a mode that
+#   still moves by 6.7 uV a window after 4,000 cycles and by 1.1 uV after 20,000.
 set ::pumps {
     xc_pump {
         nodes {n1 n2 n3 n4 n5 xs1.a xs1.b xs2.a xs2.b xs3.a xs3.b xs4.a xs4.b xs5.a xs5.b
@@ -11,12 +14,14 @@ set ::pumps {
         stage xc_stage
         capacitance 66e-12
         move proportional
+        slow_cycles 400
     }
     sd_pump {
         nodes {n1 n2 n3 n4 n5 n6}
         stage sd_stage
         capacitance 66e-12
         move {equal_drop 7}
+        slow_cycles 20000
     }
 }
 

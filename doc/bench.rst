@@ -81,9 +81,11 @@ A held run is judged over its last window. Each inner node (the five stage outpu
 Recorded levels
 ---------------
 
-At ss_cold and 200 mV the inner nodes settle over some 10,000 cycles, so a held run in CI could not start from guessed levels. ``make warm`` runs ``study/warm.tcl``, which runs the ``warm`` bench through ``signoff sim`` at every corner of the configuration for every held condition. The warm bench runs rounds of 1,000 cycles (2,000 at 200 mV and below) from the ladder start, each from the end levels of the last, and stops when the change of the last round, carried on at the ratio of the last two, leaves less than a fifth of the margin to go. Where one slow mode leads, every node is carried on along its last change, and the rounds go on from there. For the output resistance, the warm bench also finds the held level that delivers 100 nA and records the levels 50 mV either side of it.
+At ss_cold and 200 mV the inner nodes settle over some 10,000 cycles, so a held run in CI could not start from guessed levels. ``make warm`` runs ``study/warm.tcl``, which runs the ``warm`` bench through ``signoff sim`` at every corner of the configuration for every held condition. The warm bench solves for the periodic state, the levels that one cycle maps onto themselves. A first run of 1,000 cycles (2,000 at 200 mV and below) from the ladder start brings the nodes near it. Each round then runs one held window (50 cycles, 100 at 200 mV and below) from the levels, and the levels are settled once no inner node moves, up or down, by more than half the held run's fall limit over that window, taken at the delivered current or at the 100 nA load where that is less. Until then a Newton step moves the levels. The window's sensitivity to each node is taken from a run with that node raised by 0.2% of the clock amplitude, and the step solves (I - J) d = y - x, where x are the levels at the start of the window and y those at its end, cut so that no node moves by more than a quarter of the amplitude. Because every node is judged in both directions, a second mode that moves the other way keeps the rounds going (the tests warm-settle-two-modes and warm-settle-two-modes-unsolved run a stand-in with two such modes). After eight rounds the last levels are kept, the file notes the condition as not settled with its greatest move, and the held run that starts from them judges whether its nodes still fall. The earlier warm bench ran rounds of 1,000 cycles and stopped on an estimate of what was left, taken from the largest change alone, and it called the Dickson peer settled at ss_cold and 200 mV while its odd and even nodes still moved apart. For the output resistance, the warm bench also finds the held level that delivers 100 nA and records the levels 50 mV either side of it.
 
 The levels are written to ``netlist/xc_pump.warm`` with the digest of the extracted netlist that they were made from, and the test ``held-warm-netlist`` fails when the pump's netlist has changed since. Run ``make warm`` again after any change to the pump or the benches, and commit the file.
+
+The file now held comes from ``make warm`` on 2026-12-24, which ran its 10 conditions at their corners in 13 minutes of wall time on eight cores and 5,016 s of processor time (the earlier warm bench took about an hour). Of its 83 settles, 68 were settled at the first window and all the rest but one within one to four Newton steps. At sf_cold and 50 mV, where the pump delivers under 1 pA, the steps left the nodes moving by 457 uV to 883 uV per window after eight rounds, and the file notes it. ``make warm-peer`` on the same day took 4 minutes 50 s and 338 s of processor time, and settled both conditions at every corner. ``make warm`` prints its processor time beside the figure recorded in the file it replaces.
 
 Every bench that starts from the recorded levels starts each inner node 0.25% of the clock amplitude below its level (1 mV at 400 mV, 0.5 mV at 200 mV), so that mismatch or a small error of the record cannot leave a node with charge to give. The load, open and sine rows start there too, with VPP at vstart, so that no stored charge can lift VPP.
 

@@ -6,8 +6,8 @@ cd $root
 source study/pool.tcl
 
 # Name the crossings and the signed-off corners
-set ::crossing_corners {ss_cold_high ff_hot_high ss_hot ff_cold sf_room sf_hot fs_cold fs_room fs_hot}
-set ::signed_corners {tt ss_cold ff_hot sf_cold}
+set ::crossing_corners {ss_cold_high ff_hot_high ss_hot ff_cold sf_room sf_hot fs_room fs_hot}
+set ::signed_corners {tt ss_cold ff_hot sf_cold fs_cold}
 
 # Runs at each crossing: bench, the parameters of its run, and the figure that its rows judge
 #   The load and open runs carry the locked rows' figures, the held runs the own rows'.

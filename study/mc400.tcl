@@ -69,7 +69,7 @@ proc margin_statistics {values} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set samples 400
-    set corners {tt sf_cold}
+    set corners {tt fs_cold}
     set report 0
     set resume 0
     foreach {option value} $argv {

@@ -262,3 +262,43 @@ proc pool_run {jobs args} {
     }
     dict create figures $ordered failures $failed kept $kept ran $ran
 }
+
+# Read the processor time of the finished child processes from a stat line
+#   The process name may hold spaces and parentheses, so the fields are counted from the last
+#   closing parenthesis. The children's user and system times are the 16th and 17th fields.
+proc stat_child_seconds {text ticks} {
+    set close [string last ")" $text]
+    if {$close < 0} { error "pool: the stat line has no process name: '$text'" }
+    set fields [string trim [string range $text [expr {$close + 1}] end]]
+    if {[llength $fields] < 15} { error "pool: the stat line has [llength $fields] fields after the name, not 15 or more" }
+    set user [lindex $fields 13]
+    set system [lindex $fields 14]
+    foreach value [list $user $system $ticks] {
+        if {![string is wideinteger -strict $value] || $value < 0} { error "pool: '$value' in the stat line is not a tick count" }
+    }
+    if {$ticks == 0} { error "pool: the clock tick rate is zero" }
+    expr {double($user + $system) / $ticks}
+}
+
+# Read the processor time of this process's finished children
+#   A child's time counts once it has been waited for, with that of its own waited children.
+proc child_seconds {} {
+    set fh [open /proc/self/stat r]
+    set text [read $fh]
+    close $fh
+    stat_child_seconds $text [string trim [exec getconf CLK_TCK]]
+}
+
+# Read the processor time recorded in a file's line '# Processor time of the runs: N s ...'
+#   A file that is missing or holds no such line gives an empty string.
+proc recorded_seconds {path} {
+    if {![file readable $path]} { return "" }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    if {![regexp -line {^# Processor time of the runs: (\S+) s} $text -> seconds]} { return "" }
+    if {![string is double -strict $seconds] || $seconds < 0} {
+        error "pool: the processor time '$seconds' recorded in $path is not a number of seconds"
+    }
+    return $seconds
+}

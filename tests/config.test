@@ -39,14 +39,14 @@ test config-crossings {the crossings configuration holds the locked corners firs
     list [dict keys [dict get $configuration corners]] [dict get $configuration files] \
         [dict get $configuration rows vpp_load kind] [dict get $configuration rows held_load kind] \
         [dict get $configuration benches held command]
-} -result {{tt ss_cold ff_hot sf_cold ss_cold_high ff_hot_high ss_hot ff_cold sf_room sf_hot fs_cold fs_room fs_hot} {signoff/crossings.toml signoff/xc_pump.toml signoff/xc_pump.limits.toml} specification own {tclsh bench/held.tcl held}}
+} -result {{tt ss_cold ff_hot sf_cold fs_cold ss_cold_high ff_hot_high ss_hot ff_cold sf_room sf_hot fs_room fs_hot} {signoff/crossings.toml signoff/xc_pump.toml signoff/xc_pump.limits.toml} specification own {tclsh bench/held.tcl held}}
 
 test config-values {strings, numbers, arrays and inline tables are read} -body {
     set configuration [read_configuration signoff/xc_pump.toml]
     set row [dict get $configuration rows held_load_mc]
     list [dict get $row samples] [dict get $row corners] [dict get $row at] [dict get $row stretch] \
         [dict get $configuration rows vpp_open_50mv stretch]
-} -result {40 sf_cold {vstart 1.5 iload 1e-7} 0 1}
+} -result {40 fs_cold {vstart 1.5 iload 1e-7} 0 1}
 
 # Corners as the model takes them
 

@@ -396,8 +396,16 @@ test held-refuses-charged-start {a start 20 mV above the recorded levels is refu
         [expr {1e6 * [dict get $run worst]}] [expr {1e6 * [dict get $run limit]}]]
 } -match glob -result {1 *}
 
-# The Dickson's held open condition at 200 mV and ss_cold, where it settles slowest, from the
-#   levels that make warm-peer recorded (a listed miss: the odd nodes still fall)
+# Check the cycle counts of a held run by pump and amplitude
+test held-run-counts-pump {a held run at 200 mV runs 400 cycles on the pump and 20,000 on the Dickson} -body {
+    use_pump sd_pump
+    set dickson [list [run_counts 0.2] [run_counts 0.4]]
+    use_pump xc_pump
+    list [run_counts 0.2] [run_counts 0.4] {*}$dickson
+} -result {{cycles 400 window 100} {cycles 200 window 50} {cycles 20000 window 100} {cycles 200 window 50}}
+
+# Check the Dickson's held open condition at 200 mV and ss_cold, where it settles slowest, from
+#   the levels that make warm-peer recorded
 test held-sd-open-200mv-ss-cold {the Dickson held at 0.25 V at 200 mV settles and delivers at ss_cold} -body {
     set out [file join $dir sd_sim]
     set command [list signoff sim signoff/sd_pump.toml held --corner ss_cold --samples 0 --out $out \

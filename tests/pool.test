@@ -191,4 +191,62 @@ test pool-progress {the pool prints each job as it starts and ends, with the cou
         [lindex $lines 3]] [lrange $lines 4 end]
 } -result {{stand-in: [0/2] job0 started} 1 {stand-in: [1/2] job1 started} 1 {{stand-in: 1 of 2 jobs failed} {stand-in:   job1: exited with status 2: said 2}}}
 
+# Processor time of finished children
+
+# Make a stat line with the given process name and the children's user and system ticks
+#   The process's own user and system ticks and the fields after them differ, so a test tells a
+#   field taken one place off.
+proc stat_line {name user system} {
+    concat 4242 ($name) S 1 4242 4242 0 -1 4194304 100 0 0 0 7 9 $user $system 20 0 1 0 55 1000 200
+}
+
+test pool-stat-children {the children's user and system ticks are summed at the tick rate} -body {
+    list [stat_child_seconds [stat_line tclsh 250 50] 100] [stat_child_seconds [stat_line tclsh 300 0] 100] \
+        [stat_child_seconds [stat_line tclsh 0 300] 100] [stat_child_seconds [stat_line tclsh 250 50] 250]
+} -result {3.0 3.0 3.0 1.2}
+
+test pool-stat-name-parentheses {a process name with spaces and parentheses is read past} -body {
+    stat_child_seconds [stat_line {a b) S 9 (c} 120 30] 100
+} -result 1.5
+
+test pool-stat-garbled {a stat line that is cut, has no name or holds no tick count fails} -body {
+    list [catch {stat_child_seconds "4242 tclsh S 1 2 3" 100}] \
+        [catch {stat_child_seconds [lrange [stat_line tclsh 1 1] 0 15] 100}] \
+        [catch {stat_child_seconds [stat_line tclsh 1.5 1] 100}] \
+        [catch {stat_child_seconds [stat_line tclsh 1 1] 0}] \
+        [catch {stat_child_seconds "" 100}]
+} -result {1 1 1 1 1}
+
+test pool-child-seconds-second-count {the time read for a busy child agrees with the child's own count} -body {
+    set before [child_seconds]
+    set said [exec bash -c {i=0; while ((i < 400000)); do ((i++)); done; times}]
+    set spent [expr {[child_seconds] - $before}]
+    regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s} $said -> um us sm ss
+    set own [expr {60 * $um + $us + 60 * $sm + $ss}]
+    puts "  busy child: $own s by its own count, $spent s read here"
+    list [expr {$own > 0.2}] [expr {abs($spent - $own) <= 0.05 + 0.2 * $own}]
+} -result {1 1}
+
+test pool-recorded-seconds {a recorded processor time is read back, and a missing one is empty} -body {
+    set path [file join $dir recorded.warm]
+    set fh [open $path w]
+    puts $fh "# Settled levels"
+    puts $fh "# Processor time of the runs: 5123 s on 2026-12-24, 10 of 10 conditions run"
+    puts $fh "netlist 0123"
+    close $fh
+    set bare [file join $dir bare.warm]
+    set fh [open $bare w]
+    puts $fh "netlist 0123"
+    close $fh
+    list [recorded_seconds $path] [recorded_seconds $bare] [recorded_seconds [file join $dir no_such.warm]]
+} -result {5123 {} {}}
+
+test pool-recorded-seconds-garbled {a recorded processor time that is not a number fails} -body {
+    set path [file join $dir garbled.warm]
+    set fh [open $path w]
+    puts $fh "# Processor time of the runs: 51x3 s on 2026-12-24"
+    close $fh
+    catch {recorded_seconds $path}
+} -result 1
+
 cleanupTests
