@@ -252,7 +252,7 @@ Reference conditions
 
 The reference compares the short-circuit current Isc, the output resistance Ro and the open-circuit voltage Voc of its 24-stage pump between SPICE, measurement and its model (13) at three conditions, and reports agreement within a factor of 2 to 3. Its Voc is Ro times Isc, the linear intercept, and not the level at which the pump stops delivering. This pump has 6 steps where the reference has 25, so the output voltages are scaled by 6/25, and the conditions become (400 mV, 0.6 V), (200 mV, 0.24 V) and (50 mV, 0.048 V).
 
-``make study`` runs ``study/model_study.tcl``, which prints the model's three figures beside those of the extracted pump at each condition, at the signed-off corners tt, ss_cold, ff_hot and sf_cold, and for both the trapezoid and the sine drive. It gates nothing. A run that fails or prints no current is shown as failed, never as a number, and the script then exits non-zero. If a study breaks off, ``tclsh study/model_study.tcl -resume 1`` keeps every run whose folder holds a finished run of the same command.
+``make study`` runs ``study/model_study.tcl``, which prints the model's three figures beside those of the extracted pump at each condition, at the corners tt, ss_cold, ff_hot and sf_cold (fs_cold, signed off later, is not among them), and for both the trapezoid and the sine drive. It gates nothing. A run that fails or prints no current is shown as failed, never as a number, and the script then exits non-zero. If a study breaks off, ``tclsh study/model_study.tcl -resume 1`` keeps every run whose folder holds a finished run of the same command.
 
 Each figure comes from three held levels of VPP. Isc is the current at 0 V, Ro is the chord between the scaled Vpp less 5% and plus 5%, and Voc is Ro times Isc. The model is solved at the same three levels. Each level of the extracted pump is one held run, ``tclsh bench/held.tcl ladder`` through ``signoff sim signoff/study.toml study``, in its own folder under ``build/study``, two runs at a time with one ngspice thread each. The run is the held deck of the sign-off rows: it holds VPP with a source, counts the delivered charge (``bench/count.spice``) and starts every inner node from the pump's ladder (``bench/ladder_xc_pump.spice``) for the held level, in which no branch holds charge to give. A current that has not settled therefore reads low.
 
@@ -276,7 +276,7 @@ The current is counted over the last quarter of a fixed count of cycles and comp
 
 The deck counts the charge that the source takes on a 1 fF capacitor fed by a current-controlled source, and reads the count at the start of whole cycles. The capacitor is integrated by the same rule as the pump's own charges, so the count is exact whatever steps ngspice takes. An average of the source current by ``meas`` is not exact, because the first step after each clock edge is a backward Euler step that the trapezoidal sum of ``meas`` does not match. On the stand-in pump of the test study-deck-count, which feeds 2 pA into VPP beside 1 pF of clock coupling at 50 mV, ``meas`` reads 1.49 nA with trapezoids and -1.66 pA with sines, where the count gives 2.000 pA.
 
-The table comes from ``make study`` on 2026-12-24, which ran all 72 runs in 51 minutes (3,057 s) on two workers, and none failed. The table was then written again from the same runs by ``tclsh study/model_study.tcl -resume 1``, after the ratios were limited to rows whose simulated Isc is positive. A ratio is the model's figure over the simulated one. "Not falling" means that the current at the higher level was not below the one at the lower level, so no Ro can be formed.
+The table comes from a second ``make study`` on 2026-12-24, which ran all 72 runs again after the study's runs moved to the held bench's ladder mode (``bench/held.tcl ladder``), and none failed. Its printout, with its time, was lost when the machine restarted. The first run of the day took 51 minutes (3,057 s) on two workers. Between the two runs the share that the current moved over the last window changed by small amounts (Isc at tt and 50 mV from 0.0018% to 0.0021%, for example). One ratio moved, from 2.27 to 2.26 at sf_cold and 200 mV with trapezoids, and three unsettled figures at 50 mV moved in their last digit (8.69e+05 to 8.68e+05, -1.83 to -1.82 and -4.11 to -4.1). Every other figure stayed the same to the digits shown. A ratio is the model's figure over the simulated one. "Not falling" means that the current at the higher level was not below the one at the lower level, so no Ro can be formed.
 
 .. include:: generated/study_table.rst
 
