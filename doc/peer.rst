@@ -48,11 +48,11 @@ A run that fails or prints no current is shown as failed, never as a number, and
 Results
 -------
 
-The table below comes from ``make peer`` on 2026-12-24, which ran all 49 runs of the Dickson pump (27 at the three conditions and 22 about 100 nA) in 20 minutes of wall time (1,199 s) on two workers, and none failed. The cross-coupled figures come from the runs of ``make study`` on the same day in ``build/study``, and its Ro at 100 nA from the sign-off run of the benches page. The table was then written again from the same runs by ``tclsh study/peer.tcl -resume 1``, after that sign-off run was repeated and its Ro at 100 nA moved from 0.522 to 0.525 MOhm at tt and from 0.204 to 0.203 MOhm at ff_hot. A ratio is the cross-coupled figure over the Dickson one, and it is left empty where either figure is negative or could not be formed. At ss_cold the Dickson pump delivers only 13.5 nA into 0 V at 400 mV, so it has no Ro at 100 nA.
+The table below comes from ``make peer`` on 2026-12-24, run again after the study's runs moved to the held bench's ladder mode (``bench/held.tcl ladder``). It ran all 49 runs of the Dickson pump (27 at the three conditions and 22 about 100 nA) in 22 minutes of wall time (1,333 s, with 1,540 s of processor time) on two workers, sharing the machine with ``make warm``, and none failed. The cross-coupled figures come from the 27 trapezoid runs of ``make study`` at tt, ss_cold and ff_hot in ``build/study``, which were run again the same day from the study's own list of jobs on three workers, and its Ro at 100 nA from the sign-off run of the benches page. ``tclsh study/peer.tcl -resume 1`` then wrote the table from those runs. Against the table of the first ``make peer`` (1,199 s), one ratio moved from 0.369 to 0.37 (ff_hot, 400 mV), two unsettled figures at 50 mV and ss_cold moved in their last digit, and the share that the current moved over the last window changed by small amounts. A ratio is the cross-coupled figure over the Dickson one, and it is left empty where either figure is negative or could not be formed. At ss_cold the Dickson pump delivers only 13.5 nA into 0 V at 400 mV, so it has no Ro at 100 nA.
 
 The figures at 200 mV and ss_cold, and those at 50 mV at tt and ss_cold, are not settled on either pump. At ss_cold and 50 mV the diodes carry femtoamperes, far too little to move the chain within the run, so that row does not describe the Dickson pump.
 
-The Dickson runs were made with clock sources written into ``bench/sd_study.sp``. The deck has since taken its clocks from ``bench/clocks.spice``, which every pump bench includes, and whose trapezoids are the same.
+Every run of both pumps is a held run from the pump's ladder, made by ``bench/held.tcl ladder``, with the clocks of ``bench/clocks.spice`` that every pump bench includes and the charge count of ``bench/count.spice``.
 
 .. include:: generated/peer_table.rst
 
@@ -123,6 +123,6 @@ The peer's load, open and sweep benches start every node from 0 V and read VPP a
 
 The ``points`` bench runs the two held points from those levels less the margin, judges that no inner node falls, and prints the chord's Ro and the held level on the chord that delivers 100 nA. The rows of ``signoff/sd_pump.toml`` are ``ro_points`` (binding: both points settled and on either side of 100 nA), ``held_ro`` and ``held_vpp_load`` (stretch, measured).
 
-In ``make warm-peer`` of 2026-12-24 the warm search found the 100 nA level at 0.1753 V at tt, -0.4182 V at ss_cold and 0.4016 V at ff_hot, against the load bench's 0.171 V, -0.422 V and 0.400 V in the sign-off run of the same day. At ss_cold the peer carries 100 nA only with VPP pulled below ground, since it delivers 13.5 nA into 0 V there. ``signoff sim signoff/sd_pump.toml points`` at the three corners gave Ro of 2.20, 2.17 and 1.07 MOhm at tt, ss_cold and ff_hot (load bench 2.15, 2.16 and 1.07 MOhm) and the 100 nA level 0.1774, -0.4148 and 0.4103 V.
+In ``make warm-peer`` of 2026-12-24, with the Newton settle of the benches page, the warm search found the 100 nA level at 0.1753 V at tt, -0.4182 V at ss_cold and 0.4017 V at ff_hot, against the load bench's 0.171 V, -0.422 V and 0.400 V in the sign-off run of the same day. At ss_cold the peer carries 100 nA only with VPP pulled below ground, since it delivers 13.5 nA into 0 V there. ``signoff run signoff/sd_pump.toml`` on the same day gave Ro of 2.20, 2.17 and 1.07 MOhm at tt, ss_cold and ff_hot (load bench 2.15, 2.16 and 1.08 MOhm) and the 100 nA level 0.1774, -0.4148 and 0.4104 V.
 
-A held open row at 200 mV, VPP held at 0.25 V, is not a row yet. At tt and ff_hot it delivers 0.600 nA and 12.2 nA with no node falling, but at ss_cold, where the peer delivers 13.5 pA, the odd outputs fall by up to 13.1 uV over the 100 counted cycles while the even ones rise, against a limit of 2.05 uV. The same fall appears with no margin at the start, so the recorded levels are not settled in that mode, although the warm rounds estimated 82 uV left, below their tolerance. The row stands in ``signoff/pending`` and the case ``held-sd-open-200mv-ss-cold`` is a listed miss.
+The held open row ``held_open_200mv`` holds VPP at 0.25 V at 200 mV. In that sign-off run it delivered 0.606 nA at tt, 12.4 pA at ss_cold and 12.2 nA at ff_hot. At 200 mV and below a held run of the peer lasts 20,000 cycles, where one of the cross-coupled pump lasts 400. At ss_cold the peer carries some 13 pA through its diodes into outputs of 10 pF, and the start 0.5 mV below the recorded levels stirs a mode that dies out over thousands of cycles. From the levels of the Newton settle, the greatest fall of a node over the last 100 cycles was 8.4 uV after 400 cycles, 6.7 uV after 4,000, 3.9 uV after 8,000, 2.4 uV after 12,000 and 1.1 uV after 20,000, against a limit of 2.0 uV to 2.1 uV. The odd and even outputs moved in opposite directions throughout. The runs of 4,000 to 20,000 cycles were ngspice runs of the held deck of the 400-cycle run with only its cycle count changed (2026-12-24). The levels of the earlier warm bench failed the row as well: after 400 cycles n1, n3 and n5 fell by up to 13.1 uV, although its rounds had estimated 82 uV left, below their tolerance.
