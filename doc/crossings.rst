@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The pump is signed off at tt, ss_cold, ff_hot and sf_cold. The kit can make more corners than these, and the NMOS and PMOS of a latch set each other's gate drive and leakage, so the skewed processes matter. ``make crossings`` runs the pump's load and open rows and their held-output rows on the extracted layout at every other crossing of process, temperature and passives, and the signed-off corners at the lower clock amplitudes of 360 mV (load) and 180 mV (open). It runs outside CI, with one run folder per worker under ``build/crossings``, and writes the table below.
+The pump is signed off at tt, ss_cold, ff_hot, sf_cold and fs_cold. The kit can make more corners than these, and the NMOS and PMOS of a latch set each other's gate drive and leakage, so the skewed processes matter. ``make crossings`` runs the pump's load and open rows and their held-output rows on the extracted layout at every other crossing of process, temperature and passives, and the signed-off corners at the lower clock amplitudes of 360 mV (load) and 180 mV (open). It runs outside CI, with one run folder per worker under ``build/crossings``, and writes the table below.
 
 .. list-table::
    :header-rows: 1
@@ -30,9 +30,9 @@ The pump is signed off at tt, ss_cold, ff_hot and sf_cold. The kit can make more
      - sf
      - -20 C, 27 C, 85 C
      - low
-   * - fs_cold, fs_room, fs_hot
+   * - fs_room, fs_hot
      - fs
-     - -20 C, 27 C, 85 C
+     - 27 C, 85 C
      - low
 
 The rows are the locked load and open rows (load.vpp at least 1.6 V at 100 nA, open.vpp at least 0.7 V at 200 mV) and the held rows behind them (held.inet_na at least 0, ``doc/bench.rst``). At the lower amplitudes the same rows run with vdd of 0.36 V and 0.18 V.
@@ -78,10 +78,15 @@ The 200 mV rows of the first switch were not run at the crossings. The kit's sf 
 
 The PMOS width is bounded from above at ff_hot, where the off PMOS sits at a gate drive of about 0 V and leaks back part of the charge. Held at 1.6 V on the schematic, ff_hot delivered 604 nA, 478 nA and 418 nA with 2, 4 and 6 PMOS fingers (``make confirm``). The switch is now drawn with 8 NMOS and 4 PMOS fingers. On the extracted layout, held at 1.6 V, it delivers 130.9 nA at sf_cold, 129.3 nA at fs_cold, 168.7 nA at ss_cold and 474.0 nA at ff_hot, so sf_cold holds and joins the configuration as a signed-off corner.
 
+The fs_cold corner
+------------------
+
+With the drawn switch, the crossing with the least margin is fs_cold (fs, -20 C, low passives). Held at 1.6 V with 100 nA, it delivers 15.2 nA beyond the load, half the 30.2 nA of sf_cold, and held at 1.5 V it delivers 131.2 nA against 153.8 nA at sf_cold (``make warm`` of 2026-12-24). fs_cold therefore joins ``signoff/xc_pump.toml`` as a signed-off corner, with levels recorded for every condition that a row reads there, and the held Monte Carlo row moves to it. In ``signoff run signoff/xc_pump.toml`` of 2026-12-24 it is the worst corner of every binding row that holds VPP at a level: 1.648 V at 100 nA against 1.6 V, 0.701 V open at 200 mV against 0.7 V, 15.2 nA on the held load row and 0.245 nA on the held open row at 200 mV. Note that the open row at 200 mV is met there by only 1 mV.
+
 The 360 mV load crossing
 ------------------------
 
-At 360 mV the drawn switch delivers 42.8 nA at ss_cold and 31.5 nA at sf_cold into VPP held at 1.6 V on the extracted layout (warm runs of the held bench, 2026-12-24), so the load row misses at this amplitude. At 1.6 V each stage must rise by 267 mV, which leaves a peak drop of about 49 mV across the switches at 360 mV against 87 mV at 400 mV, and the subthreshold current falls with both the gate drive and the drop. Three attempts were recorded:
+At 360 mV the drawn switch delivers 42.8 nA at ss_cold and 31.5 nA at sf_cold into VPP held at 1.6 V on the extracted layout (warm runs of the held bench, 2026-12-24), so the load row misses at this amplitude. fs_cold, signed off later, misses it as well (1.36 V at 100 nA, and 28.1 nA delivered into 1.6 V, in the results below). At 1.6 V each stage must rise by 267 mV, which leaves a peak drop of about 49 mV across the switches at 360 mV against 87 mV at 400 mV, and the subthreshold current falls with both the gate drive and the drop. Three attempts were recorded:
 
 .. list-table::
    :header-rows: 1
@@ -104,12 +109,12 @@ At 360 mV the drawn switch delivers 42.8 nA at ss_cold and 31.5 nA at sf_cold in
 Stopped clocks at fs_cold
 -------------------------
 
-The stopped bench is not a row of the crossings, but it was run at sf_cold, fs_cold and ss_hot on the extracted pump of the drawn switch (``signoff sim`` of the stopped bench on ``signoff/crossings.toml``, 2026-12-24). Every stage latched at sf_cold (263.6 mV, 0.0056 nA) and at ss_hot (263.5 mV, 25.2 nA). At fs_cold no stage latched: the DC solution put both branch nodes of stage 6 at 1.594 V, and a transient hold of 2000 cycles with the clocks stopped, started from the latched levels, fell from a latch of 400 mV to 0 mV. With the fast PMOS and slow NMOS of fs at -20 C, the two inverters of a stage, which run from the 267 mV between its input and output, have no trip point inside that step, so the stage has no second stable state. The stopped bench therefore prints no leakage at fs_cold.
+The stopped bench is not a row of the crossings, but it was run at sf_cold, fs_cold and ss_hot on the extracted pump of the drawn switch (``signoff sim`` of the stopped bench on ``signoff/crossings.toml``, 2026-12-24). Every stage latched at sf_cold (263.6 mV, 0.0056 nA) and at ss_hot (263.5 mV, 25.2 nA). At fs_cold no stage latched: the DC solution put both branch nodes of stage 6 at 1.594 V, and a transient hold of 2000 cycles with the clocks stopped, started from the latched levels, fell from a latch of 400 mV to 0 mV. With the fast PMOS and slow NMOS of fs at -20 C, the two inverters of a stage, which run from the 267 mV between its input and output, have no trip point inside that step, so the stage has no second stable state. The stopped bench therefore prints no leakage at fs_cold. Since fs_cold joined the signed-off corners, the sign-off run prints the stretch row leak_stopped as not measured there.
 
 Results
 -------
 
-The table below was written by ``make crossings`` on 2026-12-24, on the extracted pump of the drawn switch and the recorded levels of ``netlist/xc_pump.warm``. Its first pass ran the load rows with their output-resistance points, which are recorded only at the signed-off corners, so those runs failed. The load rows were then run again without them by ``make crossings CROSSINGS_FLAGS="-resume 1"``, which kept every other run of the first pass. After the held bench was changed to count the delivered charge (``doc/bench.rst``), every held run was deleted and run again the same way, and the table below holds those figures. The count read lower than the first pass's average by up to 14 nA at 400 mV (fs_cold, 15.2 nA where the average gave 28.8 nA) and by about 0.1 nA at 180 mV and 200 mV, and every held row that was met stayed met. 48 of the 52 rows are met. The four misses are the load row and its held row at 360 mV at ss_cold and sf_cold, described above. Every crossing at 400 mV, and every signed-off corner at 180 mV, holds every row.
+The table below was written by ``make crossings`` on 2026-12-24, on the extracted pump of the drawn switch and the recorded levels of ``netlist/xc_pump.warm`` from the Newton settle. The runs use benches of ``signoff/crossings.toml`` that no row reads, so that a run which misses still ends and its figure is judged by the study. 45 of the 52 rows are met. Six misses are the load row and its held row at 360 mV at ss_cold, sf_cold and fs_cold, described above. The seventh is the held open row at 180 mV at fs_cold, which is not measured: its held run is refused because the branch nodes xs3.a and xs6.b fall by up to 18.5 uV over the window against a limit of 16 uV, although the open bench there reads 0.7003 V. The two branch nodes of each stage move apart, and from the same start a run of 1,200 cycles falls by up to 34 uV, so at fs_cold and 180 mV the recorded levels of a stage's latch are not a state that the pump holds. Every crossing at 400 mV and 200 mV, and every other signed-off corner at 180 mV, holds every row. Against the previous table, which was read from the levels of the earlier warm bench, five held figures moved in their last digit (0.1392 nA to 0.1393 nA at ss_cold and 180 mV, for example), and fs_cold moved from the crossings to the signed-off corners.
 
 .. include:: generated/crossings_table.rst
 

@@ -10,20 +10,22 @@ set ::crossing_corners {ss_cold_high ff_hot_high ss_hot ff_cold sf_room sf_hot f
 set ::signed_corners {tt ss_cold ff_hot sf_cold fs_cold}
 
 # Runs at each crossing: bench, the parameters of its run, and the figure that its rows judge
-#   The load and open runs carry the locked rows' figures, the held runs the own rows'.
+#   The load and open runs carry the locked rows' figures, the held runs the own rows'. The
+#   benches are the crossings configuration's own, which no row reads, so a run that misses
+#   still ends and its figure is judged here.
 set ::crossing_runs {
-    load       {load {vstart 1.6 ro 0}}                     vpp
-    open       {open {vdd 0.2 vstart 0.7}}                  vpp
-    held_load  {held {vdd 0.4 vstart 1.6 iload 1e-7 drive 0}} inet_na
-    held_open  {held {vdd 0.2 vstart 0.7 iload 0 drive 0}}     inet_na
+    load       {crossing_load {vstart 1.6 ro 0}}                     vpp
+    open       {crossing_open {vdd 0.2 vstart 0.7}}                  vpp
+    held_load  {crossing_held {vdd 0.4 vstart 1.6 iload 1e-7 drive 0}} inet_na
+    held_open  {crossing_held {vdd 0.2 vstart 0.7 iload 0 drive 0}}     inet_na
 }
 
 # Runs at each signed-off corner: the same benches at the lower clock amplitudes
 set ::amplitude_runs {
-    load_360mv      {load {vdd 0.36 vstart 1.6 ro 0}}                    vpp
-    open_180mv      {open {vdd 0.18 vstart 0.7}}                         vpp
-    held_load_360mv {held {vdd 0.36 vstart 1.6 iload 1e-7 drive 0}}     inet_na
-    held_open_180mv {held {vdd 0.18 vstart 0.7 iload 0 drive 0}}        inet_na
+    load_360mv      {crossing_load {vdd 0.36 vstart 1.6 ro 0}}                    vpp
+    open_180mv      {crossing_open {vdd 0.18 vstart 0.7}}                         vpp
+    held_load_360mv {crossing_held {vdd 0.36 vstart 1.6 iload 1e-7 drive 0}}     inet_na
+    held_open_180mv {crossing_held {vdd 0.18 vstart 0.7 iload 0 drive 0}}        inet_na
 }
 
 # Limits of the runs' figures, from the rows that they back

@@ -60,7 +60,7 @@ test crossings-jobs {every crossing runs four rows and every signed-off corner t
     set last [lindex $jobs end]
     list [llength $jobs] [dict get $first name] [dict get $first command] [dict get $last name] \
         [dict get $last command] [llength [lsort -unique [lmap job $jobs { dict get $job folder }]]]
-} -result {52 {ss_cold_high load} {signoff sim signoff/crossings.toml load --corner ss_cold_high --samples 0 --out build/crossings/ss_cold_high/load -j 1 --at vstart=1.6 --at ro=0} {fs_cold held_open_180mv} {signoff sim signoff/crossings.toml held --corner fs_cold --samples 0 --out build/crossings/fs_cold/held_open_180mv -j 1 --at vdd=0.18 --at vstart=0.7 --at iload=0 --at drive=0} 52}
+} -result {52 {ss_cold_high load} {signoff sim signoff/crossings.toml crossing_load --corner ss_cold_high --samples 0 --out build/crossings/ss_cold_high/load -j 1 --at vstart=1.6 --at ro=0} {fs_cold held_open_180mv} {signoff sim signoff/crossings.toml crossing_held --corner fs_cold --samples 0 --out build/crossings/fs_cold/held_open_180mv -j 1 --at vdd=0.18 --at vstart=0.7 --at iload=0 --at drive=0} 52}
 
 # Statistics of the mismatch samples
 
