@@ -114,7 +114,7 @@ The stopped bench is not a row of the crossings, but it was run at sf_cold, fs_c
 Results
 -------
 
-The table below was written by ``make crossings`` on 2026-12-24, on the extracted pump of the drawn switch and the recorded levels of ``netlist/xc_pump.warm`` from the Newton settle. The runs use benches of ``signoff/crossings.toml`` that no row reads, so that a run which misses still ends and its figure is judged by the study. 45 of the 52 rows are met. Six misses are the load row and its held row at 360 mV at ss_cold, sf_cold and fs_cold, described above. The seventh is the held open row at 180 mV at fs_cold, which is not measured: its held run is refused because the branch nodes xs3.a and xs6.b fall by up to 18.5 uV over the window against a limit of 16 uV, although the open bench there reads 0.7003 V. The two branch nodes of each stage move apart, and from the same start a run of 1,200 cycles falls by up to 34 uV, so at fs_cold and 180 mV the recorded levels of a stage's latch are not a state that the pump holds. Every crossing at 400 mV and 200 mV, and every other signed-off corner at 180 mV, holds every row. Against the previous table, which was read from the levels of the earlier warm bench, five held figures moved in their last digit (0.1392 nA to 0.1393 nA at ss_cold and 180 mV, for example), and fs_cold moved from the crossings to the signed-off corners.
+The table below was written by ``make crossings`` on 2026-12-24, on the extracted pump of the drawn switch and the recorded levels of ``netlist/xc_pump.warm`` from the Newton settle. The runs use benches of ``signoff/crossings.toml`` that no row reads, so that a run which misses still ends and its figure is judged by the study. 45 of the 52 rows are met. Six misses are the load row and its held row at 360 mV at ss_cold, sf_cold and fs_cold, described above. The seventh is the held open row at 180 mV at fs_cold, which is not measured: its held run is refused because the branch nodes xs3.a and xs6.b fall by up to 18.5 uV over the window against a limit of 16 uV, although the open bench there reads 0.7003 V. The two branch nodes of each stage move apart. From the same start, ngspice runs of the same deck with 1,200 and 2,400 cycles fell by up to 34 uV and 17 uV over their last window, so at fs_cold and 180 mV the latches are still settling after 2,400 cycles. Every crossing at 400 mV and 200 mV, and every other signed-off corner at 180 mV, holds every row. Against the previous table, which was read from the levels of the earlier warm bench, five held figures moved in their last digit (0.1392 nA to 0.1393 nA at ss_cold and 180 mV, for example), and fs_cold moved from the crossings to the signed-off corners.
 
 .. include:: generated/crossings_table.rst
 

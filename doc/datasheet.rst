@@ -72,6 +72,10 @@ The pump is signed off at the corners below, with a 100 nA load where a row name
      - sf
      - -20 C
      - low
+   * - fs_cold
+     - fs
+     - -20 C
+     - low
 
 Specification
 -------------
@@ -101,7 +105,7 @@ At ff_hot the unloaded level lies well below the other corners, and the sweep sh
 Mismatch
 --------
 
-``make mc400`` runs 400 mismatch samples of the held load row (VPP held at 1.5 V, 100 nA, 400 mV) at tt and at sf_cold, the signed-off corner with the least margin. A sample below 0 nA could not hold VPP at 1.5 V.
+``make mc400`` runs 400 mismatch samples of the held load row (VPP held at 1.5 V, 100 nA, 400 mV) at tt and at fs_cold, the signed-off corner with the least margin on that row. A sample below 0 nA could not hold VPP at 1.5 V.
 
 .. include:: generated/datasheet_mc400.rst
 
@@ -116,7 +120,7 @@ The start-up waveform gives VPP from every node at 0 V with the 100 nA load, at 
 
 .. image:: generated/datasheet_startup.png
 
-The histogram gives the margin of each of the 400 mismatch samples at tt and at sf_cold.
+The histogram gives the margin of each of the 400 mismatch samples at tt and at fs_cold.
 
 .. image:: generated/datasheet_mc400.png
 
@@ -125,9 +129,9 @@ What is not met
 
 Every binding row is met at every corner, and the sign-off run ends in SIGNOFF PASS. These items are not met, as ``signoff/pending`` lists them:
 
-- The reverse leakage with the clocks stopped exceeds 2 nA at tt and at ff_hot (stretch row leak_stopped). The latched stage leaks through its off PMOS at a gate drive of about 0 V. At ss_cold and sf_cold it stays far below 2 nA.
-- The open-circuit level at 50 mV reads just below 0.1 V at ss_cold (stretch row vpp_open_50mv). The open bench starts there from recorded levels that had not settled, and reads its start back. The held row held_open_50mv delivers a positive current into 0.1 V at every corner.
-- Under a sinusoidal drive the pump does not hold 1.6 V at 100 nA at ss_cold, ff_hot and sf_cold (stretch row vpp_load_sine). The design review found the sine out of reach for this topology.
+- The reverse leakage with the clocks stopped exceeds 2 nA at tt and at ff_hot (stretch row leak_stopped). The latched stage leaks through its off PMOS at a gate drive of about 0 V. At ss_cold and sf_cold it stays far below 2 nA. At fs_cold no stage latches once the clocks stop, so the stopped bench measures no leakage there.
+- The open-circuit level at 50 mV reads just below 0.1 V at fs_cold and ss_cold (stretch row vpp_open_50mv). The open bench starts the inner nodes below their settled levels, and at about 1 pA the pump does not make that charge good within the run. The held row held_open_50mv delivers a positive current into 0.1 V at tt, ss_cold, ff_hot and fs_cold. At sf_cold the levels could not be settled, and the held run there is refused.
+- Under a sinusoidal drive the pump does not hold 1.6 V at 100 nA at ss_cold, ff_hot, sf_cold and fs_cold (stretch row vpp_load_sine). The design review found the sine out of reach for this topology.
 - At a clock amplitude of 360 mV the load row misses at ss_cold and sf_cold, and no switch size that was tried mends it. Keep the amplitude at 400 mV or more at 100 nA.
 - The brown-out and power-on monitor (``doc/monitor.rst``) holds the load off while VPP rises and releases it between 1.56 V and 1.59 V at tt, ss_cold and ff_hot. At sf_cold it releases at about 2.0 V, above the level that the pump holds at 100 nA there, so at that corner the load is released once and then held off.
 
