@@ -76,7 +76,7 @@ A bench that lets VPP move can read what its start put there rather than what th
      - VPP held at 1.6 V, sinusoidal drive of 400 mV, every corner
      - inet_na at least 0 against a 100 nA load
 
-A held run is judged over its last window. Each inner node (the five stage outputs and the twelve branch nodes) is read at the same phase of the clock, the start of a cycle, at both ends of the window. A node falls when its fall, on the whole inner capacitance of 66 pF (12 branches of 5.13 pF and about 0.3 pF of switch and wiring on each), gives up more charge per cycle than a tenth of the judged current: the load, or the delivered current where there is no load. Against 100 nA over 50 cycles that limit is a fall of 7.6 mV. A run with any falling node fails, and prints why. The greatest fall of any node, on the same 66 pF, is also taken off the delivered current, so inet_na is the delivered current less the load and less every charge that the nodes could have given up. A run that is still rising reads low, never high.
+A held run is judged over its last window. It lasts 200 cycles with a window of 50 at 400 mV, and 400 cycles with a window of 100 at 200 mV and below. The Dickson peer's held run at 200 mV lasts 20,000 cycles, because the start's margin stirs a mode of its chain that dies out over thousands of cycles there (see the peer page). Each inner node (the five stage outputs and the twelve branch nodes) is read at the same phase of the clock, the start of a cycle, at both ends of the window. A node falls when its fall, on the whole inner capacitance of 66 pF (12 branches of 5.13 pF and about 0.3 pF of switch and wiring on each), gives up more charge per cycle than a tenth of the judged current: the load, or the delivered current where there is no load. Against 100 nA over 50 cycles that limit is a fall of 7.6 mV. A run with any falling node fails, and prints why. The greatest fall of any node, on the same 66 pF, is also taken off the delivered current, so inet_na is the delivered current less the load and less every charge that the nodes could have given up. A run that is still rising reads low, never high.
 
 Recorded levels
 ---------------
@@ -97,7 +97,7 @@ The first benches started each branch with no charge to give: the branch whose c
 Figures
 -------
 
-The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extracted pump of the drawn switch (8 NMOS and 4 PMOS fingers), on 2026-12-24 after the held bench was changed to count the delivered charge (see below), which ended in SIGNOFF PASS after 344 s on eight cores, with 1,207 s of user and 31 s of system processor time (``/usr/bin/time`` around the run).
+The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extracted pump of the drawn switch (8 NMOS and 4 PMOS fingers), on 2026-12-24 with fs_cold among its corners and the levels of the Newton settle, which ended in SIGNOFF PASS after 251 s on eight cores, with 1,081 s of user and 30 s of system processor time (``/usr/bin/time`` around the run), while a Monte Carlo study shared the machine. The sweep chord at fs_cold comes from the sweep that ``make datasheet`` ran on the same day, and the others from the sweeps of the output-resistance section below. At fs_cold no stage latches with the clocks stopped, so the stopped bench gives no leakage there (see the crossings page).
 
 .. list-table::
    :header-rows: 1
@@ -107,73 +107,87 @@ The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extr
      - ss_cold
      - ff_hot
      - sf_cold
+     - fs_cold
    * - load.vpp at 100 nA (V)
      - 2.175
      - 1.775
      - 1.698
      - 1.681
+     - 1.648
    * - held_load, margin at 1.6 V (nA)
      - 713.2
      - 68.1
      - 360.6
      - 30.2
+     - 15.2
    * - open.vpp at 200 mV (V)
      - 0.746
      - 0.703
      - 1.054
      - 0.703
+     - 0.701
    * - held_open_200mv, margin at 0.7 V (nA)
      - 11.60
-     - 0.327
+     - 0.328
      - 171.0
      - 0.323
+     - 0.245
    * - load.ro_mohm at 100 nA (MOhm)
-     - 0.525
-     - 4.03
+     - 0.526
+     - 4.05
      - 0.203
      - 4.81
+     - 7.06
    * - sweep chord about 100 nA (MOhm)
      - 0.562
      - 4.17
      - 0.221
      - 4.76
+     - SWEEPFS
    * - open.vpp at 50 mV (V)
      - 0.1004
      - 0.09999
      - 0.1058
      - 0.1000
+     - 0.09993
    * - held_open_50mv, margin at 0.1 V (nA)
-     - 0.0890
-     - 0.0010
+     - 0.0891
+     - 0.0012
      - 1.141
-     - 0.0004
+     - refused
+     - 0.0010
    * - sine.vpp at 100 nA (V)
      - 1.875
      - 1.371
      - 1.453
      - 1.310
+     - 1.296
    * - held_load_sine, margin at 1.6 V (nA)
      - 209.1
      - -60.4
      - -391.3
      - -71.2
+     - -85.4
    * - stopped.ileak_na (nA)
      - 9.03
      - 0.0061
      - 1094
      - 0.0056
+     - not latched
    * - stopped.least_latch_mv (mV)
      - 263.0
      - 265.3
      - 53.8
      - 263.6
+     - 0.0003
    * - startup.t_rise_us (us)
      - 44.0
      - 233.6
      - 30.0
      - 213.3
+     - 350.6
 
-The held Monte Carlo row at sf_cold gave a least margin of 48.4 nA over its 40 samples (sample 9), and the locked Monte Carlo row at tt a least VPP of 2.1727 V.
+The held Monte Carlo row at fs_cold gave a least margin of 29.0 nA over its 40 samples (sample 15), and the locked Monte Carlo row at tt a least VPP of 2.1727 V.
 
 The held bench counts the delivered charge on a capacitor of 1 fF fed by a current-controlled source, and reads the count at the two ends of its window, which fall at the start of a cycle. The capacitor is integrated by the same rule as the pump's own charges, so the count is exact whatever steps ngspice takes. The first held bench averaged the source current with ``meas``, which is not exact, because the first step after each clock edge is a backward Euler step that the trapezoidal sum of ``meas`` does not match. On a stand-in pump that feeds 2 pA into VPP beside 1 pF of clock coupling, the average read -2,148 pA where the count gives 2.000 pA (the test ``held-deck-count``, which runs the deck on that stand-in with both drives). On the extracted pump the average read high by up to 14 nA at 400 mV (ff_hot) and by about 0.09 nA at 200 mV. Every held row still passed with the average, and passes with the count. The figures of the warm runs quoted elsewhere (the delivered currents at 1.6 V in ``doc/crossings.rst`` and ``doc/model.rst``) were read with the average.
 

@@ -121,6 +121,6 @@ The table below was written by ``make crossings`` on 2026-12-24, on the extracte
 Mismatch
 --------
 
-``make mc400`` runs 400 mismatch samples of the held load row (VPP held at 1.5 V, 100 nA, 400 mV) at tt and at the signed-off corner with the least margin, sf_cold, outside CI. A sample below 0 nA could not hold VPP at 1.5 V. The table below is from the run of 2026-12-24 on the extracted pump of the drawn switch, which took about 40 minutes on eight cores, shared with other runs. Every sample of both corners holds VPP at 1.5 V. At sf_cold the least sample lies 3.5 sigma below the mean and still delivers 46 nA more than the load. ``doc/generated/mc400_samples.txt`` holds every sample's margin.
+``make mc400`` runs 400 mismatch samples of the held load row (VPP held at 1.5 V, 100 nA, 400 mV) at tt and at the signed-off corner with the least margin on that row, fs_cold, outside CI. A sample below 0 nA could not hold VPP at 1.5 V. The table below is from the run of 2026-12-24 on the extracted pump of the drawn switch and the levels of the Newton settle, which took 17 minutes of wall time on eight cores (5,148 s of processor time), shared with other runs. Every sample of both corners holds VPP at 1.5 V. At fs_cold the least sample lies 3.2 sigma below the mean and still delivers 27.7 nA more than the load. ``doc/generated/mc400_samples.txt`` holds every sample's margin.
 
 .. include:: generated/mc400_table.rst

@@ -138,6 +138,6 @@ Every binding row is met at every corner, and the sign-off run ends in SIGNOFF P
 Runs
 ----
 
-Every figure above comes from one of the runs below, and every generated table names its run in its first line. The sign-off run took 344 s on eight cores, with 1,207 s of user and 31 s of system processor time (``/usr/bin/time`` around ``signoff run``). Run ``make datasheet`` after a sign-off run to write the tables and plots again. It reruns only the simulations that are missing or were made from another extracted pump, and it fails when a row, a corner or a sample of the sign-off run is missing.
+Every figure above comes from one of the runs below, and every generated table names its run in its first line. The sign-off run took 251 s on eight cores, shared with a Monte Carlo study, with 1,081 s of user and 30 s of system processor time (``/usr/bin/time`` around ``signoff run``). A stretch row that the sign-off run left unmeasured at a corner (leak_stopped at fs_cold, held_open_50mv at sf_cold) is shown as not measured with signoff's reason, and its figures at the other corners are read from the logs of the same run. Run ``make datasheet`` after a sign-off run to write the tables and plots again. It reruns only the simulations that are missing or were made from another extracted pump, and it fails when a row, a corner or a sample of the sign-off run is missing.
 
 .. include:: generated/datasheet_runs.rst

@@ -107,8 +107,12 @@ proc check_report {configuration results report path} {
         set worst ""
         foreach result $results {
             if {[dict get $result row] ne $name} { continue }
+            if {[dict exists $result source]} { set worst ""; break }
             if {$worst eq "" || [dict get $result margin] < [margin $row $worst]} { set worst [dict get $result figure] }
         }
+
+        # Skip a row that the run left unmeasured, whose figures come from the run logs
+        if {$worst eq ""} { continue }
         if {![dict exists $report figures spec.$name]} { fail "$path has no figure spec.$name" }
         set reported [dict get $report figures spec.$name]
         if {abs($reported - $worst) > 1e-6 * max(abs($worst), 1e-12)} {
@@ -163,7 +167,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set configuration [read_configuration ${-config}]
         set values [read_values ${-values} $configuration]
         set report [read_report ${-report}]
-        set results [row_results $configuration $values ${-values}]
+        set results [row_results $configuration $values ${-values} [unmeasured_rows $report] \
+            [file dirname ${-values}]]
         check_report $configuration $results $report ${-report}
         set run [run_words $report]
 

@@ -72,6 +72,11 @@ proc table_text {configuration results} {
     foreach result $results {
         set row [dict get $configuration rows [dict get $result row]]
         set corner [dict get $result corner]
+        if {[dict exists $result reason]} {
+            lappend lines [list [dict get $result row] $corner [limit_text $row] "not measured" "" \
+                [dict get $row unit] "not measured: [dict get $result reason]"]
+            continue
+        }
         set figure [number_text [dict get $result figure]]
         if {[dict exists $result statistics]} {
             set figures [dict get $result statistics]
@@ -123,7 +128,10 @@ proc figures_text {configuration results report simulations} {
         leak_stopped "Reverse leakage, clocks stopped, VPP at 1.6 V (nA)"
     } {
         set line [list $words sign-off]
-        foreach corner $corners { lappend line [number_text [dict get [result_of $results $name $corner] figure]] }
+        foreach corner $corners {
+            set result [result_of $results $name $corner]
+            lappend line [expr {[dict exists $result reason] ? "not measured" : [number_text [dict get $result figure]]}]
+        }
         lappend lines $line
     }
 
@@ -140,7 +148,9 @@ proc figures_text {configuration results report simulations} {
         lassign [greatest_delivering [dict get $simulations sweep_$corner points]] level top
         lappend sweep_line [expr {$top ? "at least [number_text $level]" : [number_text $level]}]
         foreach {name words} {vpp_open_200mv "the open bench at 200 mV" vpp_open_50mv "the open bench at 50 mV"} {
-            dict set unloaded "$words at $corner" [dict get [result_of $results $name $corner] figure]
+            set result [result_of $results $name $corner]
+            if {[dict exists $result reason]} { fail "the sign-off run did not measure row $name at $corner" }
+            dict set unloaded "$words at $corner" [dict get $result figure]
         }
     }
     lappend lines $open_line $drift_line $sweep_line

@@ -126,7 +126,9 @@ proc read_simulations {configuration sims reference} {
 proc check_startup {results simulations} {
     foreach corner $::startup_corners {
         set wave [dict get $simulations startup_$corner t_rise_us]
-        set signed [dict get [result_of $results start_time $corner] figure]
+        set result [result_of $results start_time $corner]
+        if {[dict exists $result reason]} { fail "the sign-off run did not measure row start_time at $corner" }
+        set signed [dict get $result figure]
         if {abs($wave - $signed) > 0.01 * $signed} {
             fail "the start-up waveform at $corner rises in [number_text $wave] us, the sign-off run in\
                 [number_text $signed] us"

@@ -24,10 +24,25 @@ proc worst_value {row values} {
 
 # Gather each row's figure at every corner it is judged at
 #   A Monte Carlo row gives the least, mean and sigma of its samples and the margin of its worst.
-proc row_results {configuration values path} {
+#   A stretch row that the report names as not measured has no values. Its figure at each corner
+#   is then read from that corner's run log, or left empty with the report's reason.
+proc row_results {configuration values path {unmeasured {}} {specdir ""}} {
     set results {}
     dict for {name row} [dict get $configuration rows] {
         set found [setting $values $name {}]
+        if {[llength $found] == 0 && [dict exists $unmeasured $name] && [dict get $row stretch]} {
+            foreach corner [row_corners $configuration $row] {
+                set value [run_log_figure $specdir $row $corner]
+                set result [dict create row $name corner $corner figure $value margin "" source log]
+                if {$value eq ""} {
+                    dict set result reason [dict get $unmeasured $name]
+                } else {
+                    dict set result margin [margin $row $value]
+                }
+                lappend results $result
+            }
+            continue
+        }
         if {[llength $found] == 0} { fail "$path has no value of row $name" }
         set corners [expr {[is_size $row] ? "layout" : [row_corners $configuration $row]}]
         foreach corner $corners {
@@ -69,6 +84,57 @@ proc row_results {configuration values path} {
         }
     }
     return $results
+}
+
+# Read the stretch rows that a report names as not measured, with the reason it gives
+proc unmeasured_rows {report} {
+    set rows [dict create]
+    if {![dict exists $report checks spec notes]} { return $rows }
+    foreach note [dict get $report checks spec notes] {
+        if {[regexp {^stretch row (\S+), not measured: (.*)$} $note -> name reason]} {
+            regsub {; see \S+$} $reason "" reason
+            dict set rows $name $reason
+        }
+    }
+    return $rows
+}
+
+# Read a row's figure at one corner from the log of its run
+#   The run's folder is the corner's name followed by the row's parameters, as signoff names it.
+#   A run that printed no such line gives an empty figure, and one that printed a garbled line fails.
+proc run_log_figure {specdir row corner} {
+    lassign [split [dict get $row figure] .] bench key
+    set wanted [setting $row at {}]
+    set folders {}
+    foreach dir [glob -nocomplain -type d [file join $specdir $bench *]] {
+        set tail [file tail $dir]
+        if {$tail ne $corner && [string first ${corner}_ $tail] != 0} { continue }
+        set pairs [split [string range $tail [expr {[string length $corner] + 1}] end] _]
+        if {$tail eq $corner} { set pairs {} }
+        if {[llength $pairs] % 2 || [llength $pairs] / 2 != [dict size $wanted]} { continue }
+        set same 1
+        foreach {parameter value} $pairs {
+            if {![dict exists $wanted $parameter] || ![is_number $value]
+                || $value != [dict get $wanted $parameter]} { set same 0 }
+        }
+        if {$same} { lappend folders $dir }
+    }
+    if {[llength $folders] != 1} {
+        fail "expected one run of row [dict get $row name] at $corner in [file join $specdir $bench], found [llength $folders]"
+    }
+    set log ""
+    foreach name {run.log command.log} {
+        if {[file readable [file join [lindex $folders 0] $name]]} { set log [file join [lindex $folders 0] $name] }
+    }
+    if {$log eq ""} { fail "the run of row [dict get $row name] at $corner in [lindex $folders 0] has no log" }
+    set value ""
+    foreach line [split [read_text $log] \n] {
+        if {[regexp "^$key = (.*)\$" [string trim $line] -> text]} {
+            if {![is_number $text]} { fail "$log gives $key as '$text', which is not a number" }
+            set value $text
+        }
+    }
+    return $value
 }
 
 # Find the result of a row at a corner
