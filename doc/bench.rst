@@ -143,7 +143,7 @@ The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extr
      - 4.17
      - 0.221
      - 4.76
-     - SWEEPFS
+     - 7.71
    * - open.vpp at 50 mV (V)
      - 0.1004
      - 0.09999
@@ -287,7 +287,7 @@ The model's confirmation (``make confirm``, the schematic pump held at 1.6 V for
 
 At ff_hot_high the drawn switch read 828 nA with the average and 834.8 nA with the count. The two readings differ by up to 4.8 nA (fs_cold, 8 and 4 fingers), in either direction, and the order of the trials at each corner is unchanged, so the choice of the drawn size stands.
 
-The output resistance is taken from two held points 50 mV either side of the level that delivers 100 nA, which the warm bench found at 2.180 V (tt), 1.942 V (ss_cold), 1.685 V (ff_hot) and 1.744 V (sf_cold). The sweep chord in the table is taken between the two levels of the extracted sweep that enclose the same 100 nA (2.0 V and 2.2 V at tt, 1.8 V and 2.0 V at ss_cold, 1.6 V and 1.7 V at ff_hot, 1.7 V and 1.8 V at sf_cold), from the ``sweep`` runs of ``signoff sim`` on 2026-12-24 copied into ``veriloga/extracted_sweep.txt``. The two agree within 10% at every corner. The test ``bench-ro-second-sim`` repeats the comparison at tt within a factor of 1.3. Where the sweep prints voc_intercept, it is the linear intercept of the reference's method, Ro times Isc, and not the level at which the pump stops delivering.
+The output resistance is taken from two held points 50 mV either side of the level that delivers 100 nA, which the warm bench of ``make warm`` on 2026-12-24 found at 2.177 V (tt), 1.939 V (ss_cold), 1.682 V (ff_hot), 1.741 V (sf_cold) and 1.708 V (fs_cold). The sweep chord in the table is taken between the two levels of the extracted sweep that enclose the same 100 nA (2.0 V and 2.2 V at tt, 1.8 V and 2.0 V at ss_cold, 1.6 V and 1.7 V at ff_hot, 1.7 V and 1.8 V at sf_cold, 1.6 V and 1.7 V at fs_cold), from the ``sweep`` runs of ``signoff sim`` on 2026-12-24 copied into ``veriloga/extracted_sweep.txt``, and at fs_cold from the sweep of ``make datasheet`` (103.6 nA at 1.6 V, 90.6 nA at 1.7 V). The two agree within 10% at every corner (7.06 MOhm against 7.71 MOhm at fs_cold). The test ``bench-ro-second-sim`` repeats the comparison at tt within a factor of 1.3. Where the sweep prints voc_intercept, it is the linear intercept of the reference's method, Ro times Isc, and not the level at which the pump stops delivering.
 
 The 50 mV figure of the open bench is still the start read back. At ss_cold and sf_cold the warm bench stopped after 30 rounds without settling, so the recorded levels there lie below the settled ones, and the open bench at ss_cold drifts by -0.003 mV over its run from 0.1 V. The held row is the figure to trust: the pump delivers a positive current into 0.1 V at every corner, and since its start lies below the settled levels, that current reads low.
 
