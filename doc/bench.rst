@@ -298,7 +298,7 @@ Run budget
 
 Every run of the sign-off run above stayed within the budget of its bench (``tclsh study/timing.tcl`` on its run folders): held runs took 5.7 s to 15.3 s against 60 s, load runs with their two output-resistance points 3.8 s to 23.0 s against 60 s, start-up runs 15.0 s to 21.9 s against 90 s, and every other run at most 4.4 s against 20 s. These are wall times with other simulations sharing the machine. The whole run took 20.6 minutes of one core with four corners, against the 100 minutes that CI allows.
 
-The whole of ``.ci/run`` on a clean clone of commit c2ddf7d, pinned to two cores with an empty HOME, took 1,310 s (21.8 minutes) on 2026-12-24, while a model study ran on four other cores. ``make signoff`` runs the configurations two side by side, the longest first, so that one of the two jobs is the pump and the other the peer and then the monitor. Each configuration's share, as the run printed it:
+The whole of ``.ci/run`` on a clean clone of commit 4f3ef55, pinned to two cores with an empty HOME, took 1,546 s (25.8 minutes) on 2026-12-24, while monitor studies ran on other cores. ``make signoff`` runs the configurations two side by side, the longest first. Each configuration's share, as the run printed it:
 
 .. list-table::
    :header-rows: 1
@@ -308,16 +308,16 @@ The whole of ``.ci/run`` on a clean clone of commit c2ddf7d, pinned to two cores
      - Run time
      - Processor time, user and system
    * - ``signoff/xc_pump.toml``
-     - 4
-     - 1,061 s
-     - 1,027 s and 29 s
+     - 5
+     - 1,123 s
+     - 1,068 s and 29 s
    * - ``signoff/sd_pump.toml``
      - 3
-     - 794 s
-     - 722 s and 9 s
+     - 1,133 s
+     - 1,140 s and 12 s
    * - ``signoff/vpp_monitor.toml``
      - 3
-     - 182 s
-     - 175 s and 5 s
+     - 79 s
+     - 146 s and 4 s
 
-The peer and the monitor ran one after the other beside the pump, 976 s against its 1,061 s, so the sign-off part of CI took the pump's 1,061 s. The layout, the sweeps, the tests (335 passed and 3 failed, the three listed misses) and the wells and rings check took the other 249 s. Before the configurations ran side by side, CI took 1,175 s to 1,237 s with one at a time. A configuration joins CI only after a run measured like these, with its share added to this table.
+The pump and the peer ran side by side, and the monitor after them on both cores, so the sign-off part of CI took about 1,212 s. The layout, the sweeps, the tests (357 passed and 2 failed, the two listed misses) and the wells and rings check took the other 334 s. The pump's run took 1,068 s of processor time with five corners, against 1,027 s with four at c2ddf7d. Its held Monte Carlo row kept its 40 samples when it moved from sf_cold to fs_cold, and why the fifth corner added so little was not studied. The peer's run grew from 722 s to 1,140 s of processor time with its held open row at 200 mV, whose held runs last 20,000 cycles. Each of them is over the 60 s budget of a held run: ``tclsh study/timing.tcl build/signoff/sd_pump/spec`` timed the one at ff_hot at 149.5 s alone on one core. That is a defect of the bench, left open: the start's margin stirs a mode of the Dickson chain that dies out over thousands of cycles at ss_cold and 200 mV (see the peer page), and no shorter run held the row. Before the configurations ran side by side, CI took 1,175 s to 1,237 s with one at a time, and 1,310 s at c2ddf7d with four corners of the pump. A configuration joins CI only after a run measured like these, with its share added to this table.
