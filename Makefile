@@ -9,7 +9,7 @@ GENERATED_MAG = xc_switch mim_unit vpp_monitor sd_diode
 BUILT_MAG = xc_branch xc_stage xc_pump sd_stage sd_pump
 RING_CELLS = xc_switch xc_branch xc_stage xc_pump sd_diode sd_stage sd_pump
 
-.PHONY: all layout gds lef lef-commit mag sweeps model size confirm reach warm warm-peer load110 crossings monitor-crossings mc400 study peer datasheet va test tcltest check-rings signoff $(SIGNOFF_RUNS) clean
+.PHONY: all layout gds lef lef-commit mag sweeps model size confirm reach warm warm-peer load110 crossings monitor-crossings monitor-candidate mc400 study peer datasheet va test tcltest check-rings signoff $(SIGNOFF_RUNS) clean
 
 all: layout gds signoff
 
@@ -114,6 +114,10 @@ crossings: layout
 #   MONITOR_FLAGS="-resume 1" keeps every corner that finished with the same command.
 monitor-crossings: layout
 	tclsh study/monitor_crossings.tcl $(MONITOR_FLAGS)
+
+# Run the ramp bench on the candidate monitor's schematic at all thirteen conditions, outside CI
+monitor-candidate:
+	tclsh study/monitor_crossings.tcl -candidate 1 $(MONITOR_FLAGS)
 
 # Run 400 mismatch samples of the held load row at tt and at the corner with the least margin
 #   MC400_FLAGS="-resume 1" keeps every corner that finished with the same command.

@@ -4,7 +4,8 @@ xmonitor vpp vload 0 vpp_monitor
 
 * Ramp VPP up and down
 *   Near its thresholds at ss_cold the monitor runs on picoamperes and takes tens of
-*   milliseconds to switch, so each ramp takes ten million cycles of 1 us.
+*   milliseconds to switch, so each ramp takes ten million cycles of 1 us, 0.22 V/s. The step
+*   is a ten-thousandth of the ramp, so that a shorter ramp keeps its resolution.
 .param period = 1u ramp = 10000000 settle = 500000 top = 2.2 level = 1.6 iload = 100n
 .param down_from = {ramp + settle}
 .param level_at = {down_from + ramp*(top - level)/top}
@@ -24,7 +25,7 @@ bload load 0 i = {iload}*tanh(v(load)/0.05)
 * Resolve the picoamperes of the monitor at ss_cold
 *   ngspice puts gmin across every junction, and its default of 1 pS would swamp them.
 .option num_threads=1 gmin=1e-15 abstol=1e-15
-.tran {1000*period} {cycles*period} uic
+.tran {ramp*period/10000} {cycles*period} uic
 
 .control
 set noaskquit

@@ -230,3 +230,22 @@ Crossings
 
 The release point misses at seven of the ten crossings. It follows the difference of the PMOS and NMOS thresholds, which the skewed processes move apart (sf, release from 2.01 V to 2.09 V, and no release at all by 2.2 V at sf_hot) or together (fs, from 0.84 V to 1.09 V), and ss_hot moves it to 1.69 V. The quiescent current reaches 10.2 nA at fs_hot. A reference that does not rest on the difference of two device types would be needed to hold the release point over the skewed processes. These misses stand in ``signoff/pending``.
 
+
+A candidate from NMOS devices alone
+-----------------------------------
+
+``netlist/candidate/vpp_monitor.spice`` holds a monitor whose release point comes from NMOS devices alone. It is a schematic only, with no layout yet, and the signed-off monitor above is unchanged. A stack of three diode-connected ``nfet_g5v0d10v5`` (2.3 um by 20 um) runs from VPP to ground, the upper two in isolated p-wells tied to their sources. A mirror of the bottom diode sinks the stack current from the decision node, and a PMOS mirror (4 um by 8 um) sources into it the current of two natives ``nfet_05v0_nvt`` in series (1 um by 20 um each) with their gates on ground. The load is released when the stack carries the natives' current. Both sides are NMOS, so the kit's sf and fs corners move them together. The ratio of the stack's width to the natives' also sets a PTAT term, 3 n kT/q times the log of the current ratio, which cancels most of the fall of the NMOS thresholds with temperature. A second mirror leg (3.5 um by 20 um), switched on while the load is released, gives the hysteresis. Two inverters of long 5 V devices buffer the decision, and gate capacitors pull the decision and the hold up with VPP at power-on, because at cold the nodes run on picoamperes and otherwise follow their capacitance while VPP rises fast.
+
+``make monitor-candidate`` runs the ramp bench on the candidate's schematic (``signoff/monitor_candidate.toml``, ``--schematic``) at all thirteen conditions, and ``MONITOR_FLAGS="-ramp N"`` ramps over N cycles of 1 us instead of ten million. The tables below are from its runs of 2026-12-24, at 0.22 V/s, 22 V/s and 220 V/s.
+
+.. include:: generated/monitor_candidate_table.rst
+
+.. include:: generated/monitor_candidate_ramp_100000_table.rst
+
+.. include:: generated/monitor_candidate_ramp_10000_table.rst
+
+On the slow ramp the release point lies between 1.4997 V (fs_hot) and 1.6006 V (sf_cold). The stack width was chosen from three attempts on the slow ramp: 2.1 um gave 1.517 V to 1.609 V (a DC sweep at nine of the conditions), 2.2 um gave 1.508 V to 1.606 V, and 2.3 um the range above. The spread of about 100 mV is as wide as the row, so no width holds all thirteen conditions, and the two ends miss by under 1 mV. The natives and the 5 V NMOS still differ between the fast-NMOS corners (sf, ff), where the release is highest, and the slow ones. The hysteresis is 0.110 V to 0.172 V and the current at 1.6 V at most 6.03 nA (sf_hot). Over 40 mismatch samples at tt (``signoff sim signoff/monitor_candidate.toml ramp --corner tt --schematic --samples 40``) the release point lay between 1.534 V and 1.572 V, with a sigma of 9.6 mV.
+
+The release lags on a faster ramp, because at cold the natives carry 6 pA (fs_cold) to 20 pA (ss_cold). At 22 V/s it releases at 1.722 V at fs_cold, 1.677 V at ss_cold and 1.653 V at sf_cold, and at 220 V/s at up to 1.965 V (fs_cold), with only the hot corners below 1.6 V. The pump's own start-up is far faster. Unloaded into 10 pF, the extracted pump passes 1.5 V at 4,056 V/s at fs_cold, 5,628 V/s at ss_cold and 5,864 V/s at sf_cold (``signoff sim signoff/datasheet.toml startup_wave --at iload=0``, the slope over 10 us about 1.5 V, 2026-12-24), so fs_cold sets the slowest start-up rate at about 4,000 V/s. A monitor within the quiescent row cannot follow that rate at cold, and the candidate overshoots and releases on the way to the pump's unloaded level. The system bench of the schematic pump with the candidate and 100 nA (``signoff sim signoff/monitor_candidate.toml system --schematic``) released once at ss_cold, sf_cold and fs_cold, at 2.17 V, 2.02 V and 2.11 V, and VPP then held 2.02 V, 1.82 V and 1.87 V. Without the power-on capacitors it released twice at fs_cold, first at 1.38 V while the decision node still lagged VPP.
+
+Before the candidate replaces the monitor, it needs its layout with the native's own layers and well rings, the dropout bench, binding rows of the project's own behind the monitor's stretch rows, the monitor's corners sf_cold and fs_cold, and faults that those rows catch.
