@@ -5,9 +5,11 @@ source [file join [file dirname [file normalize [info script]]] deck.tcl]
 
 # Ratings of the kit's devices, the greatest voltage across any two terminals
 #   A g5v0d10v5 device is taken at its gate rating of 5.0 V, the g5v0 of the kit's name, for
-#   every pair, although its drain may take 10.5 V (d10v5). The 1.8 V devices may see 1.95 V.
+#   every pair, although its drain may take 10.5 V (d10v5). The 5 V native is taken at the 5.0 V
+#   of its name, and the 1.8 V devices may see 1.95 V.
 set ::ratings {
     {_g5v0d10v5$} 5.0
+    {_05v0_nvt$} 5.0
     {_01v8(_lvt|_hvt)?$} 1.95
 }
 

@@ -13,9 +13,11 @@ set well_gap 2.0
 set strip_gap 1.0
 
 # Name the tracks of each row, nearest first
-set upper_nets {vpp half tail reference decision hold vload}
-set lower_nets {vss middle sink reference decision hold vload vpp half}
-set joined_nets {vpp half reference decision hold vload}
+#   The load's rail runs between quiet tracks, away from vpp and hold, which would couple it up
+#   while VPP rises at power-on.
+set upper_nets {vpp reference decision hold released vload}
+set lower_nets {vss vload stack1 stack2 keep reference decision hold vpp released}
+set joined_nets {vpp reference decision released hold vload}
 
 # Place the rows around the channel
 set nmos_y 0.0
@@ -36,9 +38,11 @@ foreach net $upper_nets {
 # Draw one strip of 5 V devices in series along x
 #   side is +1 when the diffusion lies above y0 and the channel below, -1 the other way round
 #   items: {c net} a contacted region, {i} an inner node without contact, {g length net} a gate
+#   kind is n, native or p
 #   Return the stubs {x y net} that lead to the channel and the two ends of the diffusion
 proc device_strip {kind x0 y0 w side items} {
-    lassign [expr {$kind eq "n" ? {mvndiff mvnfet mvndc} : {mvpdiff mvpfet mvpdc}}] diff fet contact
+    lassign [dict get {n {mvndiff mvnfet mvndc} native {mvndiff mvnnfet mvndc} p {mvpdiff mvpfet mvpdc}} $kind] \
+        diff fet contact
     set at [list apply {{y0 side d} {expr {$y0 + $side * $d}}} $y0 $side]
 
     # Measure each region along the strip
@@ -139,52 +143,65 @@ proc draw_well_row {x y0 side row wells} {
     return [list [expr {$x - $well_gap}] $far]
 }
 
-# Place the PMOS row: the divider's upper half and bias stacks, the inverter and the load
-#   switches in the n-well of vpp, the pair interleaved in the tail's
-set stack {{c half} {g 4 half} {i} {g 4 half} {i} {g 4 half} {i} {g 4 half} {c vpp}
-    {g 4 half} {i} {g 4 half} {i} {g 4 half} {i} {g 4 half} {c tail}}
-set pair {{c reference} {g 2 reference} {c tail} {g 2 half} {c decision} {g 2 half} {c tail}
-    {g 2 reference} {c reference}}
-lassign [draw_well_row 0.0 $pmos_y 1 upper [list \
-    [list vpp [list 1 $stack] {0.42 {{c hold} {g 0.5 decision} {c vpp}}} \
-        {1 {{c vload} {g 0.5 hold} {c vpp} {g 0.5 hold} {c vload}}}] \
-    [list tail [list 5 $pair]]]] pmos_right pmos_top
+# Place the PMOS row in the n-well of vpp: the reference mirror, the power-on gate capacitors,
+#   the two inverters' upper devices and the load switches
+lassign [draw_well_row 0.0 $pmos_y 1 upper [list [list vpp \
+    {4 {{c reference} {g 8 reference} {c vpp} {g 8 reference} {c decision}}} \
+    {4 {{c vpp} {g 4 decision} {c vpp}}} \
+    {0.42 {{c released} {g 4 decision} {c vpp} {g 2 released} {c hold}}} \
+    {2 {{c vpp} {g 2 hold} {c vpp}}} \
+    {1 {{c vload} {g 0.5 hold} {c vpp} {g 0.5 hold} {c vload}}}]]] pmos_right pmos_top
 
-# Draw the upper reference diode in its isolated p-well
-set diode_width 5.0
-set diode_y [expr {$nmos_y - 3.2}]
-set diode_x 2.9
-lassign [device_strip n $diode_x $diode_y $diode_width -1 {{c reference} {g 6 reference} {c middle}}] stubs - right
-set body_x [expr {$right + 0.4}]
-tap_strip mvpsd mvpsc $body_x [expr {$diode_y - $diode_width}] [expr {$body_x + 0.5}] $diode_y
-lappend stubs [list [expr {$body_x + 0.25}] $diode_y middle]
-set content [list [expr {$diode_x - 0.9}] [expr {$diode_y - $diode_width - 0.9}] [expr {$body_x + 0.5 + 0.9}] [expr {$diode_y + 1.0}]]
-rect pwell {*}$content
+# Draw one diode of the stack in an isolated p-well tied to its source
+#   Return the outer box of its n-well ring
+proc isolated_diode {name x drain source} {
+    global nmos_y
+    set width 2.4
+    set y [expr {$nmos_y - 3.2}]
+    lassign [device_strip n $x $y $width -1 [list [list c $drain] [list g 20 $drain] [list c $source]]] stubs - right
 
-# Draw its n-well ring tied to vpp and the deep n-well
-set well_ring [draw_guard_ring vpp_monitor_nwell ntap vpp $content 0.0 2.0 -taps {mvnsd mvnsc}]
-lassign $well_ring ring_x1 ring_y1 ring_x2 ring_y2
-rect dnwell [expr {$ring_x1 + 0.6}] [expr {$ring_y1 + 0.6}] [expr {$ring_x2 - 0.6}] [expr {$ring_y2 - 0.6}]
-lead $stubs lower [list [expr {$ring_y2 - 1.75}] [expr {$ring_y2 - 0.25}]]
-lead [list [list [expr {$ring_x1 + 1.0}] [expr {$ring_y2 - 0.75}] vpp]] lower
+    # Tap the p-well at both ends, so that no diffusion of the long strip lies far from a tap
+    set body_x [expr {$right + 0.4}]
+    set left_x [expr {$x - 0.9}]
+    foreach tap_x [list $left_x $body_x] {
+        tap_strip mvpsd mvpsc $tap_x [expr {$y - $width}] [expr {$tap_x + 0.5}] $y
+        lappend stubs [list [expr {$tap_x + 0.25}] $y $source]
+    }
+    set content [list [expr {$left_x - 0.9}] [expr {$y - $width - 0.9}] [expr {$body_x + 0.5 + 0.9}] [expr {$y + 1.0}]]
+    rect pwell {*}$content
 
-# Place the NMOS row in the substrate: the lower diode, the mirror and keeper, the keeper's
-#   switch with the inverter's lower device, and the load's pull-down
+    # Ring it with an n-well tied to vpp over a deep n-well
+    set ring [draw_guard_ring $name ntap vpp $content 0.0 2.0 -taps {mvnsd mvnsc}]
+    lassign $ring x1 y1 x2 y2
+    rect dnwell [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] [expr {$x2 - 0.6}] [expr {$y2 - 0.6}]
+    lead $stubs lower [list [expr {$y2 - 1.75}] [expr {$y2 - 0.25}]]
+    lead [list [list [expr {$x1 + 1.0}] [expr {$y2 - 0.75}] vpp]] lower
+    return $ring
+}
+
+# Draw the upper two diodes of the stack
+lassign [isolated_diode vpp_monitor_stack1 4.3 vpp stack1] ring_x1 ring_y1 ring_x2
+#   Their deep n-wells lie 6.3 um apart at least.
+lassign [isolated_diode vpp_monitor_stack2 [expr {$ring_x2 + 5.5 + 4.3}] stack1 stack2] - - ring_x2
+
+# Place the NMOS row in the substrate: the natives, the bottom diode with its mirror, the
+#   keeper and its switch, the inverters' lower devices, the pull-down and the power-on capacitors
 set strip_x [expr {$ring_x2 + 1.5}]
-foreach {w items} {
-    5 {{c middle} {g 6 middle} {c vss}}
-    2.5 {{c vss} {g 6 middle} {c decision} {g 6 middle} {c sink}}
-    0.42 {{c sink} {g 1 hold} {c vss} {g 4 decision} {c hold}}
-    0.42 {{c vss} {g 1 hold} {c vload}}
+foreach {kind w items} {
+    native 1 {{c reference} {g 20 vss} {i} {g 20 vss} {c vss}}
+    n 2.4 {{c stack2} {g 20 stack2} {c vss} {g 20 stack2} {c decision}}
+    n 3.5 {{c decision} {g 20 stack2} {c keep}}
+    n 1 {{c keep} {g 1 released} {c vss}}
+    n 0.42 {{c released} {g 4 decision} {c vss} {g 2 released} {c hold}}
+    n 2 {{c vss} {g 2 released} {c vss}}
+    n 0.42 {{c vss} {g 1 hold} {c vload}}
+    n 2 {{c vss} {g 2 vload} {c vss}}
 } {
-    lassign [device_strip n $strip_x $nmos_y $w -1 $items] stubs - right
+    lassign [device_strip $kind $strip_x $nmos_y $w -1 $items] stubs - right
     lead $stubs lower
     set strip_x [expr {$right + $strip_gap}]
 }
-
-# Place the divider's lower half in its own n-well at the end of the row
-set lower {{c half} {g 4 vss} {i} {g 4 vss} {i} {g 4 vss} {i} {g 4 vss} {c vss}}
-lassign [draw_well_row $strip_x $nmos_y -1 lower [list [list half [list 1 $lower]]]] nmos_right
+set nmos_right [expr {$strip_x - $strip_gap}]
 
 # Join the two rows' tracks of each shared net beyond the rows
 set join_x [expr {max($pmos_right, $nmos_right) + 1.0}]

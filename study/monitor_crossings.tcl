@@ -5,8 +5,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source study/pool.tcl
 
-# Name the crossings of the monitor, sf_cold among them
-set ::monitor_corners {sf_cold ss_cold_high ff_hot_high ss_hot ff_cold sf_room sf_hot fs_cold fs_room fs_hot}
+# Name the crossings of the monitor beyond its signed-off corners
+set ::monitor_corners {ss_cold_high ff_hot_high ss_hot ff_cold sf_room sf_hot fs_room fs_hot}
 
 # Figures of the ramp bench and their limits: least, greatest ("" for none)
 set ::ramp_limits {
@@ -37,8 +37,8 @@ proc ramp_figures {out} {
     return $figures
 }
 
-# Name the candidate's conditions: the monitor's three corners and its ten crossings
-set ::candidate_corners [concat {tt ss_cold ff_hot} $::monitor_corners]
+# Name all thirteen conditions: the monitor's five corners and its eight crossings
+set ::candidate_corners [concat {tt ss_cold ff_hot sf_cold fs_cold} $::monitor_corners]
 
 # Make one ramp job per crossing, each in its own folder
 #   The options run another configuration, on its schematic, or at another ramp length in cycles.

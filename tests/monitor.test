@@ -46,7 +46,7 @@ test monitor-devices-five-volt {every device of the monitor is a 5 V device} -bo
         lappend models [dict get $device model]
     }
     lsort -unique $models
-} -result {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5}
+} -result {sky130_fd_pr__nfet_05v0_nvt sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5}
 
 test monitor-devices-nested {an instance of a subcircuit inside the monitor fails} -body {
     monitor_devices [string map {sky130_fd_pr__nfet_g5v0d10v5 other_cell} $::stand_in]
@@ -55,6 +55,12 @@ test monitor-devices-nested {an instance of a subcircuit inside the monitor fail
 test monitor-devices-absent {a netlist without the monitor fails} -body {
     monitor_devices "* nothing\n.subckt other a b\n.ends other\n"
 } -returnCodes error -result "stress: the netlist holds no .subckt vpp_monitor"
+
+test monitor-rating-kinds {each 5 V kind of the monitor and a 1.8 V device have their ratings} -body {
+    lmap model {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5 sky130_fd_pr__nfet_05v0_nvt sky130_fd_pr__nfet_01v8} {
+        device_rating $model
+    }
+} -result {5.0 5.0 5.0 1.95}
 
 test monitor-rating-unknown {a model with no known rating fails} -body {
     device_rating sky130_fd_pr__nokit

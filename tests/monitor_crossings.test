@@ -46,7 +46,7 @@ test monitor-crossings-missing {a folder with no run fails} -body {
 test monitor-crossings-jobs {the ramp runs at every crossing, one folder a corner} -body {
     set jobs [monitor_jobs]
     list [lmap job $jobs { dict get $job name }] [dict get [lindex $jobs 0] command] [dict get [lindex $jobs 0] folder]
-} -result {{sf_cold ss_cold_high ff_hot_high ss_hot ff_cold sf_room sf_hot fs_cold fs_room fs_hot} {signoff sim signoff/monitor_crossings.toml ramp --corner sf_cold --samples 0 --out build/monitor_crossings/sf_cold -j 1} build/monitor_crossings/sf_cold}
+} -result {{ss_cold_high ff_hot_high ss_hot ff_cold sf_room sf_hot fs_room fs_hot} {signoff sim signoff/monitor_crossings.toml ramp --corner ss_cold_high --samples 0 --out build/monitor_crossings/ss_cold_high -j 1} build/monitor_crossings/ss_cold_high}
 
 test monitor-candidate-jobs {the candidate runs on its schematic at all thirteen conditions, at the ramp asked for} -body {
     set jobs [monitor_jobs -corners $::candidate_corners -out build/monitor_candidate_100000 \
