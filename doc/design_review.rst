@@ -36,7 +36,7 @@ The plan was reviewed once before any design work, by reading and hand calculati
      - A pump fitted to exactly 100 nA at ss_cold is nearly a current source. The monitor's 10 nA on top pulls VPP below the release point, and the rail cycles while every pump row passes.
      - serious
      - The pump is sized for 1.6 V at 110 nA at every corner. A system bench starts the pump with the monitor and a 100 nA load at ss_cold, and must release once and hold 1.6 V.
-     - The monitor's system_releases and system_vpp rows in ``signoff/vpp_monitor.toml``: at ss_cold the extracted pump and monitor release once and hold 1.943 V (``doc/monitor.rst``). At sf_cold, the pump's weakest corner, the monitor releases above what the pump holds, and that case stands in ``signoff/pending``.
+     - The monitor's system_releases and system_vpp rows in ``signoff/vpp_monitor.toml``: at ss_cold the extracted pump and monitor release once and hold 1.943 V (``doc/monitor.rst``). The monitor's own binding rows system_releases_weak and system_vpp_weak run the same bench at ss_cold, sf_cold and fs_cold: one release each, and 1.946 V, 1.738 V and 1.733 V after it (``doc/monitor.rst``).
    * - R6
      - Four planted faults could go uncaught: a 2% widening of one finger is within netgen's 1% on the summed width, swapped clocks match, stage 1's deep n-well changes nothing, and a deleted outer ring leaves every other ring closed.
      - moderate

@@ -18,7 +18,7 @@ set ::ramp_limits {
 # Read the figures that one ramp run printed: 'name = number' lines of its run log
 #   A run folder without exactly one run, or a figure that is not a number, is an error.
 proc ramp_figures {out} {
-    set logs [glob -nocomplain $out/spec/ramp/*/run.log]
+    set logs [glob -nocomplain $out/spec/ramp/*/run.log $out/spec/crossing_ramp/*/run.log]
     if {[llength $logs] != 1} {
         error "monitor_crossings.tcl: expected one ramp run in $out, found [llength $logs]"
     }
@@ -41,10 +41,11 @@ proc ramp_figures {out} {
 set ::candidate_corners [concat {tt ss_cold ff_hot sf_cold fs_cold} $::monitor_corners]
 
 # Make one ramp job per crossing, each in its own folder
-#   The options run another configuration, on its schematic, or at another ramp length in cycles.
+#   The options run another configuration or bench, on the schematic, or at another ramp length
+#   in cycles. The crossings' own bench is read by no row, so a run that misses one still ends.
 proc monitor_jobs {args} {
-    set options [dict create -config signoff/monitor_crossings.toml -corners $::monitor_corners \
-        -out build/monitor_crossings -schematic 0 -ramp ""]
+    set options [dict create -config signoff/monitor_crossings.toml -bench crossing_ramp \
+        -corners $::monitor_corners -out build/monitor_crossings -schematic 0 -ramp ""]
     foreach {option value} $args {
         if {![dict exists $options $option]} { error "monitor_crossings.tcl: unknown job option '$option'" }
         dict set options $option $value
@@ -52,7 +53,7 @@ proc monitor_jobs {args} {
     set jobs {}
     foreach corner [dict get $options -corners] {
         set out [dict get $options -out]/$corner
-        set command [list signoff sim [dict get $options -config] ramp --corner $corner]
+        set command [list signoff sim [dict get $options -config] [dict get $options -bench] --corner $corner]
         if {[dict get $options -schematic]} { lappend command --schematic }
         lappend command --samples 0 --out $out -j 1
         if {[dict get $options -ramp] ne ""} { lappend command --at ramp=[dict get $options -ramp] }
@@ -107,7 +108,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set folder build/monitor_candidate
         set path doc/generated/monitor_candidate_table.rst
         set made "make monitor-candidate"
-        lappend options -config signoff/monitor_candidate.toml -schematic 1
+        lappend options -config signoff/monitor_candidate.toml -bench ramp -schematic 1
     }
     if {$ramp ne ""} {
         append folder _$ramp

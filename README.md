@@ -23,7 +23,7 @@ The specification is in `signoff/xc_pump.limits.toml`, a copy of the locked file
 | sd_diode | `mag/sd_diode.mag`, drawn by `layout/sd_diode.tcl`; schematic `netlist/sd_diode.spice` | the peer's diode: one diode-connected NMOS of 8 fingers of 10 um at L = 0.35 um, the width of one NMOS of the cross-coupled switch, in an isolated p-well tied to out, with its deep n-well, dummies and a substrate ring |
 | sd_stage | `build/mag/sd_stage.mag`, tiled by `layout/sd_stage.tcl`; schematic `netlist/sd_stage.spice` | the diode between two arrays on one clock, 10 pF from the stage output to its clock |
 | sd_pump | `build/mag/sd_pump.mag`, tiled by `layout/sd_pump.tcl`; schematic `netlist/sd_pump.spice`, typed out by `netlist/chain.tcl` | the single-diode Dickson peer: six stages and an output diode, 60 pF in all as in xc_pump, with the same outer rings and ports; 60,631 um2 (`doc/peer.rst`) |
-| vpp_monitor | `mag/vpp_monitor.mag`, drawn by `layout/vpp_monitor.tcl`; schematic `netlist/vpp_monitor.spice` | the brown-out and power-on monitor with its load switch, 24 devices of 5 V, three n-wells and an isolated p-well, 2,760 um2 (`doc/monitor.rst`) |
+| vpp_monitor | `mag/vpp_monitor.mag`, drawn by `layout/vpp_monitor.tcl`; schematic `netlist/vpp_monitor.spice` | the brown-out and power-on monitor with its load switch, 21 devices of 5 V with two natives, an n-well and two isolated p-wells, 6,480 um2 (`doc/monitor.rst`) |
 
 The leaf cells are drawn by Magic Tcl scripts in `layout/` that paint every shape, and `mag/` holds only their committed views. The switch's finger counts, widths and gate length are set once in `layout/xc_switch_sizes.tcl`, which both its Magic script and its schematic writer read. A change of size is an edit of that file followed by `make mag`, which writes the layout and the schematic. Each finger count must be even. Never edit a generated `.mag` file or the switch's schematic. Cells above the leaves are tiled by the procedures of `layout/tiles.tcl` into `build/mag`, and are never committed.
 
@@ -78,7 +78,7 @@ Three studies run outside CI, each with one command. `make study` prints the mod
 
 ## Corners
 
-The pump is signed off at tt, ss_cold, ff_hot and sf_cold (sf at -20 C with low passives, where the kit's PMOS is slowest). `make crossings` runs the load and open rows and their held rows at every other crossing of the kit's corners and at the lower clock amplitudes, and `make mc400` runs 400 mismatch samples of the held load row. Both run outside CI. `doc/crossings.rst` gives their tables. `make monitor-crossings` runs the monitor's ramp bench at the same crossings, and `doc/monitor.rst` gives its table.
+The pump is signed off at tt, ss_cold, ff_hot, sf_cold (sf at -20 C with low passives, where the kit's PMOS is slowest) and fs_cold (fs at -20 C, the crossing with the least held margin). `make crossings` runs the load and open rows and their held rows at every other crossing of the kit's corners and at the lower clock amplitudes, and `make mc400` runs 400 mismatch samples of the held load row. Both run outside CI. `doc/crossings.rst` gives their tables. `make monitor-crossings` runs the monitor's ramp bench at the crossings beyond its corners, `make monitor-candidate` runs it on the monitor's schematic at all thirteen conditions, and `doc/monitor.rst` gives their tables.
 
 ## Studies
 
