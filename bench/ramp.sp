@@ -39,6 +39,21 @@ let t_down = -1
 meas tran t_up when half_gap=0 rise=1
 meas tran t_down when half_gap=0 fall=1
 
+* Count the crossings each way while VPP is above 0.5 V
+*   Below 0.5 V the load's rail and half of VPP lie within millivolts of each other. A sign-off
+*   run at ss_cold counted five releases where a rerun of the same deck counted one, so only
+*   crossings above 0.5 V count.
+let above = (half_gap gt 0) * (v(vpp) gt 0.5)
+let points = length(above)
+let before = above[0,points-2]
+let after = above[1,points-1]
+let rises = (after - before) gt 0
+let falls = (before - after) gt 0
+let releases = mean(rises) * length(rises)
+let removals = mean(falls) * length(falls)
+echo "releases = $&releases"
+echo "removals = $&removals"
+
 * Print what was found
 if t_up > 0
   meas tran rise_volts find v(vpp) at=t_up

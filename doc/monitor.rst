@@ -126,7 +126,7 @@ Every bench is a plain ngspice deck or a command of ``signoff/vpp_monitor.toml``
      - Figures
    * - ``ramp.sp``
      - VPP from a source, ramped from 0 V to 2.2 V and back over ten million cycles each way (0.22 V/s, or N cycles with ``--at ramp=N``), with a hold at 1.6 V on the way down, and a 100 nA load on vload that draws nothing at 0 V
-     - v_release and v_fall (VPP where vload crosses half of VPP), hysteresis, iq_na (the mean current from the source less the load current over the second half of the hold)
+     - v_release and v_fall (VPP where vload first crosses half of VPP each way), releases and removals (every crossing each way while VPP is above 0.5 V), hysteresis, iq_na (the mean current from the source less the load current over the second half of the hold)
    * - ``system.sp``
      - the extracted pump started from 0 V with 10 pF on vpp, the monitor and the 100 nA load, 1,500 cycles
      - releases and removals (crossings of vload through half of VPP), vpp (mean over the last 200 cycles, printed only when the load stays connected through them), release_us, v_at_release, drift_mv
@@ -134,7 +134,7 @@ Every bench is a plain ngspice deck or a command of ``signoff/vpp_monitor.toml``
      - VPP run up to six times the clock amplitude (2.4 V, which no six-stage pump at that amplitude can pass), held and run down. The driver reads every device from the netlist that signoff simulates and checks each against its rating.
      - greatest_v, margin_v, and a line per device
 
-A missing crossing prints no figure, so its row fails rather than reading zero. The ratings are 5.0 V for a ``g5v0d10v5`` device, its gate rating as the kit's name gives it (g5v0), taken for every pair of terminals, 5.0 V for the native ``nfet_05v0_nvt`` as its name gives it, and 1.95 V for a 1.8 V device. The stress driver fails when a device is past its rating, missing from the printout, printed twice or printed in a garbled line (``tests/monitor.test``).
+A missing crossing prints no figure, so its row fails rather than reading zero. The tests ``monitor-ramp-no-crossing``, ``monitor-ramp-one-release`` and ``monitor-ramp-chatter`` run the ramp bench on stand-ins that never release, release once each way, and release twice on the way up (three releases in all). The ratings are 5.0 V for a ``g5v0d10v5`` device, its gate rating as the kit's name gives it (g5v0), taken for every pair of terminals, 5.0 V for the native ``nfet_05v0_nvt`` as its name gives it, and 1.95 V for a 1.8 V device. The stress driver fails when a device is past its rating, missing from the printout, printed twice or printed in a garbled line (``tests/monitor.test``).
 
 Layout
 ------
@@ -146,7 +146,7 @@ The cell is not in ``make check-rings``, because that check asks every nfet of a
 Results
 -------
 
-The figures below come from ``signoff run signoff/vpp_monitor.toml`` on 2026-12-24, on the extracted monitor and the extracted pump, at the monitor's corners tt, ss_cold and ff_hot and its own corners sf_cold and fs_cold, the pump's weak ones. It ended in SIGNOFF PASS after 72 s on eight cores, with 268 s of user and 8 s of system processor time (``/usr/bin/time`` around the run). The ramp bench ramps at 0.22 V/s.
+The figures below come from ``signoff run signoff/vpp_monitor.toml`` on 2026-12-24, on the extracted monitor and the extracted pump, at the monitor's corners tt, ss_cold and ff_hot and its own corners sf_cold and fs_cold, the pump's weak ones. It ended in SIGNOFF PASS after 80 s on eight cores, with 295 s of user and 9 s of system processor time (``/usr/bin/time`` around the run), and every corner counted one release over the ramp. The ramp bench ramps at 0.22 V/s.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +196,7 @@ The figures below come from ``signoff run signoff/vpp_monitor.toml`` on 2026-12-
 
 Note that sf_cold releases only 1 mV below the limit. The stress bench gave a least margin of 2.60 V at every corner. The 40 mismatch samples of v_release at tt range from 1.518 V to 1.569 V, so the stretch row v_release_mc is met.
 
-Every row of the monitor's specification is a stretch row, which signoff never fails. Rows of the project's own stand behind them, binding, in ``signoff/vpp_monitor.toml``: release_point (1.5 V to 1.6 V), hysteresis_held (at least 50 mV) and quiescent_held (at most 10 nA) at every corner, and system_releases_weak (exactly 1) and system_vpp_weak (at least 1.6 V) at ss_cold, sf_cold and fs_cold. Three faults are planted against them, each a patch that signoff applies to a copy:
+Every row of the monitor's specification is a stretch row, which signoff never fails. Rows of the project's own stand behind them, binding, in ``signoff/vpp_monitor.toml``: release_point (1.5 V to 1.6 V), ramp_releases (exactly one release over the ramp up and down, so that a monitor that chatters fails), hysteresis_held (at least 50 mV) and quiescent_held (at most 10 nA) at every corner, and system_releases_weak (exactly 1) and system_vpp_weak (at least 1.6 V) at ss_cold, sf_cold and fs_cold. Three faults are planted against them, each a patch that signoff applies to a copy:
 
 .. list-table::
    :header-rows: 1

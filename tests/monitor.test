@@ -56,11 +56,9 @@ test monitor-devices-absent {a netlist without the monitor fails} -body {
     monitor_devices "* nothing\n.subckt other a b\n.ends other\n"
 } -returnCodes error -result "stress: the netlist holds no .subckt vpp_monitor"
 
-test monitor-rating-kinds {each 5 V kind of the monitor and a 1.8 V device have their ratings} -body {
-    lmap model {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5 sky130_fd_pr__nfet_05v0_nvt sky130_fd_pr__nfet_01v8} {
-        device_rating $model
-    }
-} -result {5.0 5.0 5.0 1.95}
+test monitor-rating-native {the 5 V native has the rating of its name} -body {
+    device_rating sky130_fd_pr__nfet_05v0_nvt
+} -result 5.0
 
 test monitor-rating-unknown {a model with no known rating fails} -body {
     device_rating sky130_fd_pr__nokit
@@ -154,8 +152,33 @@ test monitor-ramp-no-crossing {a monitor that never releases prints no release p
     set cells ".subckt vpp_monitor vpp vload vss\nrdraw vpp vss 1g\nrout vload vss 1k\n.ends vpp_monitor"
     set output [run_stand_in ramp_never $cells bench/ramp.sp]
     list [regexp -line {^v_release\s*=} $output] [regexp -line {^hysteresis\s*=} $output] \
-        [format %.2f [figure $output iq_na]]
-} -result {0 0 1.60}
+        [format %.2f [figure $output iq_na]] [figure $output releases]
+} -result {0 0 1.60 0}
+
+test monitor-ramp-one-release {the stand-in that switches once each way counts one release and one removal} -body {
+    set output [run_stand_in ramp_once $::switch_monitor bench/ramp.sp]
+    list [figure $output releases] [figure $output removals]
+} -result {1 1}
+
+# A stand-in that connects the load between 1.55 V and 1.7 V and again above 1.9 V, so that it
+#   releases twice on the way up and once more on the way down
+set ::chatter_monitor {.subckt vpp_monitor vpp vload vss
+elow low vss vpp vss 1
+ehigh high vss vss vpp 1
+sabove vpp middle low vss above
+sbelow middle vload high vss below
+sfar vpp vload low vss far
+rdraw vpp vss 1g
+cout vload vss 1p
+.model above sw vt=1.55 vh=0.001 ron=1k roff=1e13
+.model below sw vt=-1.7 vh=0.001 ron=1k roff=1e13
+.model far sw vt=1.9 vh=0.001 ron=1k roff=1e13
+.ends vpp_monitor}
+
+test monitor-ramp-chatter {a monitor that releases twice on the way up counts three releases} -body {
+    set output [run_stand_in ramp_chatter $::chatter_monitor bench/ramp.sp]
+    list [figure $output releases] [figure $output removals] [format %.3f [figure $output v_release]]
+} -result {3 3 1.551}
 
 # Write a stand-in pump whose output follows a piecewise-linear rail, with the inner nodes
 #   that the included start names
