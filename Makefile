@@ -115,7 +115,7 @@ crossings: layout
 monitor-crossings: layout
 	tclsh study/monitor_crossings.tcl $(MONITOR_FLAGS)
 
-# Run the ramp bench on the candidate monitor's schematic at all thirteen conditions, outside CI
+# Run the ramp bench on the monitor's schematic at all thirteen conditions, outside CI
 monitor-candidate:
 	tclsh study/monitor_crossings.tcl -candidate 1 $(MONITOR_FLAGS)
 

@@ -76,7 +76,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
     # Read the options
     #   -resume 1 keeps every run whose folder holds a finished run of the same command.
-    #   -candidate 1 runs the candidate monitor's schematic at all thirteen conditions, and -ramp N
+    #   -candidate 1 runs the monitor's schematic at all thirteen conditions, and -ramp N
     #   ramps over N cycles of 1 us instead of the bench's ten million.
     set resume 0
     set candidate 0
