@@ -233,7 +233,7 @@ Over the thirteen conditions the release point lies between 1.491 V (fs_hot) and
 The monitor on its schematic
 ----------------------------
 
-``make monitor-candidate`` runs the ramp bench on the monitor's schematic (``signoff/monitor_candidate.toml``, ``--schematic``, which also lists the schematic pump for the system bench) at all thirteen conditions, and ``MONITOR_FLAGS="-ramp N"`` ramps over N cycles of 1 us instead of ten million. The tables below are from its runs of 2026-12-24, at 0.22 V/s, 22 V/s and 220 V/s.
+``make monitor-candidate`` runs the ramp bench on the monitor's schematic (``signoff sim signoff/monitor_crossings.toml crossing_ramp --schematic``) at all thirteen conditions, and ``MONITOR_FLAGS="-ramp N"`` ramps over N cycles of 1 us instead of ten million. The tables below are from its runs of 2026-12-24, at 0.22 V/s, 22 V/s and 220 V/s, which ran the same netlists and ramp bench through a study configuration of their own, ``signoff/monitor_candidate.toml``, since folded into ``signoff/monitor_crossings.toml``, through which a rerun of the slow table gave the same figures. The runs named below with that configuration ran the same way.
 
 .. include:: generated/monitor_candidate_table.rst
 

@@ -108,7 +108,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set folder build/monitor_candidate
         set path doc/generated/monitor_candidate_table.rst
         set made "make monitor-candidate"
-        lappend options -config signoff/monitor_candidate.toml -bench ramp -schematic 1
+        lappend options -schematic 1
     }
     if {$ramp ne ""} {
         append folder _$ramp

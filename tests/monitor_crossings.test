@@ -49,10 +49,10 @@ test monitor-crossings-jobs {the ramp runs at every crossing, one folder a corne
 } -result {{ss_cold_high ff_hot_high ss_hot ff_cold sf_room sf_hot fs_room fs_hot} {signoff sim signoff/monitor_crossings.toml crossing_ramp --corner ss_cold_high --samples 0 --out build/monitor_crossings/ss_cold_high -j 1} build/monitor_crossings/ss_cold_high}
 
 test monitor-candidate-jobs {the candidate runs on its schematic at all thirteen conditions, at the ramp asked for} -body {
-    set jobs [monitor_jobs -corners $::candidate_corners -out build/monitor_candidate_100000 \
-        -config signoff/monitor_candidate.toml -bench ramp -schematic 1 -ramp 100000]
+    set jobs [monitor_jobs -corners $::candidate_corners -out build/monitor_candidate_100000 -schematic 1 \
+        -ramp 100000]
     list [llength $jobs] [lrange [lmap job $jobs { dict get $job name }] 0 3] [dict get [lindex $jobs 0] command]
-} -result {13 {tt ss_cold ff_hot sf_cold} {signoff sim signoff/monitor_candidate.toml ramp --corner tt --schematic --samples 0 --out build/monitor_candidate_100000/tt -j 1 --at ramp=100000}}
+} -result {13 {tt ss_cold ff_hot sf_cold} {signoff sim signoff/monitor_crossings.toml crossing_ramp --corner tt --schematic --samples 0 --out build/monitor_candidate_100000/tt -j 1 --at ramp=100000}}
 
 test monitor-jobs-unknown-option {an unknown job option fails} -body {
     monitor_jobs -threads 4
