@@ -9,7 +9,7 @@ GENERATED_MAG = xc_switch mim_unit vpp_monitor sd_diode
 BUILT_MAG = xc_branch xc_stage xc_pump sd_stage sd_pump
 RING_CELLS = xc_switch xc_branch xc_stage xc_pump sd_diode sd_stage sd_pump
 
-.PHONY: all layout gds lef lef-commit mag sweeps model size confirm reach warm warm-peer load110 crossings monitor-crossings monitor-candidate mc400 study peer datasheet va test tcltest check-rings signoff $(SIGNOFF_RUNS) clean
+.PHONY: all layout gds lef lef-commit mag sweeps model size confirm reach warm warm-peer load110 crossings monitor-crossings monitor-candidate monitor-dropout mc400 study peer datasheet va test tcltest check-rings signoff $(SIGNOFF_RUNS) clean
 
 all: layout gds signoff
 
@@ -118,6 +118,20 @@ monitor-crossings: layout
 # Run the ramp bench on the monitor's schematic at all thirteen conditions, outside CI
 monitor-candidate:
 	tclsh study/monitor_crossings.tcl -candidate 1 $(MONITOR_FLAGS)
+
+# Run the dropout bench on the extracted pump and monitor at the monitor's five corners, outside CI
+#   The clocks stop for 300 cycles and for 100; each run prints its figures into
+#   build/monitor_dropout/STOPPED_CORNER.log, and a run whose load never comes off fails.
+#   make -j6 monitor-dropout runs six at a time.
+DROPOUT_RUNS = $(foreach s,300 100,$(foreach c,tt ss_cold ff_hot sf_cold fs_cold,$(s)_$(c)))
+.PHONY: $(DROPOUT_RUNS:%=monitor-dropout-%)
+monitor-dropout: $(DROPOUT_RUNS:%=monitor-dropout-%)
+$(DROPOUT_RUNS:%=monitor-dropout-%): monitor-dropout-%: layout
+	@mkdir -p build/monitor_dropout
+	signoff sim signoff/monitor_crossings.toml dropout --corner $(patsubst $(firstword $(subst _, ,$*))_%,%,$*) \
+		--samples 0 --at stopped=$(firstword $(subst _, ,$*)) --out build/monitor_dropout/$* -j 1 \
+		> build/monitor_dropout/$*.log 2>&1 || { cat build/monitor_dropout/$*.log; exit 1; }
+	@cat build/monitor_dropout/$*.log
 
 # Run 400 mismatch samples of the held load row at tt and at the corner with the least margin
 #   MC400_FLAGS="-resume 1" keeps every corner that finished with the same command.

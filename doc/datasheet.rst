@@ -133,7 +133,7 @@ Every binding row is met at every corner, and the sign-off run ends in SIGNOFF P
 - The open-circuit level at 50 mV reads just below 0.1 V at fs_cold and ss_cold (stretch row vpp_open_50mv). The open bench starts the inner nodes below their settled levels, and at about 1 pA the pump does not make that charge good within the run. The held row held_open_50mv delivers a positive current into 0.1 V at tt, ss_cold, ff_hot and fs_cold. At sf_cold the levels could not be settled, and the held run there is refused.
 - Under a sinusoidal drive the pump does not hold 1.6 V at 100 nA at ss_cold, ff_hot, sf_cold and fs_cold (stretch row vpp_load_sine). The design review found the sine out of reach for this topology.
 - At a clock amplitude of 360 mV the load row misses at ss_cold and sf_cold, and no switch size that was tried mends it. Keep the amplitude at 400 mV or more at 100 nA.
-- The brown-out and power-on monitor (``doc/monitor.rst``) releases the load between 1.546 V and 1.599 V at its five corners on a ramp of 0.22 V/s, but at 1.491 V and 1.492 V at fs_hot and ss_hot, below 1.5 V. On the pump's own start-up, which passes 1.5 V at about 4,000 V/s at fs_cold, it releases late, at about 2.0 V to 2.1 V at the cold corners, and the rail then holds above 1.7 V at 100 nA with one release.
+- The brown-out and power-on monitor (``doc/monitor.rst``) releases the load between 1.546 V and 1.599 V at its five corners on a ramp of 0.22 V/s, but at 1.491 V and 1.492 V at fs_hot and ss_hot, below 1.5 V. On the pump's own start-up, which passes 1.5 V at about 4,000 V/s at fs_cold, it releases late, at about 2.0 V to 2.1 V at the cold corners, and the rail then holds above 1.7 V at 100 nA with one release. It does not survive a dropout of the link: with the clocks stopped under 100 nA and 10 pF the load comes off only at 0.61 V to 1.00 V and is released again within microseconds of the restart, at 0.74 V to 1.05 V, without the power-on hold (finding D2 of the design review, ``make monitor-dropout`` of 2026-12-25).
 
 Runs
 ----

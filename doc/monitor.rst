@@ -130,11 +130,14 @@ Every bench is a plain ngspice deck or a command of ``signoff/vpp_monitor.toml``
    * - ``system.sp``
      - the extracted pump started from 0 V with 10 pF on vpp, the monitor and the 100 nA load, 1,500 cycles
      - releases and removals (crossings of vload through half of VPP), vpp (mean over the last 200 cycles, printed only when the load stays connected through them), release_us, v_at_release, drift_mv
+   * - ``dropout.sp``
+     - the extracted pump with 10 pF on vpp, the monitor and the 100 nA load: 1,500 cycles of start-up, the clocks held at 0 V for a stated count of cycles (300, or N with ``--at stopped=N``), then 1,500 cycles after the restart. Run by ``make monitor-dropout`` from ``signoff/monitor_crossings.toml``, outside CI; no row reads it.
+     - vpp_at_stop, v_off and off_us (VPP where vload first falls through half of VPP after the stop, and the time from the stop), least_vpp (up to the restart), releases_after (crossings of vload up through half of VPP after the restart), v_back and back_us (VPP at the first of them, as its greatest value before the crossing, and the time from the restart), vpp_end (mean over the last 100 cycles)
    * - ``stress.sp``, ``stress.tcl``
      - VPP run up to six times the clock amplitude (2.4 V, which no six-stage pump at that amplitude can pass), held and run down. The driver reads every device from the netlist that signoff simulates and checks each against its rating.
      - greatest_v, margin_v, and a line per device
 
-A missing crossing prints no figure, so its row fails rather than reading zero. The tests ``monitor-ramp-no-crossing``, ``monitor-ramp-one-release`` and ``monitor-ramp-chatter`` run the ramp bench on stand-ins that never release, release once each way, and release twice on the way up (three releases in all). The ratings are 5.0 V for a ``g5v0d10v5`` device, its gate rating as the kit's name gives it (g5v0), taken for every pair of terminals, 5.0 V for the native ``nfet_05v0_nvt`` as its name gives it, and 1.95 V for a 1.8 V device. The stress driver fails when a device is past its rating, missing from the printout, printed twice or printed in a garbled line (``tests/monitor.test``).
+A missing crossing prints no figure, so its row fails rather than reading zero. The tests ``monitor-dropout-figures``, ``monitor-dropout-no-take-off``, ``monitor-dropout-two-releases`` and ``monitor-dropout-garbled`` run the dropout bench on a stand-in pump whose rail falls from 2 V to 1.2 V while the clocks are stopped, and on the switch that stands in for the monitor. The first compares the take-off with a hand calculation from the rail's slope and the stand-in's 1 pF (76.3 us after the stop, at 1.39 V), and the release after the restart with the rail's crossing of 1.55 V (87.5 us after the restart). A rail that stays above the falling point prints no take-off and no release after it, a rail that dips again counts two releases, and a garbled figure fails to read. The tests ``monitor-ramp-no-crossing, ``monitor-ramp-one-release`` and ``monitor-ramp-chatter`` run the ramp bench on stand-ins that never release, release once each way, and release twice on the way up (three releases in all). The ratings are 5.0 V for a ``g5v0d10v5`` device, its gate rating as the kit's name gives it (g5v0), taken for every pair of terminals, 5.0 V for the native ``nfet_05v0_nvt`` as its name gives it, and 1.95 V for a 1.8 V device. The stress driver fails when a device is past its rating, missing from the printout, printed twice or printed in a garbled line (``tests/monitor.test``).
 
 Layout
 ------
@@ -220,6 +223,104 @@ Start-up rate
 -------------
 
 At cold the natives carry 6 pA (fs_cold) to 20 pA (ss_cold), so the monitor decides slowly. The pump itself starts far faster than the ramp bench. Unloaded into 10 pF, the extracted pump passes 1.5 V at 4,056 V/s at fs_cold, 5,628 V/s at ss_cold and 5,864 V/s at sf_cold (``signoff sim signoff/datasheet.toml startup_wave --at iload=0``, the slope over 10 us about 1.5 V, 2026-12-24), so fs_cold sets the slowest start-up at about 4,000 V/s. A monitor within the quiescent row cannot follow that rate at cold. In the system bench it releases late, on the pump's way to its unloaded level, at 2.03 V at sf_cold and 2.11 V at fs_cold, and the rail then holds 1.74 V and 1.73 V at 100 nA with one release. On the ramp bench the release on the schematic lags to 1.72 V at 22 V/s and to 1.96 V at 220 V/s at fs_cold (see below). The rows therefore hold at 0.22 V/s only, and the miss at the pump's start-up rate stands in ``signoff/pending``.
+
+Dropout
+-------
+
+Finding D2 of the design review asks that the load come off before VPP falls a stated amount below the falling point when the link drops, and that it be released exactly once after the restart, at the release point. The amount stated here is 0.1 V below the falling point that the ramp bench measures at the same corner. The monitor as drawn misses both parts at every corner. The dropout bench ran on the extracted pump and monitor on 2026-12-25 with the commands that ``make monitor-dropout`` runs (``signoff sim signoff/monitor_crossings.toml dropout --corner C --samples 0 --at stopped=N``, N = 300 and 100, five at a time into folders of their own):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (clocks stopped 300 cycles)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_cold
+   * - VPP at the stop (V)
+     - 2.174
+     - 1.945
+     - 1.672
+     - 1.738
+     - 1.725
+   * - falling point on the ramp bench (V)
+     - 1.414
+     - 1.420
+     - 1.381
+     - 1.478
+     - 1.414
+   * - v_off, VPP at the take-off (V)
+     - 0.793
+     - 0.950
+     - 0.612
+     - 0.998
+     - 0.763
+   * - off_us, take-off after the stop (us)
+     - 243
+     - 124
+     - 96
+     - 82
+     - 168
+   * - releases_after
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - v_back, VPP at the release after the restart (V)
+     - 0.892
+     - 0.993
+     - 0.741
+     - 1.050
+     - 0.913
+   * - back_us, release after the restart (us)
+     - 0.65
+     - 0.94
+     - 3.1
+     - 1.2
+     - 2.6
+
+With the clocks stopped, the 100 nA load takes VPP down at about 8 mV to 11 mV a microsecond, and the load comes off only 0.38 V to 0.77 V below the falling point, about where the load switch itself runs out of gate drive. After the restart the load is released within 3.1 us, at 0.74 V to 1.05 V, so the rail comes back without the power-on hold, which is the fault that D2 names. With the clocks stopped for 100 cycles:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (clocks stopped 100 cycles)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_cold
+   * - least_vpp, up to the restart (V)
+     - 1.454
+     - 1.075
+     - 0.595
+     - 0.936
+     - 1.099
+   * - v_off (V)
+     - none
+     - none
+     - 0.612
+     - 0.998
+     - none
+   * - v_back (V)
+     - none
+     - none
+     - 0.710
+     - 1.081
+     - none
+
+At tt VPP stayed above the falling point, so no take-off is right there. At ss_cold and fs_cold VPP fell 0.35 V and 0.32 V below the falling point and the load stayed connected through the dropout and the restart; at ff_hot and sf_cold it came off late and was released again within 0.7 us of the restart, at 0.71 V and 1.08 V.
+
+The cause is the charge on the stack's inner nodes. A probe of the schematic at tt (the dropout deck with node prints at set times after the stop) shows the gate of the PMOS mirror following VPP within a few millivolts, while ``stack1``, which carries the 2.4 um by 20 um gate of the middle diode, fell only 0.47 V while VPP fell 0.75 V over the first 100 us, and ``stack2`` only 0.18 V. With the top diode turned off, the stack's stored charge runs down through the lower diodes, whose current falls as it runs down, so the mirrors go on sinking from ``decision`` until VPP is below 0.8 V, and ``decision`` never rose above 12 mV in the 300 cycles. The long gates are there for matching: a mismatch of the sink against the bottom diode enters the release point at about 0.4 V per decade of current ratio. Attempts on the schematic at tt with the clocks stopped 300 cycles (``signoff sim ... dropout --schematic`` on a copy of the project with the change, 2026-12-25), each taking the load off at 0.798 V about 236 us after the stop and releasing it 0.54 us after the restart at 0.884 V, all within 1 mV and 1 us of one another:
+
+- the monitor as drawn;
+- the power-on capacitor of ``decision`` (4 um by 4 um, to VPP) removed, since it pulls ``decision`` down while VPP falls;
+- the bottom diode and its two mirrors shortened from 20 um to 4 um at the same ratios of width to length, a twenty-fifth of the gate on ``stack2``, which leaves the charge on ``stack1``;
+- a MIM capacitor of 15 um by 15 um from VPP to the gate of the PMOS mirror, with and without the power-on capacitor of ``decision``.
+
+The fix that D2 names, a least bias at cold within the quiescent row, does not fit this reference: the natives' current spans about four hundred times from fs_cold (10 pA drawn at 1.6 V) to ff_hot (4.11 nA), so a bias that empties the stack fast at cold breaks the quiescent row at ff_hot, and even at ff_hot the load came off only at 0.61 V. It needs a stack whose inner nodes are emptied when VPP falls, a reference whose current does not fall away at cold, or a path that takes the load off from the fall of VPP itself; each is new design work, not done here. The miss stands in ``signoff/pending`` under the monitor's part of seglatch:study:crossings, and no row of the configuration reads the dropout bench.
 
 Crossings
 ---------

@@ -203,6 +203,41 @@ test monitor-system-off-at-end {a load taken off before the window prints no VPP
     list [figure $output releases] [figure $output removals] [regexp -line {^vpp\s*=} $output]
 } -result {1 1 0}
 
+# The dropout bench on a stand-in pump whose rail falls while the clocks are stopped
+#   The rail holds 2 V until the stop at 1,500 us, falls at 8 mV/us to 1.2 V at 1,600 us, holds
+#   there until the restart at 1,800 us and climbs back to 2 V at 2,000 us. The stand-in
+#   switch opens at 1.45 V, 68.75 us after the stop, and its 1 pF output then falls at
+#   0.1 V/us under the 100 nA load while VPP falls at 8 mV/us, so vload meets half of VPP
+#   7.54 us later: 0.724 V / 0.096 V/us. By hand, off_us = 76.3 and v_off = 1.45 V - 60 mV.
+#   After the restart the rail climbs at 4 mV/us and passes 1.55 V 87.5 us later, where the
+#   switch closes and vload follows through 1 kOhm.
+set ::dropout_rail "0 0 300u 2 1500u 2 1600u 1.2 1800u 1.2 2000u 2"
+
+test monitor-dropout-figures {the dropout bench reads the take-off, the least VPP and one release after the restart} -body {
+    set output [run_stand_in dropout_switch [rail_pump $::dropout_rail] bench/dropout.sp]
+    list [format %.3f [figure $output vpp_at_stop]] [format %.2f [figure $output v_off]] \
+        [format %.0f [figure $output off_us]] [format %.3f [figure $output least_vpp]] \
+        [figure $output releases_after] [format %.2f [figure $output vpp_end]] \
+        [format %.3f [figure $output v_back]] [format %.1f [figure $output back_us]]
+} -result {2.000 1.39 76 1.200 1 2.00 1.550 87.5}
+
+test monitor-dropout-no-take-off {a rail that stays above the falling point prints no take-off and no release after} -body {
+    set output [run_stand_in dropout_high [rail_pump "0 0 300u 2 1500u 2 1600u 1.6 1800u 1.6 2000u 2"] bench/dropout.sp]
+    list [regexp -line {^v_off\s*=} $output] [regexp -line {^off_us\s*=} $output] \
+        [figure $output releases_after] [format %.3f [figure $output least_vpp]] \
+        [regexp -line {^v_back\s*=} $output]
+} -result {0 0 0 1.600 0}
+
+test monitor-dropout-two-releases {a rail that dips again after the restart counts two releases} -body {
+    set rail "$::dropout_rail 2200u 2 2300u 1.3 2400u 2"
+    set output [run_stand_in dropout_twice [rail_pump $rail] bench/dropout.sp]
+    figure $output releases_after
+} -result 2
+
+test monitor-dropout-garbled {a garbled figure of the dropout bench fails to read} -body {
+    figure "v_off = 1.2.3\nreleases_after = 1" v_off
+} -returnCodes error -result {figure 'v_off' is not a number: 1.2.3}
+
 test monitor-stress-extracted-wiring {wiring capacitors and resistors of an extracted netlist are skipped, other elements fail} -body {
     set extracted [string map {".ends vpp_monitor" "Cw0 inner vpp 7.55e-18\nRw1 inner vload 12.5\n.ends vpp_monitor"} $::stand_in]
     set names [dict keys [dict get [monitor_devices $extracted] devices]]

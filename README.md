@@ -78,7 +78,7 @@ Three studies run outside CI, each with one command. `make study` prints the mod
 
 ## Corners
 
-The pump is signed off at tt, ss_cold, ff_hot, sf_cold (sf at -20 C with low passives, where the kit's PMOS is slowest) and fs_cold (fs at -20 C, the crossing with the least held margin). `make crossings` runs the load and open rows and their held rows at every other crossing of the kit's corners and at the lower clock amplitudes, and `make mc400` runs 400 mismatch samples of the held load row. Both run outside CI. `doc/crossings.rst` gives their tables. `make monitor-crossings` runs the monitor's ramp bench at the crossings beyond its corners, `make monitor-candidate` runs it on the monitor's schematic at all thirteen conditions, and `doc/monitor.rst` gives their tables.
+The pump is signed off at tt, ss_cold, ff_hot, sf_cold (sf at -20 C with low passives, where the kit's PMOS is slowest) and fs_cold (fs at -20 C, the crossing with the least held margin). `make crossings` runs the load and open rows and their held rows at every other crossing of the kit's corners and at the lower clock amplitudes, and `make mc400` runs 400 mismatch samples of the held load row. Both run outside CI. `doc/crossings.rst` gives their tables. `make monitor-crossings` runs the monitor's ramp bench at the crossings beyond its corners, `make monitor-candidate` runs it on the monitor's schematic at all thirteen conditions, `make monitor-dropout` runs the dropout bench (the clocks stopped and restarted under the monitor and a 100 nA load) at the monitor's five corners, and `doc/monitor.rst` gives their tables.
 
 ## Studies
 
