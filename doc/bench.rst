@@ -298,7 +298,7 @@ Run budget
 
 Every run of the sign-off run above stayed within the budget of its bench (``tclsh study/timing.tcl`` on its run folders): held runs took 5.7 s to 15.3 s against 60 s, load runs with their two output-resistance points 3.8 s to 23.0 s against 60 s, start-up runs 15.0 s to 21.9 s against 90 s, and every other run at most 4.4 s against 20 s. These are wall times with other simulations sharing the machine. The whole run took 20.6 minutes of one core with four corners, against the 100 minutes that CI allows.
 
-The whole of ``.ci/run`` on a clean clone of commit 4f3ef55, pinned to two cores with an empty HOME, took 1,546 s (25.8 minutes) on 2026-12-24, while monitor studies ran on other cores. ``make signoff`` runs the configurations two side by side, the longest first. Each configuration's share, as the run printed it:
+The whole of ``.ci/run`` on a clean clone of commit 5e01b0e, pinned to two cores with an empty HOME, took 2,638 s (44.0 minutes) on 2026-12-24 and 2026-12-25, with 4,669 s of user and 87 s of system processor time (``/usr/bin/time -v``), while the monitor's dropout runs and schematic probes kept the other six cores busy. ``make signoff`` runs the configurations two side by side, the longest first. Each configuration's share, as the run printed it:
 
 .. list-table::
    :header-rows: 1
@@ -309,15 +309,19 @@ The whole of ``.ci/run`` on a clean clone of commit 4f3ef55, pinned to two cores
      - Processor time, user and system
    * - ``signoff/xc_pump.toml``
      - 5
-     - 1,123 s
-     - 1,068 s and 29 s
+     - 1,858 s
+     - 1,799 s and 38 s
    * - ``signoff/sd_pump.toml``
      - 3
-     - 1,133 s
-     - 1,140 s and 12 s
+     - 1,983 s
+     - 1,942 s and 18 s
    * - ``signoff/vpp_monitor.toml``
-     - 3
-     - 79 s
-     - 146 s and 4 s
+     - 5
+     - 265 s
+     - 420 s and 10 s
 
-The pump and the peer ran side by side, and the monitor after them on both cores, so the sign-off part of CI took about 1,212 s. The layout, the sweeps, the tests (357 passed and 2 failed, the two listed misses) and the wells and rings check took the other 334 s. The pump's run took 1,068 s of processor time with five corners, against 1,027 s with four at c2ddf7d. Its held Monte Carlo row kept its 40 samples when it moved from sf_cold to fs_cold, and why the fifth corner added so little was not studied. The peer's run grew from 722 s to 1,140 s of processor time with its held open row at 200 mV, whose held runs last 20,000 cycles. Each of them is over the 60 s budget of a held run: ``tclsh study/timing.tcl build/signoff/sd_pump/spec`` timed the one at ff_hot at 149.5 s alone on one core. That is a defect of the bench, left open: the start's margin stirs a mode of the Dickson chain that dies out over thousands of cycles at ss_cold and 200 mV (see the peer page), and no shorter run held the row. Before the configurations ran side by side, CI took 1,175 s to 1,237 s with one at a time, and 1,310 s at c2ddf7d with four corners of the pump. A configuration joins CI only after a run measured like these, with its share added to this table.
+The pump and the peer ran side by side, and the monitor after them on both cores, so the sign-off part of CI took about 2,250 s. The layout, the sweeps, the tests (362 passed and 2 failed, the two listed misses) and the wells and rings check took the rest. The monitor's share grew from 146 s to 420 s of processor time with its two own corners, sf_cold and fs_cold, its system bench at three corners and its three planted faults.
+
+The pump's and the peer's benches did not change between commit 4f3ef55 and this run, yet their processor time grew from 1,068 s to 1,799 s and from 1,140 s to 1,942 s, by 68% and 70%. The earlier run shared the machine with fewer simulations; the cause of the growth was not studied beyond that. At these figures CI ends within its 60 minutes with about 16 minutes to spare, and the later pumps cannot join CI without faster benches, as finding D4 of the design review says.
+
+At commit 4f3ef55 CI took 1,546 s (25.8 minutes): the pump 1,123 s of run time (1,068 s and 29 s of processor time) with five corners, the peer 1,133 s (1,140 s and 12 s) and the monitor 79 s (146 s and 4 s) with three. The pump's run took 1,068 s of processor time with five corners, against 1,027 s with four at c2ddf7d. Its held Monte Carlo row kept its 40 samples when it moved from sf_cold to fs_cold, and why the fifth corner added so little was not studied. The peer's run grew from 722 s to 1,140 s of processor time with its held open row at 200 mV, whose held runs last 20,000 cycles. Each of them is over the 60 s budget of a held run: ``tclsh study/timing.tcl build/signoff/sd_pump/spec`` timed the one at ff_hot at 149.5 s alone on one core. That is a defect of the bench, left open: the start's margin stirs a mode of the Dickson chain that dies out over thousands of cycles at ss_cold and 200 mV (see the peer page), and no shorter run held the row. Before the configurations ran side by side, CI took 1,175 s to 1,237 s with one at a time, and 1,310 s at c2ddf7d with four corners of the pump. A configuration joins CI only after a run measured like these, with its share added to this table.
