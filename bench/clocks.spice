@@ -3,7 +3,11 @@
 * Set these with .param lines before this file is included
 *   amplitude  the clock amplitude, the corner's or row's vdd
 *   drive      0 for trapezoids, 1 for sines, 2 for both clocks held at 0 V
-.param period = 1u edge = 20n
+* and this one after it, where a run sets it (ngspice takes a name's last .param)
+*   freq       the clock frequency in hertz, 1 MHz unless a row or run sets it
+*   Every length in a bench is a count of periods, and each edge is 2% of the period.
+.param freq = 1e6
+.param period = {1/freq} edge = {period/50}
 .csparam period = {period}
 
 * Drive CLK and CLKB by plus and minus amplitude/2 about vss

@@ -52,10 +52,17 @@ proc inline_includes {lines folder} {
 proc assemble_deck {body_path header netlist parameters flat} {
     set body [split [slurp $body_path] \n]
     set lines [list [lindex $body 0] ".include $header" ".include $netlist"]
-    dict for {name value} $parameters {
-        lappend lines ".param $name = $value"
-    }
     lappend lines {*}[inline_includes [lrange $body 1 end] [file dirname [file normalize $body_path]]]
+
+    # Set the run's parameters after the body, before its .end, as signoff does
+    #   ngspice takes the last .param of a name, so these override a default of the body or of
+    #   an included file, such as the clock frequency.
+    set at [llength $lines]
+    for {set k [expr {[llength $lines] - 1}]} {$k >= 0} {incr k -1} {
+        if {[string tolower [string trim [lindex $lines $k]]] eq ".end"} { set at $k; break }
+    }
+    set settings [lmap {name value} $parameters { string cat ".param $name = $value" }]
+    set lines [linsert $lines $at {*}$settings]
     set text [join $lines \n]
     if {$flat} { set text [flat_names $text] }
     return $text

@@ -6,7 +6,8 @@ cload vpp 0 10p
 * Drive the clocks, and stop them for a stated count of cycles
 *   The trapezoids of the pump benches pass through a gate that holds both clocks at 0 V from
 *   the end of the start-up until the restart.
-.param amplitude = {vdd} period = 1u edge = 20n
+.param amplitude = {vdd} freq = 1e6
+.param period = {1/freq} edge = {period/50}
 .param startup = 1500 stopped = 300 after = 1500 iload = 100n
 .param t_stop = {startup*period} t_restart = {stopped*period + t_stop}
 .param cycles = {stopped + startup + after}

@@ -8,8 +8,18 @@ foreach part {deck pumps levels judge ro warm} {
 # Start below the recorded levels by this share of the clock amplitude
 set ::margin_share 0.0025
 
-# Clock period of the pumps
+# Clock frequency and period of the pumps, 1 MHz unless the run sets freq
+set ::clock_freq 1e6
 set ::clock_period 1e-6
+
+# Take the clock frequency of the run
+proc use_freq {freq} {
+    if {![string is double -strict $freq] || $freq <= 0} {
+        error "the clock frequency '$freq' is not a positive number"
+    }
+    set ::clock_freq $freq
+    set ::clock_period [expr {1.0 / $freq}]
+}
 
 # Cycles of a run and of its averaging window, by clock amplitude
 #   At 200 mV and below the pump carries picoamperes at ss_cold and its nodes move slowly.
@@ -44,7 +54,7 @@ proc run_from_start {dir name body start vhold parameters header netlist flat} {
 
 # Run the held deck once from a start and read its printout
 proc held_once {dir name start vdd vhold drive counts header netlist flat} {
-    set parameters [dict create vdd $vdd vstart $vhold drive $drive {*}$counts]
+    set parameters [dict create vdd $vdd vstart $vhold drive $drive freq $::clock_freq {*}$counts]
     parse_held [run_from_start $dir $name held.sp $start $vhold $parameters $header $netlist $flat]
 }
 
@@ -68,6 +78,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set corner [signoff_value corner]
         set vdd [signoff_value vdd]
         set drive [signoff_value drive 0]
+        use_freq [signoff_value freq 1e6]
         lassign [netlist_pump [slurp $netlist]] cell flat
         use_pump $cell
         set warm_path [file join $::root netlist $cell.warm]
@@ -95,7 +106,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 set drive [expr {$mode eq "sine" ? 1 : 0}]
                 set vstart [signoff_value vstart]
                 set iload [signoff_value iload 1e-7]
-                set parameters [dict create vdd $vdd vstart $vstart]
+                set parameters [dict create vdd $vdd vstart $vstart freq $::clock_freq]
                 if {$mode ne "open"} { dict set parameters iload $iload }
                 set warm [read_warm $warm_path]
                 set start [levels_start [warm_levels $warm $corner $drive $vdd $vstart] \

@@ -3,7 +3,7 @@ Benches
 
 Every bench of the pump is an ngspice deck in ``bench/`` that instantiates ``xc_pump`` by name, drives CLK and CLKB from ``{vdd}`` and prints its figures as ``name = number``. ``signoff`` supplies the models, the corner and the parameters, and judges the rows of the specification. Every length in a deck is a count of clock cycles of 1 us.
 
-The clocks are trapezoids of plus and minus Vdd/2 about vss at 1 MHz with 20 ns edges, CLKB the complement of CLK, except where a row asks for sines of the same amplitude. Both drives are in one included file, ``bench/clocks.spice``. Each pump's ladder start, described below, is written once, in ``bench/ladder_xc_pump.spice`` and ``bench/ladder_sd_pump.spice``, and the charge count of every held run and of the sweep once, in ``bench/count.spice``.
+The clocks are trapezoids of plus and minus Vdd/2 about vss at 1 MHz with 20 ns edges, CLKB the complement of CLK, except where a row asks for sines of the same amplitude. Both drives are in one included file, ``bench/clocks.spice``. It takes the frequency as the parameter ``freq`` (1 MHz unless a row, ``--at freq=F`` or the held driver sets it after the include, since ngspice takes the last ``.param`` of a name), with the period its inverse and each edge 2% of the period, and every length in a bench is a count of periods. The held driver, ``bench/held.tcl``, sets the run's parameters after the deck's body for the same reason, and takes the period of its fall limit from the frequency. At 1 MHz the figures do not move: the load row at tt read 2.17473 V with Ro 0.525958 MOhm after the change (``signoff sim signoff/xc_pump.toml load --corner tt --at vstart=1.6``, 2026-12-25), the Ro that the clean-clone CI of 5e01b0e printed before it. The test ``bench-clocks-frequency`` runs the include at 13.56 MHz and checks its period (73.746 ns) and the time of its rising edge through 40% of the swing (0.590 ns) against the hand calculation, and ``held-params-after-body`` and ``held-freq-*`` check the order of the parameters and a garbled frequency. Each pump's ladder start, described below, is written once, in ``bench/ladder_xc_pump.spice`` and ``bench/ladder_sd_pump.spice``, and the charge count of every held run and of the sweep once, in ``bench/count.spice``.
 
 .. list-table::
    :header-rows: 1

@@ -360,4 +360,24 @@ test bench-sweep-count {the sweep's short-circuit current gives back a known cur
     list [expr {abs($isc - 2.0) < 0.02}] [format "isc_na %.4g against 2" $isc]
 } -match glob -result {1 *}
 
+# The clock include at another frequency
+#   At 13.56 MHz the period is 73.746 ns and each edge 2% of it, 1.4749 ns. CLK swings from
+#   -0.2 V to 0.2 V at an amplitude of 0.4 V, so its rising edge passes from -0.08 V to 0.08 V,
+#   40% of the swing, in 0.4 of an edge, 0.590 ns.
+test bench-clocks-frequency {the clock include runs at the frequency set after it, with edges of 2% of the period} -body {
+    set path [file join $dir clocks_freq.sp]
+    set fh [open $path w]
+    puts $fh [join [list "Clock frequency check" ".param amplitude = 0.4 drive = 0" \
+        ".include $::root/bench/clocks.spice" "rclk clk 0 1meg" "rclkb clkb 0 1meg" \
+        ".tran 0.01n 300n" ".param freq = 13.56e6" ".control" "run" \
+        "meas tran t_second when v(clk)=0 rise=2" "meas tran t_third when v(clk)=0 rise=3" \
+        "meas tran t_low when v(clk)=-0.08 rise=2" "meas tran t_high when v(clk)=0.08 rise=2" \
+        {let period_ns = 1e9 * (t_third - t_second)} {let rise_ns = 1e9 * (t_high - t_low)} \
+        {echo "period_ns = $&period_ns"} {echo "rise_ns = $&rise_ns"} ".endc" ".end"] \n]
+    close $fh
+    lassign [run_ngspice $path] status output
+    if {$status} { error $output }
+    list [format %.3f [figure $output period_ns]] [format %.3f [figure $output rise_ns]]
+} -result {73.746 0.590}
+
 cleanupTests

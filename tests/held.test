@@ -454,4 +454,39 @@ test held-deck-count {the held deck's count gives back a known current under bot
     set result
 } -result {2.0000 2.0000}
 
+# Run parameters and the clock frequency
+
+# Write a deck body with a default of its own, a control block and an .end
+proc freq_body {name end} {
+    set path [file join $::dir $name.sp]
+    set lines [list "Frequency body" ".param freq = 1e6" ".control" "echo body" ".endc"]
+    if {$end} { lappend lines ".end" }
+    set fh [open $path w]
+    puts $fh [join $lines \n]
+    close $fh
+    return $path
+}
+
+test held-params-after-body {the run's parameters follow the body's default and come before .end} -body {
+    set text [assemble_deck [freq_body with_end 1] header.spice cells.spice {freq 13.56e6 vdd 0.4} 0]
+    set lines [split $text \n]
+    list [lsearch -exact $lines ".param freq = 1e6"] [lsearch -exact $lines ".param freq = 13.56e6"] \
+        [lsearch -exact $lines ".param vdd = 0.4"] [lsearch -exact $lines ".end"] [llength $lines]
+} -result {3 7 8 9 11}
+
+test held-params-no-end {a body without .end takes the run's parameters at its close} -body {
+    lrange [split [assemble_deck [freq_body no_end 0] header.spice cells.spice {freq 2e6} 0] \n] end-2 end
+} -result {.endc {} {.param freq = 2e6}}
+
+test held-freq-period {a run at 13.56 MHz takes its period from the frequency} -body {
+    use_freq 13.56e6
+    set result [list $::clock_freq [format %.5g $::clock_period]]
+    use_freq 1e6
+    lappend result [format %.5g $::clock_period]
+} -result {13.56e6 7.3746e-08 1e-06}
+
+test held-freq-garbled {a garbled, zero or negative clock frequency fails} -body {
+    lmap freq {13.56meg 0 -1e6 {}} { catch {use_freq $freq} }
+} -result {1 1 1 1}
+
 cleanupTests
