@@ -18,7 +18,7 @@ The clocks are trapezoids of plus and minus Vdd/2 about vss at 1 MHz with 20 ns 
      - 200, window 50 (at 200 mV and below: 400, window 100)
    * - ``load.sp``
      - a sink of 100 nA and 10 pF on vpp, VPP started at vstart and the inner nodes at their recorded levels less the margin; then two held runs either side of 100 nA
-     - vpp, drift_mv, ro_mohm, ro_valid
+     - vpp, drift_mv, q_clk_pc and q_clkb_pc (charge each clock gives out per cycle over 20 cycles at the end), p_drive_nw (their sum times the swing times the frequency), ro_mohm, ro_valid
      - 100, and two held runs
    * - ``open.sp``
      - 10 pF on vpp and no load, started as the load bench
@@ -292,6 +292,49 @@ The output resistance is taken from two held points 50 mV either side of the lev
 The 50 mV figure of the open bench is still the start read back. At ss_cold and sf_cold the warm bench stopped after 30 rounds without settling, so the recorded levels there lie below the settled ones, and the open bench at ss_cold drifts by -0.003 mV over its run from 0.1 V. The held row is the figure to trust: the pump delivers a positive current into 0.1 V at every corner, and since its start lies below the settled levels, that current reads low.
 
 The stopped bench reaches the latched state at every corner of the configuration, with at least 53.8 mV between the branch nodes of every stage. At ff_hot the latch is the weakest, and the off PMOS, at a gate drive of about 0 V, leaks 1.09 uA. At the crossing fs_cold a stopped stage has no latched state at all (``doc/crossings.rst``).
+
+Drive power
+-----------
+
+The load bench counts the charge that each clock gives out, on a capacitor of 1 fF fed by the positive part of the clock source's current, as ``bench/count.spice`` counts a held run, and reads it over 20 cycles that start and end a quarter of a period after a cycle's start, away from every edge. A driver that swings a clock from a supply of the clock's swing draws that charge from its supply, so the drive power is the charge of both clocks per cycle times the swing times the frequency. The tests ``bench-drive-hand``, ``bench-drive-sides`` and ``bench-drive-frequency`` run the load bench on stand-in pumps of capacitors alone: 10 pF on each clock gives 4 pC and 3,200 nW at 1 MHz, as C V and 2 C V2 f give by hand, unequal capacitors are read each on its own side in both orders, and 1 pF at 13.56 MHz gives 0.4 pC and 4,339 nW.
+
+On the extracted pump, with 100 nA on 10 pF and VPP started at 1.6 V from the levels recorded at 1 MHz (``signoff sim signoff/xc_pump.toml load --corner C --at vstart=1.6 --at freq=F --at ro=0``, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - q_clk at 1 MHz (pC)
+     - drive at 1 MHz (nW)
+     - q_clk at 13.56 MHz (pC)
+     - drive at 13.56 MHz (nW)
+   * - tt
+     - 1.401
+     - 1,121
+     - 1.187
+     - 12,876
+   * - ss_cold
+     - 1.265
+     - 1,012
+     - 0.929
+     - 10,077
+   * - ff_hot
+     - 5.867
+     - 4,693
+     - 1.665
+     - 18,069
+   * - sf_cold
+     - 1.234
+     - 988
+     - 0.946
+     - 10,264
+   * - fs_cold
+     - 1.480
+     - 1,184
+     - 0.989
+     - 10,727
+
+CLKB gave out the same charge as CLK within 0.1% at every run. A hand calculation at tt from the extracted capacitances and the model's coupling: each of the six branches on CLK passes half of the 100 nA each cycle, 6 x 100 nA / (2 x 1 MHz) = 0.30 pC; each branch's capacitor of 5.13 pF takes Cbranch (1 - alpha) V = 5.13 pF x 0.056 x 0.4 V = 0.114 pC at the rising edge for the capacitance on its top plate (alpha 0.944 at tt, Switch model and sizing), 0.686 pC for the six; CLK's own capacitance to vss in the extracted netlist, 504 fF, takes 0.202 pC; and its 85 fF to the net ``net_n8_5_n6_m2`` at most 0.034 pC. That sums to 1.22 pC at 1 MHz, against 1.401 pC simulated, and to 0.944 pC at 13.56 MHz, where the transfer share falls to 0.022 pC, against 1.187 pC: the hand calculation reads 13% and 20% low, and the 0.18 pC to 0.24 pC that it leaves out was not traced. At ff_hot the charge is four times that of tt at 1 MHz, where the off PMOS of each latch conducts back from the higher node (Switch model and sizing); at 13.56 MHz each cycle is shorter and that share falls. At 13.56 MHz the drive is 10 uW to 18 uW, ten times that at 1 MHz, because the charge of the capacitance on the clocks and on the top plates stays while the frequency grows. These runs started at 13.56 MHz from the levels recorded at 1 MHz, so they show the drive, not a signed-off level: the load bench read 1.973 V at tt, 1.631 V at ss_cold, 2.131 V at ff_hot, 1.618 V at sf_cold and 1.632 V at fs_cold after 100 cycles, each still rising, and no held run was made at 13.56 MHz.
 
 Run budget
 ----------

@@ -380,4 +380,45 @@ test bench-clocks-frequency {the clock include runs at the frequency set after i
     list [format %.3f [figure $output period_ns]] [format %.3f [figure $output rise_ns]]
 } -result {73.746 0.590}
 
+# The drive of the load bench on stand-in pumps of capacitors alone
+#   A clock that swings V into C to vss gives out C*V each cycle, and its driver draws
+#   C*V*V*f from its supply: 10 pF at 0.4 V gives 4 pC and 1.6 uW at 1 MHz.
+proc load_drive {name clk clkb freq} {
+    set start [file join $::dir $name.start.spice]
+    set fh [open $start w]
+    puts $fh ".ic v(vpp)=1.6"
+    close $fh
+    set lines [split [string map [list {$ROOT} $::root ".include start.spice" ".include $start"] \
+        [slurp bench/load.sp]] \n]
+    set cells [list ".param vdd = 0.4 iload = 100n" ".subckt xc_pump clk clkb vpp vss" \
+        "cclk clk vss $clk" "cclkb clkb vss $clkb" "rvpp vpp vss 1g" ".ends xc_pump"]
+    set lines [linsert $lines 1 {*}$cells]
+
+    # Set the frequency after the clock include, as signoff and the held driver do
+    set lines [linsert $lines [lsearch -exact $lines ".end"] ".param freq = $freq"]
+    set path [file join $::dir $name.sp]
+    set fh [open $path w]
+    puts $fh [join $lines \n]
+    close $fh
+    lassign [run_ngspice $path] status output
+    if {$status} { error $output }
+    lmap name {q_clk_pc q_clkb_pc p_drive_nw} { format %.4g [figure $output $name] }
+}
+
+test bench-drive-hand {the load bench's drive on 10 pF a clock matches C*V and C*V*V*f by hand} -body {
+    load_drive drive_equal 10p 10p 1e6
+} -result {4 4 3200}
+
+test bench-drive-sides {unequal clocks are read each on its own side, in both orders} -body {
+    list [load_drive drive_clk 10p 5p 1e6] [load_drive drive_clkb 5p 10p 1e6]
+} -result {{4 2 2400} {2 4 2400}}
+
+test bench-drive-frequency {at 13.56 MHz the drive grows with the frequency: 2 x 1 pF x 0.16 V2 x 13.56 MHz} -body {
+    load_drive drive_fast 1p 1p 13.56e6
+} -result {0.4 0.4 4339}
+
+test bench-drive-garbled {a garbled drive figure fails to read} -body {
+    figure "p_drive_nw = 3.2e3e3" p_drive_nw
+} -returnCodes error -result {figure 'p_drive_nw' is not a number: 3.2e3e3}
+
 cleanupTests
