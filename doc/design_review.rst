@@ -118,7 +118,7 @@ A second review of the plan, also by reading, raised two more cases. Each was ch
 Review of the signed-off pumps
 ------------------------------
 
-A third review measured the signed-off project and read the plan for the later pumps. Its finding on the run budget is built, and the dropout bench of D2 is built and run, with the monitor missing it; D1, D3 and D5 belong to the later pumps and are not built yet.
+A third review measured the signed-off project and read the plan for the later pumps. Its finding on the run budget is built, the dropout bench of D2 is built and run, with the monitor missing it, and D5 is built in part; D1 and D3 belong to the later pumps and are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +139,8 @@ A third review measured the signed-off project and read the plan for the later p
      - serious
      - ``make signoff`` runs the sign-off configurations two side by side (``-j2`` with each log held back until its run ends), the longest first, and prints each one's run and processor time. A configuration joins CI only after a measured run, with its share written in the run budget.
      - The tests ``ci-signoff-side-by-side`` (every configuration of ``signoff/`` is run, two at a time) and ``ci-signoff-timed``, and the measured clean-clone CI run in Benches, Run budget.
+   * - D5
+     - Fixed-geometry fault patches do not fit a pump of another stage count or switch: dnw_removed erases a box in stage 3, stage_short joins n2 to n3 at a fixed height, switch_width edits ``mag/xc_switch.mag``, and at N = 2 there is no stage 3.
+     - serious
+     - The switch cell and the faults become parameters of the parameterised pump, built with the 13.56 MHz variant and wrapped by the generator, whose tests plant the faults at N = 2 and at an odd N. A stage count below 2 is refused with a clear message.
+     - In part. dnw_removed (and dnw_removed_vpp) and stage_short now place their box and strap from ``stage_geometry`` of the tile procedures and the pump's switch cell, which give the pitch of a stage and the ring of its switch, and were caught again by ``signoff run signoff/xc_pump.toml --only faults`` (2026-12-25). The switch's layout and schematic already come from one set of finger counts (``layout/xc_switch_sizes.tcl``), and the chain netlist and tiling take the stage count. Not built yet: switch_width and dnw_removed_switch still edit the drawn switch's files, the patches still name stage 3, and no pump of another stage count exists to plant them in.

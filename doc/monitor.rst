@@ -313,12 +313,15 @@ With the clocks stopped, the 100 nA load takes VPP down at about 8 mV to 11 mV a
 
 At tt VPP stayed above the falling point, so no take-off is right there. At ss_cold and fs_cold VPP fell 0.35 V and 0.32 V below the falling point and the load stayed connected through the dropout and the restart; at ff_hot and sf_cold it came off late and was released again within 0.7 us of the restart, at 0.71 V and 1.08 V.
 
-The cause is the charge on the stack's inner nodes. A probe of the schematic at tt (the dropout deck with node prints at set times after the stop) shows the gate of the PMOS mirror following VPP within a few millivolts, while ``stack1``, which carries the 2.4 um by 20 um gate of the middle diode, fell only 0.47 V while VPP fell 0.75 V over the first 100 us, and ``stack2`` only 0.18 V. With the top diode turned off, the stack's stored charge runs down through the lower diodes, whose current falls as it runs down, so the mirrors go on sinking from ``decision`` until VPP is below 0.8 V, and ``decision`` never rose above 12 mV in the 300 cycles. The long gates are there for matching: a mismatch of the sink against the bottom diode enters the release point at about 0.4 V per decade of current ratio. Attempts on the schematic at tt with the clocks stopped 300 cycles (``signoff sim ... dropout --schematic`` on a copy of the project with the change, 2026-12-25), each taking the load off at 0.798 V about 236 us after the stop and releasing it 0.54 us after the restart at 0.884 V, all within 1 mV and 1 us of one another:
+The cause is the charge on the stack's inner nodes. A probe of the schematic at tt (the dropout deck with node prints at set times after the stop) shows the gate of the PMOS mirror following VPP within a few millivolts, while ``stack1``, which carries the 2.4 um by 20 um gate of the middle diode, fell only 0.47 V while VPP fell 0.75 V over the first 100 us, and ``stack2`` only 0.18 V. With the top diode turned off, the stack's stored charge runs down through the lower diodes, whose current falls as it runs down, so the mirrors go on sinking from ``decision`` until VPP is below 0.8 V, and ``decision`` never rose above 12 mV in the 300 cycles. The long gates are there for matching: a mismatch of the sink against the bottom diode enters the release point at about 0.4 V per decade of current ratio. Attempts on the schematic at tt with the clocks stopped 300 cycles (``signoff sim ... dropout --schematic`` on a copy of the project with the change, 2026-12-25), each taking the load off at 0.798 V about 236 us after the stop and releasing it 0.54 us after the restart at 0.884 V, all within 1 mV and 2 us of one another:
 
 - the monitor as drawn;
 - the power-on capacitor of ``decision`` (4 um by 4 um, to VPP) removed, since it pulls ``decision`` down while VPP falls;
 - the bottom diode and its two mirrors shortened from 20 um to 4 um at the same ratios of width to length, a twenty-fifth of the gate on ``stack2``, which leaves the charge on ``stack1``;
-- a MIM capacitor of 15 um by 15 um from VPP to the gate of the PMOS mirror, with and without the power-on capacitor of ``decision``.
+- a MIM capacitor of 15 um by 15 um from VPP to the gate of the PMOS mirror, with and without the power-on capacitor of ``decision``;
+- a MIM capacitor of 15 um by 15 um across each of the three stack diodes, so that a fast change of VPP divides over the stack as the diodes divide it at rest, with and without the power-on capacitor of ``decision``; this one counted two releases after the restart.
+
+With the capacitors across the stack, a probe showed ``stack2`` at 1.45 V of VPP 39 mV above a third of VPP, its share at rest, and at 1.21 V 56 mV above, so that the sink still carried three to five times the current that the stack carries at rest at those levels, while ``decision`` stayed below 0 V. The take-off at 0.798 V in every attempt is where the load switch runs out of gate drive, not a decision of the comparator.
 
 The fix that D2 names, a least bias at cold within the quiescent row, does not fit this reference: the natives' current spans about four hundred times from fs_cold (10 pA drawn at 1.6 V) to ff_hot (4.11 nA), so a bias that empties the stack fast at cold breaks the quiescent row at ff_hot, and even at ff_hot the load came off only at 0.61 V. It needs a stack whose inner nodes are emptied when VPP falls, a reference whose current does not fall away at cold, or a path that takes the load off from the fall of VPP itself; each is new design work, not done here. The miss stands in ``signoff/pending`` under the monitor's part of seglatch:study:crossings, and no row of the configuration reads the dropout bench.
 
