@@ -133,7 +133,7 @@ A third review measured the signed-off project and read the plan for the later p
      - The monitor cannot react to a dropout at cold. When the link drops, 100 nA on 10 pF takes VPP down at 10 V/ms, past the take-off point in about 15 us from fs_cold's 1.65 V, while the detector lags about 0.5 ms at fs at -20 C; after a short dropout the rail can come back without the power-on hold.
      - serious
      - A dropout bench at every corner of the monitor's configuration: the clocks stopped for a stated count of cycles and restarted, with 100 nA and 10 pF; the load comes off before VPP falls a stated amount below the falling point, and is released exactly once after. The detector keeps a least bias at cold within its quiescent row.
-     - Held, not fixed. ``bench/dropout.sp``, run by ``make monitor-dropout`` at the monitor's five corners outside CI, with its readings tested on stand-ins (``monitor-dropout-*``). On the extracted monitor the load comes off 0.38 V to 0.77 V below the falling point and is released again within 3.1 us of the restart at 0.74 V to 1.05 V, at every corner; the analysis and four attempts are in VPP monitor, Dropout, and the miss stands in ``signoff/pending``. No row reads the bench until the monitor holds it.
+     - Held, not fixed. ``bench/dropout.sp``, run by ``make monitor-dropout`` at the monitor's five corners outside CI, with its readings tested on stand-ins (``monitor-dropout-*``). On the extracted monitor the load comes off 0.38 V to 0.77 V below the falling point and is released again within 3.1 us of the restart at 0.74 V to 1.05 V, at every corner; the analysis and five attempts are in VPP monitor, Dropout, and the miss stands in ``signoff/pending``. No row reads the bench until the monitor holds it.
    * - D4
      - The run budget does not close with the later work. The pump's sign-off took about 260 s of one core per corner, the peer 713 s and the monitor 199 s, and CI 1,175 s to 1,237 s on two cores with one configuration at a time; four more pump configurations, a peer and fs_cold add about 52 minutes on two cores.
      - serious
