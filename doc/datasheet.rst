@@ -98,6 +98,8 @@ The table below gathers the figures that you need to use the block, with the run
 
 .. include:: generated/datasheet_figures.rst
 
+The clock driver must supply the charge that each clock gives out. With 100 nA on 10 pF and VPP started at 1.6 V, each clock gives out 1.23 pC to 1.48 pC a cycle at 1 MHz at tt, ss_cold, sf_cold and fs_cold, and 5.87 pC at ff_hot, where the off PMOS of each latch conducts back; a driver that swings each clock from a supply of 400 mV then draws 0.99 uW to 1.18 uW, and 4.69 uW at ff_hot (load bench, ``signoff sim signoff/xc_pump.toml load --at vstart=1.6 --at ro=0``, 2026-12-25; Benches, Drive power, gives the table and a hand calculation at tt).
+
 VPP can never exceed six times the clock amplitude, 2.4 V at 400 mV. The unloaded level lies above the 1.95 V that a 1.8 V device may see, so every device of a load that sees VPP across two of its terminals must be a 5 V device. The monitor's stress bench (``signoff run signoff/vpp_monitor.toml`` of 2026-12-24, ``doc/monitor.rst``) runs VPP up to 2.4 V, above that greatest unloaded level, and finds every monitor device at least 2.6 V inside its rating.
 
 At ff_hot the unloaded level lies well below the other corners, and the sweep shows the pump drawing current from VPP above it. The off PMOS of each latch sits at a gate drive of about 0 V and leaks back more than the pump delivers there. Note that a storage capacitor on VPP charged above that level will discharge into the pump at ff_hot.
