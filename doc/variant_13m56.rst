@@ -1,0 +1,65 @@
+13.56 MHz variant
+=================
+
+The variant ``xc_pump_13m56`` is not built yet. Its rows are the pump's own with the clocks at 13.56 MHz, in the locked limits file of the variant, and it is to be chosen by a search on the schematic over stage count, capacitor units per branch and switch fingers for the least area that holds every row at the pump's five corners, then tiled, extracted and signed off. This page holds what has been run toward it so far.
+
+What is built
+-------------
+
+- The clock include takes the frequency as a parameter, with each edge 2% of the period, and every bench of the pump reads it (Benches, the opening section). The held driver takes the period of its fall limit from the frequency, so a held run and the Newton settle run at 13.56 MHz as they do at 1 MHz.
+- The load bench prints the charge that each clock gives out per cycle and the drive power (Benches, Drive power).
+- The faults dnw_removed and stage_short are placed from the stage geometry (Design review findings, D5, in part).
+
+The six-stage pump at 13.56 MHz
+-------------------------------
+
+As a first point of the search, the extracted six-stage pump, unchanged, was run at 13.56 MHz with the held bench settled by the Newton settle at each corner (``signoff sim signoff/xc_pump.toml warm --corner C --at vdd=V --at vstart=VPP --at freq=13.56e6``, one run folder a corner, 2026-12-25). The settle's last held run gives the current that the pump delivers into VPP held at the row's level. These levels were not recorded, and no row was judged at 13.56 MHz. The 1 MHz column is the held row of the clean-clone CI of 656fab9 (2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_cold
+   * - 400 mV, VPP 1.6 V, 13.56 MHz (nA)
+     - 2,128
+     - 179.0
+     - 6,822
+     - 140.1
+     - 152.2
+   * - 400 mV, VPP 1.6 V, 1 MHz (nA)
+     - 813.2
+     - 168.1
+     - 460.6
+     - 130.2
+     - 115.2
+   * - 400 mV, VPP 1.5 V, 13.56 MHz (nA)
+     - 2,341
+     - 199.1
+     - 7,424
+     - 167.8
+     - 174.6
+   * - 200 mV, VPP 0.7 V, 13.56 MHz (nA)
+     - 11.67
+     - 0.403, not settled
+     - 158.9
+     - 0.325, not settled
+     - 0.240
+   * - 200 mV, VPP 0.7 V, 1 MHz (nA)
+     - 11.60
+     - 0.328
+     - 171.0
+     - 0.323
+     - 0.245
+
+At 400 mV the unchanged pump delivers more at 13.56 MHz than at 1 MHz at every corner: 40 nA beyond the 100 nA load at sf_cold, the least, against 30 nA at 1 MHz. The stage's own droop, the load current over the frequency and the branch capacitance, falls from about 10 mV a half cycle at 1 MHz (100 nA over 2 x 1 MHz x 5.1 pF) to 0.7 mV, and at ff_hot each cycle leaves the off PMOS less time to conduct back. So the capacitors can shrink at 13.56 MHz, which is what the search is for; how far, with the margin of finding D3 over the loss from schematic to extracted pump, is not yet run. At 200 mV the settle did not converge at ss_cold (a greatest move of 55.6 mV over a window after eight rounds) nor at sf_cold (19.6 uV), so those two figures are not settled levels.
+
+The drive at 13.56 MHz is 10 uW to 18 uW for the unchanged pump with 100 nA on 10 pF, against 1.0 uW to 4.7 uW at 1 MHz (Benches, Drive power).
+
+Not built yet
+-------------
+
+The schematic search with drain and source areas and a wiring estimate, the pick with its margin, the tiled cell, its recorded levels, ``signoff/xc_pump_13m56.toml`` with its held rows and the faults cap_tenth and one deep n-well removed, and the variant's datasheet section. seglatch:later:13m56 stays in ``signoff/pending`` until the variant is signed off.

@@ -80,6 +80,8 @@ Three studies run outside CI, each with one command. `make study` prints the mod
 
 The pump is signed off at tt, ss_cold, ff_hot, sf_cold (sf at -20 C with low passives, where the kit's PMOS is slowest) and fs_cold (fs at -20 C, the crossing with the least held margin). `make crossings` runs the load and open rows and their held rows at every other crossing of the kit's corners and at the lower clock amplitudes, and `make mc400` runs 400 mismatch samples of the held load row. Both run outside CI. `doc/crossings.rst` gives their tables. `make monitor-crossings` runs the monitor's ramp bench at the crossings beyond its corners, `make monitor-candidate` runs it on the monitor's schematic at all thirteen conditions, `make monitor-dropout` runs the dropout bench (the clocks stopped and restarted under the monitor and a 100 nA load) at the monitor's five corners, and `doc/monitor.rst` gives their tables.
 
+The 13.56 MHz variant is not built yet. `doc/variant_13m56.rst` holds what has been run toward it: the clock frequency as a parameter of every pump bench, the drive power that the load bench prints, and the held current of the unchanged six-stage pump at 13.56 MHz.
+
 ## Studies
 
 The studies that run outside CI live in `study/`, and each one writes its tables, plots and samples into `doc/generated/`, whose files name their generator in their first lines.
