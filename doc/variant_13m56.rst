@@ -59,6 +59,47 @@ At 400 mV the unchanged pump delivers more at 13.56 MHz than at 1 MHz at every c
 
 The drive at 13.56 MHz is 10 uW to 18 uW for the unchanged pump with 100 nA on 10 pF, against 1.0 uW to 4.7 uW at 1 MHz (Benches, Drive power).
 
+First points on the schematic
+-----------------------------
+
+The same settle was run on the pump's schematic at 13.56 MHz, 400 mV and VPP held at 1.6 V, on copies of the project whose branch holds four, two or one MIM unit of 25 um by 25 um, and one with two units and the switch halved to 4 NMOS and 2 PMOS fingers (its schematic written by ``netlist/switch.tcl`` from halved sizes), with six stages each (``signoff sim signoff/xc_pump.toml warm --schematic --corner C --at vdd=0.4 --at vstart=1.6 --at freq=13.56e6`` in each copy, 2026-12-25). Every settle converged. Current delivered into VPP held at 1.6 V, against the 100 nA load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_cold
+   * - 6 stages, 4 units, 8 and 4 fingers (the drawn pump)
+     - 2,415
+     - 215.4
+     - 7,353
+     - 166.7
+     - 186.2
+   * - 6 stages, 2 units, 8 and 4 fingers
+     - 1,376
+     - 112.7
+     - 3,455
+     - 82.2
+     - 87.1
+   * - 6 stages, 2 units, 4 and 2 fingers
+     - 1,208
+     - 107.7
+     - 3,677
+     - 83.3
+     - 93.1
+   * - 6 stages, 1 unit, 8 and 4 fingers
+     - 523.9
+     - 34.2
+     - 880.8
+     - 21.7
+     - 23.8
+
+For the drawn pump the extracted layout delivers 16% less than its schematic at sf_cold (140.1 nA against 166.7 nA), 17% less at ss_cold and 18% less at fs_cold, the loss that finding D3 measured at 360 mV and 1 MHz. With six stages, half the capacitance already misses 100 nA on the schematic at sf_cold and fs_cold, and halving the switch does not mend it, as the issue's feasibility run found. A smaller pump at 13.56 MHz therefore needs a seventh or eighth stage, and the benches' inner-node lists and the warm search take six stages only today; those candidates, and their areas, are not yet run.
+
 Not built yet
 -------------
 
