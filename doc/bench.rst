@@ -341,7 +341,9 @@ Run budget
 
 Every run of the sign-off run above stayed within the budget of its bench (``tclsh study/timing.tcl`` on its run folders): held runs took 5.7 s to 15.3 s against 60 s, load runs with their two output-resistance points 3.8 s to 23.0 s against 60 s, start-up runs 15.0 s to 21.9 s against 90 s, and every other run at most 4.4 s against 20 s. These are wall times with other simulations sharing the machine. The whole run took 20.6 minutes of one core with four corners, against the 100 minutes that CI allows.
 
-The last measured run: ``.ci/run`` on a clean clone of commit 656fab9, pinned to two cores with an empty HOME, took 2,557 s (42.6 minutes) on 2026-12-25, with 4,483 s of user and 94 s of system processor time, while held runs at 13.56 MHz and schematic probes of the monitor used other cores. The pump took 1,757 s of run time (1,693 s and 36 s of processor time), the peer 1,860 s (1,852 s and 17 s) and the monitor 279 s (437 s and 11 s); the tests passed 375 and failed 2, the two listed misses. The run before it:
+The last measured run: ``.ci/run`` on a clean clone of commit 90ec5c0, pinned to two cores with an empty HOME, took 2,228 s (37.1 minutes) on 2026-12-25, with 3,890 s of user and 83 s of system processor time, while schematic held runs at 13.56 MHz used other cores. The pump took 1,511 s of run time (1,431 s and 31 s of processor time), the peer 1,605 s (1,612 s and 14 s) and the monitor 245 s (392 s and 10 s); the tests passed 375 and failed 2, the two listed misses. The runs before it:
+
+``.ci/run`` on a clean clone of commit 656fab9, pinned to two cores with an empty HOME, took 2,557 s (42.6 minutes) on 2026-12-25, with 4,483 s of user and 94 s of system processor time, while held runs at 13.56 MHz and schematic probes of the monitor used other cores. The pump took 1,757 s of run time (1,693 s and 36 s of processor time), the peer 1,860 s (1,852 s and 17 s) and the monitor 279 s (437 s and 11 s); the tests passed 375 and failed 2, the two listed misses. The run before it:
 
 The whole of ``.ci/run`` on a clean clone of commit 5e01b0e, pinned to two cores with an empty HOME, took 2,638 s (44.0 minutes) on 2026-12-24 and 2026-12-25, with 4,669 s of user and 87 s of system processor time (``/usr/bin/time -v``), while the monitor's dropout runs and schematic probes kept the other six cores busy. ``make signoff`` runs the configurations two side by side, the longest first. Each configuration's share, as the run printed it:
 

@@ -97,8 +97,28 @@ The same settle was run on the pump's schematic at 13.56 MHz, 400 mV and VPP hel
      - 880.8
      - 21.7
      - 23.8
+   * - 7 stages, 2 units, 8 and 4 fingers
+     - 1,704
+     - 144.3
+     - 4,447
+     - 126.4
+     - 119.1
+   * - 8 stages, 2 units, 8 and 4 fingers
+     - 1,967
+     - 170.1
+     - 4,988
+     - 167.7
+     - 149.2, not settled
+   * - 8 stages, 1 unit, 8 and 4 fingers
+     - 802.6
+     - 56.2
+     - 2,085
+     - 52.1
+     - 42.6
 
-For the drawn pump the extracted layout delivers 16% less than its schematic at sf_cold (140.1 nA against 166.7 nA), 17% less at ss_cold and 18% less at fs_cold, the loss that finding D3 measured at 360 mV and 1 MHz. With six stages, half the capacitance already misses 100 nA on the schematic at sf_cold and fs_cold, and halving the switch does not mend it, as the issue's feasibility run found. A smaller pump at 13.56 MHz therefore needs a seventh or eighth stage, and the benches' inner-node lists and the warm search take six stages only today; those candidates, and their areas, are not yet run.
+The rows of seven and eight stages ran on copies in which the chain netlist was written by ``netlist/chain.tcl`` for that count, and the held bench's list of inner nodes, its ladder start and its inner capacitance (``bench/pumps.tcl``, ``bench/ladder_xc_pump.spice``) were edited by hand in the copy for that count; the project's benches still take six stages only. At eight stages and two units the settle at fs_cold had not converged after eight rounds (a greatest move of 454 uV over a window), so its figure is not a settled level.
+
+For the drawn pump the extracted layout delivers 16% less than its schematic at sf_cold (140.1 nA against 166.7 nA), 17% less at ss_cold and 18% less at fs_cold, the loss that finding D3 measured at 360 mV and 1 MHz. With six stages, half the capacitance already misses 100 nA on the schematic at sf_cold and fs_cold, and halving the switch does not mend it, as the issue's feasibility run found. A smaller pump at 13.56 MHz therefore needs a seventh or eighth stage. Keeping the 16% to 18% loss as the margin, a schematic candidate must deliver at least 122 nA at each cold corner: seven stages of two units miss that at fs_cold (119.1 nA) and sf_cold lies close (126.4 nA), while eight stages of two units hold it at ss_cold and sf_cold (170.1 nA and 167.7 nA) and probably at fs_cold, where the settle did not converge. That pump holds 32 units of capacitance against the drawn pump's 48, with two more switches; its area, its extraction and the rest of the search (the unit cell, the switch fingers, drain and source areas and a wiring estimate in the schematic) are not yet run, and the benches must first take the stage count as a parameter.
 
 Not built yet
 -------------
