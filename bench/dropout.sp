@@ -1,25 +1,22 @@
 Dropout bench of the pump and the VPP monitor
 
-xdut clk clkb vpp 0 xc_pump
+xdut clk_gated clkb_gated vpp 0 xc_pump
 cload vpp 0 10p
 
-* Drive the clocks, and stop them for a stated count of cycles
-*   The trapezoids of the pump benches pass through a gate that holds both clocks at 0 V from
-*   the end of the start-up until the restart.
-.param amplitude = {vdd} freq = 1e6
-.param period = {1/freq} edge = {period/50}
+* Drive the clocks of the pump benches, and stop them for a stated count of cycles
+*   A gate between the clock include's CLK and CLKB and the pump holds both at 0 V from the
+*   end of the start-up until the restart.
+.param amplitude = {vdd} drive = 0
+.include $ROOT/bench/clocks.spice
 .param startup = 1500 stopped = 300 after = 1500 iload = 100n
 .param t_stop = {startup*period} t_restart = {stopped*period + t_stop}
 .param cycles = {stopped + startup + after}
-.csparam period = {period}
 .csparam t_stop = {t_stop}
 .csparam t_restart = {t_restart}
 .csparam cycles = {cycles}
-vclk_free clk_free 0 pulse({-amplitude/2} {amplitude/2} 0 {edge} {edge} {period/2-edge} {period})
-vclkb_free clkb_free 0 pulse({amplitude/2} {-amplitude/2} 0 {edge} {edge} {period/2-edge} {period})
 vrun run 0 pwl(0 1 {t_stop} 1 {t_stop + edge} 0 {t_restart} 0 {t_restart + edge} 1)
-bclk clk 0 v = v(clk_free) * v(run)
-bclkb clkb 0 v = v(clkb_free) * v(run)
+bclk clk_gated 0 v = v(clk) * v(run)
+bclkb clkb_gated 0 v = v(clkb) * v(run)
 
 * Feed the load through the monitor
 xmonitor vpp vload 0 vpp_monitor
@@ -51,22 +48,15 @@ meas tran least_vpp min v(vpp) from=t_stop to=t_restart
 echo "least_vpp = $&least_vpp"
 
 * Count the releases after the restart, and read VPP at the first
+*   A release counts when vload crosses half of VPP upward at a time point after the restart.
 *   VPP rises until the release, so its greatest value before the crossing is the release
 *   point, which the load's first charge cannot pull down.
 let points = length(half_gap)
-let restart_index = 0
-let index = 0
-let times = time
-while index < points
-  if times[index] < t_restart
-    let restart_index = index
-  end
-  let index = index + 1
-end
 let above = half_gap gt 0
-let before = above[restart_index,points-2]
-let after_points = above[restart_index+1,points-1]
-let rises = (after_points - before) gt 0
+let before = above[0,points-2]
+let after_points = above[1,points-1]
+let late = time[1,points-1] ge t_restart
+let rises = ((after_points - before) gt 0) * late
 let releases_after = mean(rises) * length(rises)
 echo "releases_after = $&releases_after"
 let t_back = -1
