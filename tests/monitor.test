@@ -238,6 +238,70 @@ test monitor-dropout-garbled {a garbled figure of the dropout bench fails to rea
     figure "v_off = 1.2.3\nreleases_after = 1" v_off
 } -returnCodes error -result {figure 'v_off' is not a number: 1.2.3}
 
+# The drawn monitor on the dropout bench, from the recorded runs of tests/cases/dropout_extracted.txt
+#   Finding D2 asks that the load come off no more than 0.1 V below the falling point and be
+#   released once after the restart, at the release point of at least 1.5 V. Both miss.
+proc dropout_records {} {
+    set records {}
+    foreach line [split [slurp tests/cases/dropout_extracted.txt] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} { continue }
+        if {[llength $line] != 4} { error "dropout_extracted.txt: garbled line '$line'" }
+        lappend records $line
+    }
+    if {![llength $records]} { error "dropout_extracted.txt: no records" }
+    return $records
+}
+
+test monitor-dropout-take-off {the load comes off within 0.1 V below the falling point at every corner} -body {
+    set late {}
+    foreach record [dropout_records] {
+        lassign $record corner falling v_off v_back
+        if {$v_off < $falling - 0.1} { lappend late "$corner [format %.3f $v_off] V" }
+    }
+    set late
+} -result {}
+
+test monitor-dropout-hold-after-restart {after the restart the load is released at 1.5 V or above at every corner} -body {
+    set early {}
+    foreach record [dropout_records] {
+        lassign $record corner falling v_off v_back
+        if {$v_back < 1.5} { lappend early "$corner [format %.3f $v_back] V" }
+    }
+    set early
+} -result {}
+
+# The drawn monitor at the crossings and at the pump's start-up rate, from recorded runs
+#   The release point must lie from 1.5 V to 1.6 V at every one of the thirteen conditions of
+#   make monitor-crossings, and at the rate of the pump's own start-up.
+proc recorded_pairs {path} {
+    set pairs {}
+    foreach line [split [slurp $path] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} { continue }
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            error "$path: garbled line '$line'"
+        }
+        lappend pairs {*}$line
+    }
+    return $pairs
+}
+
+test monitor-crossings-release {the extracted monitor releases from 1.5 V to 1.6 V at every crossing of make monitor-crossings} -body {
+    set text [slurp doc/generated/monitor_crossings_table.rst]
+    set outside {}
+    foreach {- corner release} [regexp -all -inline {\* - (\w+)\n\s+- ([0-9.]+) \(} $text] {
+        if {$release < 1.5 || $release > 1.6} { lappend outside "$corner $release V" }
+    }
+    set outside
+} -result {}
+
+test monitor-release-at-startup-rate {on the pump's own start-up the monitor releases by 1.6 V at the cold corners} -body {
+    set late {}
+    foreach {corner release} [recorded_pairs tests/cases/monitor_startup_release.txt] {
+        if {$release > 1.6} { lappend late "$corner $release V" }
+    }
+    set late
+} -result {}
+
 test monitor-stress-extracted-wiring {wiring capacitors and resistors of an extracted netlist are skipped, other elements fail} -body {
     set extracted [string map {".ends vpp_monitor" "Cw0 inner vpp 7.55e-18\nRw1 inner vload 12.5\n.ends vpp_monitor"} $::stand_in]
     set names [dict keys [dict get [monitor_devices $extracted] devices]]
