@@ -323,7 +323,7 @@ The cause is the charge on the stack's inner nodes. A probe of the schematic at 
 
 With the capacitors across the stack, a probe showed ``stack2`` at 1.45 V of VPP 39 mV above a third of VPP, its share at rest, and at 1.21 V 56 mV above, so that the sink still carried three to five times the current that the stack carries at rest at those levels, while ``decision`` stayed below 0 V. The take-off at 0.798 V in every attempt is where the load switch runs out of gate drive, not a decision of the comparator.
 
-The fix that D2 names, a least bias at cold within the quiescent row, does not fit this reference: the natives' current spans about four hundred times from fs_cold (10 pA drawn at 1.6 V) to ff_hot (4.11 nA), so a bias that empties the stack fast at cold breaks the quiescent row at ff_hot, and even at ff_hot the load came off only at 0.61 V. It needs a stack whose inner nodes are emptied when VPP falls, a reference whose current does not fall away at cold, or a path that takes the load off from the fall of VPP itself; each is new design work, not done here. The miss stands in ``signoff/pending`` under the monitor's part of seglatch:study:crossings, and no row of the configuration reads the dropout bench.
+The fix that D2 names, a least bias at cold within the quiescent row, does not fit this reference: the natives' current spans about four hundred times from fs_cold (10 pA drawn at 1.6 V) to ff_hot (4.11 nA), so a bias that empties the stack fast at cold breaks the quiescent row at ff_hot, and even at ff_hot the load came off only at 0.61 V. It needs a stack whose inner nodes are emptied when VPP falls, a reference whose current does not fall away at cold, or a path that takes the load off from the fall of VPP itself; each is new design work, not done here. The miss stands in ``signoff/pending`` under seglatch:monitor:dropout, and no row of the configuration reads the dropout bench.
 
 Crossings
 ---------

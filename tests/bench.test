@@ -274,6 +274,77 @@ test bench-budget-empty {timing refuses a folder with no run decks} -body {
     run_folders [file join $dir empty]
 } -returnCodes error -match glob -result "timing.tcl: no run decks under *"
 
+test bench-budget-condition {timing splits a run folder into the longest corner, its condition and its sample} -body {
+    set result {}
+    foreach corners {{ss ss_cold tt} {tt ss_cold ss}} {
+        lappend result [folder_condition ss_cold_vstart_1.6 $corners] [folder_condition tt $corners] \
+            [folder_condition ss_iload_0_sample_12 $corners]
+    }
+    set result
+} -result {{ss_cold vstart_1.6 0} {tt - 0} {ss iload_0 12} {ss_cold vstart_1.6 0} {tt - 0} {ss iload_0 12}}
+
+test bench-budget-condition-unknown {timing refuses a run folder that starts with no corner} -body {
+    folder_condition nokit_vstart_1.6 {tt ss_cold}
+} -returnCodes error -match glob -result "*run folder 'nokit_vstart_1.6' starts with no corner*"
+
+test bench-budget-groups {timing counts every sample as a run and times sample 1 for them} -body {
+    set spec [file join $dir groups spec]
+    foreach run {held/fs_cold_vstart_1.5_sample_2 held/fs_cold_vstart_1.5_sample_1 held/fs_cold_vstart_1.5_sample_10
+                 held/tt_vstart_1.6 held/ss_cold_vstart_1.6 startup/tt} {
+        file mkdir [file join $spec $run]
+        close [open [file join $spec $run held.sp] w]
+    }
+    set result {}
+    dict for {key group} [run_groups $spec {tt ss_cold fs_cold}] {
+        lappend result $key [dict get $group runs]
+        dict for {corner folder} [dict get $group folders] { lappend result $corner [file tail $folder] }
+    }
+    set result
+} -result {{held vstart_1.5 1} 3 fs_cold fs_cold_vstart_1.5_sample_1 {held vstart_1.6 0} 2 ss_cold ss_cold_vstart_1.6 tt tt_vstart_1.6 {startup - 0} 1 tt tt}
+
+test bench-budget-processor-time {timing reads user and system time, and refuses a garbled or missing file} -body {
+    set good [file join $dir cpu_good]
+    set fh [open $good w]
+    puts $fh "Command exited with non-zero status 1\n1.25 0.50"
+    close $fh
+    set garbled [file join $dir cpu_garbled]
+    set fh [open $garbled w]
+    puts $fh "1.25"
+    close $fh
+    list [read_processor_time $good] [catch {read_processor_time $garbled} message] \
+        [string match "*does not end in a line 'USER SYSTEM'*" $message] \
+        [catch {read_processor_time [file join $dir cpu_absent]}]
+} -result {1.75 1 1 1}
+
+test bench-budget-report {timing reads each check's seconds, and refuses a report without them} -body {
+    set good [file join $dir report_good.json]
+    set fh [open $good w]
+    puts $fh {{"checks": {"drc": {"seconds": 44.5}, "spec": {"seconds": 914.8}, "faults": {"seconds": 291.7}}}}
+    close $fh
+    set result [list [check_seconds $good]]
+    foreach {name text pattern} {
+        no_faults {{"checks": {"spec": {"seconds": 1}}}} "*has no faults check"
+        no_seconds {{"checks": {"spec": {"status": "pass"}, "faults": {"seconds": 1}}}} "*check spec of * gives no seconds"
+        garbled {{"checks": }} "*is not JSON*"
+    } {
+        set path [file join $dir report_$name.json]
+        set fh [open $path w]
+        puts $fh $text
+        close $fh
+        lappend result [catch {check_seconds $path} message] [string match $pattern $message]
+    }
+    lappend result [catch {check_seconds [file join $dir report_absent.json]}]
+} -result {{drc 44.5 spec 914.8 faults 291.7} 1 1 1 1 1 1 1}
+
+test bench-budget-span {timing takes the least and greatest run time in either order} -body {
+    list [span {3.5 12.0 7.25}] [span {12.0 3.5 7.25}]
+} -result {{3.5 12.0} {3.5 12.0}}
+
+test bench-budget-share {a configuration just past its share is over, just under is within, an unknown one fails} -body {
+    list [within_share xc_pump 800.1] [within_share xc_pump 799.9] [within_share sd_pump 400.1] \
+        [within_share sd_pump 399.9] [within_share vpp_monitor 400.0] [catch {within_share nokit_pump 1} message] $message
+} -result {0 1 0 1 1 1 {timing.tcl: the run budget gives no share to the configuration 'nokit_pump'}}
+
 # Run one bench at one corner on the extracted layout and return the figures of its run log
 proc bench_figures {bench corner} {
     if {[catch {exec signoff sim signoff/xc_pump.toml $bench --corner $corner --samples 0 2>@1} output]} {
