@@ -22,10 +22,17 @@ proc use_freq {freq} {
 }
 
 # Cycles of a run and of its averaging window, by clock amplitude
-#   At 200 mV and below the pump carries picoamperes at ss_cold and its nodes move slowly.
+#   A run is two windows: the first lets the start's margin settle, the second is judged. At
+#   200 mV and below the pump carries picoamperes at ss_cold and its nodes move slowly.
 proc run_counts {vdd} {
-    if {$vdd >= 0.3} { return {cycles 200 window 50} }
-    dict create cycles [dict get $::pumps $::pump slow_cycles] window 100
+    if {$vdd >= 0.3} { return {cycles 100 window 50} }
+    return {cycles 200 window 100}
+}
+
+# Relative tolerance of ngspice for a run, by clock amplitude and pump
+proc run_reltol {vdd} {
+    if {$vdd >= 0.3} { return 1e-3 }
+    dict get $::pumps $::pump slow_reltol
 }
 
 # Assemble the held deck around the netlist's pump and its inner nodes
@@ -38,10 +45,11 @@ proc held_deck {body header netlist parameters flat} {
 }
 
 # Run a bench deck from a start and return its printout
-proc run_from_start {dir name body start vhold parameters header netlist flat} {
+#   Option lines, such as a run's tolerance, go into the start file that the deck includes.
+proc run_from_start {dir name body start vhold parameters header netlist flat {options {}}} {
     file mkdir $dir
     set fh [open [file join $dir $name.start.spice] w]
-    puts $fh [start_lines $start $vhold $flat]
+    puts $fh [join [concat [list [start_lines $start $vhold $flat]] $options] \n]
     close $fh
     set deck [held_deck [file join $::bench_dir $body] $header $netlist $parameters $flat]
     if {[catch {
@@ -55,7 +63,9 @@ proc run_from_start {dir name body start vhold parameters header netlist flat} {
 # Run the held deck once from a start and read its printout
 proc held_once {dir name start vdd vhold drive counts header netlist flat} {
     set parameters [dict create vdd $vdd vstart $vhold drive $drive freq $::clock_freq {*}$counts]
-    parse_held [run_from_start $dir $name held.sp $start $vhold $parameters $header $netlist $flat]
+    set reltol [run_reltol $vdd]
+    parse_held [run_from_start $dir $name held.sp $start $vhold $parameters $header $netlist $flat \
+        [list ".option reltol=$reltol"]]
 }
 
 # Run one held condition from its recorded levels and judge it
@@ -102,16 +112,26 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 print_ro_points [read_warm $warm_path] $dir $corner $vdd $header $netlist $flat
             }
             load - open - sine {
-                if {$cell ne "xc_pump"} { error "held: the $mode mode holds xc_pump only" }
                 set drive [expr {$mode eq "sine" ? 1 : 0}]
-                set vstart [signoff_value vstart]
                 set iload [signoff_value iload 1e-7]
+                set warm [read_warm $warm_path]
+
+                # Start VPP at the row's own level, or else at the recorded point of the mode
+                #   The Dickson's rows give no level: its load run starts where it delivers the
+                #   load, and its open run where it delivers nothing.
+                if {[info exists ::env(SIGNOFF_VSTART)] && $::env(SIGNOFF_VSTART) ne ""} {
+                    set vstart $::env(SIGNOFF_VSTART)
+                } elseif {$mode in {load open}} {
+                    set vstart [warm_point $warm $corner $vdd $mode]
+                } else {
+                    error "held: the sine mode needs the row's vstart"
+                }
                 set parameters [dict create vdd $vdd vstart $vstart freq $::clock_freq]
                 if {$mode ne "open"} { dict set parameters iload $iload }
-                set warm [read_warm $warm_path]
                 set start [levels_start [warm_levels $warm $corner $drive $vdd $vstart] \
                     [expr {$::margin_share * $vdd}]]
-                set text [run_from_start $dir $mode $mode.sp $start $vstart $parameters $header $netlist $flat]
+                set text [run_from_start $dir $mode $mode.sp $start $vstart $parameters $header $netlist $flat \
+                    [list ".option reltol=[run_reltol $vdd]"]]
                 foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
                     puts "$name = $value"
                 }

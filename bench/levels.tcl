@@ -3,10 +3,11 @@
 # Read the recorded levels: a netlist digest line and one line per condition
 #   level CORNER DRIVE VDD VHOLD NODE VALUE ...
 #   ro CORNER VLOW VHIGH
+#   point CORNER VDD KIND VHOLD, the held level that delivers the load (load) or nothing (open)
 proc read_warm {path} {
     if {![file readable $path]} { error "held: cannot read the recorded levels $path" }
     set fh [open $path r]
-    set warm [dict create levels {} ro {}]
+    set warm [dict create levels {} ro {} points {}]
     set number 0
     while {[gets $fh line] >= 0} {
         incr number
@@ -41,6 +42,15 @@ proc read_warm {path} {
                 if {$low >= $high} { error "$where gives a low point that is not below the high one" }
                 dict set warm ro $corner [list $low $high]
             }
+            point {
+                if {[llength $line] != 5} { error "$where is not 'point CORNER VDD KIND VHOLD'" }
+                lassign $line - corner vdd kind vhold
+                if {$kind ni {load open}} { error "$where names the point '$kind', not load or open" }
+                foreach value [list $vdd $vhold] {
+                    if {![string is double -strict $value]} { error "$where has a value that is not a number" }
+                }
+                dict set warm points [point_key $corner $vdd $kind] $vhold
+            }
             default { error "$where starts with an unknown word '[lindex $line 0]'" }
         }
     }
@@ -52,6 +62,20 @@ proc read_warm {path} {
 # Key of one held condition, with the numbers in one spelling
 proc condition_key {corner drive vdd vhold} {
     format "%s %d %.4f %.4f" $corner [expr {int(round($drive))}] $vdd $vhold
+}
+
+# Key of one recorded point
+proc point_key {corner vdd kind} {
+    format "%s %.4f %s" $corner $vdd $kind
+}
+
+# Look up the held level of a recorded point
+proc warm_point {warm corner vdd kind} {
+    set key [point_key $corner $vdd $kind]
+    if {![dict exists $warm points $key]} {
+        error "held: no $kind point is recorded for $corner at vdd $vdd V (run 'make warm-peer')"
+    }
+    dict get $warm points $key
 }
 
 # Look up the recorded levels of one condition

@@ -1,12 +1,14 @@
 # Pumps of the held bench
 
-# Inner nodes, stage subcircuit, inner capacitance, level move and slow run of each pump
+# Inner nodes, stage subcircuit, inner capacitance, level move and slow-run tolerance of each pump
 #   The capacitance is rounded up: 12 branches of 5.13 pF and about 0.3 pF each, or 6 Dickson
 #   outputs of 10.26 pF and about 0.4 pF each. Node k of the Dickson moves by k/7 of a change of
 #   the held level, as its ladder does, also to 0 V or below.
-#   The slow run is the cycle count of a held run at 200 mV and below. At ss_cold the Dickson
-#   carries some 13 pA through diodes into 10 pF nodes, and the start's margin stirs a mode that
-#   still moves by 6.7 uV a window after 4,000 cycles and by 1.1 uV after 20,000.
+#   The slow-run tolerance is ngspice's reltol at 200 mV and below. At ss_cold the Dickson
+#   carries some 13 pA through diodes into 10 pF nodes, and at the default of 1e-3 each new run
+#   drives a slow mode in which its odd and even outputs move apart by 10 uV to 20 uV a window
+#   for thousands of cycles, from the recorded levels or from the end of a run of 20,000 cycles
+#   alike; at 1e-4 they move by less than 5 uV.
 set ::pumps {
     xc_pump {
         nodes {n1 n2 n3 n4 n5 xs1.a xs1.b xs2.a xs2.b xs3.a xs3.b xs4.a xs4.b xs5.a xs5.b
@@ -14,14 +16,14 @@ set ::pumps {
         stage xc_stage
         capacitance 66e-12
         move proportional
-        slow_cycles 400
+        slow_reltol 1e-3
     }
     sd_pump {
         nodes {n1 n2 n3 n4 n5 n6}
         stage sd_stage
         capacitance 66e-12
         move {equal_drop 7}
-        slow_cycles 20000
+        slow_reltol 1e-4
     }
 }
 

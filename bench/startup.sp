@@ -12,6 +12,9 @@ iload vpp 0 100n
 
 .control
 set noaskquit
+
+* Stop the run once VPP has passed 1.5 V, which only the first crossing needs
+stop when v(vpp) > 1.52
 run
 meas tran t_rise when v(vpp)=1.5 rise=1
 let t_rise_us = 1e6 * t_rise

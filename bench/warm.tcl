@@ -6,10 +6,13 @@
 #   settle_step     perturbation of one node, as a share of the clock amplitude
 #   settle_cap      greatest move of a node in one step, as a share of the clock amplitude
 #   settle_load     the load that the held load rows judge
+#   settle_floor    the least current that the tolerance is taken at, which the search for the
+#                   open point sets, since the pump delivers nothing there
 set ::settle_rounds 8
 set ::settle_step 0.002
 set ::settle_cap 0.25
 set ::settle_load 1e-7
+set ::settle_floor 0.0
 
 # Cycles of the first run, which brings the nodes near their periodic state, and of every later
 #   run, one held window
@@ -30,7 +33,7 @@ proc end_levels {result} {
 #   The limit is taken at the least current that a held row judges at the condition: the
 #   delivered current, or the load where that is less.
 proc settle_tolerance {delivered window} {
-    set judged [expr {min(abs($delivered), $::settle_load)}]
+    set judged [expr {max(min(abs($delivered), $::settle_load), $::settle_floor)}]
     expr {0.5 * $::fall_share * $judged * $::clock_period * $window / $::branch_capacitance}
 }
 
@@ -164,20 +167,27 @@ proc warm_condition {dir name start vdd vhold drive header netlist flat} {
 }
 
 # Find the held level that delivers the load current
-#   Steps of 0.2 V find a bracket, and false position with the Illinois halving closes it.
+#   Steps of 0.2 V find a bracket, and false position with the Illinois halving closes it. With
+#   no load the search ends once the bracket is narrower than open_bracket, on its lower level,
+#   where the pump still delivers, and every level after the first is settled to the tolerance
+#   of the current that the first one delivers.
+set ::open_bracket 0.002
 proc find_load_point {dir start vdd vhold drive iload header netlist flat} {
     set v $vhold
     set above {}
     set below {}
     set kept ""
-    for {set step 1} {$step <= 10} {incr step} {
+    for {set step 1} {$step <= 16} {incr step} {
         set warmed [warm_condition $dir search$step $start $vdd $v $drive $header $netlist $flat]
         set i [dict get $warmed delivered]
         puts stderr [format "load point search: %.4f V delivers %.4g nA" $v [expr {1e9 * $i}]]
+        if {$iload == 0 && $step == 1} { set ::settle_floor [expr {abs($i)}] }
         if {abs($i - $iload) < 0.02 * $iload} {
             return [dict create vpp $v levels [dict get $warmed levels]]
         }
         if {$i > $iload} {
+            dict set warmed vpp $v
+            set kept_levels $warmed
             if {$kept eq "above" && $below ne ""} { lset below 1 [expr {$iload + ([lindex $below 1] - $iload) / 2.0}] }
             set above [list $v $i]
             set kept above
@@ -185,6 +195,10 @@ proc find_load_point {dir start vdd vhold drive iload header netlist flat} {
             if {$kept eq "below" && $above ne ""} { lset above 1 [expr {$iload + ([lindex $above 1] - $iload) / 2.0}] }
             set below [list $v $i]
             set kept below
+        }
+        if {$iload == 0 && $above ne "" && $below ne ""
+            && abs([lindex $above 0] - [lindex $below 0]) < $::open_bracket} {
+            return [dict create vpp [dict get $kept_levels vpp] levels [dict get $kept_levels levels]]
         }
         if {$above eq ""} {
             set next [expr {$v - 0.2}]
@@ -198,17 +212,32 @@ proc find_load_point {dir start vdd vhold drive iload header netlist flat} {
         set start [levels_start [scaled_levels [dict get $warmed levels] $v $next] 0]
         set v $next
     }
-    error "held: no held level within 2% of the load current was found in 10 steps"
+    error "held: no held level within 2% of the load current, or within $::open_bracket V of no current, was found in [expr {$step - 1}] steps"
 }
 
-# Record the levels of one warm condition, or of the two output resistance points
+# Record the levels of one warm condition, of the load point and the two output resistance points
+#   about it, or of the open point
 proc warm_mode {dir corner vdd vhold drive header netlist flat} {
     set start [ladder_start]
     set lines {}
-    if {[signoff_value ro 0]} {
+    if {[signoff_value open 0]} {
+        set point [find_load_point $dir $start $vdd $vhold $drive 0 $header $netlist $flat]
+        set vopen [format %.4f [dict get $point vpp]]
+        set moved [levels_start [scaled_levels [dict get $point levels] [dict get $point vpp] $vopen] 0]
+        set warmed [warm_condition $dir open $moved $vdd $vopen $drive $header $netlist $flat]
+        lappend lines [level_line $corner $drive $vdd $vopen [dict get $warmed levels]]
+        lappend lines [list point $corner $vdd open $vopen]
+        puts [format "vopen = %.6g" $vopen]
+        puts [format "open_delivered_na = %.6g" [expr {1e9 * [dict get $warmed delivered]}]]
+    } elseif {[signoff_value ro 0]} {
         set iload [signoff_value iload 1e-7]
         set point [find_load_point $dir $start $vdd $vhold $drive $iload $header $netlist $flat]
         set v100 [dict get $point vpp]
+        set vload [format %.4f $v100]
+        set moved [levels_start [scaled_levels [dict get $point levels] $v100 $vload] 0]
+        set warmed [warm_condition $dir load $moved $vdd $vload $drive $header $netlist $flat]
+        lappend lines [level_line $corner $drive $vdd $vload [dict get $warmed levels]]
+        lappend lines [list point $corner $vdd load $vload]
         set vlow [format %.4f [expr {$v100 - 0.05}]]
         set vhigh [format %.4f [expr {$v100 + 0.05}]]
         foreach v [list $vlow $vhigh] name {low high} {

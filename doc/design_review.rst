@@ -144,3 +144,23 @@ A third review measured the signed-off project and read the plan for the later p
      - serious
      - The switch cell and the faults become parameters of the parameterised pump, built with the 13.56 MHz variant and wrapped by the generator, whose tests plant the faults at N = 2 and at an odd N. A stage count below 2 is refused with a clear message.
      - In part. dnw_removed (and dnw_removed_vpp) and stage_short now place their box and strap from ``stage_geometry`` of the tile procedures and the pump's switch cell, which give the pitch of a stage and the ring of its switch, and were caught again by ``signoff run signoff/xc_pump.toml --only faults`` (2026-12-25). The switch's layout and schematic already come from one set of finger counts (``layout/xc_switch_sizes.tcl``), and the chain netlist and tiling take the stage count. Not built yet: switch_width and dnw_removed_switch still edit the drawn switch's files, the patches still name stage 3, and no pump of another stage count exists to plant them in.
+
+Review of the run budget, the monitor's dropout and the peer
+-------------------------------------------------------------
+
+A fourth review measured the landed project and read the changed plan. Its finding E1 on the run budget is built; E2 and E5 belong to the monitor's dropout work, and E3 and E4 to the later pumps, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The run budget cannot close as written. The peer's held run at 200 mV still needs 20,000 cycles (a node falls 8.4 uV after 400 cycles against 2.0 uV, from an odd-even mode of the chain), and shares scaled by stage count give 5,867 s of the 6,000 s with the 360 mV pump at eight stages, with no margin for the 70% spread of processor time seen between CI runs.
+     - serious
+     - Shares counted as runs times the measured time of one run, the sum kept 10% under 60 minutes on two cores, a configuration joining CI only while the measured sum fits, and the peer's start or judging rule made independent of that mode.
+     - Built. Each configuration was measured alone on one core before and after the cut, and ``tclsh study/timing.tcl`` gives its processor time by bench against its share (Benches, Run budget). The odd-even mode was found to come from ngspice's default relative tolerance, which each new run of the Dickson chain drives, not from the start's margin; the peer's runs at 200 mV take 1e-4 and last 200 cycles, and its figure is shown beside the 20,000-cycle run's at every corner (Dickson peer, Held rows of the peer). Held runs of both pumps are two windows, the start-up run stops at its crossing, and the peer's load and open runs start from recorded points.

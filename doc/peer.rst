@@ -119,10 +119,67 @@ By this measure the cross-coupled pump holds its current over a range of VPP 2 t
 Held rows of the peer
 ---------------------
 
-The peer's load, open and sweep benches start every node from 0 V and read VPP after a fixed count of cycles. Its held rows start instead from settled levels, as the cross-coupled pump's do (see the held-output bench in the benches page). ``bench/held.tcl`` reads the pump from the netlist that signoff gives it and holds either pump: for ``sd_pump`` the inner nodes are the six stage outputs ``n1`` to ``n6``, their capacitance is taken as 66 pF (six outputs of 10.26 pF and about 0.4 pF of diode and wiring each, 64.4 pF, rounded up), and the ladder start is the equal-drop ladder of ``bench/ladder_sd_pump.spice``. ``make warm-peer`` runs ``study/warm.tcl -cell sd_pump``, which records the levels in ``netlist/sd_pump.warm`` at tt, ss_cold and ff_hot: VPP held at 0.25 V at 200 mV, and the two held points 50 mV either side of the level that delivers 100 nA at 400 mV, found by the search of the warm bench from 0.2 V.
+Every bench of the peer but the sweep starts from settled levels, as the cross-coupled pump's do (see the held-output bench in the benches page). ``bench/held.tcl`` reads the pump from the netlist that signoff gives it and holds either pump: for ``sd_pump`` the inner nodes are the six stage outputs ``n1`` to ``n6``, their capacitance is taken as 66 pF (six outputs of 10.26 pF and about 0.4 pF of diode and wiring each, 64.4 pF, rounded up), and the ladder start is the equal-drop ladder of ``bench/ladder_sd_pump.spice``. ``make warm-peer`` runs ``study/warm.tcl -cell sd_pump``, which records in ``netlist/sd_pump.warm``, at tt, ss_cold and ff_hot:
 
-The ``points`` bench runs the two held points from those levels less the margin, judges that no inner node falls, and prints the chord's Ro and the held level on the chord that delivers 100 nA. The rows of ``signoff/sd_pump.toml`` are ``ro_points`` (binding: both points settled and on either side of 100 nA), ``held_ro`` and ``held_vpp_load`` (stretch, measured).
+* the levels with VPP held at 0.25 V at 200 mV, for the held open row;
+* the load point, the held level that delivers 100 nA at 400 mV (found by the search of the warm bench from 0.2 V), and the two held points 50 mV either side of it;
+* the open point, the held level at 200 mV where the pump stops delivering, closed to a bracket of 2 mV and ended on its lower level. Near that level the pump delivers almost nothing, so every level of this search after the first is settled to the tolerance of the current that the first one (0.25 V) delivers.
 
-In ``make warm-peer`` of 2026-12-24, with the Newton settle of the benches page, the warm search found the 100 nA level at 0.1753 V at tt, -0.4182 V at ss_cold and 0.4017 V at ff_hot, against the load bench's 0.171 V, -0.422 V and 0.400 V in the sign-off run of the same day. At ss_cold the peer carries 100 nA only with VPP pulled below ground, since it delivers 13.5 nA into 0 V there. ``signoff run signoff/sd_pump.toml`` on the same day gave Ro of 2.20, 2.17 and 1.07 MOhm at tt, ss_cold and ff_hot (load bench 2.15, 2.16 and 1.08 MOhm) and the 100 nA level 0.1774, -0.4148 and 0.4104 V.
+The load bench starts VPP at the load point with 100 nA and 10 pF on it and reads VPP after 100 cycles, then runs the two held points, judges that no inner node falls, and prints the chord's Ro, the held level on the chord that delivers 100 nA and whether both points were settled and on either side of 100 nA. The open bench starts VPP at the open point with 10 pF on it and reads VPP after 100 cycles. The rows of ``signoff/sd_pump.toml`` are ``load_settled`` and ``ro_points`` (binding), ``held_ro`` and ``held_vpp_load`` (stretch, measured), ``held_open_200mv`` (binding) and the binding rows of the next section.
 
-The held open row ``held_open_200mv`` holds VPP at 0.25 V at 200 mV. In that sign-off run it delivered 0.606 nA at tt, 12.4 pA at ss_cold and 12.2 nA at ff_hot. At 200 mV and below a held run of the peer lasts 20,000 cycles, where one of the cross-coupled pump lasts 400. At ss_cold the peer carries some 13 pA through its diodes into outputs of 10 pF, and the start 0.5 mV below the recorded levels stirs a mode that dies out over thousands of cycles. From the levels of the Newton settle, the greatest fall of a node over the last 100 cycles was 8.4 uV after 400 cycles, 6.7 uV after 4,000, 3.9 uV after 8,000, 2.4 uV after 12,000 and 1.1 uV after 20,000, against a limit of 2.0 uV to 2.1 uV. The odd and even outputs moved in opposite directions throughout. The runs of 4,000 to 20,000 cycles were ngspice runs of the held deck of the 400-cycle run with only its cycle count changed (2026-12-24). The levels of the earlier warm bench failed the row as well: after 400 cycles n1, n3 and n5 fell by up to 13.1 uV, although its rounds had estimated 82 uV left, below their tolerance.
+Until 2026-12-25 the load bench ran 1,100 cycles from 0 V, the open bench 20,000 cycles from 0 V and a separate ``points`` bench took the two held points. The open figure was then a lower bound that still rose: 0.418 V at tt and 0.035 V at ss_cold, where the held run shows that the pump still delivers into 0.25 V. From the open point the bench reads the level where the pump stops delivering. The figures of the sign-off run before the change and of ``signoff sim signoff/sd_pump.toml load open held`` after it (2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before / after
+     - ss_cold, before / after
+     - ff_hot, before / after
+   * - load.vpp at 100 nA (V)
+     - 0.1712 / 0.1713
+     - -0.4217 / -0.4223
+     - 0.4004 / 0.4003
+   * - Ro at 100 nA (MOhm)
+     - 2.202 / 2.203
+     - 2.173 / 2.173
+     - 1.068 / 1.067
+   * - open.vpp at 200 mV (V)
+     - 0.418 / 0.570
+     - 0.035 / 0.549
+     - 0.509 / 0.509
+   * - held_open_200mv at 0.25 V (nA)
+     - 0.6057 / 0.5988
+     - 0.01243 / 0.01242
+     - 12.19 / 12.16
+
+The held open row holds VPP at 0.25 V at 200 mV for 200 cycles and judges the last 100, as the cross-coupled pump's held runs do. Until 2026-12-25 it lasted 20,000 cycles, because at ss_cold the odd and even outputs moved apart by 8 uV to 11 uV a window after 400 cycles against a limit of 2.0 uV, and that motion died out only over thousands of cycles. The start's margin was not its cause: from the recorded levels with no margin the nodes moved the same way (11.3 uV after 400 cycles), and from the levels at the end of the run of 20,000 cycles, where they moved by 1.1 uV a window, a new run moved them by 18 uV to 21 uV a window again. Each new ngspice run at the default relative tolerance of 1e-3 drives that slow mode of the chain. At 1e-4 a run of 400 cycles from the levels then recorded, less 0.5 mV, moved no node down by more than 0.7 uV over its last 100 cycles, and at 1e-5 by no more (runs of the held deck at ss_cold, 2026-12-25). Every held, load and open run of the peer at 200 mV and below therefore takes 1e-4, and ``make warm-peer`` records its levels with it. The cross-coupled pump's held runs keep the default, at which its rows hold within two windows. The held run at ss_cold now reads 12.42 pA with a greatest fall of 0.8 uV against a limit of 1.96 uV, beside 12.43 pA after 20,000 cycles.
+
+Binding rows of the peer
+------------------------
+
+The peer's rows of the specification are measured figures with no limit, so a fault in the peer could pass sign-off. Two binding rows of the project's own read the current that the sweep delivers into VPP held at 0 V at 400 mV: ``isc_tt`` at least 195 nA at tt and ``isc_weak`` at least 12.3 nA at ss_cold, the peer's weakest corner. The sweep starts every node from 0 V, below its settled level, so it needs no recorded levels and reads low if anything. The limits lie below the drawn figures by the mismatch spread and a margin. ``signoff sim signoff/peer.toml sweep`` ran 40 samples at each corner (2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drawn (nA)
+     - 40 samples (nA)
+     - Sigma (nA)
+     - Limit (nA)
+     - Diode halved (nA)
+   * - tt
+     - 205.95
+     - 202.48 to 211.91
+     - 2.28
+     - 195
+     - 127.88
+   * - ss_cold
+     - 13.27
+     - 12.97 to 13.79
+     - 0.221
+     - 12.3
+     - 7.98
+
+The planted fault ``sd_diode_half`` (``tests/faults/sd_diode_half.patch``) halves the diode, from eight fingers of 10 um to four, in the Magic script and the schematic alike, and moves the stage's join to the narrower diode's out strap so that LVS still matches. Both rows must fail on it, each in a fault entry of its own. The last column is ``signoff sim signoff/sd_pump.toml sweep`` on a copy of the project with the patch applied.

@@ -5,8 +5,9 @@ package require json
 source [file join [file dirname [file dirname [file normalize [info script]]]] bench config.tcl]
 
 # Budget of one run in seconds of one core, by bench
-#   A load run holds two more runs for its output resistance.
-set ::budget {startup 90 held 60 load 60 default 20}
+#   A load run holds two more runs for its output resistance, and a system run starts the pump
+#   from zero as a start-up run does.
+set ::budget {startup 90 system 90 held 60 load 60 default 20}
 
 # Share of each configuration in seconds of one core, checks and faults included
 set ::shares {xc_pump 800 sd_pump 400 vpp_monitor 400}
@@ -74,8 +75,11 @@ proc folder_condition {name corners} {
     list $found $condition $sample
 }
 
-# Count the run folders of each bench and condition, and keep one to time for each corner
-#   Every mismatch sample counts as a run, and the first one stands for the others' time.
+# Mismatch samples timed for each sampled bench and condition
+set ::timed_samples 5
+
+# Count the run folders of each bench and condition, and keep those to time: one for each
+#   corner, or the first timed_samples of the samples, whose mean stands for every sample
 proc run_groups {specdir corners} {
     if {![file isdirectory $specdir]} {
         error "timing.tcl: no sign-off runs in $specdir (run 'signoff run' first)"
@@ -88,9 +92,8 @@ proc run_groups {specdir corners} {
         set key [list $bench $condition [expr {$sample > 0}]]
         if {![dict exists $groups $key]} { dict set groups $key [dict create runs 0 folders {}] }
         dict set groups $key runs [expr {[dict get $groups $key runs] + 1}]
-        if {![dict exists $groups $key folders $corner] || $sample == 1} {
-            dict set groups $key folders $corner $dir
-        }
+        set label [expr {$sample > 0 ? "$corner sample $sample" : $corner}]
+        if {$sample == 0 || $sample <= $::timed_samples} { dict set groups $key folders $label $dir }
     }
     if {[dict size $groups] == 0} { error "timing.tcl: no run decks under $specdir" }
     return $groups
@@ -190,12 +193,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     dict for {key group} $groups {
         lassign $key bench condition sampled
         set times {}
-        dict for {corner dir} [dict get $group folders] {
+        dict for {label dir} [dict get $group folders] {
             if {[catch {processor_seconds $dir} seconds]} { puts stderr $seconds; exit 1 }
             if {![within_budget $bench $seconds]} {
                 incr over
                 puts [format "  OVER: %s %s at %s took %.1f s against its budget of %d s" $bench $condition \
-                    $corner $seconds [budget_of $bench]]
+                    $label $seconds [budget_of $bench]]
             }
             lappend times $seconds
         }

@@ -6,13 +6,16 @@ cd $root
 source bench/held.tcl
 source study/pool.tcl
 
-# List the held conditions of each pump
-#   The Dickson's load point lies between -0.5 V and 0.5 V, so its search starts from 0.2 V.
+# List the held conditions of each pump: corners, drive, amplitude, held level and search
+#   The search is 0 for levels at the held level, 1 for the load point and its two output
+#   resistance points, or open for the level where the pump stops delivering. The Dickson's load
+#   point lies between -0.5 V and 0.5 V, so its search starts from 0.2 V.
 proc pump_conditions {cell} {
     if {$cell eq "sd_pump"} {
         set signed {tt ss_cold ff_hot}
         return [list \
             [list $signed 0 0.2 0.25 0] \
+            [list $signed 0 0.2 0.25 open] \
             [list $signed 0 0.4 0.2 1]]
     }
     set signed {tt ss_cold ff_hot sf_cold fs_cold}
@@ -55,10 +58,11 @@ proc condition_levels {corners out} {
 proc warm_jobs {cell config conditions} {
     set jobs {}
     foreach condition $conditions {
-        lassign $condition corners drive vdd vhold ro
+        lassign $condition corners drive vdd vhold search
         set out [condition_folder $cell $condition]
         set command [list signoff sim $config warm --corner [join $corners ,] --samples 0 --out $out \
-            -j [llength $corners] --at vdd=$vdd --at vstart=$vhold --at drive=$drive --at ro=$ro]
+            -j [llength $corners] --at vdd=$vdd --at vstart=$vhold --at drive=$drive \
+            --at ro=[expr {$search eq "1"}] --at open=[expr {$search eq "open"}]]
         lappend jobs [pool_job [file tail $out] $command $out [list condition_levels $corners]]
     }
     return $jobs

@@ -240,8 +240,9 @@ source study/timing.tcl
 
 test bench-budget-limits {a run just past its budget is over, just under is within} -body {
     list [within_budget open 20.1] [within_budget open 19.9] [within_budget startup 90.1] \
-        [within_budget startup 89.9] [within_budget held 60.1] [within_budget held 59.9] [within_budget open 20.0]
-} -result {0 1 0 1 0 1 1}
+        [within_budget startup 89.9] [within_budget held 60.1] [within_budget held 59.9] [within_budget open 20.0] \
+        [within_budget system 90.1] [within_budget system 89.9]
+} -result {0 1 0 1 0 1 1 0 1}
 
 test bench-budget-missing {timing refuses a missing run folder} -body {
     run_folders [file join $dir absent]
@@ -287,9 +288,10 @@ test bench-budget-condition-unknown {timing refuses a run folder that starts wit
     folder_condition nokit_vstart_1.6 {tt ss_cold}
 } -returnCodes error -match glob -result "*run folder 'nokit_vstart_1.6' starts with no corner*"
 
-test bench-budget-groups {timing counts every sample as a run and times sample 1 for them} -body {
+test bench-budget-groups {timing counts every sample as a run and times the first five samples for them} -body {
     set spec [file join $dir groups spec]
     foreach run {held/fs_cold_vstart_1.5_sample_2 held/fs_cold_vstart_1.5_sample_1 held/fs_cold_vstart_1.5_sample_10
+                 held/fs_cold_vstart_1.5_sample_6 held/fs_cold_vstart_1.5_sample_5
                  held/tt_vstart_1.6 held/ss_cold_vstart_1.6 startup/tt} {
         file mkdir [file join $spec $run]
         close [open [file join $spec $run held.sp] w]
@@ -300,7 +302,7 @@ test bench-budget-groups {timing counts every sample as a run and times sample 1
         dict for {corner folder} [dict get $group folders] { lappend result $corner [file tail $folder] }
     }
     set result
-} -result {{held vstart_1.5 1} 3 fs_cold fs_cold_vstart_1.5_sample_1 {held vstart_1.6 0} 2 ss_cold ss_cold_vstart_1.6 tt tt_vstart_1.6 {startup - 0} 1 tt tt}
+} -result {{held vstart_1.5 1} 5 {fs_cold sample 1} fs_cold_vstart_1.5_sample_1 {fs_cold sample 2} fs_cold_vstart_1.5_sample_2 {fs_cold sample 5} fs_cold_vstart_1.5_sample_5 {held vstart_1.6 0} 2 ss_cold ss_cold_vstart_1.6 tt tt_vstart_1.6 {startup - 0} 1 tt tt}
 
 test bench-budget-processor-time {timing reads user and system time, and refuses a garbled or missing file} -body {
     set good [file join $dir cpu_good]

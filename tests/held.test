@@ -180,6 +180,23 @@ test held-warm-missing-file {a missing file fails} -body {
     read_warm [file join $dir absent.warm]
 } -returnCodes error -match glob -result "held: cannot read the recorded levels *absent.warm"
 
+test held-warm-points {recorded load and open points are found by corner, amplitude and kind} -body {
+    set warm [read_warm [write_warm points.warm "netlist abc\npoint tt 0.4 load 0.1774\npoint tt 0.2 open 0.4153"]]
+    list [warm_point $warm tt 0.40 load] [warm_point $warm tt 0.2000 open] [catch {warm_point $warm ss_cold 0.4 load} message] \
+        [string match "held: no load point is recorded for ss_cold at vdd 0.4 V*" $message]
+} -result {0.1774 0.4153 1 1}
+
+test held-warm-point-kind {a point of an unknown kind fails} -body {
+    read_warm [write_warm kind.warm "netlist abc\npoint tt 0.4 nokit 0.1774"]
+} -returnCodes error -match glob -result "*names the point 'nokit', not load or open"
+
+test held-warm-point-garbled {a point that is not a number, or a short point line, fails} -body {
+    list [catch {read_warm [write_warm pg.warm "netlist abc\npoint tt 0.4 load 0.17x"]} message] \
+        [string match "*has a value that is not a number" $message] \
+        [catch {read_warm [write_warm ps.warm "netlist abc\npoint tt 0.4 load"]} message] \
+        [string match "*is not 'point CORNER VDD KIND VHOLD'" $message]
+} -result {1 1 1 1}
+
 test held-warm-ro-order {output resistance points in the wrong order fail} -body {
     read_warm [write_warm ro.warm "netlist abc\nro tt 2.25 2.15"]
 } -returnCodes error -match glob -result "*gives a low point that is not below the high one"
@@ -361,7 +378,38 @@ test held-search-from-above {the search finds the load point below its start} -b
 
 test held-search-never {a curve that never reaches the load fails} -body {
     search_on_curve {dict create levels [dict create n1 [expr {$v / 6}]] delivered 5e-8} 1.6
-} -returnCodes error -result "held: no held level within 2% of the load current was found in 10 steps"
+} -returnCodes error -result "held: no held level within 2% of the load current, or within 0.002 V of no current, was found in 16 steps"
+
+# Search for the open point: the level where the pump stops delivering, closed to a bracket of
+#   2 mV and ended on its lower level, where the pump still delivers
+proc open_on_curve {curve vstart} {
+    rename warm_condition real_warm_condition
+    proc warm_condition {dir name start vdd vhold drive header netlist flat} "[list apply [list v $curve]] \$vhold"
+    set status [catch {find_load_point $::dir [ladder_start] 0.2 $vstart 0 0 h n 1} result]
+    rename warm_condition {}
+    rename real_warm_condition warm_condition
+    if {$status} { error $result }
+    format %.4f [dict get $result vpp]
+}
+
+# A Dickson at 200 mV that stops delivering at 0.4173 V, with a bent curve
+set dickson_open {
+    set i [expr {1e-9 * (0.4173 - $v) * (1 + 4 * (0.4173 - $v))}]
+    dict create levels [dict create n1 [expr {$v / 7}]] delivered $i
+}
+
+test held-search-open {the open point lies within 2 mV below the level where the pump stops delivering} -body {
+    set result {}
+    foreach vstart {0.25 0.6} {
+        set v [open_on_curve $dickson_open $vstart]
+        lappend result [expr {$v <= 0.4173 && $v > 0.4153}]
+    }
+    set result
+} -result {1 1}
+
+test held-search-open-never {a curve that delivers at every level fails} -body {
+    open_on_curve {dict create levels [dict create n1 [expr {$v / 7}]] delivered 1e-12} 0.25
+} -returnCodes error -match glob -result "held: no held level within 2% of the load current, or within 0.002 V of no current, *"
 
 # Held runs on the extracted pump at ss_cold and 200 mV, where the pump settles slowest
 #   signoff runs the held bench from the recorded levels, and its kit header and netlist then
@@ -397,12 +445,12 @@ test held-refuses-charged-start {a start 20 mV above the recorded levels is refu
 } -match glob -result {1 *}
 
 # Check the cycle counts of a held run by pump and amplitude
-test held-run-counts-pump {a held run at 200 mV runs 400 cycles on the pump and 20,000 on the Dickson} -body {
+test held-run-counts-pump {a held run is two windows on either pump, and the Dickson's slow run takes a tighter tolerance} -body {
     use_pump sd_pump
-    set dickson [list [run_counts 0.2] [run_counts 0.4]]
+    set dickson [list [run_counts 0.2] [run_counts 0.4] [run_reltol 0.2] [run_reltol 0.4]]
     use_pump xc_pump
-    list [run_counts 0.2] [run_counts 0.4] {*}$dickson
-} -result {{cycles 400 window 100} {cycles 200 window 50} {cycles 20000 window 100} {cycles 200 window 50}}
+    list [run_counts 0.2] [run_counts 0.4] [run_reltol 0.2] [run_reltol 0.4] {*}$dickson
+} -result {{cycles 200 window 100} {cycles 100 window 50} 1e-3 1e-3 {cycles 200 window 100} {cycles 100 window 50} 1e-4 1e-3}
 
 # Check the Dickson's held open condition at 200 mV and ss_cold, where it settles slowest, from
 #   the levels that make warm-peer recorded

@@ -26,12 +26,12 @@ test warm-jobs-pump {the pump's conditions each run at their corners in one fold
     set first [lindex $jobs 0]
     list [llength $jobs] [dict get $first name] [dict get $first folder] [dict get $first command] \
         [dict get [lindex $jobs 3] command]
-} -result {10 xc_pump_tt_0_0.05_0.1_0 build/warm/xc_pump_tt_0_0.05_0.1_0 {signoff sim signoff/crossings.toml warm --corner tt,ss_cold,ff_hot,sf_cold,fs_cold --samples 0 --out build/warm/xc_pump_tt_0_0.05_0.1_0 -j 5 --at vdd=0.05 --at vstart=0.1 --at drive=0 --at ro=0} {signoff sim signoff/crossings.toml warm --corner ss_cold_high,ff_hot_high,ss_hot,ff_cold,sf_room,sf_hot,fs_room,fs_hot --samples 0 --out build/warm/xc_pump_ss_cold_high_0_0.2_0.7_0 -j 8 --at vdd=0.2 --at vstart=0.7 --at drive=0 --at ro=0}}
+} -result {10 xc_pump_tt_0_0.05_0.1_0 build/warm/xc_pump_tt_0_0.05_0.1_0 {signoff sim signoff/crossings.toml warm --corner tt,ss_cold,ff_hot,sf_cold,fs_cold --samples 0 --out build/warm/xc_pump_tt_0_0.05_0.1_0 -j 5 --at vdd=0.05 --at vstart=0.1 --at drive=0 --at ro=0 --at open=0} {signoff sim signoff/crossings.toml warm --corner ss_cold_high,ff_hot_high,ss_hot,ff_cold,sf_room,sf_hot,fs_room,fs_hot --samples 0 --out build/warm/xc_pump_ss_cold_high_0_0.2_0.7_0 -j 8 --at vdd=0.2 --at vstart=0.7 --at drive=0 --at ro=0 --at open=0}}
 
-test warm-jobs-peer {the Dickson peer's two conditions run on its own configuration} -body {
+test warm-jobs-peer {the Dickson peer's three conditions run on its own configuration} -body {
     set jobs [warm_jobs sd_pump [pump_config sd_pump] [pump_conditions sd_pump]]
     lmap job $jobs { dict get $job command }
-} -result {{signoff sim signoff/sd_pump.toml warm --corner tt,ss_cold,ff_hot --samples 0 --out build/warm/sd_pump_tt_0_0.2_0.25_0 -j 3 --at vdd=0.2 --at vstart=0.25 --at drive=0 --at ro=0} {signoff sim signoff/sd_pump.toml warm --corner tt,ss_cold,ff_hot --samples 0 --out build/warm/sd_pump_tt_0_0.4_0.2_1 -j 3 --at vdd=0.4 --at vstart=0.2 --at drive=0 --at ro=1}}
+} -result {{signoff sim signoff/sd_pump.toml warm --corner tt,ss_cold,ff_hot --samples 0 --out build/warm/sd_pump_tt_0_0.2_0.25_0 -j 3 --at vdd=0.2 --at vstart=0.25 --at drive=0 --at ro=0 --at open=0} {signoff sim signoff/sd_pump.toml warm --corner tt,ss_cold,ff_hot --samples 0 --out build/warm/sd_pump_tt_0_0.2_0.25_open -j 3 --at vdd=0.2 --at vstart=0.25 --at drive=0 --at ro=0 --at open=1} {signoff sim signoff/sd_pump.toml warm --corner tt,ss_cold,ff_hot --samples 0 --out build/warm/sd_pump_tt_0_0.4_0.2_1 -j 3 --at vdd=0.4 --at vstart=0.2 --at drive=0 --at ro=1 --at open=0}}
 
 test warm-unknown-pump {a pump without recorded levels fails} -body {
     pump_config xc_pump_n7

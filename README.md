@@ -68,7 +68,7 @@ make test     # runs the tests and sign-off; CI calls this
 
 The decks in `bench/` measure the specification's rows: `load`, `open`, `sweep`, `stopped`, `startup` and `sine`, and the held-output bench `held`, which backs every binding row with the current that the pump delivers into VPP held at the row's limit. Run one with `signoff sim signoff/xc_pump.toml BENCH --corner ss_cold`, adding `--schematic` to simulate the schematic instead of the extracted layout. The clocks of every deck are in `bench/clocks.spice`, each pump's ladder start in `bench/ladder_xc_pump.spice` or `bench/ladder_sd_pump.spice`, and the charge count of the held runs and the sweeps in `bench/count.spice`. `doc/bench.rst` explains how each bench starts and measures, and gives the figures.
 
-The held, load, open and sine benches start every inner node from settled levels that a long run recorded in `netlist/xc_pump.warm`. After any change to the pump or these benches, run `make warm` (about 15 minutes on 8 cores, outside CI, by `study/warm.tcl`) and commit the file: a test fails when the extracted pump no longer matches the file's digest. The Dickson peer's held rows start from `netlist/sd_pump.warm`, which `make warm-peer` records in the same way (about 5 minutes on 8 cores), and the test `held-sd-warm-netlist` guards it. `make load110` runs the load bench at 110 nA at every corner into `tests/cases/extracted_load_110na.txt`, which the model tests read.
+The held, load, open and sine benches start every inner node from settled levels that a long run recorded in `netlist/xc_pump.warm`. After any change to the pump or these benches, run `make warm` (about 15 minutes on 8 cores, outside CI, by `study/warm.tcl`) and commit the file: a test fails when the extracted pump no longer matches the file's digest. The Dickson peer's load, open and held rows start from `netlist/sd_pump.warm`, which `make warm-peer` records in the same way, with its load and open points (about 20 minutes on 6 cores, most of it the search for the open point), and the test `held-sd-warm-netlist` guards it. `make load110` runs the load bench at 110 nA at every corner into `tests/cases/extracted_load_110na.txt`, which the model tests read.
 
 ## Model
 
