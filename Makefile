@@ -9,7 +9,7 @@ GENERATED_MAG = xc_switch mim_unit vpp_monitor sd_diode
 BUILT_MAG = xc_branch xc_stage xc_pump sd_stage sd_pump
 RING_CELLS = xc_switch xc_branch xc_stage xc_pump sd_diode sd_stage sd_pump
 
-.PHONY: all layout gds lef lef-commit mag sweeps model size confirm reach warm warm-peer load110 crossings monitor-crossings monitor-candidate monitor-dropout mc400 study peer datasheet va test tcltest check-rings signoff $(SIGNOFF_RUNS) clean
+.PHONY: all layout gds lef lef-commit mag sweeps tcltest-run model size confirm reach warm warm-peer load110 crossings monitor-crossings monitor-candidate monitor-dropout mc400 study peer datasheet va test tcltest check-rings signoff $(SIGNOFF_RUNS) clean
 
 all: layout gds signoff
 
@@ -165,9 +165,15 @@ va:
 	@mkdir -p build/va
 	openvaf --target_cpu generic veriloga/xc_pump.va -o build/va/xc_pump.osdi
 
-test: tcltest check-rings signoff
+# Run the tests and every sign-off configuration, two at a time, the tests first beside the
+#   longest configuration, so that both cores stay busy
+test: layout gds lef sweeps
+	$(MAKE) -j2 -k --output-sync=target tcltest-run check-rings $(SIGNOFF_RUNS)
 
 tcltest: layout gds sweeps
+	tclsh tests/all.tcl
+
+tcltest-run:
 	tclsh tests/all.tcl
 
 check-rings: gds

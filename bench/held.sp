@@ -15,8 +15,8 @@ vhold vpp 0 {vstart}
 .csparam cycles = {cycles}
 .csparam window = {window}
 
-* Resolve the picoamperes that the switches carry at 200 mV and ss_cold
-.option num_threads=1 abstol=1e-16
+* Take the run's tolerances from the start file, which bench/held.tcl writes
+.option num_threads=1
 .tran {period/10} {(cycles + 0.5)*period} uic
 
 .control

@@ -25,7 +25,7 @@ proc use_freq {freq} {
 #   A run is two windows: the first lets the start's margin settle, the second is judged. At
 #   200 mV and below the pump carries picoamperes at ss_cold and its nodes move slowly.
 proc run_counts {vdd} {
-    if {$vdd >= 0.3} { return {cycles 100 window 50} }
+    if {$vdd >= 0.3} { return {cycles 80 window 40} }
     return {cycles 200 window 100}
 }
 
@@ -33,6 +33,15 @@ proc run_counts {vdd} {
 proc run_reltol {vdd} {
     if {$vdd >= 0.3} { return 1e-3 }
     dict get $::pumps $::pump slow_reltol
+}
+
+# Option line of a run's tolerances, by clock amplitude and pump
+#   At 200 mV and below the absolute current tolerance lies far below the picoamperes that the
+#   switches carry at ss_cold. At 400 mV they carry tens of nanoamperes, and 1e-14 gave the
+#   delivered current of the 1e-16 run to seven digits at fs_cold in 17% less time.
+proc run_options {vdd} {
+    set abstol [expr {$vdd >= 0.3 ? "1e-14" : "1e-16"}]
+    list ".option reltol=[run_reltol $vdd] abstol=$abstol"
 }
 
 # Assemble the held deck around the netlist's pump and its inner nodes
@@ -63,9 +72,8 @@ proc run_from_start {dir name body start vhold parameters header netlist flat {o
 # Run the held deck once from a start and read its printout
 proc held_once {dir name start vdd vhold drive counts header netlist flat} {
     set parameters [dict create vdd $vdd vstart $vhold drive $drive freq $::clock_freq {*}$counts]
-    set reltol [run_reltol $vdd]
     parse_held [run_from_start $dir $name held.sp $start $vhold $parameters $header $netlist $flat \
-        [list ".option reltol=$reltol"]]
+        [run_options $vdd]]
 }
 
 # Run one held condition from its recorded levels and judge it

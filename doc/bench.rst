@@ -15,7 +15,7 @@ The clocks are trapezoids of plus and minus Vdd/2 about vss at 1 MHz with 20 ns 
    * - ``held.sp``
      - VPP held at vstart by a source, every inner node started from its recorded level less the margin; the charge into the source is counted over the last cycles of the run
      - inet_na (delivered less the load and less any charge given up), delivered_na, release_na, fall_uv and the fall of every inner node
-     - 100, window 50 (at 200 mV and below: 200, window 100)
+     - 80, window 40 (at 200 mV and below: 200, window 100)
    * - ``load.sp``
      - a sink of 100 nA and 10 pF on vpp, VPP started at vstart and the inner nodes at their recorded levels less the margin; then two held runs either side of 100 nA
      - vpp, drift_mv, q_clk_pc and q_clkb_pc (charge each clock gives out per cycle over 20 cycles at the end), p_drive_nw (their sum times the swing times the frequency), ro_mohm, ro_valid
@@ -76,7 +76,7 @@ A bench that lets VPP move can read what its start put there rather than what th
      - VPP held at 1.6 V, sinusoidal drive of 400 mV, every corner
      - inet_na at least 0 against a 100 nA load
 
-A held run is two windows, and is judged over the second. The first lets the start's margin settle. A window is 50 cycles at 400 mV and 100 cycles at 200 mV and below. The Dickson peer's held runs at 200 mV and below take ngspice's relative tolerance at 1e-4 in place of the default 1e-3, because at the default every new run of its chain drives a slow mode at ss_cold (see the peer page). Each inner node (the five stage outputs and the twelve branch nodes) is read at the same phase of the clock, the start of a cycle, at both ends of the window. A node falls when its fall, on the whole inner capacitance of 66 pF (12 branches of 5.13 pF and about 0.3 pF of switch and wiring on each), gives up more charge per cycle than a tenth of the judged current: the load, or the delivered current where there is no load. Against 100 nA over 50 cycles that limit is a fall of 7.6 mV. A run with any falling node fails, and prints why. The greatest fall of any node, on the same 66 pF, is also taken off the delivered current, so inet_na is the delivered current less the load and less every charge that the nodes could have given up. A run that is still rising reads low, never high.
+A held run is two windows, and is judged over the second. The first lets the start's margin settle. A window is 40 cycles at 400 mV and 100 cycles at 200 mV and below. The run's tolerances go into its start file: an absolute current tolerance of 1e-16 A at 200 mV and below, where the switches carry picoamperes at ss_cold, and 1e-14 A at 400 mV, where they carry tens of nanoamperes (at fs_cold and 1.6 V it gave the delivered current of the 1e-16 run to seven digits in 17% less time). The Dickson peer's held runs at 200 mV and below take ngspice's relative tolerance at 1e-4 in place of the default 1e-3, because at the default every new run of its chain drives a slow mode at ss_cold (see the peer page). Each inner node (the five stage outputs and the twelve branch nodes) is read at the same phase of the clock, the start of a cycle, at both ends of the window. A node falls when its fall, on the whole inner capacitance of 66 pF (12 branches of 5.13 pF and about 0.3 pF of switch and wiring on each), gives up more charge per cycle than a tenth of the judged current: the load, or the delivered current where there is no load. Against 100 nA over 40 cycles that limit is a fall of 6.1 mV. A run with any falling node fails, and prints why. The greatest fall of any node, on the same 66 pF, is also taken off the delivered current, so inet_na is the delivered current less the load and less every charge that the nodes could have given up. A run that is still rising reads low, never high.
 
 Recorded levels
 ---------------

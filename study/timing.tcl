@@ -5,9 +5,9 @@ package require json
 source [file join [file dirname [file dirname [file normalize [info script]]]] bench config.tcl]
 
 # Budget of one run in seconds of one core, by bench
-#   A load run holds two more runs for its output resistance, and a system run starts the pump
-#   from zero as a start-up run does.
-set ::budget {startup 90 system 90 held 60 load 60 default 20}
+#   A load run holds two more runs for its output resistance, a sweep holds VPP at ten levels
+#   in turn as held runs do, and a system run starts the pump from zero as a start-up run does.
+set ::budget {startup 90 system 90 held 60 load 60 sweep 60 default 20}
 
 # Share of each configuration in seconds of one core, checks and faults included
 set ::shares {xc_pump 800 sd_pump 400 vpp_monitor 400}
@@ -164,17 +164,19 @@ proc within_share {name seconds} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set name xc_pump
     set total ""
+    set rundir ""
     foreach {option value} $argv {
         switch -- $option {
             -config { set name $value }
+            -dir { set rundir $value }
             -total {
                 if {![string is double -strict $value]} { puts stderr "timing.tcl: -total '$value' is not a number"; exit 1 }
                 set total $value
             }
-            default { puts stderr "timing.tcl: unknown option '$option' (-config NAME, -total SECONDS)"; exit 1 }
+            default { puts stderr "timing.tcl: unknown option '$option' (-config NAME, -dir RUNS, -total SECONDS)"; exit 1 }
         }
     }
-    set rundir [file join build signoff $name]
+    if {$rundir eq ""} { set rundir [file join build signoff $name] }
     if {[catch {
         set corners [dict keys [dict get [read_configuration signoff/$name.toml] corners]]
         set checks [check_seconds [file join $rundir report.json]]

@@ -241,8 +241,8 @@ source study/timing.tcl
 test bench-budget-limits {a run just past its budget is over, just under is within} -body {
     list [within_budget open 20.1] [within_budget open 19.9] [within_budget startup 90.1] \
         [within_budget startup 89.9] [within_budget held 60.1] [within_budget held 59.9] [within_budget open 20.0] \
-        [within_budget system 90.1] [within_budget system 89.9]
-} -result {0 1 0 1 0 1 1 0 1}
+        [within_budget system 90.1] [within_budget system 89.9] [within_budget sweep 60.1] [within_budget sweep 59.9]
+} -result {0 1 0 1 0 1 1 0 1 0 1}
 
 test bench-budget-missing {timing refuses a missing run folder} -body {
     run_folders [file join $dir absent]

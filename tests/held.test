@@ -450,7 +450,14 @@ test held-run-counts-pump {a held run is two windows on either pump, and the Dic
     set dickson [list [run_counts 0.2] [run_counts 0.4] [run_reltol 0.2] [run_reltol 0.4]]
     use_pump xc_pump
     list [run_counts 0.2] [run_counts 0.4] [run_reltol 0.2] [run_reltol 0.4] {*}$dickson
-} -result {{cycles 200 window 100} {cycles 100 window 50} 1e-3 1e-3 {cycles 200 window 100} {cycles 100 window 50} 1e-4 1e-3}
+} -result {{cycles 200 window 100} {cycles 80 window 40} 1e-3 1e-3 {cycles 200 window 100} {cycles 80 window 40} 1e-4 1e-3}
+
+test held-run-options {a run's option line gives its relative tolerance and the absolute one of its amplitude} -body {
+    use_pump sd_pump
+    set dickson [concat [run_options 0.2] [run_options 0.4]]
+    use_pump xc_pump
+    concat [run_options 0.05] [run_options 0.4] $dickson
+} -result {{.option reltol=1e-3 abstol=1e-16} {.option reltol=1e-3 abstol=1e-14} {.option reltol=1e-4 abstol=1e-16} {.option reltol=1e-3 abstol=1e-14}}
 
 # Check the Dickson's held open condition at 200 mV and ss_cold, where it settles slowest, from
 #   the levels that make warm-peer recorded
@@ -483,6 +490,7 @@ proc held_stand_in_deck {drive} {
     file mkdir $folder
     set fh [open [file join $folder start.spice] w]
     puts $fh "* no recorded levels"
+    puts $fh [join [run_options 0.05] \n]
     close $fh
     set deck [file join $folder held.sp]
     set fh [open $deck w]
