@@ -97,7 +97,7 @@ The first benches started each branch with no charge to give: the branch whose c
 Figures
 -------
 
-The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extracted pump of the drawn switch (8 NMOS and 4 PMOS fingers), on 2026-12-24 with fs_cold among its corners and the levels of the Newton settle, which ended in SIGNOFF PASS after 251 s on eight cores, with 1,081 s of user and 30 s of system processor time (``/usr/bin/time`` around the run), while a Monte Carlo study shared the machine. The sweep chord at fs_cold comes from the sweep that ``make datasheet`` ran on the same day, and the others from the sweeps of the output-resistance section below. At fs_cold no stage latches with the clocks stopped, so the stopped bench gives no leakage there (see the crossings page).
+The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extracted pump of the drawn switch (8 NMOS and 4 PMOS fingers), on 2026-12-25 at commit 265ac47's benches (held runs of two windows), with the levels of the Newton settle of 2026-12-24. It ended in SIGNOFF PASS after 928 s on one core, with 894 s of user and 29 s of system processor time (``/usr/bin/time`` around the run, ``taskset -c 0``). The load, open, sine, stopped and start-up figures are those of the run of 2026-12-24, which read the same to every printed digit, and the held and output-resistance figures moved as the table of the section Run budget gives. The sweep chord at fs_cold comes from the sweep that ``make datasheet`` ran on 2026-12-24, and the others from the sweeps of the output-resistance section below. At fs_cold no stage latches with the clocks stopped, so the stopped bench gives no leakage there (see the crossings page).
 
 .. list-table::
    :header-rows: 1
@@ -115,10 +115,10 @@ The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extr
      - 1.681
      - 1.648
    * - held_load, margin at 1.6 V (nA)
-     - 713.2
-     - 68.1
+     - 713.0
+     - 67.9
      - 360.6
-     - 30.2
+     - 30.1
      - 15.2
    * - open.vpp at 200 mV (V)
      - 0.746
@@ -127,16 +127,16 @@ The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extr
      - 0.703
      - 0.701
    * - held_open_200mv, margin at 0.7 V (nA)
-     - 11.60
-     - 0.328
-     - 171.0
-     - 0.323
-     - 0.245
+     - 11.58
+     - 0.324
+     - 170.9
+     - 0.322
+     - 0.238
    * - load.ro_mohm at 100 nA (MOhm)
-     - 0.526
+     - 0.524
      - 4.05
-     - 0.203
-     - 4.81
+     - 0.205
+     - 4.80
      - 7.06
    * - sweep chord about 100 nA (MOhm)
      - 0.562
@@ -151,11 +151,11 @@ The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extr
      - 0.1000
      - 0.09993
    * - held_open_50mv, margin at 0.1 V (nA)
-     - 0.0891
+     - 0.0889
      - 0.0012
-     - 1.141
+     - 1.127
      - refused
-     - 0.0010
+     - 0.0009
    * - sine.vpp at 100 nA (V)
      - 1.875
      - 1.371
@@ -163,11 +163,11 @@ The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extr
      - 1.310
      - 1.296
    * - held_load_sine, margin at 1.6 V (nA)
-     - 209.1
+     - 209.6
      - -60.4
-     - -391.3
-     - -71.2
-     - -85.4
+     - -393.2
+     - -71.9
+     - -89.9
    * - stopped.ileak_na (nA)
      - 9.03
      - 0.0061
@@ -187,7 +187,7 @@ The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extr
      - 213.3
      - 350.6
 
-The held Monte Carlo row at fs_cold gave a least margin of 29.0 nA over its 40 samples (sample 15), and the locked Monte Carlo row at tt a least VPP of 2.1727 V.
+The held Monte Carlo row at fs_cold gave a least margin of 28.8 nA over its 40 samples (29.0 nA with held runs of 200 cycles), and the locked Monte Carlo row at tt a least VPP of 2.1727 V.
 
 The held bench counts the delivered charge on a capacitor of 1 fF fed by a current-controlled source, and reads the count at the two ends of its window, which fall at the start of a cycle. The capacitor is integrated by the same rule as the pump's own charges, so the count is exact whatever steps ngspice takes. The first held bench averaged the source current with ``meas``, which is not exact, because the first step after each clock edge is a backward Euler step that the trapezoidal sum of ``meas`` does not match. On a stand-in pump that feeds 2 pA into VPP beside 1 pF of clock coupling, the average read -2,148 pA where the count gives 2.000 pA (the test ``held-deck-count``, which runs the deck on that stand-in with both drives). On the extracted pump the average read high by up to 14 nA at 400 mV (ff_hot) and by about 0.09 nA at 200 mV. Every held row still passed with the average, and passes with the count. The figures of the warm runs quoted elsewhere (the delivered currents at 1.6 V in ``doc/crossings.rst`` and ``doc/model.rst``) were read with the average.
 
@@ -339,36 +339,131 @@ CLKB gave out the same charge as CLK within 0.1% at every run. A hand calculatio
 Run budget
 ----------
 
-Every run of the sign-off run above stayed within the budget of its bench (``tclsh study/timing.tcl`` on its run folders): held runs took 5.7 s to 15.3 s against 60 s, load runs with their two output-resistance points 3.8 s to 23.0 s against 60 s, start-up runs 15.0 s to 21.9 s against 90 s, and every other run at most 4.4 s against 20 s. These are wall times with other simulations sharing the machine. The whole run took 20.6 minutes of one core with four corners, against the 100 minutes that CI allows.
-
-The last measured run: ``.ci/run`` on a clean clone of commit 90ec5c0, pinned to two cores with an empty HOME, took 2,228 s (37.1 minutes) on 2026-12-25, with 3,890 s of user and 83 s of system processor time, while schematic held runs at 13.56 MHz used other cores. The pump took 1,511 s of run time (1,431 s and 31 s of processor time), the peer 1,605 s (1,612 s and 14 s) and the monitor 245 s (392 s and 10 s); the tests passed 375 and failed 2, the two listed misses. The runs before it:
-
-``.ci/run`` on a clean clone of commit 656fab9, pinned to two cores with an empty HOME, took 2,557 s (42.6 minutes) on 2026-12-25, with 4,483 s of user and 94 s of system processor time, while held runs at 13.56 MHz and schematic probes of the monitor used other cores. The pump took 1,757 s of run time (1,693 s and 36 s of processor time), the peer 1,860 s (1,852 s and 17 s) and the monitor 279 s (437 s and 11 s); the tests passed 375 and failed 2, the two listed misses. The run before it:
-
-The whole of ``.ci/run`` on a clean clone of commit 5e01b0e, pinned to two cores with an empty HOME, took 2,638 s (44.0 minutes) on 2026-12-24 and 2026-12-25, with 4,669 s of user and 87 s of system processor time (``/usr/bin/time -v``), while the monitor's dropout runs and schematic probes kept the other six cores busy. ``make signoff`` runs the configurations two side by side, the longest first. Each configuration's share, as the run printed it:
+CI must end within 60 minutes on a two-core machine, kept 10% under because the processor time of unchanged benches moves with the machine's load. ``make test`` runs the tests and the sign-off configurations two at a time (``make -j2``), the tests beside the pump's configuration, so that both cores stay busy, and prints each configuration's run and processor time. Each configuration has a share of one core, counted as runs times the measured time of one run, with DRC, LVS, extraction and the planted faults:
 
 .. list-table::
    :header-rows: 1
 
    * - Configuration
-     - Corners
-     - Run time
-     - Processor time, user and system
-   * - ``signoff/xc_pump.toml``
-     - 5
-     - 1,858 s
-     - 1,799 s and 38 s
+     - Share (s)
+     - Before the cut (s)
+     - After the cut (s)
+   * - ``signoff/xc_pump.toml``, five corners
+     - 800
+     - 1,202
+     - 923
    * - ``signoff/sd_pump.toml``
-     - 3
-     - 1,983 s
-     - 1,942 s and 18 s
+     - 400
+     - 1,401
+     - 174
    * - ``signoff/vpp_monitor.toml``
+     - 400
+     - 339
+     - 339 (benches unchanged)
+
+Each figure is the processor time, user and system, that ``/usr/bin/time`` gave for ``taskset -c 0 signoff run signoff/NAME.toml -j 1``: before the cut at commit a2fadcb, one configuration at a time with nothing else running (2026-12-25, 06:42 to 08:12), and after it at commit 265ac47, the pump with the peer's run on a second core for its first three minutes and the peer with the pump beside it. The host is a virtual machine whose speed moved during the day: the unchanged load deck of the locked Monte Carlo row ran in 3.8 s at 08:12 and in 4.1 s to 5.7 s at 09:50, so figures taken hours apart differ by up to about 20%. ``tclsh study/timing.tcl -config NAME [-dir RUNS] [-total SECONDS]`` gives a configuration's processor time by bench: it runs each run's decks again alone under ``/usr/bin/time``, once for every corner and for the first five samples of a Monte Carlo row, multiplies by the count of runs, adds the seconds of each check from signoff's report, and prints the whole against the share. It is a report, never a gate. Its sum of the pump's spec runs (850 s before the cut, 668 s after) lies within 8% of the spec check's own seconds (915 s and 682 s).
+
+The pump's spec runs, before and after the cut, both timed again one after the other on one idle core (2026-12-25, 09:40 to 10:05):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and condition
+     - Runs
+     - Before: s per run, s in all
+     - After: s per run, s in all
+   * - held at 1.6 V, 400 mV
      - 5
-     - 265 s
-     - 420 s and 10 s
+     - 7.4 to 13.7, 48
+     - 3.7 to 5.0, 22
+   * - held at 1.5 V, 400 mV, Monte Carlo at fs_cold
+     - 40
+     - 8.3 to 8.8, 342
+     - 4.0 to 6.0, 190
+   * - held, sine drive
+     - 5
+     - 6.6 to 7.9, 36
+     - 3.6 to 6.4, 22
+   * - held at 0.7 V, 200 mV
+     - 5
+     - 11.8 to 22.0, 84
+     - 6.6 to 9.1, 37
+   * - held at 0.1 V, 50 mV
+     - 5
+     - 12.0 to 14.6, 67
+     - 6.6 to 7.7, 35
+   * - load at 1.6 V, with two held points for Ro
+     - 5
+     - 17.6 to 31.4, 113
+     - 11.4 to 16.1, 66
+   * - load at 1.5 V, Monte Carlo at tt
+     - 40
+     - 4.1 to 5.7, 194
+     - 4.2 to 4.7, 181
+   * - open at 200 mV and at 50 mV
+     - 10
+     - 3.6 to 6.1, 41
+     - 3.4 to 5.1, 41
+   * - sine
+     - 5
+     - 3.5 to 5.9, 22
+     - 3.8 to 5.1, 22
+   * - start-up
+     - 5
+     - 17.9 to 25.8, 104
+     - 3.5 to 18.1, 46
+   * - stopped
+     - 5
+     - 0.9 to 1.3, 6
+     - 1.1 to 1.5, 7
+   * - all spec runs
+     - 130
+     - 1,058
+     - 668
 
-The pump and the peer ran side by side, and the monitor after them on both cores, so the sign-off part of CI took about 2,250 s. The layout, the sweeps, the tests (362 passed and 2 failed, the two listed misses) and the wells and rings check took the rest. The monitor's share grew from 146 s to 420 s of processor time with its two own corners, sf_cold and fs_cold, its system bench at three corners and its three planted faults.
+The checks that signoff timed itself took, before and after: DRC 44 s and 58 s, LVS 10 s and 11 s, extraction 9 s and 11 s, and the nine planted faults 292 s and 245 s. A fault's time is the copy of the project and its build, the fault's build and the rows or check it runs; cap_tenth and dnw_removed_vpp each run the load row at five corners with its two held points.
 
-The pump's and the peer's benches did not change between commit 4f3ef55 and this run, yet their processor time grew from 1,068 s to 1,799 s and from 1,140 s to 1,942 s, by 68% and 70%. The earlier run shared the machine with fewer simulations; the cause of the growth was not studied beyond that. At these figures CI ends within its 60 minutes with about 16 minutes to spare, and the later pumps cannot join CI without faster benches, as finding D4 of the design review says.
+What was cut, with every row, corner, sample and fault kept:
 
-At commit 4f3ef55 CI took 1,546 s (25.8 minutes): the pump 1,123 s of run time (1,068 s and 29 s of processor time) with five corners, the peer 1,133 s (1,140 s and 12 s) and the monitor 79 s (146 s and 4 s) with three. The pump's run took 1,068 s of processor time with five corners, against 1,027 s with four at c2ddf7d. Its held Monte Carlo row kept its 40 samples when it moved from sf_cold to fs_cold, and why the fifth corner added so little was not studied. The peer's run grew from 722 s to 1,140 s of processor time with its held open row at 200 mV, whose held runs last 20,000 cycles. Each of them is over the 60 s budget of a held run: ``tclsh study/timing.tcl build/signoff/sd_pump/spec`` timed the one at ff_hot at 149.5 s alone on one core. That is a defect of the bench, left open: the start's margin stirs a mode of the Dickson chain that dies out over thousands of cycles at ss_cold and 200 mV (see the peer page), and no shorter run held the row. Before the configurations ran side by side, CI took 1,175 s to 1,237 s with one at a time, and 1,310 s at c2ddf7d with four corners of the pump. A configuration joins CI only after a run measured like these, with its share added to this table.
+* A held run is two windows, the first for the start's margin and the second judged, where it was four: 80 cycles at 400 mV (window 40) in place of 200 (window 50), and 200 cycles at 200 mV and below in place of 400. The held levels are the periodic state from the Newton settle, so the longer lead resolved nothing more: the figures moved by 0.1% of the delivered current or less at 400 mV, and down, as a run still settling reads, at 200 mV and 50 mV (held_open_200mv 0.245 nA to 0.238 nA at fs_cold, with 10.8 uV of fall taken off). The figures of the Figures section give every corner before and after.
+* Held runs at 400 mV take an absolute current tolerance of 1e-14 A in place of 1e-16 A, which the picoamperes at 200 mV need and 100 nA does not.
+* The start-up run stops once VPP passes 1.52 V, past the crossing that it reads, in place of running 500 cycles: 44 cycles at tt, 351 at fs_cold, with t_rise_us the same to every digit.
+* The peer's held open row at 200 mV lasts 200 cycles in place of 20,000 at a relative tolerance of 1e-4, its open and load runs start from recorded points in place of 20,000 and 1,100 cycles from 0 V, and its two output-resistance points are the load run's own (Dickson peer, Held rows of the peer).
+
+Before the cut the pump's and the peer's processor time had grown from 1,068 s and 1,140 s at commit 4f3ef55 to 1,431 s to 1,799 s and 1,605 s to 1,942 s in CI runs of unchanged benches. Measured alone, a2fadcb's pump took 1,202 s, and 4f3ef55's took 1,352 s on one core while other single-core runs shared the machine (spec 1,034 s and faults 322 s, against 915 s and 292 s), so no part of the pump's configuration grew between the two commits: the growth seen in CI came with the load of the shared machine. The peer grew by its held open row at 200 mV, whose runs of 20,000 cycles took 191 s to 200 s each, and by its open bench of 20,000 cycles from 0 V, 191 s to 193 s each, together 1,161 s of its 1,270 s of spec runs.
+
+The peer's runs before and after, each timed again alone: the held run at 200 mV 191 s to 200 s and then 3.7 s to 5.3 s, the open run 191 s to 193 s and then 1.9 s to 2.6 s, the load run with its two points 17 s to 20 s and then 6.0 s to 7.6 s, and the sweep 15 s to 21 s before and 21 s to 27 s after, unchanged. The monitor's, at commit a2fadcb: 45 ramp runs of 2.0 s to 3.1 s (100 s), three system runs of 47 s to 58 s (153 s) and five stress runs of 0.5 s.
+
+The later pumps each join CI as a configuration of their own. Their shares, estimated from the pump after the cut (923 s at the afternoon's speed) by stage count, since every run's time grows with the devices it simulates and the runs are the same in number:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Stages assumed
+     - Estimate (s)
+   * - ``xc_pump``, ``sd_pump``, ``vpp_monitor`` (measured)
+     - 6, 6, monitor
+     - 923 + 174 + 339 = 1,436
+   * - ``xc_pump_13m56``
+     - 8 (two units a branch, 13.56 MHz variant page)
+     - 1,231
+   * - ``xc_pump_360mv``, with a second Monte Carlo row of 40 held runs
+     - 8
+     - 1,231 + 253 = 1,484
+   * - ``xc_pump_small``
+     - 7
+     - 1,077
+   * - ``xc_pump_hold``
+     - 8
+     - 1,231
+   * - ``ulpd_pump``
+     - 6, as the peer
+     - 200
+   * - all eight
+     -
+     - 6,659
+
+With the tests (one core for about 8 minutes, 480 s) that is 7,139 s of processor time, 59.5 minutes on two cores, against the 54 minutes that leave 10% of the hour. At the speed that the machine had in the morning (about 20% faster) it is 47.6 minutes. The eight therefore fit only on the faster host: at the afternoon's speed about 660 s of processor time, 5.5 minutes of CI, is still over, most of it the pumps of eight stages, whose estimate scales the six-stage pump's whole cost. The monitor's dropout runs are not in this sum. The dropout bench of ``make monitor-dropout`` runs 3,100 to 3,300 cycles of the pump and monitor from zero (190 s for one run at ff_hot), so ten of them would take the monitor far past its share; the bench must start from recorded levels of the running pump with the monitor released and run only around the stop and the restart, which the monitor's dropout work has to build.
+
+A configuration joins CI only after a measured run, with its share written in this table.
