@@ -430,7 +430,7 @@ What was cut, with every row, corner, sample and fault kept:
 * The start-up run stops once VPP passes 1.52 V, past the crossing that it reads, in place of running 500 cycles: 44 cycles at tt, 351 at fs_cold, with t_rise_us the same to every digit.
 * The peer's held open row at 200 mV lasts 200 cycles in place of 20,000 at a relative tolerance of 1e-4, its open and load runs start from recorded points in place of 20,000 and 1,100 cycles from 0 V, and its two output-resistance points are the load run's own (Dickson peer, Held rows of the peer).
 
-Before the cut the pump's and the peer's processor time had grown from 1,068 s and 1,140 s at commit 4f3ef55 to 1,431 s to 1,799 s and 1,605 s to 1,942 s in CI runs of unchanged benches. Measured alone, a2fadcb's pump took 1,202 s, and 4f3ef55's took 1,352 s on one core while other single-core runs shared the machine (spec 1,034 s and faults 322 s, against 915 s and 292 s), so no part of the pump's configuration grew between the two commits: the growth seen in CI came with the load of the shared machine. The peer grew by its held open row at 200 mV, whose runs of 20,000 cycles took 191 s to 200 s each, and by its open bench of 20,000 cycles from 0 V, 191 s to 193 s each, together 1,161 s of its 1,270 s of spec runs.
+Before the cut the pump's and the peer's processor time had grown from 1,068 s and 1,140 s at commit 4f3ef55 to 1,431 s to 1,799 s and 1,605 s to 1,942 s in CI runs of unchanged benches. Run side by side on two cores of an otherwise idle machine (2026-12-25, 10:03 to 10:28, each ``taskset`` to its own core), 4f3ef55's pump took 1,430 s of processor time (spec 1,109 s, faults 325 s, DRC 41 s) and a2fadcb's 1,455 s (spec 1,132 s, faults 327 s, DRC 72 s). The spec runs grew by 2%, within the load bench's clock-charge counts that came between the two, and nothing else grew: the growth seen in CI came with the load of the shared machine. The same a2fadcb pump took 1,202 s alone in the morning, 21% less, which is the host's own drift. The peer grew by its held open row at 200 mV, whose runs of 20,000 cycles took 191 s to 200 s each, and by its open bench of 20,000 cycles from 0 V, 191 s to 193 s each, together 1,161 s of its 1,270 s of spec runs.
 
 The peer's runs before and after, each timed again alone: the held run at 200 mV 191 s to 200 s and then 3.7 s to 5.3 s, the open run 191 s to 193 s and then 1.9 s to 2.6 s, the load run with its two points 17 s to 20 s and then 6.0 s to 7.6 s, and the sweep 15 s to 21 s before and 21 s to 27 s after, unchanged. The monitor's, at commit a2fadcb: 45 ramp runs of 2.0 s to 3.1 s (100 s), three system runs of 47 s to 58 s (153 s) and five stress runs of 0.5 s.
 
