@@ -464,6 +464,30 @@ The later pumps each join CI as a configuration of their own. Their shares, esti
      -
      - 6,659
 
-With the tests (one core for about 8 minutes, 480 s) that is 7,139 s of processor time, 59.5 minutes on two cores, against the 54 minutes that leave 10% of the hour. At the speed that the machine had in the morning (about 20% faster) it is 47.6 minutes. The eight therefore fit only on the faster host: at the afternoon's speed about 660 s of processor time, 5.5 minutes of CI, is still over, most of it the pumps of eight stages, whose estimate scales the six-stage pump's whole cost. The monitor's dropout runs are not in this sum. The dropout bench of ``make monitor-dropout`` runs 3,100 to 3,300 cycles of the pump and monitor from zero (190 s for one run at ff_hot), so ten of them would take the monitor far past its share; the bench must start from recorded levels of the running pump with the monitor released and run only around the stop and the restart, which the monitor's dropout work has to build.
+With the tests (one core for about 8 minutes, 480 s, as in the CI run of a2fadcb) that is 7,139 s of processor time, 59.5 minutes on two cores, against the 54 minutes that leave 10% of the hour. At the speed that the machine had in the morning (about 20% faster) it is 47.6 minutes. The eight therefore fit only on the faster host: at the afternoon's speed about 660 s of processor time, 5.5 minutes of CI, is still over, most of it the pumps of eight stages, whose estimate scales the six-stage pump's whole cost. The monitor's dropout runs are not in this sum. The dropout bench of ``make monitor-dropout`` runs 3,100 to 3,300 cycles of the pump and monitor from zero (190 s for one run at ff_hot), so ten of them would take the monitor far past its share; the bench must start from recorded levels of the running pump with the monitor released and run only around the stop and the restart, which the monitor's dropout work has to build.
+
+The clean-clone CI run of commit f27d192 (``git clone`` of the project beside ``../shared``, then ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` with nothing else running, 2026-12-25 from 10:29) was green in 975 s (16.3 minutes) with 1,845 s of user and 63 s of system processor time, against 2,271 s for a2fadcb. The tests passed 388 and failed 6, the six listed misses, and ran beside the pump's configuration. Each configuration's run and processor time, as ``make test`` printed them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Run time (s)
+     - Processor time, user and system (s)
+     - Share (s)
+   * - ``signoff/xc_pump.toml``
+     - 941
+     - 1,002 and 31
+     - 800
+   * - ``signoff/sd_pump.toml``
+     - 201
+     - 185 and 6
+     - 400
+   * - ``signoff/vpp_monitor.toml``
+     - 467
+     - 459 and 11
+     - 400
+
+At the host's afternoon speed the pump is over its share by 233 s and the monitor by 70 s, while the peer is within. Scaled to the morning's speed by the ratio of a2fadcb's two runs (1,202 s and 1,455 s), the pump comes to about 850 s and the monitor to about 390 s, so the pump is still over by about 50 s there. Its spec runs, the 80 Monte Carlo runs above all (371 s of its 668 s), and its nine faults (245 s to 269 s, two of which run the load row with its two held points at five corners) make the rest; none of them is dropped, and no shorter held window was taken than two of 40 cycles, where the figures still moved by less than 0.1%.
 
 A configuration joins CI only after a measured run, with its share written in this table.

@@ -112,14 +112,26 @@ proc read_processor_time {path} {
     expr {[lindex $last 0] + [lindex $last 1]}
 }
 
+# Find the ngspice start-up file that a sign-off run gave its simulations
+#   signoff writes it into the run's spice folder and points SPICE_USERINIT_DIR there, so a run
+#   made again without it would load the kit in another mode and take another time.
+proc start_up_folder {rundir} {
+    set folder [file normalize [file join $rundir spice]]
+    if {![file readable [file join $folder .spiceinit]]} {
+        error "timing.tcl: the sign-off run in $rundir has no ngspice start-up file spice/.spiceinit"
+    }
+    return $folder
+}
+
 # Run every deck of a run folder again, one at a time, and give their processor time
-proc processor_seconds {dir} {
+proc processor_seconds {dir start_up} {
     set total 0.0
     foreach deck [run_decks $dir] {
         set times [file join $dir timing.cpu]
         file delete $times
         if {[catch {
-            exec sh -c "cd '$dir' && /usr/bin/time -o timing.cpu -f '%U %S' ngspice -b '$deck' > timing.out 2>&1"
+            exec env SPICE_USERINIT_DIR=$start_up sh -c \
+                "cd '$dir' && /usr/bin/time -o timing.cpu -f '%U %S' ngspice -b '$deck' > timing.out 2>&1"
         } message]} {
             error "timing.tcl: the run of $deck in $dir failed: $message"
         }
@@ -180,6 +192,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {
         set corners [dict keys [dict get [read_configuration signoff/$name.toml] corners]]
         set checks [check_seconds [file join $rundir report.json]]
+        set start_up [start_up_folder $rundir]
         set groups [run_groups [file join $rundir spec] $corners]
         share_of $name
     } message]} {
@@ -196,7 +209,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         lassign $key bench condition sampled
         set times {}
         dict for {label dir} [dict get $group folders] {
-            if {[catch {processor_seconds $dir} seconds]} { puts stderr $seconds; exit 1 }
+            if {[catch {processor_seconds $dir $start_up} seconds]} { puts stderr $seconds; exit 1 }
             if {![within_budget $bench $seconds]} {
                 incr over
                 puts [format "  OVER: %s %s at %s took %.1f s against its budget of %d s" $bench $condition \

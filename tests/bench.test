@@ -338,6 +338,15 @@ test bench-budget-report {timing reads each check's seconds, and refuses a repor
     lappend result [catch {check_seconds [file join $dir report_absent.json]}]
 } -result {{drc 44.5 spec 914.8 faults 291.7} 1 1 1 1 1 1 1}
 
+test bench-budget-start-up {timing takes the run's ngspice start-up folder, and refuses a run without one} -body {
+    set run [file join $dir startup_run]
+    file mkdir [file join $run spice]
+    set absent [catch {start_up_folder $run} message]
+    close [open [file join $run spice .spiceinit] w]
+    list $absent [string match "*has no ngspice start-up file*" $message] \
+        [expr {[start_up_folder $run] eq [file normalize [file join $run spice]]}]
+} -result {1 1 1}
+
 test bench-budget-span {timing takes the least and greatest run time in either order} -body {
     list [span {3.5 12.0 7.25}] [span {12.0 3.5 7.25}]
 } -result {{3.5 12.0} {3.5 12.0}}
