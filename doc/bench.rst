@@ -363,7 +363,7 @@ CI must end within 60 minutes on a two-core machine, kept 10% under because the 
 
 Each figure is the processor time, user and system, that ``/usr/bin/time`` gave for ``taskset -c 0 signoff run signoff/NAME.toml -j 1``: before the cut at commit a2fadcb, one configuration at a time with nothing else running (2026-12-25, 06:42 to 08:12), and after it at commit 265ac47, the pump with the peer's run on a second core for its first three minutes and the peer with the pump beside it. The host is a virtual machine whose speed moved during the day: the unchanged load deck of the locked Monte Carlo row ran in 3.8 s at 08:12 and in 4.1 s to 5.7 s at 09:50, so figures taken hours apart differ by up to about 20%. ``tclsh study/timing.tcl -config NAME [-dir RUNS] [-total SECONDS]`` gives a configuration's processor time by bench: it runs each run's decks again alone under ``/usr/bin/time``, once for every corner and for the first five samples of a Monte Carlo row, multiplies by the count of runs, adds the seconds of each check from signoff's report, and prints the whole against the share. It is a report, never a gate. Its sum of the pump's spec runs (850 s before the cut, 668 s after) lies within 8% of the spec check's own seconds (915 s and 682 s).
 
-The pump's spec runs, before and after the cut, both timed again one after the other on one idle core (2026-12-25, 09:40 to 10:05):
+The pump's spec runs, before and after the cut, both timed again one after the other on one idle core (2026-12-25, 09:40 to 10:05). These runs were made before the report took the sign-off run's own ngspice start-up file, so each loaded the kit in the default mode in place of signoff's (``ngbehavior=hsa``), which costs about 0.4 s more a run; the two columns carry it alike:
 
 .. list-table::
    :header-rows: 1
