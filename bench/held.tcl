@@ -138,6 +138,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 if {$mode ne "open"} { dict set parameters iload $iload }
                 set start [levels_start [warm_levels $warm $corner $drive $vdd $vstart] \
                     [expr {$::margin_share * $vdd}]]
+                # Take the run's relative tolerance; each of these decks sets its own absolute one
                 set text [run_from_start $dir $mode $mode.sp $start $vstart $parameters $header $netlist $flat \
                     [list ".option reltol=[run_reltol $vdd]"]]
                 foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
