@@ -488,6 +488,6 @@ The clean-clone CI run of commit f27d192 (``git clone`` of the project beside ``
      - 459 and 11
      - 400
 
-At the host's afternoon speed the pump is over its share by 233 s and the monitor by 70 s, while the peer is within. Scaled to the morning's speed by the ratio of a2fadcb's two runs (1,202 s and 1,455 s), the pump comes to about 850 s and the monitor to about 390 s, so the pump is still over by about 50 s there. Its spec runs, the 80 Monte Carlo runs above all (371 s of its 668 s), and its nine faults (245 s to 269 s, two of which run the load row with its two held points at five corners) make the rest; none of them is dropped, and no shorter held window was taken than two of 40 cycles, where the figures still moved by less than 0.1%.
+At the host's afternoon speed the pump is over its share by 233 s and the monitor by 70 s, while the peer is within. The same run of commit 63c9f10 (from 11:03) was green in 933 s, with the pump at 942 s and 30 s, the monitor at 434 s and 10 s and the peer at 173 s and 5 s, tests 389 passed and 6 failed, the six listed misses. Scaled to the morning's speed by the ratio of a2fadcb's two runs (1,202 s and 1,455 s), the pump comes to about 850 s and the monitor to about 390 s, so the pump is still over by about 50 s there. Its spec runs, the 80 Monte Carlo runs above all (371 s of its 668 s), and its nine faults (245 s to 269 s, two of which run the load row with its two held points at five corners) make the rest; none of them is dropped, and no shorter held window was taken than two of 40 cycles, where the figures still moved by less than 0.1%.
 
 A configuration joins CI only after a measured run, with its share written in this table.
