@@ -36,24 +36,6 @@ proc run_decks {dir} {
     lsort [lmap path [glob -nocomplain -directory $dir *.sp] {file tail $path}]
 }
 
-# Pick one run folder per bench and condition: the first mismatch sample stands for the rest
-proc run_folders {specdir} {
-    if {![file isdirectory $specdir]} {
-        error "timing.tcl: no sign-off runs in $specdir (run 'signoff run' first)"
-    }
-    set folders {}
-    foreach dir [lsort [glob -nocomplain -type d [file join $specdir * *]]] {
-        if {[llength [run_decks $dir]] == 0} { continue }
-        set name [file tail $dir]
-        if {[regexp {_sample_(\d+)$} $name -> sample] && $sample != 1} { continue }
-        lappend folders $dir
-    }
-    if {[llength $folders] == 0} {
-        error "timing.tcl: no run decks under $specdir"
-    }
-    return $folders
-}
-
 # Split a run folder's name into its corner, its condition and its mismatch sample
 #   The name is CORNER, CORNER_CONDITION, either with _sample_N after it. The longest corner
 #   name that fits is taken, so that ss_cold is never read as ss.

@@ -245,21 +245,8 @@ test bench-budget-limits {a run just past its budget is over, just under is with
 } -result {0 1 0 1 0 1 1 0 1 0 1}
 
 test bench-budget-missing {timing refuses a missing run folder} -body {
-    run_folders [file join $dir absent]
+    run_groups [file join $dir absent] {tt}
 } -returnCodes error -match glob -result "timing.tcl: no sign-off runs in *absent*"
-
-test bench-budget-samples {timing keeps the first mismatch sample and every corner} -body {
-    set spec [file join $dir spec]
-    foreach run {load/tt_vstart_1.5_sample_1 load/tt_vstart_1.5_sample_2 load/ss_cold_vstart_1.6 open/tt} {
-        file mkdir [file join $spec $run]
-        close [open [file join $spec $run run.sp] w]
-    }
-    file mkdir [file join $spec held ss_cold_vstart_1.6]
-    close [open [file join $spec held ss_cold_vstart_1.6 held.sp] w]
-    close [open [file join $spec held ss_cold_vstart_1.6 held.start.spice] w]
-    file mkdir [file join $spec held tt_unrun]
-    lmap folder [run_folders $spec] {file join {*}[lrange [file split $folder] end-1 end]}
-} -result {held/ss_cold_vstart_1.6 load/ss_cold_vstart_1.6 load/tt_vstart_1.5_sample_1 open/tt}
 
 test bench-budget-command-decks {timing runs every deck that a command wrote, and only signoff's where it wrote one} -body {
     set run [file join $dir decks]
@@ -271,8 +258,8 @@ test bench-budget-command-decks {timing runs every deck that a command wrote, an
 } -result {{load.sp ro_high.sp ro_low.sp} run.sp}
 
 test bench-budget-empty {timing refuses a folder with no run decks} -body {
-    file mkdir [file join $dir empty x y]
-    run_folders [file join $dir empty]
+    file mkdir [file join $dir empty x tt]
+    run_groups [file join $dir empty] {tt}
 } -returnCodes error -match glob -result "timing.tcl: no run decks under *"
 
 test bench-budget-condition {timing splits a run folder into the longest corner, its condition and its sample} -body {
