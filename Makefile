@@ -171,7 +171,7 @@ test: layout gds lef sweeps
 	$(MAKE) -j2 -k --output-sync=target tcltest-run check-rings $(SIGNOFF_RUNS)
 
 tcltest: layout gds sweeps
-	tclsh tests/all.tcl
+	$(MAKE) tcltest-run
 
 tcltest-run:
 	tclsh tests/all.tcl

@@ -39,9 +39,12 @@ proc run_reltol {vdd} {
 #   At 200 mV and below the absolute current tolerance lies far below the picoamperes that the
 #   switches carry at ss_cold. At 400 mV they carry tens of nanoamperes, and 1e-14 gave the
 #   delivered current of the 1e-16 run to seven digits at fs_cold in 17% less time.
-proc run_options {vdd} {
-    set abstol [expr {$vdd >= 0.3 ? "1e-14" : "1e-16"}]
-    list ".option reltol=[run_reltol $vdd] abstol=$abstol"
+#   The load, open and sine decks set their own absolute tolerance, and take the relative one
+#   alone.
+proc run_options {vdd {abstol 1}} {
+    set line ".option reltol=[run_reltol $vdd]"
+    if {$abstol} { append line [expr {$vdd >= 0.3 ? " abstol=1e-14" : " abstol=1e-16"}] }
+    list $line
 }
 
 # Assemble the held deck around the netlist's pump and its inner nodes
@@ -138,9 +141,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 if {$mode ne "open"} { dict set parameters iload $iload }
                 set start [levels_start [warm_levels $warm $corner $drive $vdd $vstart] \
                     [expr {$::margin_share * $vdd}]]
-                # Take the run's relative tolerance; each of these decks sets its own absolute one
                 set text [run_from_start $dir $mode $mode.sp $start $vstart $parameters $header $netlist $flat \
-                    [list ".option reltol=[run_reltol $vdd]"]]
+                    [run_options $vdd 0]]
                 foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
                     puts "$name = $value"
                 }

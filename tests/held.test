@@ -459,6 +459,13 @@ test held-run-options {a run's option line gives its relative tolerance and the 
     concat [run_options 0.05] [run_options 0.4] $dickson
 } -result {{.option reltol=1e-3 abstol=1e-16} {.option reltol=1e-3 abstol=1e-14} {.option reltol=1e-4 abstol=1e-16} {.option reltol=1e-3 abstol=1e-14}}
 
+test held-run-options-relative {a load, open or sine run takes the relative tolerance alone} -body {
+    use_pump sd_pump
+    set dickson [run_options 0.2 0]
+    use_pump xc_pump
+    concat [run_options 0.2 0] [run_options 0.4 0] $dickson
+} -result {{.option reltol=1e-3} {.option reltol=1e-3} {.option reltol=1e-4}}
+
 # Check the Dickson's held open condition at 200 mV and ss_cold, where it settles slowest, from
 #   the levels that make warm-peer recorded
 test held-sd-open-200mv-ss-cold {the Dickson held at 0.25 V at 200 mV settles and delivers at ss_cold} -body {
