@@ -2,9 +2,12 @@
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= $(or $(PYTHON_EXE),python3)
-# Sign-off configurations, the longest first so that two side by side end together
-CONFIGS = signoff/xc_pump.toml signoff/sd_pump.toml signoff/vpp_monitor.toml
+# Sign-off configurations, in the order that make test and make signoff run them
+CONFIGS = signoff/sd_pump.toml signoff/xc_pump.toml signoff/vpp_monitor.toml
 SIGNOFF_RUNS = $(CONFIGS:signoff/%.toml=signoff-%)
+# The configuration that make test runs on one core beside the tests; the others run one at a
+#   time on both cores, so that no configuration shares a core with another run
+BESIDE_TESTS = signoff-sd_pump
 GENERATED_MAG = xc_switch mim_unit vpp_monitor sd_diode
 BUILT_MAG = xc_branch xc_stage xc_pump sd_stage sd_pump
 RING_CELLS = xc_switch xc_branch xc_stage xc_pump sd_diode sd_stage sd_pump
@@ -165,10 +168,15 @@ va:
 	@mkdir -p build/va
 	openvaf --target_cpu generic veriloga/xc_pump.va -o build/va/xc_pump.osdi
 
-# Run the tests and every sign-off configuration, two at a time, the tests first beside the
-#   longest configuration, so that both cores stay busy
+# Run the tests and every sign-off configuration: the tests on one core beside the cheapest
+#   configuration on the other, then each other configuration alone on both cores
+#   Two runs that share a core each take more processor time than alone, and every
+#   configuration's processor time is held to its share (Run budget).
 test: layout gds lef sweeps
-	$(MAKE) -j2 -k --output-sync=target tcltest-run check-rings $(SIGNOFF_RUNS)
+	@status=0; \
+	$(MAKE) -j2 -k --output-sync=target tcltest-run check-rings $(BESIDE_TESTS) SIGNOFF_FLAGS="-j 1" || status=1; \
+	for run in $(filter-out $(BESIDE_TESTS),$(SIGNOFF_RUNS)); do $(MAKE) $$run || status=1; done; \
+	exit $$status
 
 tcltest: layout gds sweeps
 	$(MAKE) tcltest-run
@@ -182,14 +190,16 @@ check-rings: gds
 	    $(PYTHON) layout/check_wells_rings.py build/gds/$$cell.gds $$rings || exit 1; \
 	done
 
-# Run sign-off on every configuration, two side by side, and print each one's run and processor time
-#   Each configuration's output is held back until it ends, so that the two logs do not mix.
+# Run sign-off on every configuration, one at a time on all the cores that signoff is given, and
+#   print each one's run and processor time
 signoff: layout lef
-	$(MAKE) -j2 -k --output-sync=target $(SIGNOFF_RUNS)
+	@status=0; \
+	for run in $(SIGNOFF_RUNS); do $(MAKE) $$run || status=1; done; \
+	exit $$status
 
 $(SIGNOFF_RUNS): signoff-%:
 	@/usr/bin/time -f "signoff run signoff/$*.toml took %e s, and %U s user and %S s system processor time" \
-	    signoff run signoff/$*.toml
+	    signoff run signoff/$*.toml $(SIGNOFF_FLAGS)
 
 clean:
 	rm -rf build

@@ -22,6 +22,7 @@ vclkb_sine clkb_sine 0 sin(0 {sine_amp} {1/period} 0 0 90)
 * Start the clock nodes at their own first levels
 *   With uic a capacitor starts at the difference of its two nodes' .ic levels, and a node with
 *   none counts as 0 V. Without these lines every branch would start half a swing off the level
-*   that the deck's start gives it, the one on the high clock above its stage output.
+*   that the deck's start gives it, the one on the high clock above its stage output. The nodes
+*   between the two sources of each clock touch no capacitor and take no .ic: the KLU solver,
+*   which the pump's benches use, refuses an .ic on a node that only voltage sources touch.
 .ic v(clk)={-trap_amp-sine_amp} v(clkb)={trap_amp+sine_amp}
-+ v(clk_sine)={-sine_amp} v(clkb_sine)={sine_amp}

@@ -16,7 +16,8 @@ vhold vpp 0 {vstart}
 .csparam window = {window}
 
 * Take the run's tolerances from the start file, which bench/held.tcl writes
-.option num_threads=1
+* KLU solves the pump's matrix in less time than Sparse, to the same figures
+.option num_threads=1 klu
 .tran {period/10} {(cycles + 0.5)*period} uic
 
 .control

@@ -143,14 +143,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                     [expr {$::margin_share * $vdd}]]
                 set text [run_from_start $dir $mode $mode.sp $start $vstart $parameters $header $netlist $flat \
                     [run_options $vdd 0]]
+                set printed [dict create]
                 foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
                     puts "$name = $value"
+                    dict set printed $name $value
                 }
 
                 # Take the output resistance at the load current on the nominal pump only
                 #   A run with ro = 0, such as a crossing with no recorded points, leaves it out.
                 if {$mode eq "load" && [signoff_value seed none] eq "none" && [signoff_value ro 1]} {
-                    print_ro_points $warm $dir $corner $vdd $header $netlist $flat
+                    print_ro_points $warm $dir $corner $vdd $header $netlist $flat $printed
                 }
             }
             warm {

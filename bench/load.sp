@@ -23,7 +23,8 @@ cclkb_count clkb_count 0 1f
 .ic v(clk_count)=0 v(clkb_count)=0
 .csparam amplitude = {amplitude}
 
-.option num_threads=1
+* KLU solves the pump's matrix in less time than Sparse, to the same figures
+.option num_threads=1 klu
 .tran {period/10} {100*period} uic
 
 .control

@@ -12,7 +12,8 @@ xdut clk clkb vpp 0 xc_pump
 cload vpp 0 10p
 
 * Resolve the picoamperes that the switches carry at 200 mV and ss_cold
-.option num_threads=1 abstol=1e-16
+* KLU solves the pump's matrix in less time than Sparse, to the same figures
+.option num_threads=1 klu abstol=1e-16
 .tran {period/10} {100*period} uic
 
 .control

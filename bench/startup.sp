@@ -7,7 +7,8 @@ xdut clk clkb vpp 0 xc_pump
 cload vpp 0 10p
 iload vpp 0 100n
 
-.option num_threads=1
+* KLU solves the pump's matrix in less time than Sparse, to the same figures
+.option num_threads=1 klu
 .tran {period/10} {500*period} uic
 
 .control

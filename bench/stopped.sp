@@ -26,7 +26,8 @@ vhold vpp 0 {vhold}
 * Resolve the picoamperes that the latches leak at ss_cold
 *   The default gmin of 1e-12 S across every drain junction would add 2.7 pA there, nearly as
 *   much as the switches leak.
-.option num_threads=1 abstol=1e-16 gmin=1e-15
+* KLU solves the pump's matrix in less time than Sparse, to the same figures
+.option num_threads=1 klu abstol=1e-16 gmin=1e-15
 
 .control
 set noaskquit

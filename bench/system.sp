@@ -14,7 +14,8 @@ bload load 0 i = {iload}*tanh(v(load)/0.05)
 .csparam window = {window}
 
 * Resolve the picoamperes of the monitor at ss_cold
-.option num_threads=1 gmin=1e-15 abstol=1e-15
+* KLU solves the pump's matrix in less time than Sparse, to the same figures
+.option num_threads=1 klu gmin=1e-15 abstol=1e-15
 .tran {period/10} {cycles*period} uic
 
 .control

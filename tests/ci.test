@@ -66,13 +66,10 @@ test ci-no-shared {CI never names the shared folder} -body {
     string match {*../shared*} [slurp .ci/run]
 } -result 0
 
-# Sign-off configurations side by side
+# Sign-off configurations, one at a time
 
-test ci-signoff-side-by-side {make signoff runs every design configuration, two at a time} -body {
-    set output [exec make -n signoff 2>@1]
-    if {![regexp -line {^make -j2 -k --output-sync=target (.*)$} $output -> targets]} {
-        error "make signoff runs no configurations side by side: $output"
-    }
+# The design configurations: each file that includes a locked limits file
+proc design_runs {} {
     set designs {}
     foreach path [lsort [glob signoff/*.toml]] {
         if {[string match *.limits.toml $path]} { continue }
@@ -80,8 +77,28 @@ test ci-signoff-side-by-side {make signoff runs every design configuration, two 
             lappend designs signoff-[file rootname [file tail $path]]
         }
     }
-    list [lsort $targets] [lsort $designs]
+    return $designs
+}
+
+test ci-signoff-one-at-a-time {make signoff runs every design configuration, one after another} -body {
+    set output [exec make -n signoff 2>@1]
+    if {![regexp -line {^for run in (.*); do make \$run \|\| status=1; done; \\$} $output -> targets]} {
+        error "make signoff runs no configurations one after another: $output"
+    }
+    list [lsort $targets] [design_runs]
 } -result {{signoff-sd_pump signoff-vpp_monitor signoff-xc_pump} {signoff-sd_pump signoff-vpp_monitor signoff-xc_pump}}
+
+test ci-test-beside {make test runs one configuration on one core beside the tests and every other one alone after them} -body {
+    set output [exec make -n test 2>@1]
+    if {![regexp -line {^make -j2 -k --output-sync=target tcltest-run check-rings (\S+) SIGNOFF_FLAGS="-j 1" \|\| status=1; \\$} \
+            $output -> beside]} {
+        error "make test runs no configuration beside the tests: $output"
+    }
+    if {![regexp -line {^for run in (.*); do make \$run \|\| status=1; done; \\$} $output -> alone]} {
+        error "make test runs no configurations alone: $output"
+    }
+    list $beside [lsort [concat $beside $alone]] [design_runs] [regexp {signoff run signoff/sd_pump.toml -j 1\n} $output]
+} -result {signoff-sd_pump {signoff-sd_pump signoff-vpp_monitor signoff-xc_pump} {signoff-sd_pump signoff-vpp_monitor signoff-xc_pump} 1}
 
 test ci-signoff-timed {each configuration's sign-off prints its run and processor time} -body {
     set output [exec make -n signoff-vpp_monitor 2>@1]

@@ -134,6 +134,46 @@ test held-ro-swapped {points whose currents are in the wrong order fail} -body {
     ro_from_points 1.75 0.95e-7 1.85 1.05e-7 1e-7
 } -returnCodes error -match glob -result "*do not lie on either side of 100 nA"
 
+# Points that the loaded run shows out of reach
+
+test held-ro-reach-falling-below {a loaded VPP that falls and ends a microvolt below the lower point skips the points} -body {
+    ro_points_out_of_reach 1.657999 -0.001 1.658
+} -match glob -result "held: the loaded VPP ended at 1.6580 V, below the lower point at 1.6580 V, and fell by 0.001 mV*"
+
+test held-ro-reach-rising-below {a loaded VPP below the lower point that still rises runs the points} -body {
+    ro_points_out_of_reach 1.648 0.001 1.658
+} -result ""
+
+test held-ro-reach-falling-above {a loaded VPP that falls a microvolt above the lower point runs the points} -body {
+    ro_points_out_of_reach 1.658001 -5 1.658
+} -result ""
+
+test held-ro-reach-level {a loaded VPP that neither rises nor falls runs the points} -body {
+    ro_points_out_of_reach 1.0 0 1.658
+} -result ""
+
+test held-ro-reach-garbled {a loaded run's figure that is not a number fails} -body {
+    ro_points_out_of_reach 1.2 -3.1x 1.658
+} -returnCodes error -result "held: the loaded run's drift_mv is not a number: '-3.1x'"
+
+test held-ro-reach-missing {a loaded VPP that the run did not print fails} -body {
+    ro_points_out_of_reach "" -3 1.658
+} -returnCodes error -result "held: the loaded run's vpp is not a number: ''"
+
+test held-ro-reach-missing-figure {a loaded run with no drift printed gives ro_valid 0 and runs no point} -setup {
+    set warm [dict create ro [dict create tt {1.658 1.758}]]
+} -body {
+    print_ro_points $warm [file join $::dir none] tt 0.4 h n 0 {vpp 0.79}
+    file exists [file join $::dir none]
+} -result 0 -output "ro_valid = 0\n" -errorOutput "held: the loaded run printed no drift_mv\n"
+
+test held-ro-reach-skipped {a starved loaded run gives ro_valid 0 with its reason and runs no point} -setup {
+    set warm [dict create ro [dict create tt {1.658 1.758}]]
+} -body {
+    print_ro_points $warm [file join $::dir none] tt 0.4 h n 0 {vpp 0.788579 drift_mv -152.52}
+    file exists [file join $::dir none]
+} -result 0 -output "ro_valid = 0\n" -match glob -errorOutput "held: the loaded VPP ended at 0.7886 V, below the lower point at 1.6580 V, and fell by 152.5 mV*"
+
 # Recorded levels
 
 proc write_warm {name text} {
