@@ -155,6 +155,8 @@ Until 2026-12-25 the load bench ran 1,100 cycles from 0 V, the open bench 20,000
 
 The held open row holds VPP at 0.25 V at 200 mV for 200 cycles and judges the last 100, as the cross-coupled pump's held runs do. Until 2026-12-25 it lasted 20,000 cycles, because at ss_cold the odd and even outputs moved apart by 8 uV to 11 uV a window after 400 cycles against a limit of 2.0 uV, and that motion died out only over thousands of cycles. The start's margin was not its cause: from the recorded levels with no margin the nodes moved the same way (11.3 uV after 400 cycles), and from the levels at the end of the run of 20,000 cycles, where they moved by 1.1 uV a window, a new run moved them by 18 uV to 21 uV a window again. Each new ngspice run at the default relative tolerance of 1e-3 drives that slow mode of the chain. At 1e-4 a run of 400 cycles from the levels then recorded, less 0.5 mV, moved no node down by more than 0.7 uV over its last 100 cycles, and at 1e-5 by no more (runs of the held deck at ss_cold, 2026-12-25). Every held, load and open run of the peer at 200 mV and below therefore takes 1e-4, and ``make warm-peer`` records its levels with it. The cross-coupled pump's held runs keep the default, at which its rows hold within two windows. The held run at ss_cold now reads 12.42 pA with a greatest fall of 0.8 uV against a limit of 1.96 uV, beside 12.43 pA after 20,000 cycles.
 
+Since commit 43b6fd5 the peer's benches solve with KLU in place of Sparse (benches page, Run budget). In the sign-off run of that commit (2026-12-25, 12:11) the held open row at ss_cold read 12.48 pA, Ro at tt 2.2005 MOhm and load.vpp at tt 0.17135 V, against 12.42 pA, 2.2007 MOhm and 0.17132 V in the CI run of commit 6ca7742 with Sparse: the two solvers round differently, and the picoamperes at ss_cold move by 0.5% with it.
+
 Binding rows of the peer
 ------------------------
 
