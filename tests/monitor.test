@@ -182,9 +182,12 @@ test monitor-ramp-chatter {a monitor that releases twice on the way up counts th
 
 # Write a stand-in pump whose output follows a piecewise-linear rail, with the inner nodes
 #   that the included start names
+#   Each clock carries 1 pF to vss, as a pump's branches load it: the clock include starts
+#   both clocks with .ic, which the KLU solver of the system bench refuses on a node that only
+#   voltage sources touch.
 proc rail_pump {rail} {
     set cells [list ".param vdd = 0.4" ".subckt xc_pump clk clkb vpp vss" "rpump vpp rail 1k" \
-        "vrail rail vss pwl($rail)"]
+        "vrail rail vss pwl($rail)" "cclk clk vss 1p" "cclkb clkb vss 1p"]
     for {set k 1} {$k <= 6} {incr k} {
         if {$k < 6} { lappend cells "rn$k n$k vss 1g" }
         lappend cells "ra$k xs$k.a vss 1g" "rb$k xs$k.b vss 1g"
