@@ -339,7 +339,7 @@ CLKB gave out the same charge as CLK within 0.1% at every run. A hand calculatio
 Run budget
 ----------
 
-CI must end within 60 minutes on a two-core machine, kept 10% under because the processor time of unchanged benches moves with the machine's load. ``make test`` runs the tests and the sign-off configurations two at a time (``make -j2``), the tests beside the pump's configuration, so that both cores stay busy, and prints each configuration's run and processor time. Each configuration has a share of one core, counted as runs times the measured time of one run, with DRC, LVS, extraction and the planted faults:
+CI must end within 60 minutes on a two-core machine, kept 10% under because the processor time of unchanged benches moves with the machine's load. ``make test`` runs the tests beside the peer's configuration, one core each, then every other configuration alone over both cores, so that both cores stay busy and no configuration shares a core with another run, and prints each configuration's run and processor time (the arrangement of the second cut, below). Each configuration has a share of one core, counted as runs times the measured time of one run, with DRC, LVS, extraction and the planted faults:
 
 .. list-table::
    :header-rows: 1
@@ -489,5 +489,41 @@ The clean-clone CI run of commit f27d192 (``git clone`` of the project beside ``
      - 400
 
 At the host's afternoon speed the pump is over its share by 233 s and the monitor by 70 s, while the peer is within. The same run of commit 63c9f10 (from 11:03) was green in 933 s, with the pump at 942 s and 30 s, the monitor at 434 s and 10 s and the peer at 173 s and 5 s, tests 389 passed and 6 failed, the six listed misses. Scaled to the morning's speed by the ratio of a2fadcb's two runs (1,202 s and 1,455 s), the pump comes to about 850 s and the monitor to about 390 s, so the pump is still over by about 50 s there. Its spec runs, the 80 Monte Carlo runs above all (371 s of its 668 s), and its nine faults (245 s to 269 s, two of which run the load row with its two held points at five corners) make the rest; none of them is dropped, and no shorter held window was taken than two of 40 cycles, where the figures still moved by less than 0.1%.
+
+A second cut, at commit 43b6fd5, kept every row, corner, sample and fault again:
+
+* The pump's and the peer's benches solve with KLU in place of Sparse (``klu`` on each deck's option line). Of eight runs of each deck on an idle core, the fastest held run at 1.6 V went from 3.22 s to 2.87 s and the fastest load run from 3.81 s to 3.49 s. The figures moved by the solvers' rounding alone: held_open_200mv at ss_cold from 0.3242 nA to 0.3231 nA, the start-up time at fs_cold from 350.55 us to 351.04 us, the peer's held open row at ss_cold from 12.42 pA to 12.48 pA, and every other figure by less than the digits printed in the Figures section; the Monte Carlo rows read the same to every digit. A relative tolerance of 2e-3, a truncation-error factor, a time step bound of a fifth of a period and saving only the nodes read were tried as well and left out: each moved a figure by up to 0.6% or saved 3% or less.
+* A load run whose VPP fell over its last 20 cycles and ended below the lower of its two output-resistance points skips both held points, which could then only deliver less than the load. This is the case of the planted faults cap_tenth and dnw_removed_vpp, which the row vpp_load still catches (0.574 V and 1.131 V against 1.6 V in the sign-off run of commit 43b6fd5), and it saves their ten held runs each.
+* ``make test`` runs the peer's configuration on one core beside the tests on the other (``-j 1``), then each other configuration alone, which signoff spreads over both cores (``-j`` by the cores it may use). No configuration shares a core with another run, so its processor time no longer carries the load of a second configuration.
+
+Each configuration's processor time after the second cut, alone (``taskset`` to a core of its own, ``signoff run ... -j 1``, the three at once on three cores of an otherwise idle machine, 2026-12-25, 12:11 to 12:23), and in the clean-clone CI run of commit 52f98cf (the benches of 43b6fd5; ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``, from 12:34, with other simulations on the machine's other six cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Share (s)
+     - Alone: processor time (s)
+     - CI: run time (s)
+     - CI: processor time, user and system (s)
+   * - ``signoff/xc_pump.toml``
+     - 800
+     - 715 (spec 571, faults 148)
+     - 447
+     - 809 and 29
+   * - ``signoff/sd_pump.toml``
+     - 400
+     - 170
+     - 195
+     - 180 and 6
+   * - ``signoff/vpp_monitor.toml``
+     - 400
+     - 356
+     - 217
+     - 388 and 10
+
+That CI run took 900 s (15.0 minutes) in all, of which about 236 s came before the pump's configuration started (packages, layout, sweeps, and the tests beside the peer). It ended with exit status 2: two tests of the system bench, monitor-system-count and monitor-system-off-at-end, failed because their stand-in pump touched the clocks with nothing but the clock sources, and KLU refuses the clock include's ``.ic`` on such a node. The stand-in now loads each clock with 1 pF, as a pump's branches do; the other failures were the six listed misses. In CI the pump is over its share by 38 s and alone within it by 85 s.
+
+The later pumps' estimate again, from the pump's 838 s in that CI run by stage count: ``xc_pump_13m56`` with 8 stages 1,117 s, ``xc_pump_360mv`` 1,117 s and its second Monte Carlo row 230 s, ``xc_pump_small`` with 7 stages 978 s, ``xc_pump_hold`` 1,117 s and ``ulpd_pump`` about 200 s, as the peer. With the three of today (1,422 s) that is 6,181 s. Run as ``make test`` runs them, the tests and one small configuration beside them for about 240 s, the rest over both cores, CI would take about 240 + (6,181 - 186 - 200) / 2 + 200 / 2 = 3,237 s, 54 minutes, at the edge of the 10% kept under the hour; at the speed of the runs alone (715 s for the pump) it is about 47 minutes. Each later pump's share is to be measured when it joins, and its own rows and faults chosen within it.
 
 A configuration joins CI only after a measured run, with its share written in this table.

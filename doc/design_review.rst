@@ -90,7 +90,7 @@ The signed-off pump of the first layout was probed by simulation and reading. Th
    * - R13
      - The 40 mismatch samples ran only at tt, 0.69 V above the limit, while ss_cold had the least margin.
      - moderate
-     - A Monte Carlo row of the project's own, held_load_mc, runs 40 samples on the held bench at the signed-off corner with the least margin, VPP held at 1.5 V. That was ss_cold until sf_cold joined the configuration, and is sf_cold now (154.5 nA against 185.8 nA at ss_cold, warm runs of 2026-12-24). The locked row stays at tt on the load bench.
+     - A Monte Carlo row of the project's own, held_load_mc, runs 40 samples on the held bench at the signed-off corner with the least margin, VPP held at 1.5 V. That was ss_cold until sf_cold joined the configuration, then sf_cold (154.5 nA against 185.8 nA at ss_cold, warm runs of 2026-12-24), and is fs_cold since fs_cold joined it (131.2 nA delivered against 153.8 nA at sf_cold, make warm, 2026-12-24). The locked row stays at tt on the load bench.
      - The row held_load_mc in every sign-off run.
 
 Second review
