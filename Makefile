@@ -8,17 +8,19 @@ SIGNOFF_RUNS = $(CONFIGS:signoff/%.toml=signoff-%)
 # The configuration that make test runs on one core beside the tests; the others run one at a
 #   time on both cores, so that no configuration shares a core with another run
 BESIDE_TESTS = signoff-sd_pump
-GENERATED_MAG = xc_switch mim_unit vpp_monitor sd_diode
+GENERATED_MAG = xc_switch mim_unit vpp_monitor sd_diode xc_switch_13m56
 BUILT_MAG = xc_branch xc_stage xc_pump sd_stage sd_pump
-RING_CELLS = xc_switch xc_branch xc_stage xc_pump sd_diode sd_stage sd_pump
+# Cells of the 13.56 MHz pump, tiled by the scripts of xc_pump from its entry in layout/pumps.tcl
+VARIANT_MAG = xc_stage_13m56 xc_pump_13m56
+RING_CELLS = xc_switch xc_branch xc_stage xc_pump sd_diode sd_stage sd_pump xc_switch_13m56 $(VARIANT_MAG)
 
-.PHONY: all layout gds lef lef-commit mag sweeps tcltest-run model size confirm reach warm warm-peer load110 crossings monitor-crossings monitor-candidate monitor-dropout mc400 study peer datasheet va test tcltest check-rings signoff $(SIGNOFF_RUNS) clean
+.PHONY: all layout gds lef lef-commit mag sweeps tcltest-run model size confirm reach warm warm-peer warm-13m56 variant-search load110 crossings monitor-crossings monitor-candidate monitor-dropout mc400 study peer datasheet va test tcltest check-rings signoff $(SIGNOFF_RUNS) clean
 
 all: layout gds signoff
 
 # Draw every generated leaf cell into build/leaf and every tiled cell into build/mag
 #   The tiled cells read the committed leaves from mag/, so build/mag holds no leaf of its own.
-layout: $(GENERATED_MAG:%=build/leaf/%.mag) $(BUILT_MAG:%=build/mag/%.mag)
+layout: $(GENERATED_MAG:%=build/leaf/%.mag) $(BUILT_MAG:%=build/mag/%.mag) $(VARIANT_MAG:%=build/mag/%.mag)
 
 # Magic exits with 0 after a script error, so a run passes only when it wrote its cell and
 #   printed neither a script error nor a subcell it could not read.
@@ -31,19 +33,30 @@ build/leaf/%.mag: layout/%.tcl layout/tiles.tcl
 	MAG_OUT=build/leaf $(MAGIC_RUN)
 
 build/leaf/xc_switch.mag: layout/xc_switch_sizes.tcl
+build/leaf/xc_switch_13m56.mag: layout/xc_switch.tcl layout/xc_switch_13m56_sizes.tcl
 
-build/mag/xc_branch.mag: layout/xc_branch.tcl layout/tiles.tcl mag/mim_unit.mag
-build/mag/xc_stage.mag: layout/xc_stage.tcl layout/tiles.tcl mag/xc_switch.mag build/leaf/xc_switch.mag \
+build/mag/xc_branch.mag: layout/xc_branch.tcl layout/tiles.tcl layout/pumps.tcl mag/mim_unit.mag
+build/mag/xc_stage.mag: layout/xc_stage.tcl layout/tiles.tcl layout/pumps.tcl mag/xc_switch.mag \
+    build/leaf/xc_switch.mag build/mag/xc_branch.mag
+build/mag/xc_pump.mag: layout/xc_pump.tcl layout/tiles.tcl layout/pumps.tcl build/mag/xc_stage.mag
+build/mag/xc_stage_13m56.mag: layout/tiles.tcl mag/xc_switch_13m56.mag build/leaf/xc_switch_13m56.mag \
     build/mag/xc_branch.mag
-build/mag/xc_pump.mag: layout/xc_pump.tcl layout/tiles.tcl build/mag/xc_stage.mag
+build/mag/xc_pump_13m56.mag: layout/tiles.tcl build/mag/xc_stage_13m56.mag
 build/mag/sd_stage.mag: layout/sd_stage.tcl layout/tiles.tcl mag/sd_diode.mag build/leaf/sd_diode.mag \
     build/mag/xc_branch.mag
 build/mag/sd_pump.mag: layout/sd_pump.tcl layout/tiles.tcl mag/sd_diode.mag build/leaf/sd_diode.mag \
     build/mag/sd_stage.mag
 
+# Export the pump's name in PUMP, which the scripts of xc_pump read, so that a PUMP of the
+#   caller's is not taken
+#   An assignment in front of MAGIC_RUN would reach only its first command, the rm.
 $(BUILT_MAG:%=build/mag/%.mag): build/mag/%.mag: layout/%.tcl
 	@mkdir -p build/mag
-	MAG_OUT=build/mag $(MAGIC_RUN)
+	export MAG_OUT=build/mag PUMP=xc_pump; $(MAGIC_RUN)
+
+$(VARIANT_MAG:%=build/mag/%.mag): build/mag/%_13m56.mag: layout/%.tcl layout/pumps.tcl
+	@mkdir -p build/mag
+	export MAG_OUT=build/mag PUMP=xc_pump_13m56; $(MAGIC_RUN)
 
 # Write the pump's LEF abstract, which signoff compares with the committed lef/xc_pump.lef
 lef: build/lef/xc_pump.lef
@@ -60,6 +73,7 @@ lef-commit: build/lef/xc_pump.lef
 gds: $(RING_CELLS:%=build/gds/%.gds)
 
 build/gds/xc_switch.gds: build/leaf/xc_switch.mag
+build/gds/xc_switch_13m56.gds: build/leaf/xc_switch_13m56.mag
 build/gds/sd_diode.gds: build/leaf/sd_diode.mag
 build/gds/%.gds: build/mag/%.mag layout/write_gds.tcl layout/tiles.tcl
 	@mkdir -p build/gds
@@ -68,11 +82,15 @@ build/gds/%.gds: build/leaf/%.mag layout/write_gds.tcl layout/tiles.tcl
 	@mkdir -p build/gds
 	rm -f $@; GDS_CELL=$* GDS_OUT=build/gds $(MAGIC) layout/write_gds.tcl > build/gds/$*.out 2>&1 || { cat build/gds/$*.out; exit 1; }; test -f $@
 
-# Copy freshly drawn leaf cells over the committed ones, and write the switch's schematic from
-#   the sizes that its layout is drawn from
+# Copy freshly drawn leaf cells over the committed ones, write the switch's schematic from
+#   the sizes that its layout is drawn from, and the 13.56 MHz pump's schematics and its
+#   stopped and start-up decks from its parameters
 mag: layout
 	for cell in $(GENERATED_MAG); do cp build/leaf/$$cell.mag mag/$$cell.mag; done
 	tclsh netlist/switch.tcl
+	tclsh netlist/switch.tcl layout/xc_switch_13m56_sizes.tcl netlist/xc_switch_13m56.spice
+	tclsh netlist/pump.tcl xc_pump_13m56
+	tclsh bench/decks.tcl xc_pump_13m56
 
 # Sweep the extracted switch, extract its parameters and size the switches
 sweeps: layout
@@ -107,6 +125,15 @@ warm: layout
 # Record the settled levels of the Dickson peer for its held rows, outside CI
 warm-peer: layout
 	tclsh study/warm.tcl -cell sd_pump $(WARM_FLAGS)
+
+# Record the settled levels of the 13.56 MHz pump for its held rows, at 13.56 MHz, outside CI
+warm-13m56: layout
+	tclsh study/warm.tcl -cell xc_pump_13m56 $(WARM_FLAGS)
+
+# Search the 13.56 MHz pump's stage count, branch units and switch fingers on the schematic,
+#   outside CI; VARIANT_FLAGS="-resume 1" keeps every run that finished with the same command
+variant-search:
+	tclsh study/variant.tcl search -workers 2 $(VARIANT_FLAGS)
 
 # Run the load and open rows and their held rows at every crossing of the corners, outside CI
 #   CROSSINGS_FLAGS="-resume 1" keeps every run that finished with the same command and printed its figure.

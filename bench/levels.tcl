@@ -129,7 +129,7 @@ proc start_lines {start vhold flat} {
             return [join $lines \n]
         }
         ladder {
-            set text ".param top = $vhold\n[string trimright [slurp [ladder_path]]]"
+            set text ".param top = $vhold\n[ladder_text]"
             return [expr {$flat ? [flat_names $text] : $text}]
         }
     }

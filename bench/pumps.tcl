@@ -27,6 +27,60 @@ set ::pumps {
     }
 }
 
+# Add a cross-coupled pump of any stage count to the table
+#   Its inner nodes are the stage outputs n1 to n(N-1) and both branches of every stage, and
+#   its capacitance is every branch's units of 1.2825 pF with 0.3 pF of switch and wiring each,
+#   rounded up to a whole picofarad. Its ladder is typed out from the stage count.
+proc chain_pump {cell stages units stage} {
+    if {![string is integer -strict $stages] || $stages < 2} {
+        error "held: a chain pump needs two stages or more, not '$stages'"
+    }
+    if {![string is integer -strict $units] || $units < 1} {
+        error "held: a branch needs one capacitor unit or more, not '$units'"
+    }
+    set nodes {}
+    for {set k 1} {$k < $stages} {incr k} { lappend nodes n$k }
+    for {set k 1} {$k <= $stages} {incr k} { lappend nodes xs$k.a xs$k.b }
+    set capacitance [expr {ceil(2 * $stages * ($units * 1.2825 + 0.3)) * 1e-12}]
+    dict set ::pumps $cell [dict create nodes $nodes stage $stage capacitance $capacitance \
+        move proportional slow_reltol 1e-3 ladder [list chain $stages]]
+}
+
+# Type out the ladder start of a cross-coupled chain of N stages
+#   Stage k's output starts at k top/N. The branch whose clock starts high sits at its stage
+#   output and the other a full swing below it, as in the six-stage pump's ladder file.
+proc chain_ladder {stages} {
+    set lines [list "* Ladder start of a cross-coupled pump of $stages stages, typed out by bench/pumps.tcl" \
+        ".param ladder = \{top/$stages\}"]
+    for {set k 1} {$k <= $stages} {incr k} {
+        set out [expr {$k == $stages ? "v(vpp)" : "v(xdut.n$k)"}]
+        set level "$k*ladder"
+        lassign [expr {$k % 2 ? [list "$level-amplitude" $level] : [list $level "$level-amplitude"]}] a b
+        lappend lines ".ic $out=\{$level\} v(xdut.xs$k.a)=\{$a\} v(xdut.xs$k.b)=\{$b\}"
+    }
+    join $lines \n
+}
+
+# Return the ladder start of the bench's pump
+proc ladder_text {} {
+    if {[dict exists $::pumps $::pump ladder]} {
+        lassign [dict get $::pumps $::pump ladder] kind stages
+        if {$kind ne "chain"} { error "held: unknown ladder '$kind' of $::pump" }
+        return [chain_ladder $stages]
+    }
+    string trimright [slurp [ladder_path]]
+}
+
+# Add every other cross-coupled pump of the layout's parameter table, with its stage count and
+#   units per branch
+source [file join [file dirname [file dirname [file normalize [info script]]]] layout pumps.tcl]
+foreach cell [dict keys $::pump_table] {
+    if {[dict exists $::pumps $cell]} { continue }
+    set parameters [pump_parameters $cell]
+    chain_pump $cell [dict get $parameters stages] \
+        [expr {[dict get $parameters rows] * [dict get $parameters cols]}] [dict get $parameters stage]
+}
+
 # Take one pump's nodes and capacitance as the bench's
 proc use_pump {cell} {
     if {![dict exists $::pumps $cell]} { error "held: '$cell' is not a pump that the bench holds" }

@@ -321,19 +321,34 @@ proc ring_box {cell name} {
     error "ring_box: $cell has no ring $name in its ring list"
 }
 
+# Return the geometry of an array of rows by cols MIM units: the unit pitch, the height above a
+#   unit's origin of its top plate cross and clock feed (layout/mim_unit.tcl), and the plates' box
+proc cap_array_geometry {rows cols} {
+    foreach {name count} [list rows $rows cols $cols] {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "cap_array_geometry: $name must be a positive count of units, not '$count'"
+        }
+    }
+    set pitch 26.0
+    return [dict create pitch $pitch mid 12.5 \
+        box [list -0.5 -1.5 [expr {$cols * $pitch - 0.5}] [expr {$rows * $pitch - 0.5}]]]
+}
+
 # Tile rows by cols MIM units into the current cell, plates abutting
 #   Bottom plates join into one metal 3 sheet and top plates through the metal 4 crosses.
-#   A substrate ring tied to vss closes around the array and ties the metal 2 shields.
+#   A substrate ring tied to vss closes around the array and ties the metal 2 shields. The clock
+#   feed leaves from column 0 and the top plate from row 0, so any array joins a stage alike.
 #   Return the outer box of the ring
 proc tile_cap_array {name rows cols} {
-    set pitch 26.0
-    set mid 12.5
+    set geometry [cap_array_geometry $rows $cols]
+    set pitch [dict get $geometry pitch]
+    set mid [dict get $geometry mid]
+    set box [dict get $geometry box]
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $cols} {incr c} {
             place_cell mim_unit ${name}_u${r}_${c} [expr {$c * $pitch}] [expr {$r * $pitch}]
         }
     }
-    set box [list -0.5 -1.5 [expr {$cols * $pitch - 0.5}] [expr {$rows * $pitch - 0.5}]]
     set ring [draw_guard_ring ${name}_sub ptap vss $box 1.0]
     lassign $ring rx1 ry1 rx2 ry2
 
@@ -362,37 +377,48 @@ proc via_stack_m2_m4 {x y} {
 
 # Place the parts of a stage from the rings of the branch array and the switch
 #   Every switch cell keeps its a and b tracks 11.4 um and 12.2 um above its origin
-#   (layout/xc_switch.tcl; layout/sd_diode.tcl keeps its out strap over both), and the array's top plate leaves it 12.5 um above its
-#   origin, so the b track is set level with it.
-proc stage_geometry {switch} {
+#   (layout/xc_switch.tcl; layout/sd_diode.tcl keeps its out strap over both), and every array's
+#   top plate leaves it 12.5 um above its origin, so the b track is set level with it. The clock
+#   line under the stage meets the arrays' clock feeds 1 um below their rings, and the switch's
+#   substrate ring is strapped to both array rings at the height strap. The stage's box reaches
+#   1 um above the taller of the array's ring and the switch's, so that an array of one row,
+#   lower than the switch, still leaves room to the next stage.
+proc stage_geometry {switch {branch xc_branch}} {
     set gap 3.0
-    set array_ring [ring_box xc_branch xc_branch_sub]
+    set array_ring [ring_box $branch ${branch}_sub]
     set switch_ring [ring_box $switch ${switch}_sub]
     set nwell_ring [ring_box $switch ${switch}_nwell]
+    set mid [dict get [cap_array_geometry 1 1] mid]
     set track_a 11.4
     set track_b 12.2
-    set ys [expr {12.5 - $track_b}]
+    set ys [expr {$mid - $track_b}]
     set xs [expr {[lindex $array_ring 2] + $gap - [lindex $switch_ring 0]}]
     set xb [expr {$xs + [lindex $switch_ring 2] + $gap + [lindex $array_ring 2]}]
     set column [expr {$xs + ([lindex $switch_ring 0] + [lindex $switch_ring 2]) / 2.0}]
+    set clock_y [list [expr {[lindex $array_ring 1] - 1.0}] [lindex $array_ring 1]]
+
+    # Set the strap 19 um up, or lower where a shorter switch's ring or array's ring ends below that
+    set strap [expr {min(19.0, $ys + [lindex $switch_ring 3] - 2.0, [lindex $array_ring 3] - 2.0)}]
     return [dict create array_ring $array_ring switch_ring $switch_ring nwell_ring $nwell_ring \
-        track_a $track_a track_b $track_b ys $ys xs $xs xb $xb column $column \
-        box [list -5.0 -5.0 [expr {$xb + 5.0}] [expr {[lindex $array_ring 3] + 1.0}]]]
+        mid $mid track_a $track_a track_b $track_b ys $ys xs $xs xb $xb column $column \
+        clock_y $clock_y strap $strap \
+        box [list -5.0 -5.0 [expr {$xb + 5.0}] \
+            [expr {max([lindex $array_ring 3], $ys + [lindex $switch_ring 3]) + 1.0}]]]
 }
 
-# Tile one stage into the current cell
+# Tile one stage of two branch cells and a switch into the current cell
 #   With clocks 1 both arrays hang on one clock, joined under the stage, and the shield is
 #   broken where the in column passes.
-proc tile_stage {switch {reach_b 11.4} {clocks 2}} {
-    set geometry [stage_geometry $switch]
+proc tile_stage {switch {reach_b 11.4} {clocks 2} {branch xc_branch}} {
+    set geometry [stage_geometry $switch $branch]
     dict with geometry {}
     set array_right [lindex $array_ring 2]
     set switch_right [expr {$xs + [lindex $switch_ring 2]}]
 
     # Place the arrays and the switch
-    place_cell xc_branch xa 0 0
+    place_cell $branch xa 0 0
     place_cell $switch x1 $xs $ys
-    place_cell xc_branch xb $xb 0 h
+    place_cell $branch xb $xb 0 h
 
     # Join branch a to the left array on metal 4 through the switch's lower a track
     set ya [expr {$ys + $track_a}]
@@ -409,9 +435,7 @@ proc tile_stage {switch {reach_b 11.4} {clocks 2}} {
     rect m4 $bx [expr {$yb - 0.5}] [expr {$xb - $array_right - 0.5}] [expr {$yb + 0.5}]
 
     # Strap the switch's substrate ring to both array rings
-    #   The strap sits 19 um up, or lower where a shorter switch's ring ends below that.
     set switch_left [expr {$xs + [lindex $switch_ring 0]}]
-    set strap [expr {min(19.0, $ys + [lindex $switch_ring 3] - 2.0)}]
     rect m1 [expr {$array_right - 0.5}] $strap [expr {$switch_left + 0.5}] [expr {$strap + 0.5}]
     rect m1 [expr {$switch_right - 0.5}] $strap [expr {$xb - $array_right + 0.5}] [expr {$strap + 0.5}]
 
@@ -424,27 +448,35 @@ proc tile_stage {switch {reach_b 11.4} {clocks 2}} {
     rect m2 [expr {$column - 0.3}] [expr {$out_y - 0.2}] [expr {$column + 0.3}] [lindex $box 3]
 
     # Carry the two clock feeds out to the stage's sides over metal 2 shields
+    set left [lindex $box 0]
     set right [lindex $box 2]
+    lassign $clock_y cy1 cy2
     if {$clocks == 1} {
         # Join both feeds under the stage
-        rect m3 -5.0 -4.0 $right -3.0
-        rect m2 -5.0 -4.5 [expr {$column - 1.0}] -2.5
-        rect m2 [expr {$column + 1.0}] -4.5 $right -2.5
+        rect m3 $left $cy1 $right $cy2
+        rect m2 $left [expr {$cy1 - 0.5}] [expr {$column - 1.0}] [expr {$cy2 + 0.5}]
+        rect m2 [expr {$column + 1.0}] [expr {$cy1 - 0.5}] $right [expr {$cy2 + 0.5}]
         return [concat $box $column]
     }
-    rect m3 -5.0 -4.0 13.5 -3.0
-    rect m2 -5.0 -4.5 14.0 -2.5
-    rect m3 [expr {$xb - 13.5}] -4.0 $right -3.0
-    rect m2 [expr {$xb - 14.0}] -4.5 $right -2.5
+    set feed [expr {$mid + 1.0}]
+    set shield [expr {$mid + 1.5}]
+    rect m3 $left $cy1 $feed $cy2
+    rect m2 $left [expr {$cy1 - 0.5}] $shield [expr {$cy2 + 0.5}]
+    rect m3 [expr {$xb - $feed}] $cy1 $right $cy2
+    rect m2 [expr {$xb - $shield}] [expr {$cy1 - 0.5}] $right [expr {$cy2 + 0.5}]
     return [concat $box $column]
 }
 
 # Tile N stages into the current cell
 #   Every other stage is flipped so that the left arrays face CLK. With clocks 1 only the side
 #   that faces a stage's clock is joined to a bus, and the branch nodes get no names of their own.
-proc tile_chain {name stage switch stages {clocks 2}} {
-    set geometry [stage_geometry $switch]
+proc tile_chain {name stage switch stages {clocks 2} {branch xc_branch}} {
+    set geometry [stage_geometry $switch $branch]
     set column [dict get $geometry column]
+    set array_ring [dict get $geometry array_ring]
+    lassign [dict get $geometry clock_y] cy1 cy2
+    set ya [expr {[dict get $geometry ys] + [dict get $geometry track_a]}]
+    set yb [expr {[dict get $geometry ys] + [dict get $geometry track_b]}]
     lassign [dict get $geometry box] sx1 sy1 sx2 sy2
     set pitch [expr {$sy2 - $sy1}]
     set flip_x [expr {$sx1 + $sx2}]
@@ -461,10 +493,10 @@ proc tile_chain {name stage switch stages {clocks 2}} {
 
         # Carry the clock stubs out to the buses
         if {$clocks == 2 || $k % 2} {
-            rect m3 $clk_x [expr {$y - 4.0}] $sx1 [expr {$y - 3.0}]
+            rect m3 $clk_x [expr {$y + $cy1}] $sx1 [expr {$y + $cy2}]
         }
         if {$clocks == 2 || $k % 2 == 0} {
-            rect m3 $sx2 [expr {$y - 4.0}] [expr {$clkb_x + 2.0}] [expr {$y - 3.0}]
+            rect m3 $sx2 [expr {$y + $cy1}] [expr {$clkb_x + 2.0}] [expr {$y + $cy2}]
         }
 
         # Join this stage's out to the next stage's in
@@ -477,11 +509,11 @@ proc tile_chain {name stage switch stages {clocks 2}} {
         # Name the branch nodes in the chain, where benches that start them can reach them
         #   under a layout fault too
         if {$clocks == 1} { continue }
-        set near [expr {[lindex [dict get $geometry array_ring] 2] + 1.0}]
+        set near [expr {[lindex $array_ring 2] + 1.0}]
         set far [expr {$flip_x - $near - 0.5}]
         lassign [expr {$k % 2 ? [list $near $far] : [list $far $near]}] xa xb
-        net_label xs${k}_a m4 $xa [expr {$y + 11.5}] [expr {$xa + 0.5}] [expr {$y + 11.9}]
-        net_label xs${k}_b m4 $xb [expr {$y + 12.3}] [expr {$xb + 0.5}] [expr {$y + 12.7}]
+        net_label xs${k}_a m4 $xa [expr {$y + $ya - 0.2}] [expr {$xa + 0.5}] [expr {$y + $ya + 0.2}]
+        net_label xs${k}_b m4 $xb [expr {$y + $yb - 0.2}] [expr {$xb + 0.5}] [expr {$y + $yb + 0.2}]
     }
 
     # Run the clock buses up both sides over their shields
@@ -490,14 +522,17 @@ proc tile_chain {name stage switch stages {clocks 2}} {
         rect m2 [expr {$x - 0.5}] [expr {$sy1 - 1.0}] [expr {$x + 2.5}] $top
     }
 
-    # Close the substrate ring around the stages and strap each stage's left array ring to it
+    # Close the substrate ring around the stages and strap each stage's outer array rings to it
+    #   halfway up the array
     set box [list [expr {$clk_x - 0.5}] [expr {$sy1 - 1.0}] [expr {$clkb_x + 2.5}] [expr {$top + 1.0}]]
     set ring [draw_guard_ring ${name}_sub ptap vss $box 1.0]
     lassign $ring rx1 ry1 rx2 ry2
+    set reach [expr {[lindex $array_ring 0] + 0.4}]
+    set half [expr {([lindex $array_ring 1] + [lindex $array_ring 3]) / 2.0}]
     for {set k 1} {$k <= $stages} {incr k} {
-        set y [expr {($k - 1) * $pitch + 25.0}]
-        rect m1 [expr {$rx1 + 0.1}] $y -1.6 [expr {$y + 0.5}]
-        rect m1 [expr {$flip_x + 1.6}] $y [expr {$rx2 - 0.1}] [expr {$y + 0.5}]
+        set y [expr {($k - 1) * $pitch + $half}]
+        rect m1 [expr {$rx1 + 0.1}] $y $reach [expr {$y + 0.5}]
+        rect m1 [expr {$flip_x - $reach}] $y [expr {$rx2 - 0.1}] [expr {$y + 0.5}]
     }
     return [list $rx1 $ry1 $rx2 $ry2 $column $clk_x $clkb_x $top]
 }

@@ -1,7 +1,10 @@
 # Cross-coupled switch cell generator
+#   It draws the cell named by switch_cell, xc_switch unless a script that sources this one sets
+#   another, from the sizes in layout/NAME_sizes.tcl.
 
 source layout/tiles.tcl
-source layout/xc_switch_sizes.tcl
+if {![info exists switch_cell]} { set switch_cell xc_switch }
+source layout/${switch_cell}_sizes.tcl
 
 # Set the finger pitch and half the gate length in microns
 set pitch 0.64
@@ -14,7 +17,7 @@ set track_ap 3.0
 set row_gap 4.4
 set nwell_edge 2.2
 
-load xc_switch
+load $switch_cell
 select top cell
 erase *
 
@@ -49,11 +52,11 @@ rect pwell $cx1 $cy1 $cx2 [expr {$yn + $nwell_edge}]
 rect nwell $cx1 [expr {$yn + $nwell_edge}] $cx2 $cy2
 
 # Draw the n-well ring tied to out, the deep n-well and the substrate ring
-set nring [draw_guard_ring xc_switch_nwell ntap out $content 0.0]
+set nring [draw_guard_ring ${switch_cell}_nwell ntap out $content 0.0]
 lassign $nring rx1 ry1 rx2 ry2
 rect dnwell [expr {$rx1 + 0.6}] [expr {$ry1 + 0.6}] [expr {$rx2 - 0.6}] [expr {$ry2 - 0.6}]
 rect m1 [expr {$rx1 + 0.75}] $out_y1 [expr {$rx2 - 0.75}] $out_y2
-set sring [draw_guard_ring xc_switch_sub ptap vss $nring 0.6]
+set sring [draw_guard_ring ${switch_cell}_sub ptap vss $nring 0.6]
 
 # Label the ports on metal
 port_label in m1 [expr {$xl + 0.2}] $in_y1 [expr {$xl + 0.6}] $in_y2 1
@@ -64,5 +67,5 @@ lassign $sring sx1 sy1 sx2 sy2
 port_label vss m1 $sx1 [expr {$sy1 + 1.0}] [expr {$sx1 + 0.5}] [expr {$sy1 + 1.5}] 5
 
 # Save the cell and its ring list
-save_built xc_switch build/leaf layout/xc_switch.tcl
+save_built $switch_cell build/leaf layout/xc_switch.tcl
 quit -noprompt

@@ -4,7 +4,8 @@
 # Write a pump of N stages: stage 1's input on vss, clocks swapped from one stage to the next
 #   kind xc: cross-coupled stages, stage N's output on vpp
 #   kind sd: Dickson stages, each on one clock, and an output diode from stage N's output to vpp
-proc chain_netlist {name stages {kind xc}} {
+#   The stage cell is xc_stage or sd_stage by kind, unless stage names another.
+proc chain_netlist {name stages {kind xc} {stage ""}} {
     if {![string is integer -strict $stages] || $stages < 1} {
         error "chain.tcl: the stage count must be a positive integer, not '$stages'"
     }
@@ -25,10 +26,10 @@ proc chain_netlist {name stages {kind xc}} {
         set out [expr {$k == $stages ? $last : "n$k"}]
         if {$kind eq "xc"} {
             set clocks [expr {$k % 2 ? "clk clkb" : "clkb clk"}]
-            lappend lines "xs$k $in $out $clocks vss xc_stage"
+            lappend lines "xs$k $in $out $clocks vss [expr {$stage eq "" ? "xc_stage" : $stage}]"
         } else {
             set clock [expr {$k % 2 ? "clk" : "clkb"}]
-            lappend lines "xs$k $in $out $clock vss sd_stage"
+            lappend lines "xs$k $in $out $clock vss [expr {$stage eq "" ? "sd_stage" : $stage}]"
         }
     }
     if {$kind eq "sd"} {

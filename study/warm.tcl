@@ -19,6 +19,15 @@ proc pump_conditions {cell} {
             [list $signed 0 0.4 0.2 1]]
     }
     set signed {tt ss_cold ff_hot sf_cold fs_cold}
+    if {$cell eq "xc_pump_13m56"} {
+        return [list \
+            [list $signed 0 0.05 0.1 0] \
+            [list $signed 0 0.2 0.7 0] \
+            [list $signed 0 0.4 1.6 0] \
+            [list $signed 0 0.4 1.5 0] \
+            [list $signed 1 0.4 1.6 0] \
+            [list $signed 0 0.4 1.6 1]]
+    }
     set crossings {ss_cold_high ff_hot_high ss_hot ff_cold sf_room sf_hot fs_room fs_hot}
     list \
         [list $signed 0 0.05 0.1 0] \
@@ -63,6 +72,7 @@ proc warm_jobs {cell config conditions} {
         set command [list signoff sim $config warm --corner [join $corners ,] --samples 0 --out $out \
             -j [llength $corners] --at vdd=$vdd --at vstart=$vhold --at drive=$drive \
             --at ro=[expr {$search eq "1"}] --at open=[expr {$search eq "open"}]]
+        if {[pump_freq $cell] != 1e6} { lappend command --at freq=[pump_freq $cell] }
         lappend jobs [pool_job [file tail $out] $command $out [list condition_levels $corners]]
     }
     return $jobs
@@ -73,8 +83,15 @@ proc pump_config {cell} {
     switch -- $cell {
         xc_pump { return signoff/crossings.toml }
         sd_pump { return signoff/sd_pump.toml }
+        xc_pump_13m56 { return signoff/xc_pump_13m56.toml }
     }
-    error "warm.tcl: '$cell' is not a pump with recorded levels (xc_pump or sd_pump)"
+    error "warm.tcl: '$cell' is not a pump with recorded levels (xc_pump, sd_pump or xc_pump_13m56)"
+}
+
+# Give the clock frequency of a pump's rows, in hertz
+proc pump_freq {cell} {
+    if {$cell eq "xc_pump_13m56"} { return 13.56e6 }
+    return 1e6
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -90,7 +107,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             -output { set output $value }
             -resume { set resume $value }
             default {
-                puts stderr "warm.tcl: unknown option '$option' (use -cell xc_pump|sd_pump, -output FILE or -resume 1)"
+                puts stderr "warm.tcl: unknown option '$option' (use -cell xc_pump|sd_pump|xc_pump_13m56, -output FILE or -resume 1)"
                 exit 2
             }
         }

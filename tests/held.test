@@ -280,11 +280,11 @@ test held-pump-of-netlist {the pump and its netlist kind are read from either pu
 
 test held-pump-of-netlist-none {a netlist that holds no pump fails} -body {
     netlist_pump ".subckt sd_pumpx clk clkb vpp vss\n.ends"
-} -returnCodes error -result "held: the netlist holds no pump (xc_pump or sd_pump)"
+} -returnCodes error -result "held: the netlist holds no pump (xc_pump or sd_pump or xc_pump_13m56)"
 
 test held-pump-of-netlist-both {a netlist that holds both pumps fails} -body {
     netlist_pump ".subckt sd_pump clk clkb vpp vss\n.ends\n.subckt xc_pump clk clkb vpp vss\n.ends"
-} -returnCodes error -result "held: the netlist holds more than one pump (xc_pump or sd_pump)"
+} -returnCodes error -result "held: the netlist holds more than one pump (xc_pump or sd_pump or xc_pump_13m56)"
 
 test held-pump-unknown {a pump that the bench does not hold fails} -body {
     use_pump nokit_pump

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 set dir [scratch layout]
 
-foreach cell {xc_switch mim_unit sd_diode vpp_monitor} {
+foreach cell {xc_switch mim_unit sd_diode vpp_monitor xc_switch_13m56} {
     test layout-generated-$cell "the committed $cell is what its generator draws" -body {
         lassign [run_magic layout/$cell.tcl MAG_OUT $dir] status output
         if {$status} { error $output }
@@ -15,7 +15,7 @@ foreach cell {xc_switch mim_unit sd_diode vpp_monitor} {
 test layout-ports-labelled {every port of the generated cells is labelled in the top cell} -body {
     set missing {}
     foreach {cell ports} {xc_switch {in out a b vss} mim_unit {top bot vss} sd_diode {in out vss} \
-            vpp_monitor {vpp vload vss}} {
+            vpp_monitor {vpp vload vss} xc_switch_13m56 {in out a b vss}} {
         set text [slurp mag/$cell.mag]
         foreach port $ports {
             if {![regexp "\nrlabel metal\\d( \\S+){5} $port\nport \\d+ " $text]} { lappend missing $cell:$port }

@@ -90,6 +90,20 @@ test switch-netlist-generated {the committed schematic is what its writer types 
     expr {[slurp netlist/xc_switch.spice] eq [slurp $out]}
 } -result 1
 
+test switch-netlist-generated-13m56 {the 13.56 MHz pump's committed switch schematic is what its writer types out from its sizes} -body {
+    set out [file join $dir xc_switch_13m56.spice]
+    lassign [write_switch layout/xc_switch_13m56_sizes.tcl $out] status output
+    if {$status} { error $output }
+    list [expr {[slurp netlist/xc_switch_13m56.spice] eq [slurp $out]}] \
+        [regexp -line {^\.subckt xc_switch_13m56 in out a b vss$} [slurp $out]]
+} -result {1 1}
+
+test switch-netlist-unnamed {the writer refuses a sizes file whose name gives no cell} -body {
+    set out [file join $dir unnamed.spice]
+    lassign [write_switch [sizes_variant sizes.tcl {^set nf_p 4$} {set nf_p 4}] $out] status output
+    list $status [string match "*are not named NAME_sizes.tcl*" $output] [file exists $out]
+} -result {1 1 0}
+
 test switch-netlist-odd-fingers {the writer refuses an odd finger count, which the cell cannot draw} -body {
     set out [file join $dir odd.spice]
     lassign [write_switch [sizes_variant odd_sizes.tcl {^set nf_p 4$} {set nf_p 3}] $out] status output

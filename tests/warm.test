@@ -33,9 +33,14 @@ test warm-jobs-peer {the Dickson peer's three conditions run on its own configur
     lmap job $jobs { dict get $job command }
 } -result {{signoff sim signoff/sd_pump.toml warm --corner tt,ss_cold,ff_hot --samples 0 --out build/warm/sd_pump_tt_0_0.2_0.25_0 -j 3 --at vdd=0.2 --at vstart=0.25 --at drive=0 --at ro=0 --at open=0} {signoff sim signoff/sd_pump.toml warm --corner tt,ss_cold,ff_hot --samples 0 --out build/warm/sd_pump_tt_0_0.2_0.25_open -j 3 --at vdd=0.2 --at vstart=0.25 --at drive=0 --at ro=0 --at open=1} {signoff sim signoff/sd_pump.toml warm --corner tt,ss_cold,ff_hot --samples 0 --out build/warm/sd_pump_tt_0_0.4_0.2_1 -j 3 --at vdd=0.4 --at vstart=0.2 --at drive=0 --at ro=1 --at open=0}}
 
+test warm-jobs-13m56 {the 13.56 MHz pump's conditions run at 13.56 MHz on its own configuration} -body {
+    set jobs [warm_jobs xc_pump_13m56 [pump_config xc_pump_13m56] [pump_conditions xc_pump_13m56]]
+    list [llength $jobs] [dict get [lindex $jobs 5] command]
+} -result {6 {signoff sim signoff/xc_pump_13m56.toml warm --corner tt,ss_cold,ff_hot,sf_cold,fs_cold --samples 0 --out build/warm/xc_pump_13m56_tt_0_0.4_1.6_1 -j 5 --at vdd=0.4 --at vstart=1.6 --at drive=0 --at ro=1 --at open=0 --at freq=13.56e6}}
+
 test warm-unknown-pump {a pump without recorded levels fails} -body {
     pump_config xc_pump_n7
-} -returnCodes error -result "warm.tcl: 'xc_pump_n7' is not a pump with recorded levels (xc_pump or sd_pump)"
+} -returnCodes error -result "warm.tcl: 'xc_pump_n7' is not a pump with recorded levels (xc_pump, sd_pump or xc_pump_13m56)"
 
 # Levels of a finished condition
 
