@@ -526,6 +526,6 @@ That CI run took 900 s (15.0 minutes) in all, of which about 236 s came before t
 
 The later pumps' estimate again, from the pump's 838 s in that CI run by stage count: ``xc_pump_13m56`` with 8 stages 1,117 s, ``xc_pump_360mv`` 1,117 s and its second Monte Carlo row 230 s, ``xc_pump_small`` with 7 stages 978 s, ``xc_pump_hold`` 1,117 s and ``ulpd_pump`` about 200 s, as the peer. With the three of today (1,422 s) that is 6,181 s. Run as ``make test`` runs them, the tests and one small configuration beside them for about 240 s, the rest over both cores, CI would take about 240 + (6,181 - 186 - 200) / 2 + 200 / 2 = 3,237 s, 54 minutes, at the edge of the 10% kept under the hour; at the speed of the runs alone (715 s for the pump) it is about 47 minutes. Each later pump's share is to be measured when it joins, and its own rows and faults chosen within it.
 
-The same clean-clone CI run of commit e9c3abe, which holds the mended stand-in (from 13:16, the other six cores again busy with simulations), was green in 828 s (13.8 minutes): the pump's configuration ran 376 s with 692 s of user and 25 s of system processor time, the peer's 217 s with 201 s and 7 s, and the monitor's 198 s with 357 s and 9 s, each within its share; the tests failed the six listed misses alone.
+The same clean-clone CI run of commit e9c3abe, which holds the mended stand-in (from 12:49, the other six cores again busy with simulations), was green in 828 s (13.8 minutes): the pump's configuration ran 376 s with 692 s of user and 25 s of system processor time, the peer's 217 s with 201 s and 7 s, and the monitor's 198 s with 357 s and 9 s, each within its share; the tests failed the six listed misses alone.
 
 A configuration joins CI only after a measured run, with its share written in this table.
