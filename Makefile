@@ -3,7 +3,7 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 # Sign-off configurations, in the order that make test and make signoff run them
-CONFIGS = signoff/sd_pump.toml signoff/xc_pump.toml signoff/vpp_monitor.toml
+CONFIGS = signoff/sd_pump.toml signoff/xc_pump.toml signoff/vpp_monitor.toml signoff/xc_pump_13m56.toml
 SIGNOFF_RUNS = $(CONFIGS:signoff/%.toml=signoff-%)
 # The configuration that make test runs on one core beside the tests; the others run one at a
 #   time on both cores, so that no configuration shares a core with another run

@@ -118,7 +118,7 @@ A second review of the plan, also by reading, raised two more cases. Each was ch
 Review of the signed-off pumps
 ------------------------------
 
-A third review measured the signed-off project and read the plan for the later pumps. Its finding on the run budget is built, the dropout bench of D2 is built and run, with the monitor missing it, and D5 is built in part; D1 and D3 belong to the later pumps and are not built yet.
+A third review measured the signed-off project and read the plan for the later pumps. Its finding on the run budget is built, the dropout bench of D2 is built and run, with the monitor missing it, D3 is built with the 13.56 MHz variant's search, and D5 is built in part; D1 belongs to the later pumps and is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -137,13 +137,18 @@ A third review measured the signed-off project and read the plan for the later p
    * - D4
      - The run budget does not close with the later work. The pump's sign-off took about 260 s of one core per corner, the peer 713 s and the monitor 199 s, and CI 1,175 s to 1,237 s on two cores with one configuration at a time; four more pump configurations, a peer and fs_cold add about 52 minutes on two cores.
      - serious
-     - ``make signoff`` runs the sign-off configurations two side by side (``-j2`` with each log held back until its run ends), the longest first, and prints each one's run and processor time. A configuration joins CI only after a measured run, with its share written in the run budget.
-     - The tests ``ci-signoff-side-by-side`` (every configuration of ``signoff/`` is run, two at a time) and ``ci-signoff-timed``, and the measured clean-clone CI run in Benches, Run budget.
+     - ``make test`` runs the peer's configuration beside the tests, one core each, and then every other configuration alone, which signoff spreads over both cores, and prints each one's run and processor time; ``make signoff`` runs them one at a time. A configuration joins CI only after a measured run, with its share written in the run budget.
+     - The tests ``ci-signoff-one-at-a-time``, ``ci-test-beside`` and ``ci-signoff-timed``, and the measured clean-clone CI runs in Benches, Run budget (828 s for commit e9c3abe).
    * - D5
      - Fixed-geometry fault patches do not fit a pump of another stage count or switch: dnw_removed erases a box in stage 3, stage_short joins n2 to n3 at a fixed height, switch_width edits ``mag/xc_switch.mag``, and at N = 2 there is no stage 3.
      - serious
      - The switch cell and the faults become parameters of the parameterised pump, built with the 13.56 MHz variant and wrapped by the generator, whose tests plant the faults at N = 2 and at an odd N. A stage count below 2 is refused with a clear message.
-     - In part. dnw_removed (and dnw_removed_vpp) and stage_short now place their box and strap from ``stage_geometry`` of the tile procedures and the pump's switch cell, which give the pitch of a stage and the ring of its switch, and were caught again by ``signoff run signoff/xc_pump.toml --only faults`` (2026-12-25). The switch's layout and schematic already come from one set of finger counts (``layout/xc_switch_sizes.tcl``), and the chain netlist and tiling take the stage count. Not built yet: switch_width and dnw_removed_switch still edit the drawn switch's files, the patches still name stage 3, and no pump of another stage count exists to plant them in.
+     - In part. Each cross-coupled pump's stage count, branch array and cells are parameters in ``layout/pumps.tcl``, from which its layout is tiled and its schematics, decks and held-bench entry are written; the switch's generator draws the cell that a pump names from its own sizes file, from which its schematic is written too (13.56 MHz variant page, What is built). dnw_removed (and dnw_removed_vpp) and stage_short place their box and strap from ``stage_geometry`` of the pump's own switch and branch cells; the variant's configuration plants cap_tenth and dnw_removed. A stage count below 2 is refused (``variant-parameters-one-stage``). Not built yet: switch_width and dnw_removed_switch still edit the drawn switch's files, the patches still name stage 3, and the stage-count generator, whose tests are to plant the faults at N = 2 and at an odd N, is later work.
+   * - D3
+     - A least-area pick on the schematic leaves no margin for extraction: at cold the extracted pump delivered 16% to 17% less than the schematic.
+     - serious
+     - Generated schematics carry the drain and source areas and perimeters and an estimate of wiring capacitance, and a pick keeps a margin over the measured loss from schematic to extracted pump at every corner.
+     - Built for the 13.56 MHz search (``study/variant.tcl``): its schematics carry the drawn switch's drain and source areas and perimeters and a wiring estimate read off the extracted pump, and calibration runs of the drawn pump at 1 MHz against its extracted held rows measure the loss at the three cold corners (0.2% at most); a candidate holds when its least current less that loss is 10% over the load. Tested by the ``variant-*`` tests (a current just past the need, the least corner and the greatest loss in either order, missing and garbled printouts). The stage-count generator is to use the same schematic writer.
 
 Review of the run budget, the monitor's dropout and the peer
 -------------------------------------------------------------

@@ -1,17 +1,47 @@
 13.56 MHz variant
 =================
 
-The variant ``xc_pump_13m56`` is not built yet. Its rows are the pump's own with the clocks at 13.56 MHz, in the locked limits file of the variant, and it is to be chosen by a search on the schematic over stage count, capacitor units per branch and switch fingers for the least area that holds every row at the pump's five corners, then tiled, extracted and signed off. This page holds what has been run toward it so far.
+The variant ``xc_pump_13m56`` is the cross-coupled pump for a clock of 13.56 MHz, the carrier of near-field power links. Its rows are the pump's own with the clocks at 13.56 MHz, in the locked limits file of the variant. It was chosen by a search on the schematic over stage count, capacitor units per branch and switch fingers for the least area that holds the binding load row at the pump's five corners, then tiled by the pump's own procedures, extracted and signed off with ``signoff/xc_pump_13m56.toml``.
+
+The pick keeps the six stages of four MIM units a branch of the 1 MHz pump and narrows the switch to 6 NMOS and 4 PMOS fingers (``xc_switch_13m56``, drawn by the switch's generator from ``layout/xc_switch_13m56_sizes.tcl``). Its stages are ``xc_stage_13m56``, its branches the pump's ``xc_branch``, and its layout measures 58,118 um2 against the 1 MHz pump's 59,062 um2 (area figures of ``signoff run signoff/xc_pump_13m56.toml --only drc,lvs`` and of the CI run of commit e9c3abe, 2026-12-25).
 
 What is built
 -------------
 
-- The clock include takes the frequency as a parameter, with each edge 2% of the period, and every bench of the pump reads it (Benches, the opening section). The held driver takes the period of its fall limit from the frequency, so a held run and the Newton settle run at 13.56 MHz as they do at 1 MHz.
+- The clock include takes the frequency as a parameter, with each edge 2% of the period, and every bench of the pump reads it (Benches, the opening section). The held driver takes the period of its fall limit from the frequency.
+- The pump as parameters (finding D5 of the design review): ``layout/pumps.tcl`` gives each cross-coupled pump its stage count, its branch array of rows by columns of units, and its switch, branch, stage and chain cells. The branch, stage and pump scripts of the layout tile the pump named by ``PUMP`` from that entry; ``netlist/pump.tcl`` writes its stage and chain schematics, and the branch's where the pump owns it; the switch's generator draws the cell that a script names from its own sizes file, and ``netlist/switch.tcl`` writes its schematic from the same file; ``bench/pumps.tcl`` adds every pump of the table to the held bench with its inner nodes, capacitance and a ladder start typed out for its stage count; ``bench/decks.tcl`` writes its stopped and start-up decks from the six-stage pump's. The faults dnw_removed and stage_short place their box and strap from the stage geometry of the pump's own switch and branch cells. With the six-stage pump's entry the scripts draw cells identical to those drawn before, but for the timestamp (Magic, 2026-12-25).
+- The search, ``make variant-search`` (``study/variant.tcl``), and its table below.
+- ``xc_pump_13m56``, clean in DRC and LVS, with its rings checked by ``make check-rings``, its recorded levels at 13.56 MHz (``make warm-13m56``) and its configuration with the held rows of the 1 MHz pump at 13.56 MHz and the faults cap_tenth and dnw_removed.
 - The load bench prints the charge that each clock gives out per cycle and the drive power (Benches, Drive power).
-- The faults dnw_removed and stage_short are placed from the stage geometry (Design review findings, D5, in part).
+
+The search
+----------
+
+Each candidate is a schematic typed out by ``study/variant.tcl``: its switch's fingers carry the drain and source areas and perimeters of the drawn switch (0.145 um of shared diffusion per finger, as the extraction of the drawn switch gives it), and each branch node and stage output carries a wiring estimate read off the extracted netlist of the drawn pump: 61 fF from each branch node to its own clock, taken in proportion to the branch's units, 7 fF to vss, 14 fF to the stage's input, 8 fF to its output and 10 fF between the two branches, and 72 fF from each stage output to vss and 26 fF to the next output. The held bench holds VPP at 1.6 V at 13.56 MHz and 400 mV from the ladder start for 2,000 cycles and reads the current delivered over the last 100, at every corner of the configuration (tt, ss_cold, ff_hot, sf_cold, fs_cold). The same run counts the charge that each clock gives out per cycle, and the drive power is that charge of both clocks times the swing times the frequency.
+
+Finding D3 of the design review measured a loss of 16% to 17% from schematic to extracted pump at cold. To measure the loss of this schematic, the drawn pump (candidate A) ran at 1 MHz at the three cold corners and was set against the extracted pump's held rows of the Figures section of the Benches page: it delivered 168.1 nA, 130.3 nA and 115.2 nA against 167.9 nA, 130.1 nA and 115.2 nA extracted, a loss of 0.2% at most. At 13.56 MHz it delivered 2,128 nA, 178.7 nA, 6,824 nA, 139.9 nA and 152.1 nA at the five corners, against 2,128 nA, 179.0 nA, 6,822 nA, 140.1 nA and 152.2 nA from the extracted pump (below). The drain and source areas and the wiring estimate thus carry the loss that D3 found. A candidate holds when its least current under load, less the greatest loss measured, is at least 110 nA: the 100 nA load and 10% more for mismatch and for what the estimate leaves out. That is 110.2 nA on the schematic.
+
+The runs at 200 mV from the ladder start are printed but not judged: at the cold corners they are still far from settled after 2,000 cycles (the drawn pump reads 2 pA at ss_cold where the extracted pump, from its recorded levels, delivers 323 pA). The pick's open row is judged from its own recorded levels in its sign-off run.
+
+.. include:: generated/variant_search_table.rst
+
+The area is estimated from the tiling procedures: a unit pitch of 26 um, the branch ring, two arrays and the switch ring across with the chain's and pump's rings, and the stage pitch up. It gives 58,650 um2 for the drawn pump against 59,062 um2 drawn, and 57,711 um2 for the pick against 58,118 um2 drawn.
+
+What the search found:
+
+- Three candidates hold: the drawn pump A, nine stages of two units (F, the same area) and the pick G, whose narrower switch takes 1.6% off the area and 14% off the drive at tt (10.98 uW against 12.84 uW) at a least current of 133.9 nA at fs_cold against A's 139.9 nA at sf_cold.
+- Every candidate with less capacitance misses. Six stages of three units (B) miss at sf_cold by 6 nA; eight stages of two units (E, 11% less area) hold at ss_cold and sf_cold but miss at fs_cold by 5.9 nA.
+- The two slow cold corners pull the switch's fingers apart. Fewer NMOS or more PMOS fingers raise sf_cold and lower fs_cold: on eight stages of two units, 8 and 4 fingers give 123.4 nA and 104.3 nA, 6 and 4 give 155.9 nA and 103.9 nA, 8 and 6 give 157.1 nA and 88.4 nA, and 10 and 4 give 97.1 nA and 99.8 nA. No finger count that was run holds both on eight stages of two units, and on six stages of four units 4 and 4 fingers (T) miss fs_cold by 5 nA.
+- A smaller unit cell was not drawn. The nearest arrangements with less capacitance, 36 units (B) and 32 units (E), already miss by about 6 nA, so a branch between three and four units on six stages would have to hold where three units miss by 6 nA, for at most the area of one unit a branch, 12 units in 48.
+- Arrays of one row were not run: the switch is taller than one row of units, and with the stage reaching past the switch eight stages of one row of two units would save 2% over E, which misses.
+
+Earlier points
+--------------
+
+The points below came before the search, without drain and source areas or wiring in the schematic, and are kept as they were written then: the benches now take any stage count, and the search above measured the loss of its schematic in place of the 16% to 18% margin taken here.
 
 The six-stage pump at 13.56 MHz
--------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 As a first point of the search, the extracted six-stage pump, unchanged, was run at 13.56 MHz with the held bench settled by the Newton settle at each corner (``signoff sim signoff/xc_pump.toml warm --corner C --at vdd=V --at vstart=VPP --at freq=13.56e6``, one run folder a corner, 2026-12-25). The settle's last held run gives the current that the pump delivers into VPP held at the row's level. These levels were not recorded, and no row was judged at 13.56 MHz. The 1 MHz column is the held row of the clean-clone CI of 656fab9 (2026-12-25).
 
@@ -60,7 +90,7 @@ At 400 mV the unchanged pump delivers more at 13.56 MHz than at 1 MHz at every c
 The drive at 13.56 MHz is 10 uW to 18 uW for the unchanged pump with 100 nA on 10 pF, against 1.0 uW to 4.7 uW at 1 MHz (Benches, Drive power).
 
 First points on the schematic
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The same settle was run on the pump's schematic at 13.56 MHz, 400 mV and VPP held at 1.6 V, on copies of the project whose branch holds four, two or one MIM unit of 25 um by 25 um, and one with two units and the switch halved to 4 NMOS and 2 PMOS fingers (its schematic written by ``netlist/switch.tcl`` from halved sizes), with six stages each (``signoff sim signoff/xc_pump.toml warm --schematic --corner C --at vdd=0.4 --at vstart=1.6 --at freq=13.56e6`` in each copy, 2026-12-25). Every settle converged. Current delivered into VPP held at 1.6 V, against the 100 nA load:
 
@@ -120,7 +150,3 @@ The rows of seven and eight stages ran on copies in which the chain netlist was 
 
 For the drawn pump the extracted layout delivers 16% less than its schematic at sf_cold (140.1 nA against 166.7 nA), 17% less at ss_cold and 18% less at fs_cold, the loss that finding D3 measured at 360 mV and 1 MHz. With six stages, half the capacitance already misses 100 nA on the schematic at sf_cold and fs_cold, and halving the switch does not mend it, as the issue's feasibility run found. A smaller pump at 13.56 MHz therefore needs a seventh or eighth stage. Keeping the 16% to 18% loss as the margin, a schematic candidate must deliver at least 122 nA at each cold corner: seven stages of two units miss that at fs_cold (119.1 nA) and sf_cold lies close (126.4 nA), while eight stages of two units hold it at ss_cold and sf_cold (170.1 nA and 167.7 nA) and probably at fs_cold, where the settle did not converge. That pump holds 32 units of capacitance against the drawn pump's 48, with two more switches; its area, its extraction and the rest of the search (the unit cell, the switch fingers, drain and source areas and a wiring estimate in the schematic) are not yet run, and the benches must first take the stage count as a parameter.
 
-Not built yet
--------------
-
-The schematic search with drain and source areas and a wiring estimate, the pick with its margin, the tiled cell, its recorded levels, ``signoff/xc_pump_13m56.toml`` with its held rows and the faults cap_tenth and one deep n-well removed, and the variant's datasheet section. seglatch:later:13m56 stays in ``signoff/pending`` until the variant is signed off.

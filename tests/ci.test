@@ -86,7 +86,7 @@ test ci-signoff-one-at-a-time {make signoff runs every design configuration, one
         error "make signoff runs no configurations one after another: $output"
     }
     list [lsort $targets] [design_runs]
-} -result {{signoff-sd_pump signoff-vpp_monitor signoff-xc_pump} {signoff-sd_pump signoff-vpp_monitor signoff-xc_pump}}
+} -result {{signoff-sd_pump signoff-vpp_monitor signoff-xc_pump signoff-xc_pump_13m56} {signoff-sd_pump signoff-vpp_monitor signoff-xc_pump signoff-xc_pump_13m56}}
 
 test ci-test-beside {make test runs one configuration on one core beside the tests and every other one alone after them} -body {
     set output [exec make -n test 2>@1]
@@ -98,7 +98,7 @@ test ci-test-beside {make test runs one configuration on one core beside the tes
         error "make test runs no configurations alone: $output"
     }
     list $beside [lsort [concat $beside $alone]] [design_runs] [regexp {signoff run signoff/sd_pump.toml -j 1\n} $output]
-} -result {signoff-sd_pump {signoff-sd_pump signoff-vpp_monitor signoff-xc_pump} {signoff-sd_pump signoff-vpp_monitor signoff-xc_pump} 1}
+} -result {signoff-sd_pump {signoff-sd_pump signoff-vpp_monitor signoff-xc_pump signoff-xc_pump_13m56} {signoff-sd_pump signoff-vpp_monitor signoff-xc_pump signoff-xc_pump_13m56} 1}
 
 test ci-signoff-timed {each configuration's sign-off prints its run and processor time} -body {
     set output [exec make -n signoff-vpp_monitor 2>@1]
