@@ -176,6 +176,14 @@ test variant-area-drawn {the area estimate of the drawn pump lies within 1% of i
     expr {abs($area - 59062) < 0.01 * 59062}
 } -result 1
 
+test variant-area-pick {the area estimate of the pick lies within 1% of its drawn 58,118 um2} -body {
+    set parameters [pump_parameters xc_pump_13m56]
+    set sizes [switch_sizes layout/xc_switch_13m56_sizes.tcl]
+    set area [candidate_area [dict get $parameters stages] [dict get $parameters rows] [dict get $parameters cols] \
+        [dict get $sizes nf_n] [dict get $sizes nf_p]]
+    expr {abs($area - 58118) < 0.01 * 58118}
+} -result 1
+
 # Write one run's printout as candidate_run prints it
 proc candidate_printout {folder delivered {skip {}}} {
     set lines {}
