@@ -26,11 +26,17 @@ set numdgt = 12
 run
 
 * Print every inner node at both ends of the window
+*   Each level is read half an edge before its cycle starts, on the flat part of the clocks.
+*   Read at the start of the edge itself, meas found a branch node of the 13.56 MHz pump up to
+*   10 mV into its edge at some cycles and not at others (held runs at tt, 2026-12-25), where
+*   the edge is 1.5 ns long and a branch node moves 0.38 V over it.
 let t_from = (cycles - window) * period
 let t_to = cycles * period
+let level_from_at = t_from - period / 100
+let level_to_at = t_to - period / 100
 foreach node xdut.n1 xdut.n2 xdut.n3 xdut.n4 xdut.n5 xdut.xs1.a xdut.xs1.b xdut.xs2.a xdut.xs2.b xdut.xs3.a xdut.xs3.b xdut.xs4.a xdut.xs4.b xdut.xs5.a xdut.xs5.b xdut.xs6.a xdut.xs6.b
-  meas tran found_from find v($node) at=$&t_from
-  meas tran found_to find v($node) at=$&t_to
+  meas tran found_from find v($node) at=$&level_from_at
+  meas tran found_to find v($node) at=$&level_to_at
   let level_from = found_from
   let level_to = found_to
   echo "node $node"

@@ -5,7 +5,7 @@ foreach part {deck pumps levels judge ro warm} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 
-# Start below the recorded levels by this share of the clock amplitude
+# Start below the recorded levels by this share of the clock amplitude at 1 MHz
 set ::margin_share 0.0025
 
 # Clock frequency and period of the pumps, 1 MHz unless the run sets freq
@@ -19,6 +19,17 @@ proc use_freq {freq} {
     }
     set ::clock_freq $freq
     set ::clock_period [expr {1.0 / $freq}]
+}
+
+# Margin of a start below the recorded levels, by clock amplitude and period
+#   The share of the amplitude holds at 1 MHz and scales with the period. At the cold corners
+#   the pump gives about the same current at 13.56 MHz as at 1 MHz, so its charge per cycle, the
+#   fall limit of a held run and the charge that makes a margin good within a run of a given
+#   count of cycles all scale with the period. With the margin of 1 MHz the 13.56 MHz pump's
+#   branches were still trading that charge in the held run's judged window (1.26 mV against a
+#   limit of 447 uV at tt and 400 mV, signoff run of 2026-12-25).
+proc start_margin {vdd} {
+    expr {$::margin_share * $vdd * $::clock_period / 1e-6}
 }
 
 # Cycles of a run and of its averaging window, by clock amplitude
@@ -83,7 +94,7 @@ proc held_once {dir name start vdd vhold drive counts header netlist flat} {
 proc held_run {dir name warm corner drive vdd vhold iload header netlist flat} {
     set levels [warm_levels $warm $corner $drive $vdd $vhold]
     set counts [run_counts $vdd]
-    set margin [expr {$::margin_share * $vdd}]
+    set margin [start_margin $vdd]
     set result [held_once $dir $name [levels_start $levels $margin] $vdd $vhold $drive $counts \
         $header $netlist $flat]
     set verdict [judge_held $result $iload [dict get $counts window] $::clock_period]
@@ -140,7 +151,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 set parameters [dict create vdd $vdd vstart $vstart freq $::clock_freq]
                 if {$mode ne "open"} { dict set parameters iload $iload }
                 set start [levels_start [warm_levels $warm $corner $drive $vdd $vstart] \
-                    [expr {$::margin_share * $vdd}]]
+                    [start_margin $vdd]]
                 set text [run_from_start $dir $mode $mode.sp $start $vstart $parameters $header $netlist $flat \
                     [run_options $vdd 0]]
                 set printed [dict create]

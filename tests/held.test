@@ -27,6 +27,16 @@ test held-limit-hand {the fall limit is a tenth of the load's charge per cycle o
     format %.1f [expr {1e6 * [dict get $verdict limit]}]
 } -result 7575.8
 
+test held-margin-period {the start's margin is 1 mV at 400 mV and 1 MHz and scales with the period: 73.7 uV at 13.56 MHz} -body {
+    set saved [list $::clock_freq $::clock_period]
+    use_freq 1e6
+    set slow [start_margin 0.4]
+    use_freq 13.56e6
+    set fast [start_margin 0.4]
+    lassign $saved ::clock_freq ::clock_period
+    list [format %.4f [expr {1e3 * $slow}]] [format %.1f [expr {1e6 * $fast}]]
+} -result {1.0000 73.7}
+
 # Release taken off the margin
 #   A fall of 1 mV over 50 cycles on 66 pF gives up 1.32 fC a cycle, 1.32 nA, so 120 nA
 #   delivered over a 100 nA load leaves 18.68 nA.
@@ -556,6 +566,30 @@ test held-deck-count {the held deck's count gives back a known current under bot
     }
     set result
 } -result {2.0000 2.0000}
+
+# Check that the held deck reads each level on the flat part of the clocks
+#   In the stand-in each branch is 5 pF to its clock alone, so it follows its clock: it sits at
+#   0 V, or at the swing, on the flat part before each edge, and moves by the swing over the
+#   edge. At 13.56 MHz and 400 mV every level read at both ends of the window must be one of
+#   those two flat levels within 1 uV.
+test held-deck-level-flat {the held deck reads every branch level before its edge, not within it} -body {
+    set deck [held_stand_in_deck 0]
+    set text [slurp $deck]
+    set text [string map {".param vdd = 0.05 vstart = 0.048 drive = 0 cycles = 40 window = 10"
+        ".param vdd = 0.4 vstart = 0.048 drive = 0 cycles = 40 window = 10\n.param freq = 13.56e6"} $text]
+    set fh [open $deck w]
+    puts $fh $text
+    close $fh
+    set status [catch {exec sh -c "cd [file dirname $deck] && ngspice -b held.sp" 2>@1} output]
+    if {$status} { error $output }
+    set off {}
+    foreach {- node from to} [regexp -all -inline {node (xdut\.xs\d\.[ab])\s+level_from = (\S+)\s+level_to = (\S+)} $output] {
+        foreach level [list $from $to] {
+            if {min(abs($level), abs($level - 0.4), abs($level + 0.4)) > 1e-6} { lappend off "$node $level" }
+        }
+    }
+    list [llength [regexp -all -inline {node xdut\.xs\d\.[ab]} $output]] $off
+} -result {12 {}}
 
 # Run parameters and the clock frequency
 
