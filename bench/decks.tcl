@@ -89,16 +89,21 @@ proc stopped_deck {cell stages} {
     return $text
 }
 
-# Return the start-up deck of one pump
-proc startup_deck {cell} {
+# Return the start-up deck of one pump, which runs at most the given count of cycles
+proc startup_deck {cell {cycles 500}} {
+    if {![string is integer -strict $cycles] || $cycles < 1} {
+        error "decks.tcl: a start-up run needs a positive count of cycles, not '$cycles'"
+    }
     set text [deck_slurp [file join $::decks_dir startup.sp]]
-    replace_once $text {^xdut clk clkb vpp 0 xc_pump$} "xdut clk clkb vpp 0 $cell" "the device line"
+    set text [replace_once $text {^xdut clk clkb vpp 0 xc_pump$} "xdut clk clkb vpp 0 $cell" "the device line"]
+    replace_once $text {^\.tran \{period/10\} \{500\*period\} uic$} ".tran {period/10} {$cycles*period} uic" \
+        "the run's length"
 }
 
 # Write both decks of one pump into bench/, with a line that names their writer
-proc write_decks {cell stages} {
+proc write_decks {cell stages {cycles 500}} {
     set note "* Written by bench/decks.tcl from the six-stage pump's deck: edit those, not this file."
-    foreach {kind text} [list stopped [stopped_deck $cell $stages] startup [startup_deck $cell]] {
+    foreach {kind text} [list stopped [stopped_deck $cell $stages] startup [startup_deck $cell $cycles]] {
         set lines [split $text \n]
         set text [join [linsert $lines 1 $note] \n]
         set fh [open [file join $::decks_dir ${kind}_$cell.sp] w]
@@ -115,7 +120,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set pump [lindex $argv 0]
     if {[catch {
         source [file join [file dirname $::decks_dir] layout pumps.tcl]
-        write_decks $pump [dict get [pump_parameters $pump] stages]
+        set parameters [pump_parameters $pump]
+        set cycles [expr {[dict exists $parameters startup_cycles] ? [dict get $parameters startup_cycles] : 500}]
+        write_decks $pump [dict get $parameters stages] $cycles
     } message]} {
         puts stderr $message
         exit 2

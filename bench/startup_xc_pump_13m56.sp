@@ -10,7 +10,7 @@ iload vpp 0 100n
 
 * KLU solves the pump's matrix in less time than Sparse, to the same figures
 .option num_threads=1 klu
-.tran {period/10} {500*period} uic
+.tran {period/10} {4000*period} uic
 
 .control
 set noaskquit

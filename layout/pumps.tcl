@@ -2,7 +2,10 @@
 
 # List each pump's stage count, branch array and cells
 #   A branch array is rows by cols MIM units. The layout scripts, the netlist writer and the
-#   planted faults read these numbers, so a pump changes here and nowhere else.
+#   planted faults read these numbers, so a pump changes here and nowhere else. startup_cycles,
+#   500 where it is not given, is the most cycles of the start-up deck (bench/decks.tcl): at
+#   13.56 MHz VPP passes 1.5 V after 2,690 cycles at ss_cold and 3,067 at fs_cold (198.4 us and
+#   226.2 us, signoff sim of the start-up bench of 8,000 cycles, 2026-12-25).
 set ::pump_table {
     xc_pump {
         stages 6 rows 2 cols 2
@@ -11,6 +14,7 @@ set ::pump_table {
     xc_pump_13m56 {
         stages 6 rows 2 cols 2
         switch xc_switch_13m56 branch xc_branch stage xc_stage_13m56 chain xc_chain_13m56
+        startup_cycles 4000
     }
 }
 

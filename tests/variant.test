@@ -103,12 +103,18 @@ test variant-decks-committed {the variant's committed decks are what the writer 
     set stages [dict get [pump_parameters xc_pump_13m56] stages]
     set note "* Written by bench/decks.tcl from the six-stage pump's deck: edit those, not this file."
     set differ {}
-    foreach {kind text} [list stopped [stopped_deck xc_pump_13m56 $stages] startup [startup_deck xc_pump_13m56]] {
+    set cycles [dict get [pump_parameters xc_pump_13m56] startup_cycles]
+    foreach {kind text} [list stopped [stopped_deck xc_pump_13m56 $stages] startup [startup_deck xc_pump_13m56 $cycles]] {
         set lines [split $text \n]
         if {[slurp bench/${kind}_xc_pump_13m56.sp] ne [join [linsert $lines 1 $note] \n]} { lappend differ $kind }
     }
     set differ
 } -result {}
+
+test variant-decks-startup-length {the start-up deck runs the count of cycles it is given, and refuses none} -body {
+    list [regexp -line {^\.tran \{period/10\} \{4000\*period\} uic$} [startup_deck xc_trial 4000]] \
+        [catch {startup_deck xc_trial 0}]
+} -result {1 1}
 
 test variant-decks-garbled {a six-stage deck without its device line fails} -body {
     set saved $::decks_dir
