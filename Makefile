@@ -58,16 +58,18 @@ $(VARIANT_MAG:%=build/mag/%.mag): build/mag/%_13m56.mag: layout/%.tcl layout/pum
 	@mkdir -p build/mag
 	export MAG_OUT=build/mag PUMP=xc_pump_13m56; $(MAGIC_RUN)
 
-# Write the pump's LEF abstract, which signoff compares with the committed lef/xc_pump.lef
-lef: build/lef/xc_pump.lef
+# Write the pumps' LEF abstracts, which signoff compares with the committed lef/xc_pump.lef
+#   and lef/xc_pump_13m56.lef
+lef: build/lef/xc_pump.lef build/lef/xc_pump_13m56.lef
 
 build/lef/%.lef: build/mag/%.mag layout/write_lef.tcl layout/tiles.tcl
 	@mkdir -p build/lef
 	rm -f $@; LEF_CELL=$* LEF_OUT=build/lef $(MAGIC) layout/write_lef.tcl > build/lef/$*.out 2>&1 || { cat build/lef/$*.out; exit 1; }; test -f $@
 
-# Copy the LEF just built over the committed one, after a change to the pump's layout
-lef-commit: build/lef/xc_pump.lef
+# Copy the LEFs just built over the committed ones, after a change to a pump's layout
+lef-commit: build/lef/xc_pump.lef build/lef/xc_pump_13m56.lef
 	cp build/lef/xc_pump.lef lef/xc_pump.lef
+	cp build/lef/xc_pump_13m56.lef lef/xc_pump_13m56.lef
 
 # Write GDS of the cells that the wells and rings check reads
 gds: $(RING_CELLS:%=build/gds/%.gds)

@@ -40,6 +40,23 @@ proc run_counts {vdd} {
     return {cycles 200 window 100}
 }
 
+# Cycles of a run whose row sets its own length, with the judged window of its amplitude
+#   A row may lengthen the first window (cycles = N in its at-table), never the judged one. At
+#   13.56 MHz each cycle carries 13.56 times less charge than at 1 MHz, so a node that starts off
+#   its periodic level by more than the start's margin takes that many more cycles to get there:
+#   a Monte Carlo sample, which starts from the nominal levels and settles where its own mismatch
+#   puts it. A count shorter than two windows leaves no first window and is refused.
+proc row_counts {vdd cycles} {
+    set counts [run_counts $vdd]
+    if {$cycles eq ""} { return $counts }
+    set window [dict get $counts window]
+    if {![string is entier -strict $cycles] || $cycles < 2 * $window} {
+        error "the run's count of cycles '$cycles' is not a whole number of at least two windows ([expr {2 * $window}])"
+    }
+    dict set counts cycles $cycles
+    return $counts
+}
+
 # Relative tolerance of ngspice for a run, by clock amplitude and pump
 proc run_reltol {vdd} {
     if {$vdd >= 0.3} { return 1e-3 }
@@ -91,9 +108,9 @@ proc held_once {dir name start vdd vhold drive counts header netlist flat} {
 }
 
 # Run one held condition from its recorded levels and judge it
-proc held_run {dir name warm corner drive vdd vhold iload header netlist flat} {
+proc held_run {dir name warm corner drive vdd vhold iload header netlist flat {cycles ""}} {
     set levels [warm_levels $warm $corner $drive $vdd $vhold]
-    set counts [run_counts $vdd]
+    set counts [row_counts $vdd $cycles]
     set margin [start_margin $vdd]
     set result [held_once $dir $name [levels_start $levels $margin] $vdd $vhold $drive $counts \
         $header $netlist $flat]
@@ -117,8 +134,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         switch -- $mode {
             held {
                 set warm [read_warm $warm_path]
+                set cycles [expr {[info exists ::env(SIGNOFF_CYCLES)] ? $::env(SIGNOFF_CYCLES) : ""}]
                 set run [held_run $dir held $warm $corner $drive $vdd [signoff_value vstart] \
-                    [signoff_value iload 0] $header $netlist $flat]
+                    [signoff_value iload 0] $header $netlist $flat $cycles]
                 print_held "" $run
                 set reason [unsettled_reason $run]
                 if {$reason ne ""} { error "held: $reason" }

@@ -336,6 +336,8 @@ On the extracted pump, with 100 nA on 10 pF and VPP started at 1.6 V from the le
 
 CLKB gave out the same charge as CLK within 0.1% at every run. A hand calculation at tt from the extracted capacitances and the model's coupling: each of the six branches on CLK passes half of the 100 nA each cycle, 6 x 100 nA / (2 x 1 MHz) = 0.30 pC; each branch's capacitor of 5.13 pF takes Cbranch (1 - alpha) V = 5.13 pF x 0.056 x 0.4 V = 0.114 pC at the rising edge for the capacitance on its top plate (alpha 0.944 at tt, Switch model and sizing), 0.686 pC for the six; CLK's own capacitance to vss in the extracted netlist, 504 fF, takes 0.202 pC; and its 85 fF to the net ``net_n8_5_n6_m2`` at most 0.034 pC. That sums to 1.22 pC at 1 MHz, against 1.401 pC simulated, and to 0.944 pC at 13.56 MHz, where the transfer share falls to 0.022 pC, against 1.187 pC: the hand calculation reads 13% and 20% low, and the 0.18 pC to 0.24 pC that it leaves out was not traced. At ff_hot the charge is four times that of tt at 1 MHz, where the off PMOS of each latch conducts back from the higher node (Switch model and sizing); at 13.56 MHz each cycle is shorter and that share falls. At 13.56 MHz the drive is 10 uW to 18 uW, ten times that at 1 MHz, because the charge of the capacitance on the clocks and on the top plates stays while the frequency grows. These runs started at 13.56 MHz from the levels recorded at 1 MHz, so they show the drive, not a signed-off level: the load bench read 1.973 V at tt, 1.631 V at ss_cold, 2.131 V at ff_hot, 1.618 V at sf_cold and 1.632 V at fs_cold after 100 cycles, each still rising, and no held run was made at 13.56 MHz.
 
+The 13.56 MHz variant (``xc_pump_13m56``, a switch of 6 NMOS and 4 PMOS fingers) from its own levels recorded at 13.56 MHz (load bench of the sign-off run ``signoff run signoff/xc_pump_13m56.toml`` that passed, 2026-12-25, 14:53): each clock gave out 1.054 pC a cycle at tt, 0.806 pC at ss_cold, 1.569 pC at ff_hot, 0.819 pC at sf_cold and 0.865 pC at fs_cold, and the drive was 11,439 nW, 8,748 nW, 17,029 nW, 8,890 nW and 9,385 nW. The same hand calculation at tt from the variant's extracted capacitances: the transfer share 6 x 100 nA / (2 x 13.56 MHz) = 0.022 pC; alpha from the model's rule (Switch model and sizing), a node capacitance of 48.1 fF of wiring and 254.3 fF of devices scaled by the summed switch width, 100 um against 120 um, 260.0 fF, so alpha = 5.128 / (5.128 + 0.260) = 0.952 and the six branches take 6 x 5.128 pF x 0.048 x 0.4 V = 0.594 pC; CLK's 504 fF to vss in the variant's extracted netlist 0.202 pC; and its 85 fF to ``net_n8_5_n6_m2`` at most 0.034 pC. That sums to 0.852 pC against 1.054 pC simulated, 19% low, as the hand calculation of the six-stage pump at 13.56 MHz read 20% low (0.944 pC against 1.187 pC); the untraced part is 0.20 pC here and 0.24 pC there, and the narrower switch takes 0.092 pC off by hand and 0.133 pC in the benches.
+
 Run budget
 ----------
 

@@ -502,6 +502,23 @@ test held-run-counts-pump {a held run is two windows on either pump, and the Dic
     list [run_counts 0.2] [run_counts 0.4] [run_reltol 0.2] [run_reltol 0.4] {*}$dickson
 } -result {{cycles 200 window 100} {cycles 80 window 40} 1e-3 1e-3 {cycles 200 window 100} {cycles 80 window 40} 1e-4 1e-3}
 
+# Check the count of cycles that a row may set
+test held-row-counts-default {a row that sets no count keeps its amplitude's two windows} -body {
+    list [row_counts 0.4 ""] [row_counts 0.2 ""]
+} -result {{cycles 80 window 40} {cycles 200 window 100}}
+
+test held-row-counts-lead {a row's count lengthens the first window and keeps the judged one} -body {
+    list [row_counts 0.4 400] [row_counts 0.2 400] [row_counts 0.4 80]
+} -result {{cycles 400 window 40} {cycles 400 window 100} {cycles 80 window 40}}
+
+test held-row-counts-short {a count one cycle short of two windows is refused} -body {
+    row_counts 0.2 199
+} -returnCodes error -result {the run's count of cycles '199' is not a whole number of at least two windows (200)}
+
+test held-row-counts-garbled {a count that is not a whole number is refused} -body {
+    list [catch {row_counts 0.4 4e2} a] [catch {row_counts 0.4 four} b] $b
+} -result {1 1 {the run's count of cycles 'four' is not a whole number of at least two windows (80)}}
+
 test held-run-options {a run's option line gives its relative tolerance and the absolute one of its amplitude} -body {
     use_pump sd_pump
     set dickson [concat [run_options 0.2] [run_options 0.4]]

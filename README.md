@@ -34,7 +34,7 @@ The leaf cells are drawn by Magic Tcl scripts in `layout/` that paint every shap
 | layout | `build/mag/xc_pump.mag` | the tiling procedures below | `signoff` DRC and LVS, `make check-rings` |
 | schematic | `netlist/*.spice` | hand-written leaf and stage cells, the switch typed out by `netlist/switch.tcl` and the chain by `netlist/chain.tcl` | `signoff` LVS, and `tests/switch.test` for the switch |
 | symbol | `xschem/xc_pump.sym` | hand-written, with the test schematic `xschem/xc_pump_tb.sch` | `tests/symbol.test`, which netlists the test schematic with xschem and matches its instance line with the ports of `xc_pump` |
-| LEF | `lef/xc_pump.lef` | `make lef` (Magic, pins on their metal and obstructions over the rest), copied over the committed file by `make lef-commit` | `signoff` lef and rebuilt checks |
+| LEF | `lef/xc_pump.lef`, `lef/xc_pump_13m56.lef` | `make lef` (Magic, pins on their metal and obstructions over the rest), copied over the committed file by `make lef-commit` | `signoff` lef and rebuilt checks |
 | Verilog-A | `veriloga/xc_pump.va` | hand-written behavioural model of equation (13), compiled by `make va` (OpenVAF) into `build/va/xc_pump.osdi` | `tests/veriloga.test`, against `model/xcmodel.tcl` within 5% at every corner |
 
 The symbol's pins are clk, clkb, vpp and vss, in the order of the `xc_pump` subcircuit. The Verilog-A model has the same four terminals and sources its output current into vpp, so it can stand in for the transistor pump in a system simulation. It takes the clock amplitude, frequency, stage count, branch capacitance, alpha and each switch's Is0, eta and VT as parameters, with tt as the default, and models the trapezoidal clock only. Load it in ngspice with `pre_osdi build/va/xc_pump.osdi` in the `.control` block, and instance it as `N1 clk clkb vpp vss xcmodel` with `.model xcmodel xc_pump`. `tclsh veriloga/compare.tcl` prints it beside the Tcl model and the extracted sweep at every corner. It reads the extracted pump's current 3 to 4 times low at 0 V, and leaves out the reverse current that makes the extracted pump at ff_hot draw current above 1.7 V.
@@ -80,7 +80,7 @@ Three studies run outside CI, each with one command. `make study` prints the mod
 
 The pump is signed off at tt, ss_cold, ff_hot, sf_cold (sf at -20 C with low passives, where the kit's PMOS is slowest) and fs_cold (fs at -20 C, the crossing with the least held margin). `make crossings` runs the load and open rows and their held rows at every other crossing of the kit's corners and at the lower clock amplitudes, and `make mc400` runs 400 mismatch samples of the held load row. Both run outside CI. `doc/crossings.rst` gives their tables. `make monitor-crossings` runs the monitor's ramp bench at the crossings beyond its corners, `make monitor-candidate` runs it on the monitor's schematic at all thirteen conditions, `make monitor-dropout` runs the dropout bench (the clocks stopped and restarted under the monitor and a 100 nA load) at the monitor's five corners, and `doc/monitor.rst` gives their tables.
 
-The 13.56 MHz variant is not built yet. `doc/variant_13m56.rst` holds what has been run toward it: the clock frequency as a parameter of every pump bench, the drive power that the load bench prints, and the held current of the unchanged six-stage pump at 13.56 MHz.
+The 13.56 MHz variant `xc_pump_13m56` is signed off with `signoff/xc_pump_13m56.toml` at the same five corners, with the clocks at 13.56 MHz. Each cross-coupled pump is a set of parameters in `layout/pumps.tcl` (stage count, branch array, switch, branch, stage and chain cells), from which its layout is tiled (`PUMP=NAME`), its schematics are written by `netlist/pump.tcl` and `netlist/switch.tcl`, and its stopped and start-up decks by `bench/decks.tcl`; `make mag` writes the variant's. `make variant-search` runs the schematic search that chose it. `doc/variant_13m56.rst` gives the search, the pick and its figures.
 
 ## Studies
 
@@ -88,7 +88,8 @@ The studies that run outside CI live in `study/`, and each one writes its tables
 
 | Command | Script | Writes |
 |---|---|---|
-| `make warm`, `make warm-peer` | `study/warm.tcl` | `netlist/xc_pump.warm`, `netlist/sd_pump.warm` |
+| `make warm`, `make warm-peer`, `make warm-13m56` | `study/warm.tcl` | `netlist/xc_pump.warm`, `netlist/sd_pump.warm`, `netlist/xc_pump_13m56.warm` |
+| `make variant-search` | `study/variant.tcl` | `doc/generated/variant_search_table.rst` |
 | `make crossings` | `study/crossings.tcl` | `doc/generated/crossings_table.rst` |
 | `make monitor-crossings` | `study/monitor_crossings.tcl` | `doc/generated/monitor_crossings_table.rst` |
 | `make mc400` | `study/mc400.tcl` | `doc/generated/mc400_table.rst`, `doc/generated/mc400_samples.txt` |
@@ -102,7 +103,7 @@ The studies of many runs (warm, crossings, monitor crossings, mc400, the model s
 
 ## Sign-off
 
-`signoff run signoff/xc_pump.toml` judges DRC, LVS, extraction, the specification's rows and the planted faults of `tests/faults/`, `signoff run signoff/vpp_monitor.toml` does the same for the monitor, whose system bench runs the extracted pump, and `signoff run signoff/sd_pump.toml` for the single-diode peer. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, and no release is cut while that list holds a row.
+`signoff run signoff/xc_pump.toml` judges DRC, LVS, extraction, the specification's rows and the planted faults of `tests/faults/`, `signoff run signoff/vpp_monitor.toml` does the same for the monitor, whose system bench runs the extracted pump, `signoff run signoff/sd_pump.toml` for the single-diode peer, and `signoff run signoff/xc_pump_13m56.toml` for the 13.56 MHz variant. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, and no release is cut while that list holds a row.
 
 ## Tests
 
