@@ -143,3 +143,57 @@ Runs
 Every figure above comes from one of the runs below, and every generated table names its run in its first line. The sign-off run took 251 s on eight cores, shared with a Monte Carlo study, with 1,081 s of user and 30 s of system processor time (``/usr/bin/time`` around ``signoff run``). A stretch row that the sign-off run left unmeasured at a corner (leak_stopped at fs_cold, held_open_50mv at sf_cold) is shown as not measured with signoff's reason, and its figures at the other corners are read from the logs of the same run. Run ``make datasheet`` after a sign-off run to write the tables and plots again. It reruns only the simulations that are missing or were made from another extracted pump, and it fails when a row, a corner or a sample of the sign-off run is missing.
 
 .. include:: generated/datasheet_runs.rst
+
+13.56 MHz variant
+-----------------
+
+``xc_pump_13m56`` is the pump for clocks at 13.56 MHz, the carrier of near-field power links. It has the ports, pin order and rings of ``xc_pump`` and its six stages with branches of four MIM units, with a narrower switch of 6 NMOS and 4 PMOS fingers in place of 8 and 4 (the 13.56 MHz variant page gives the search that chose it). Its abstract is ``lef/xc_pump_13m56.lef``. It has no symbol or behavioural model of its own. Its clocks are the trapezoids above at 13.56 MHz, with edges of 2% of the period (1.47 ns), at the five corners of the pump. Its rows are the pump's own at 13.56 MHz, in the locked limits file of the variant, and ``signoff run signoff/xc_pump_13m56.toml`` ends in SIGNOFF PASS (2026-12-25, 14:53, commit a728852).
+
+The table sets the variant at 13.56 MHz beside the 1 MHz pump. The variant's column comes from that sign-off run; the pump's from the sign-off run of the Results section, and its drive from the load bench named under Other figures. A range gives the least and the greatest over the five corners, with ff_hot apart where it lies far above the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``xc_pump_13m56`` at 13.56 MHz
+     - ``xc_pump`` at 1 MHz
+   * - Area, guard rings included (um2)
+     - 58,118
+     - 59,062
+   * - Charge that each clock gives out a cycle, 100 nA on 10 pF from 1.6 V (pC)
+     - 0.806 (ss_cold) to 1.054 (tt); 1.569 at ff_hot
+     - 1.23 to 1.48; 5.87 at ff_hot
+   * - Drive power of both clocks, 400 mV swing (uW)
+     - 8.75 (ss_cold) to 11.44 (tt); 17.03 at ff_hot
+     - 0.99 to 1.18; 4.69 at ff_hot
+   * - VPP at 100 nA, started at 1.6 V (V), least
+     - 1.612 (fs_cold)
+     - 1.648 (fs_cold)
+   * - Current delivered beyond 100 nA, VPP held at 1.6 V (nA), least
+     - 35.1 (fs_cold); 63.4 at sf_cold, 69.5 at ss_cold
+     - 15.2 (fs_cold); 30.2 at sf_cold, 68.1 at ss_cold
+   * - Current delivered into VPP held at 0.7 V, 200 mV (nA), least
+     - 0.206 (fs_cold)
+     - 0.245 (fs_cold)
+   * - Current delivered beyond 100 nA, VPP held at 1.5 V, 40 mismatch samples at fs_cold (nA)
+     - least 52.4, mean 56.5, standard deviation 1.77
+     - least 29.0, mean 31.6, standard deviation 1.35
+   * - VPP at 100 nA, started at 1.5 V, 40 mismatch samples at tt (V), least
+     - 1.857
+     - 2.173
+   * - Output resistance at 100 nA (MOhm)
+     - 0.054 (ff_hot) to 6.25 (fs_cold)
+     - 0.20 (ff_hot) to 7.06 (fs_cold)
+   * - Start-up from zero to 1.5 V at 100 nA (us)
+     - 4.5 (ff_hot) to 226 (fs_cold)
+     - 30 (ff_hot) to 351 (fs_cold)
+   * - Reverse leakage, clocks stopped, VPP at 1.6 V (nA)
+     - 8.99 at tt, 0.006 at ss_cold, 0.004 at sf_cold; not measured at ff_hot and fs_cold
+     - 9.03 at tt, 1,094 at ff_hot; not measured at fs_cold
+   * - VPP at 100 nA with sines, started at 1.6 V (V), least
+     - 1.562 (sf_cold)
+     - 1.296 (fs_cold)
+
+At 13.56 MHz the clocks draw ten times the drive of 1 MHz for the same 100 nA: the charge that the clocks move into the capacitance on the branch nodes and on the clock lines themselves stays about the same each cycle while the cycles come 13.56 times as often, and only the charge that the load takes falls with the frequency (Benches, Drive power, gives the hand calculation). Budget 9 uW to 17 uW of clock drive for the variant, against about 1.1 uW for the 1 MHz pump at tt.
+
+The variant holds more current beyond the load at every cold corner than the 1 MHz pump, because each stage droops by the load current over the frequency and the branch capacitance, about 0.7 mV a half cycle at 13.56 MHz against 10 mV at 1 MHz. Its narrower switch costs it little at cold and its smaller drain area lowers the clock charge. Under sines it does better than the 1 MHz pump, but still misses 1.6 V at 100 nA at ss_cold, sf_cold and fs_cold. With the clocks stopped at ff_hot and at fs_cold no stage of the variant latches, so the stopped bench prints no leakage there. These stretch rows stand in ``signoff/pending`` under ``xc_pump_13m56``.

@@ -1,7 +1,7 @@
 13.56 MHz variant
 =================
 
-The variant ``xc_pump_13m56`` is the cross-coupled pump for a clock of 13.56 MHz, the carrier of near-field power links. Its rows are the pump's own with the clocks at 13.56 MHz, in the locked limits file of the variant. It was chosen by a search on the schematic over stage count, capacitor units per branch and switch fingers for the least area that holds the binding load row at the pump's five corners, then tiled by the pump's own procedures, extracted and signed off with ``signoff/xc_pump_13m56.toml``.
+The variant ``xc_pump_13m56`` is the cross-coupled pump for a clock of 13.56 MHz, the carrier of near-field power links. Its rows are the pump's own with the clocks at 13.56 MHz, in the locked limits file of the variant. It was chosen by a search on the schematic over stage count, capacitor units per branch and switch fingers for the least area that holds the binding load row at the pump's five corners, then tiled by the pump's own procedures, extracted and signed off with ``signoff/xc_pump_13m56.toml`` (Sign-off, below).
 
 The pick keeps the six stages of four MIM units a branch of the 1 MHz pump and narrows the switch to 6 NMOS and 4 PMOS fingers (``xc_switch_13m56``, drawn by the switch's generator from ``layout/xc_switch_13m56_sizes.tcl``). Its stages are ``xc_stage_13m56``, its branches the pump's ``xc_branch``, and its layout measures 58,118 um2 against the 1 MHz pump's 59,062 um2 (area figures of ``signoff run signoff/xc_pump_13m56.toml --only drc,lvs`` and of the CI run of commit e9c3abe, 2026-12-25).
 
@@ -13,6 +13,7 @@ What is built
 - The search, ``make variant-search`` (``study/variant.tcl``), and its table below.
 - ``xc_pump_13m56``, clean in DRC and LVS, with its rings checked by ``make check-rings``, its recorded levels at 13.56 MHz (``make warm-13m56``) and its configuration with the held rows of the 1 MHz pump at 13.56 MHz and the faults cap_tenth and dnw_removed.
 - The load bench prints the charge that each clock gives out per cycle and the drive power (Benches, Drive power).
+- The LEF abstract ``lef/xc_pump_13m56.lef`` (``make lef``) and the datasheet's section on the variant.
 
 The search
 ----------
@@ -34,6 +35,85 @@ What the search found:
 - The two slow cold corners pull the switch's fingers apart. Fewer NMOS or more PMOS fingers raise sf_cold and lower fs_cold: on eight stages of two units, 8 and 4 fingers give 123.4 nA and 104.3 nA, 6 and 4 give 155.9 nA and 103.9 nA, 8 and 6 give 157.1 nA and 88.4 nA, and 10 and 4 give 97.1 nA and 99.8 nA. No finger count that was run holds both on eight stages of two units, and on six stages of four units 4 and 4 fingers (T) miss fs_cold by 5 nA.
 - A smaller unit cell was not drawn. The nearest arrangements with less capacitance, 36 units (B) and 32 units (E), already miss by about 6 nA, so a branch between three and four units on six stages would have to hold where three units miss by 6 nA, for at most the area of one unit a branch, 12 units in 48.
 - Arrays of one row were not run: the switch is taller than one row of units, and with the stage reaching past the switch eight stages of one row of two units would save 2% over E, which misses.
+
+Sign-off
+--------
+
+``signoff run signoff/xc_pump_13m56.toml`` ended in SIGNOFF PASS (2026-12-25, 14:53, commit a728852, on six cores with 1,378 s of user and 23 s of system processor time): DRC, LVS, extraction, the LEF abstract, every binding row and held row at the five corners, and the faults cap_tenth (caught by vpp_load) and dnw_removed (caught by LVS). Its figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_cold
+   * - vpp_load (V), at least 1.6
+     - 1.925
+     - 1.627
+     - 2.156
+     - 1.630
+     - 1.612
+   * - held_load (nA beyond 100 nA), at least 0
+     - 1,769
+     - 69.46
+     - 6,161
+     - 63.40
+     - 35.13
+   * - vpp_open_200mv (V), at least 0.7
+     - 0.7035
+     - 0.7002
+     - 0.7407
+     - 0.7002
+     - 0.70005
+   * - held_open_200mv (nA), at least 0
+     - 9.464
+     - 0.2818
+     - 129.3
+     - 0.3381
+     - 0.2061
+   * - ro_100na (MOhm), stretch
+     - 0.190
+     - 4.34
+     - 0.054
+     - 4.20
+     - 6.25
+   * - start_time (us), stretch
+     - 13.4
+     - 198.4
+     - 4.5
+     - 124.5
+     - 226.2
+   * - leak_stopped (nA), stretch, at most 2
+     - 8.99
+     - 0.006
+     - not measured
+     - 0.004
+     - not measured
+   * - vpp_open_50mv (V), stretch, at least 0.1
+     - 0.10004
+     - 0.09997
+     - 0.10057
+     - 0.09999
+     - 0.09999
+   * - vpp_load_sine (V), stretch, at least 1.6
+     - 1.683
+     - 1.569
+     - 1.784
+     - 1.562
+     - 1.572
+
+The Monte Carlo rows: vpp_load_mc read at least 1.857 V over 40 samples at tt (limit 1.5 V), and held_load_mc at least 52.4 nA beyond the load over 40 samples at fs_cold (mean 56.5 nA). The extracted pick's settle delivered 136.9 nA at fs_cold into 1.6 V (``make warm-13m56``), where its schematic in the search gave 133.9 nA: with drain and source areas and the wiring estimate the schematic read 2% under the extracted pump there.
+
+Three things in the held bench had to change for 13.56 MHz, each in its own run before this one:
+
+- The held deck read each node's level at the start of a cycle, where at 13.56 MHz the start of the edge lies within the solver's step of the edge itself, and meas found a branch node up to 10 mV into its edge at some cycles and not at others (held runs at tt, 2026-12-25). It now reads the levels half an edge before each cycle starts. The 1 MHz pumps' held rows moved by less than 0.1% (held_open_200mv at ss_cold 0.32312 nA). The test ``held-deck-level-flat`` runs the deck on a stand-in whose levels are flat; it passes with the old reading as well, so it does not catch that error.
+- The start's margin below the recorded levels is a share of the clock amplitude at 1 MHz that scales with the period: at 13.56 MHz the pump's charge per cycle and the fall limit are 13.56 times smaller, and with the margin of 1 MHz the branches were still trading its charge in the judged window (1.26 mV against a limit of 447 uV at tt and 400 mV).
+- A row may lengthen the first window of its runs (``cycles`` in its at-table; ``held-row-counts-*`` test the count). The held open row at 200 mV runs 400 cycles: in 200 the last stage's branch node at fs_cold was still falling over the judged window (4.1 uV against a limit of 2.37 uV), and over cycles 300 to 400 it moved by 0.4 uV. The Monte Carlo samples run 600 cycles: each starts from the nominal levels and settles where its own mismatch puts it, at 13.56 times less charge a cycle than at 1 MHz. In 80 cycles 29 of 40 samples were refused as still falling (all delivered at least 27.5 nA beyond the load with the greatest fall taken off), in 400 one was (sample 22, 454 uV against 447 uV), and that sample fell by 266 uV in 600 cycles and 153 uV in 800 (the sample's deck run again by hand with ngspice, 2026-12-25).
+
+The levels were recorded again after the first change (``make warm-13m56``, 5,690 s of processor time): every condition at 400 mV and 200 mV settled, and at 50 mV the settle did not converge after eight rounds at ss_cold, sf_cold and fs_cold, nor the sine at fs_cold. The held stretch rows there are refused, and ``signoff/pending`` lists the stretch rows that the variant misses.
 
 Earlier points
 --------------
