@@ -530,4 +530,32 @@ The later pumps' estimate again, from the pump's 838 s in that CI run by stage c
 
 The same clean-clone CI run of commit e9c3abe, which holds the mended stand-in (from 12:49, the other six cores again busy with simulations), was green in 828 s (13.8 minutes): the pump's configuration ran 376 s with 692 s of user and 25 s of system processor time, the peer's 217 s with 201 s and 7 s, and the monitor's 198 s with 357 s and 9 s, each within its share; the tests failed the six listed misses alone.
 
+The 13.56 MHz variant joined CI with its sign-off run on six cores of an otherwise idle machine (commit a728852, 2026-12-25, ending 14:53: 1,378 s of user and 23 s of system processor time) and in the clean-clone CI run of commit 8688eff, the same benches (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``, from 14:53, with schematic studies of the monitor on the other six cores), which was green in 1,543 s (25.7 minutes) with 2,867 s of user and 86 s of system processor time in all, the tests failing the six listed misses alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Estimate (s)
+     - CI: run time (s)
+     - CI: processor time, user and system (s)
+   * - ``signoff/xc_pump.toml``
+     - 800 (share)
+     - 395
+     - 743 and 28
+   * - ``signoff/sd_pump.toml``
+     - 400 (share)
+     - 203
+     - 191 and 6
+   * - ``signoff/vpp_monitor.toml``
+     - 400 (share)
+     - 197
+     - 360 and 10
+   * - ``signoff/xc_pump_13m56.toml``
+     - 1,117
+     - 707
+     - 1,366 and 25
+
+The variant takes 274 s more than its estimate from the six-stage pump. Its 40 Monte Carlo runs of the held load row at fs_cold run 600 cycles each, where the six-stage pump's run 80: each sample starts from the nominal levels and, at 13.56 MHz, trades its mismatch's charge between stages 13.56 times more slowly a cycle (13.56 MHz variant, Sign-off). One such run took 16.5 s on a core shared three ways against about 5 s for 80 cycles, so these runs make about 450 s of the variant's time; its other rows and its two faults cost less than the six-stage pump's nine. Its share is set at the measured 1,400 s. The pumps still to come run at 1 MHz, where the samples settle within 80 cycles, and the estimate of the whole (Run budget, the later pumps' estimate above) grows by the same 274 s to 6,455 s, about 56 minutes of CI on two cores: under the hour, but over the 54 minutes that keep 10% in hand, so the next configuration to join must bring its own cut or a measured share below its estimate.
+
 A configuration joins CI only after a measured run, with its share written in this table.
