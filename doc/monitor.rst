@@ -325,6 +325,106 @@ With the capacitors across the stack, a probe showed ``stack2`` at 1.45 V of VPP
 
 The fix that D2 names, a least bias at cold within the quiescent row, does not fit this reference: the natives' current spans about four hundred times from fs_cold (10 pA drawn at 1.6 V) to ff_hot (4.11 nA), so a bias that empties the stack fast at cold breaks the quiescent row at ff_hot, and even at ff_hot the load came off only at 0.61 V. It needs a stack whose inner nodes are emptied when VPP falls, a reference whose current does not fall away at cold, or a path that takes the load off from the fall of VPP itself; each is new design work, not done here. The miss stands in ``signoff/pending`` under seglatch:monitor:dropout, and no row of the configuration reads the dropout bench.
 
+Fast comparator: schematic study
+--------------------------------
+
+This section records a schematic study toward the monitor of the dropout and start-up-rate work (plan, Monitor, the dropout paragraphs; findings D2, E2 and E5 of the design review). Nothing here is drawn, extracted or signed off, and the signed-off monitor above is unchanged. Every run was ``signoff sim`` on the schematic (``--schematic --samples 0``, one core a run), in a copy of the project whose ``netlist/vpp_monitor.spice`` held the candidate and whose configuration added two benches to ``signoff/monitor_crossings.toml``: the ramp bench at the thirteen conditions, and a quick dropout deck (``study/monitor_fast/dropout_quick.sp``) on the monitor alone, 2026-12-25. The quick deck holds VPP at 1.65 V with a stiff source, lets it fall under the 100 nA load and 10 pF for 300 us, and then drives it with a pump model, 150 nA times tanh((2.2 V - VPP) / 0.3 V), about 14 V/ms at 1.6 V with the load off; it screens candidates, and the dropout bench with the pump's schematic judges them. The ramp bench ran at 2.2 V/s (``--at ramp=1000000``) to screen and at its own 0.22 V/s for the figures below; the two agreed within 2 mV on the candidate. Its ``settle`` was made a twentieth of the ramp in the copy, which leaves the 0.22 V/s deck unchanged, so that a ramp at 4,000 V/s (``--at ramp=550``) does not hold its top level for half a second.
+
+Principle
+~~~~~~~~~
+
+The candidate keeps the comparison of a 5 V NMOS with a native, which sets the drawn monitor's trip point, but makes it with a differential pair whose tail current comes from a chain of 100 PMOS of 0.42 um by 20 um in series from VPP with their gates on vss, into an NMOS diode (the plan's probe used 60). A stack of four equal diodes in isolated p-wells, each with a MIM unit across it, divides VPP by four at rest and on a fast step alike. The pair compares three quarters of VPP on the gate of the 5 V NMOS with a quarter on the native, so that it balances where VPP / 2 equals the difference of the two gate voltages at the pair's current. In weak inversion that difference depends on the current only through the difference of the two devices' slope factors, so the trip point follows the natives' tracking of the 5 V NMOS over temperature while the pair runs on nanoamperes at every corner. A capacitor from VPP adds its current to the tail while VPP rises, because the chain is an RC line with about 840 um2 of 5 V gate: in a run at 4,000 V/s of a candidate with 60 devices its bias node came up only about 440 us after the start from 0 V.
+
+The pair's mirror sits on the 5 V NMOS's side, and its output on the native's side drives a small PMOS against a sink from the bias: the output falls below the trip point, and also whenever VPP is too low for the mirror to run, so the comparator holds the load off in both cases. That PMOS drives the load switch's gate directly. Gate capacitors hold the output, ``released`` and ``hold`` on the held side while VPP rises from 0 V, as in the drawn monitor.
+
+The schematic of the candidate called F5 below is ``study/monitor_fast/vpp_monitor.spice``, typed out with its chain by ``study/monitor_fast/write.tcl``.
+
+Figures of F5
+~~~~~~~~~~~~~
+
+F5: divider diodes 1 um by 2 um; 5 V NMOS 1 um by 5 um, with a second one switched in while released for the hysteresis; native 6 um by 2 um; mirror 1 um by 4 um; the tail three times the chain's current; a boost capacitor of 15 um by 15 um. At 0.22 V/s:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Release (V)
+     - Hysteresis (V)
+     - Current at 1.6 V (nA)
+   * - tt
+     - 1.568
+     - 0.095
+     - 5.53
+   * - ss_cold
+     - 1.569
+     - 0.084
+     - 4.28
+   * - ff_hot
+     - 1.568
+     - 0.108
+     - 7.99
+   * - sf_cold
+     - 1.539
+     - 0.082
+     - 4.14
+   * - fs_cold
+     - 1.594
+     - 0.081
+     - 6.55
+   * - ss_cold_high
+     - 1.569
+     - 0.083
+     - 4.28
+   * - ff_hot_high
+     - 1.568
+     - 0.108
+     - 7.99
+   * - ss_hot
+     - 1.574
+     - 0.110
+     - 5.21
+   * - ff_cold
+     - 1.565
+     - 0.080
+     - 6.39
+   * - sf_room
+     - 1.539
+     - 0.095
+     - 4.68
+   * - sf_hot
+     - 1.542
+     - 0.110
+     - 6.82
+   * - fs_room
+     - 1.596
+     - 0.093
+     - 6.64
+   * - fs_hot
+     - 1.599
+     - 0.107
+     - 7.05
+
+Every condition releases within 1.5 V to 1.6 V, against 1.491 V to 1.599 V for the drawn monitor, with the spread now set by the skew of the kit's sf and fs corners between the 5 V NMOS and the native (about 60 mV) rather than by temperature. The current stays within 10 nA at 1.6 V at every condition.
+
+What F5 misses:
+
+- At 4,000 V/s it releases at 1.606 V at tt, 1.610 V at ss_cold, 1.598 V at ff_hot, 1.583 V at sf_cold and 1.628 V at fs_cold, 30 mV to 44 mV above its slow release.
+- Mismatch: over 40 samples at tt at 2.2 V/s the release lay between 1.500 V and 1.615 V, with a sigma of 29 mV, against 9.5 mV for the drawn monitor.
+- On the dropout bench with the pump's schematic (``dropout --schematic --at stopped=N``) at tt, ss_cold and fs_cold, stopped 300 and 100 cycles, the load came off at 1.492 V, 1.492 V and 1.516 V, above the falling point of the same corner (1.474 V, 1.485 V and 1.513 V), and was released exactly once after the restart, but at 1.66 V to 1.85 V: stopped 300 cycles, at 1.845 V at tt, 1.743 V at ss_cold and 1.658 V at fs_cold, 6 us to 19 us after the restart. With the load off the pump brings VPP back at tens of volts a millisecond (VPP rose from about 1.46 V to 1.85 V within 6 us at tt), far faster than the start from 0 V.
+- The quick deck took the load off 37 mV to 55 mV below the falling point at the five corners and released it at 1.67 V to 1.71 V after its restart.
+
+Findings
+~~~~~~~~
+
+- The trip point rises with the tail current, by 50 mV from one to three times the chain's current and 43 mV more at nine times (at tt, the same at sf and fs). The study reads this as the larger slope factor of the thick-oxide 5 V NMOS against the native; it was not separated from body effect by a run. A boost that scales with the rate of rise therefore lifts the trip at a fast rise, which the study takes for most of F5's late release after a restart: at 60 V/ms the boost capacitor of 0.45 pF adds about 27 nA to a tail of a few nanoamperes.
+- The divider needs current at cold. With diodes of 0.42 um by 20 um at 0.4 V each, the taps at ss_cold lay far from their quarters of VPP on the slow ramp (the upper tap at 1.111 V with VPP at 1.628 V, against 1.221 V), left to the capacitors and the gate capacitance on them, and that candidate released at 1.627 V at ss_cold with a hysteresis of 0.67 V. With diodes of 2 um by 2 um and all else the same it released at 1.486 V there with a hysteresis of 0.117 V. The diodes of 1 um by 2 um of F5 carry 2.1 nA at sf_hot.
+- A divider of two diodes with the 5 V NMOS's gate on VPP leaves the pair no headroom under a PMOS mirror, and its releases were erratic (0.96 V to 2.17 V).
+- An inverter like the drawn monitor's first one crowbars on the comparator's output, whose low level is the tail's, about 0.35 V: 6.9 nA at sf_hot. Driving a small PMOS against a sink in its place removes it.
+- With the mirror on the native's side the comparator released at 0.78 V to 1.01 V on the way up at sf_cold and fs_cold, where the mirror cannot run and the 5 V NMOS pulls the output down; putting the mirror on the 5 V NMOS's side makes that state hold the load off. Removing the output's gate capacitor, or lengthening the PMOS that it drives, brought the release at about 1.0 V back at 4,000 V/s.
+- Larger devices (divider diodes 4 um by 8 um, 5 V NMOS 4 um by 20 um, native 24 um by 8 um, mirror 4 um by 16 um) cut the mismatch sigma at tt to 7.1 mV and the sf to fs spread at 27 C to 4 mV (1.602 V to 1.607 V), but released at 1.79 V to 1.84 V at 4,000 V/s, and once at 1.01 V at ss_cold, which the study puts down to the mirror's gates and the native's gate loading the output and the divider.
+
+The trade between mismatch, which asks for area, and speed at a fast rise, which asks for little capacitance on the mirror and the divider taps, is open, as is a tail current that does not move the trip point. Nothing of this study is in a row, a fault or ``make``; the misses stand in ``signoff/pending`` under seglatch:monitor:dropout, seglatch:monitor:startup_rate and seglatch:monitor:crossings.
+
 Crossings
 ---------
 

@@ -313,3 +313,20 @@ test monitor-stress-extracted-wiring {wiring capacitors and resistors of an extr
 } -result {{xone xtwo} 1 1}
 
 cleanupTests
+
+# Check the schematic of the fast monitor study against its writer
+test monitor-fast-netlist-committed {the committed schematic of the fast monitor study is what its writer types out} -body {
+    set out [file join $dir fast_vpp_monitor.spice]
+    exec tclsh study/monitor_fast/write.tcl $out
+    expr {[slurp $out] eq [slurp study/monitor_fast/vpp_monitor.spice]}
+} -result 1
+
+test monitor-fast-netlist-chain {the fast monitor's bias chain runs from vpp to bias through 100 PMOS with their gates on vss} -body {
+    set text [slurp study/monitor_fast/vpp_monitor.spice]
+    set chain [regexp -all -line {^xchain\d+ \S+ vss \S+ vpp sky130_fd_pr__pfet_g5v0d10v5 } $text]
+    list $chain [regexp -line {^xchain1 ch1 vss vpp vpp } $text] [regexp -line {^xchain100 bias vss ch99 vpp } $text]
+} -result {100 1 1}
+
+test monitor-fast-writer-usage {the writer refuses a call without its output file} -body {
+    exec tclsh study/monitor_fast/write.tcl
+} -returnCodes error -match glob -result {usage: tclsh study/monitor_fast/write.tcl OUT*}

@@ -90,6 +90,7 @@ The studies that run outside CI live in `study/`, and each one writes its tables
 |---|---|---|
 | `make warm`, `make warm-peer`, `make warm-13m56` | `study/warm.tcl` | `netlist/xc_pump.warm`, `netlist/sd_pump.warm`, `netlist/xc_pump_13m56.warm` |
 | `make variant-search` | `study/variant.tcl` | `doc/generated/variant_search_table.rst` |
+| `tclsh study/monitor_fast/write.tcl OUT` | `study/monitor_fast/write.tcl` | the schematic of the fast monitor candidate, committed as `study/monitor_fast/vpp_monitor.spice` (VPP monitor, Fast comparator: schematic study) |
 | `make crossings` | `study/crossings.tcl` | `doc/generated/crossings_table.rst` |
 | `make monitor-crossings` | `study/monitor_crossings.tcl` | `doc/generated/monitor_crossings_table.rst` |
 | `make mc400` | `study/mc400.tcl` | `doc/generated/mc400_table.rst`, `doc/generated/mc400_samples.txt` |
