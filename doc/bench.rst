@@ -76,7 +76,7 @@ A bench that lets VPP move can read what its start put there rather than what th
      - VPP held at 1.6 V, sinusoidal drive of 400 mV, every corner
      - inet_na at least 0 against a 100 nA load
 
-A held run is two windows, and is judged over the second. The first lets the start's margin settle. A window is 40 cycles at 400 mV and 100 cycles at 200 mV and below. A row may lengthen the first window with ``cycles`` in its at-table, the run's whole count of cycles, never the judged window; a count short of two windows, or not a whole number, is refused (tests ``held-row-counts-*``). The 13.56 MHz variant's Monte Carlo samples run 600 cycles and its held open row at 200 mV 400 (13.56 MHz variant, Sign-off). The run's tolerances go into its start file: an absolute current tolerance of 1e-16 A at 200 mV and below, where the switches carry picoamperes at ss_cold, and 1e-14 A at 400 mV, where they carry tens of nanoamperes (at fs_cold and 1.6 V it gave the delivered current of the 1e-16 run to seven digits in 17% less time). The Dickson peer's held runs at 200 mV and below take ngspice's relative tolerance at 1e-4 in place of the default 1e-3, because at the default every new run of its chain drives a slow mode at ss_cold (see the peer page). Each inner node (the five stage outputs and the twelve branch nodes) is read at the same phase of the clock, the start of a cycle, at both ends of the window. A node falls when its fall, on the whole inner capacitance of 66 pF (12 branches of 5.13 pF and about 0.3 pF of switch and wiring on each), gives up more charge per cycle than a tenth of the judged current: the load, or the delivered current where there is no load. Against 100 nA over 40 cycles that limit is a fall of 6.1 mV. A run with any falling node fails, and prints why. The greatest fall of any node, on the same 66 pF, is also taken off the delivered current, so inet_na is the delivered current less the load and less every charge that the nodes could have given up. A run that is still rising reads low, never high.
+A held run is two windows, and is judged over the second. The first lets the start's margin settle. A window is 40 cycles at 400 mV and 100 cycles at 200 mV and below. A row may lengthen the first window with ``cycles`` in its at-table, the run's whole count of cycles, never the judged window; a count short of two windows, or not a whole number, is refused (tests ``held-row-counts-*``). The 13.56 MHz variant's Monte Carlo samples run 600 cycles and its held open row at 200 mV 400 (13.56 MHz variant, Sign-off). The run's tolerances go into its start file: an absolute current tolerance of 1e-16 A at 200 mV and below, where the switches carry picoamperes at ss_cold, and 1e-14 A at 400 mV, where they carry tens of nanoamperes (at fs_cold and 1.6 V it gave the delivered current of the 1e-16 run to seven digits in 17% less time). The Dickson peer's held runs at 200 mV and below take ngspice's relative tolerance at 1e-4 in place of the default 1e-3, because at the default every new run of its chain drives a slow mode at ss_cold (see the peer page). Each inner node (the five stage outputs and the twelve branch nodes) is read at the same phase of the clock, half an edge (a hundredth of the period) before the start of a cycle, at both ends of the window. A node falls when its fall, on the whole inner capacitance of 66 pF (12 branches of 5.13 pF and about 0.3 pF of switch and wiring on each), gives up more charge per cycle than a tenth of the judged current: the load, or the delivered current where there is no load. Against 100 nA over 40 cycles that limit is a fall of 6.1 mV. A run with any falling node fails, and prints why. The greatest fall of any node, on the same 66 pF, is also taken off the delivered current, so inet_na is the delivered current less the load and less every charge that the nodes could have given up. A run that is still rising reads low, never high.
 
 Recorded levels
 ---------------
