@@ -410,7 +410,7 @@ What F5 misses:
 
 - At 4,000 V/s it releases at 1.606 V at tt, 1.610 V at ss_cold, 1.598 V at ff_hot, 1.583 V at sf_cold and 1.628 V at fs_cold, 30 mV to 44 mV above its slow release.
 - Mismatch: over 40 samples at tt at 2.2 V/s the release lay between 1.500 V and 1.615 V, with a sigma of 29 mV, against 9.5 mV for the drawn monitor.
-- On the dropout bench with the pump's schematic (``dropout --schematic --at stopped=N``) at tt, ss_cold and fs_cold, stopped 300 and 100 cycles, the load came off at 1.492 V, 1.492 V and 1.516 V, above the falling point of the same corner (1.474 V, 1.485 V and 1.513 V), and was released exactly once after the restart, but at 1.66 V to 1.85 V: stopped 300 cycles, at 1.845 V at tt, 1.743 V at ss_cold and 1.658 V at fs_cold, 6 us to 19 us after the restart. With the load off the pump brings VPP back at tens of volts a millisecond (VPP rose from about 1.46 V to 1.85 V within 6 us at tt), far faster than the start from 0 V.
+- On the dropout bench with the pump's schematic (``dropout --schematic --at stopped=N``) at the five corners, stopped 300 and 100 cycles, the load came off at 1.492 V at tt, 1.492 V at ss_cold and 1.516 V at fs_cold, above the falling point of the same corner (1.474 V, 1.485 V and 1.513 V), and at 1.382 V at ff_hot and 1.436 V at sf_cold, 78 mV and 21 mV below it (1.460 V and 1.457 V). It was released exactly once after every restart, but at 1.65 V to 1.85 V: stopped 300 cycles, at 1.845 V at tt, 1.743 V at ss_cold, 1.698 V at ff_hot, 1.692 V at sf_cold and 1.658 V at fs_cold, 6 us to 31 us after the restart. With the load off the pump brings VPP back at tens of volts a millisecond (VPP rose from about 1.46 V to 1.85 V within 6 us at tt), far faster than the start from 0 V.
 - The quick deck took the load off 37 mV to 55 mV below the falling point at the five corners and released it at 1.67 V to 1.71 V after its restart.
 
 Findings
