@@ -558,6 +558,6 @@ The 13.56 MHz variant joined CI with its sign-off run on six cores of an otherwi
 
 The variant takes 274 s more than its estimate from the six-stage pump. Its 40 Monte Carlo runs of the held load row at fs_cold run 600 cycles each, where the six-stage pump's run 80: each sample starts from the nominal levels and, at 13.56 MHz, trades its mismatch's charge between stages 13.56 times more slowly a cycle (13.56 MHz variant, Sign-off). One such run took 16.5 s on a core shared three ways against about 5 s for 80 cycles, so these runs make about 450 s of the variant's time; its other rows and its two faults cost less than the six-stage pump's nine. Its share is set at the measured 1,400 s. The pumps still to come run at 1 MHz, where the samples settle within 80 cycles, and the estimate of the whole (Run budget, the later pumps' estimate above) grows by the same 274 s to 6,455 s, about 56 minutes of CI on two cores: under the hour, but over the 54 minutes that keep 10% in hand, so the next configuration to join must bring its own cut or a measured share below its estimate.
 
-The same clean-clone CI run of commit 11c98f0 (from 16:38, with schematic studies of the monitor on four of the other six cores) was green in 1,361 s (22.7 minutes): the pump's configuration took 622 s of user and 24 s of system processor time, the peer's 153 s and 5 s, the monitor's 321 s and 9 s and the variant's 1,276 s and 25 s, and the tests failed the six listed misses alone.
+The same clean-clone CI run of commit 11c98f0 (from 16:38, with schematic studies of the monitor on some of the other six cores) was green in 1,361 s (22.7 minutes): the pump's configuration took 622 s of user and 24 s of system processor time, the peer's 153 s and 5 s, the monitor's 321 s and 9 s and the variant's 1,276 s and 25 s, and the tests failed the six listed misses alone.
 
 A configuration joins CI only after a measured run, with its share written in this table.
