@@ -560,4 +560,6 @@ The variant takes 274 s more than its estimate from the six-stage pump. Its 40 M
 
 The same clean-clone CI run of commit 11c98f0 (from 16:38, with schematic studies of the monitor on some of the other six cores) was green in 1,361 s (22.7 minutes): the pump's configuration took 622 s of user and 24 s of system processor time, the peer's 153 s and 5 s, the monitor's 321 s and 9 s and the variant's 1,276 s and 25 s, and the tests failed the six listed misses alone.
 
+The same run of commit 7675609 (from 17:05, with nothing else running on the machine) was green in 1,317 s (21.9 minutes): the pump's configuration took 678 s of user and 26 s of system processor time, the peer's 158 s and 6 s, the monitor's 322 s and 9 s and the variant's 1,109 s and 20 s, 12 s over its estimate of 1,117 s, and the tests failed the six listed misses alone.
+
 A configuration joins CI only after a measured run, with its share written in this table.
