@@ -422,7 +422,7 @@ Findings
 - An inverter like the drawn monitor's first one crowbars on the comparator's output, whose low level is the tail's, about 0.35 V: 6.9 nA at sf_hot. Driving a small PMOS against a sink in its place removes it.
 - With the mirror on the native's side the comparator released at 0.78 V to 1.01 V on the way up at sf_cold and fs_cold, where the mirror cannot run and the 5 V NMOS pulls the output down; putting the mirror on the 5 V NMOS's side makes that state hold the load off. Removing the output's gate capacitor, or lengthening the PMOS that it drives, brought the release at about 1.0 V back at 4,000 V/s.
 - Larger devices (divider diodes 4 um by 8 um, 5 V NMOS 4 um by 20 um, native 24 um by 8 um, mirror 4 um by 16 um) cut the mismatch sigma at tt to 7.1 mV and the sf to fs spread at 27 C to 4 mV (1.602 V to 1.607 V), but released at 1.79 V to 1.84 V at 4,000 V/s, and once at 1.01 V at ss_cold, which the study puts down to the mirror's gates and the native's gate loading the output and the divider.
-- Mismatch of F5 at tt, 40 samples at 2.2 V/s, with one group of devices enlarged at a time: divider diodes of 4 um by 8 um gave a sigma of 24.1 mV, the 5 V NMOS and its hysteresis twin of 4 um by 20 um 25.5 mV, and the mirror of 4 um by 16 um 20.2 mV, against 29.2 mV; read as independent parts, the mirror, the divider and the 5 V NMOS give about 21 mV, 16 mV and 14 mV. With the mirror of 4 um by 16 um and the tail five times the chain's current the sigma was 19.4 mV, and with the divider diodes of 4 um by 8 um as well 11.5 mV (1.567 V to 1.614 V); that last candidate released at 1.592 V at 2.2 V/s at tt and at 1.620 V at 4,000 V/s there, 1.643 V at fs_cold, drawing 8.2 nA at 1.6 V at tt, and without the larger divider diodes it drew 9.2 nA at sf_hot. The divider's diodes carry their gate capacitance across themselves and do not slow the fast division; the 5 V NMOS's gate loads the upper tap and does.
+- Mismatch of F5 at tt, 40 samples at 2.2 V/s, with one group of devices enlarged at a time: divider diodes of 4 um by 8 um gave a sigma of 24.1 mV, the 5 V NMOS and its hysteresis twin of 4 um by 20 um 25.5 mV, and the mirror of 4 um by 16 um 20.2 mV, against 29.2 mV; read as independent parts, the mirror, the divider and the 5 V NMOS give about 21 mV, 16 mV and 14 mV. With the mirror of 4 um by 16 um and the tail five times the chain's current the sigma was 19.4 mV, and with the divider diodes of 4 um by 8 um as well 11.5 mV (1.567 V to 1.614 V); that last candidate released at 1.592 V at 2.2 V/s at tt and at 1.620 V at 4,000 V/s there, 1.643 V at fs_cold, drawing 8.2 nA at 1.6 V at tt. Over twelve of the thirteen conditions at 2.2 V/s (sf_hot's run had not ended when the study stopped) it released at 1.563 V to 1.625 V, above 1.6 V at fs_cold, fs_room, fs_hot and ss_hot, and drew up to 11.1 nA at ff_hot, over the quiescent row; at 4,000 V/s it released at 1.595 V to 1.643 V at the five corners, and on the dropout bench, stopped 300 cycles, it took the load off at 1.510 V, 1.503 V and 1.523 V at tt, ss_cold and fs_cold and released it once after the restart at 1.851 V, 1.729 V and 1.667 V. The divider's diodes carry their gate capacitance across themselves and do not slow the fast division; the 5 V NMOS's gate loads the upper tap and does.
 - A sink from the boost on the mirror's side, which lowers the trip point only while VPP rises, moved the release at 4,000 V/s from 1.620 V to 1.484 V at tt and from 1.643 V to 1.567 V at fs_cold with a device of 0.42 um by 20 um beside the boost diode's 1 um by 20 um (1.473 V and 1.550 V with 0.5 um), but left the release after a restart on the dropout bench, stopped 100 cycles, at 1.810 V at tt and 1.670 V at fs_cold (F5: 1.788 V and 1.662 V). There VPP rose from 1.510 V to 1.810 V in 2.6 us at tt, about 115 V/ms: with the load off the pump's charged stages refill 10 pF far faster than the start from 0 V, so a release within 1.6 V after a restart at tt asks for a response of well under a microsecond after VPP passes the release point.
 
 The trade between mismatch, which asks for area, and speed at a fast rise, which asks for little capacitance on the mirror and the divider taps, is open, as is a tail current that does not move the trip point. Nothing of this study is in a row, a fault or ``make``; the misses stand in ``signoff/pending`` under seglatch:monitor:dropout, seglatch:monitor:startup_rate and seglatch:monitor:crossings.
