@@ -312,8 +312,6 @@ test monitor-stress-extracted-wiring {wiring capacitors and resistors of an extr
     list $names [catch {monitor_devices $source} message] [string match "*no kit device*" $message]
 } -result {{xone xtwo} 1 1}
 
-cleanupTests
-
 # Check the schematic of the fast monitor study against its writer
 test monitor-fast-netlist-committed {the committed schematic of the fast monitor study is what its writer types out} -body {
     set out [file join $dir fast_vpp_monitor.spice]
@@ -330,3 +328,5 @@ test monitor-fast-netlist-chain {the fast monitor's bias chain runs from vpp to 
 test monitor-fast-writer-usage {the writer refuses a call without its output file} -body {
     exec tclsh study/monitor_fast/write.tcl
 } -returnCodes error -match glob -result {usage: tclsh study/monitor_fast/write.tcl OUT*}
+
+cleanupTests

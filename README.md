@@ -34,7 +34,7 @@ The leaf cells are drawn by Magic Tcl scripts in `layout/` that paint every shap
 | layout | `build/mag/xc_pump.mag` | the tiling procedures below | `signoff` DRC and LVS, `make check-rings` |
 | schematic | `netlist/*.spice` | hand-written leaf and stage cells, the switch typed out by `netlist/switch.tcl` and the chain by `netlist/chain.tcl` | `signoff` LVS, and `tests/switch.test` for the switch |
 | symbol | `xschem/xc_pump.sym` | hand-written, with the test schematic `xschem/xc_pump_tb.sch` | `tests/symbol.test`, which netlists the test schematic with xschem and matches its instance line with the ports of `xc_pump` |
-| LEF | `lef/xc_pump.lef`, `lef/xc_pump_13m56.lef` | `make lef` (Magic, pins on their metal and obstructions over the rest), copied over the committed file by `make lef-commit` | `signoff` lef and rebuilt checks |
+| LEF | `lef/xc_pump.lef`, `lef/xc_pump_13m56.lef` | `make lef` (Magic, pins on their metal and obstructions over the rest), copied over the committed files by `make lef-commit` | `signoff` lef and rebuilt checks |
 | Verilog-A | `veriloga/xc_pump.va` | hand-written behavioural model of equation (13), compiled by `make va` (OpenVAF) into `build/va/xc_pump.osdi` | `tests/veriloga.test`, against `model/xcmodel.tcl` within 5% at every corner |
 
 The symbol's pins are clk, clkb, vpp and vss, in the order of the `xc_pump` subcircuit. The Verilog-A model has the same four terminals and sources its output current into vpp, so it can stand in for the transistor pump in a system simulation. It takes the clock amplitude, frequency, stage count, branch capacitance, alpha and each switch's Is0, eta and VT as parameters, with tt as the default, and models the trapezoidal clock only. Load it in ngspice with `pre_osdi build/va/xc_pump.osdi` in the `.control` block, and instance it as `N1 clk clkb vpp vss xcmodel` with `.model xcmodel xc_pump`. `tclsh veriloga/compare.tcl` prints it beside the Tcl model and the extracted sweep at every corner. It reads the extracted pump's current 3 to 4 times low at 0 V, and leaves out the reverse current that makes the extracted pump at ff_hot draw current above 1.7 V.
