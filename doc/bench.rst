@@ -97,7 +97,7 @@ The first benches started each branch with no charge to give: the branch whose c
 Figures
 -------
 
-The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extracted pump of the drawn switch (8 NMOS and 4 PMOS fingers), on 2026-12-25 at commit 265ac47's benches (held runs of two windows), with the levels of the Newton settle of 2026-12-24. It ended in SIGNOFF PASS after 928 s on one core, with 894 s of user and 29 s of system processor time (``/usr/bin/time`` around the run, ``taskset -c 0``). The load, open, sine, stopped and start-up figures are those of the run of 2026-12-24, which read the same to every printed digit, and the held and output-resistance figures moved as the table of the section Run budget gives. The sweep chord at fs_cold comes from the sweep that ``make datasheet`` ran on 2026-12-24, and the others from the sweeps of the output-resistance section below. At fs_cold no stage latches with the clocks stopped, so the stopped bench gives no leakage there (see the crossings page). Two figures of the table are those of the sign-off run of commit 43b6fd5 (2026-12-25, 12:11), whose benches solve with KLU in place of Sparse: held_open_200mv at ss_cold read 0.3242 nA before and 0.3231 nA after, and the start-up time at fs_cold 350.55 us and 351.04 us. Every other figure of the table read the same to the digits printed, the Monte Carlo rows to every digit of the run (section Run budget).
+The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extracted pump of the drawn switch (8 NMOS and 4 PMOS fingers), on 2026-12-25 at commit 265ac47's benches (held runs of two windows), with the levels of the Newton settle of 2026-12-24. It ended in SIGNOFF PASS after 928 s on one core, with 894 s of user and 29 s of system processor time (``/usr/bin/time`` around the run, ``taskset -c 0``). The load, open, sine, stopped and start-up figures are those of the run of 2026-12-24, which read the same to every printed digit, and the held and output-resistance figures moved as the table of the section Run budget gives. The sweep chord at fs_cold comes from the sweep that ``make datasheet`` ran on 2026-12-24, and the others from the sweeps of the output-resistance section below. At fs_cold no stage latches with the clocks stopped, so the stopped bench gives no figure there, and the leakage row fails (see the crossings page and xc_pump datasheet, What is not met). Two figures of the table are those of the sign-off run of commit 43b6fd5 (2026-12-25, 12:11), whose benches solve with KLU in place of Sparse: held_open_200mv at ss_cold read 0.3242 nA before and 0.3231 nA after, and the start-up time at fs_cold 350.55 us and 351.04 us. Every other figure of the table read the same to the digits printed, the Monte Carlo rows to every digit of the run (section Run budget).
 
 .. list-table::
    :header-rows: 1
@@ -291,7 +291,7 @@ The output resistance is taken from two held points 50 mV either side of the lev
 
 The 50 mV figure of the open bench is still the start read back. At ss_cold and sf_cold the warm bench stopped after 30 rounds without settling, so the recorded levels there lie below the settled ones, and the open bench at ss_cold drifts by -0.003 mV over its run from 0.1 V. The held row is the figure to trust: the pump delivers a positive current into 0.1 V at every corner, and since its start lies below the settled levels, that current reads low.
 
-The stopped bench reaches the latched state at every corner of the configuration, with at least 53.8 mV between the branch nodes of every stage. At ff_hot the latch is the weakest, and the off PMOS, at a gate drive of about 0 V, leaks 1.09 uA. At the crossing fs_cold a stopped stage has no latched state at all (``doc/crossings.rst``).
+The stopped bench reaches the latched state at tt, ss_cold, ff_hot and sf_cold, with at least 53.8 mV between the branch nodes of every stage. At ff_hot the latch is the weakest, and the off PMOS, at a gate drive of about 0 V, leaks 1.09 uA. At fs_cold a stopped stage has no latched state at all (``doc/crossings.rst``): the bench then prints no leakage, and the unlatched pump fails the leakage row (xc_pump datasheet, What is not met).
 
 Drive power
 -----------

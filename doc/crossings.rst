@@ -109,7 +109,7 @@ At 360 mV the drawn switch delivers 42.8 nA at ss_cold and 31.5 nA at sf_cold in
 Stopped clocks at fs_cold
 -------------------------
 
-The stopped bench is not a row of the crossings, but it was run at sf_cold, fs_cold and ss_hot on the extracted pump of the drawn switch (``signoff sim`` of the stopped bench on ``signoff/crossings.toml``, 2026-12-24). Every stage latched at sf_cold (263.6 mV, 0.0056 nA) and at ss_hot (263.5 mV, 25.2 nA). At fs_cold no stage latched: the DC solution put both branch nodes of stage 6 at 1.594 V, and a transient hold of 2000 cycles with the clocks stopped, started from the latched levels, fell from a latch of 400 mV to 0 mV. With the fast PMOS and slow NMOS of fs at -20 C, the two inverters of a stage, which run from the 267 mV between its input and output, have no trip point inside that step, so the stage has no second stable state. The stopped bench therefore prints no leakage at fs_cold. Since fs_cold joined the signed-off corners, the sign-off run prints the stretch row leak_stopped as not measured there.
+The stopped bench is not a row of the crossings, but it was run at sf_cold, fs_cold and ss_hot on the extracted pump of the drawn switch (``signoff sim`` of the stopped bench on ``signoff/crossings.toml``, 2026-12-24). Every stage latched at sf_cold (263.6 mV, 0.0056 nA) and at ss_hot (263.5 mV, 25.2 nA). At fs_cold no stage latched: the DC solution put both branch nodes of stage 6 at 1.594 V, and a transient hold of 2000 cycles with the clocks stopped, started from the latched levels, fell from a latch of 400 mV to 0 mV. With the fast PMOS and slow NMOS of fs at -20 C, the two inverters of a stage, which run from the 267 mV between its input and output, have no trip point inside that step, so the stage has no second stable state. The stopped bench therefore prints no leakage at fs_cold, and since fs_cold joined the signed-off corners the sign-off run prints the stretch row leak_stopped as not measured there; the unlatched pump fails that row (xc_pump datasheet, What is not met).
 
 Results
 -------

@@ -1,7 +1,7 @@
 xc_pump datasheet
 =================
 
-``xc_pump`` is a six-stage cross-coupled CMOS charge pump on SKY130 for a battery-less sensor tag. It turns a complementary pair of low-amplitude clocks (CLK and CLKB) into a DC rail (VPP) for the tag's later blocks. Each stage holds one switch cell and two branch capacitors of four 25 um by 25 um MIM units each. The switch cell has two NMOS in an isolated p-well tied to the stage input and two PMOS in an n-well tied to the stage output, so no device sees body effect. The switches run in subthreshold, and their gate drive is the difference of the two branch nodes, which does not depend on VPP. The input of stage 1 is vss and the output of stage 6 is VPP. The pump has no output capacitor of its own, so the load must bring its own decoupling. Every figure below assumes 10 pF on VPP.
+``xc_pump`` is a six-stage cross-coupled CMOS charge pump on SKY130 for a battery-less sensor tag. It turns a complementary pair of low-amplitude clocks (CLK and CLKB) into a DC rail (VPP) for the tag's later blocks. Each stage holds one switch cell and two branch capacitors of four 25 um by 25 um MIM units each. The switch cell has two NMOS in an isolated p-well tied to the stage input and two PMOS in an n-well tied to the stage output, so no device sees body effect. The switches run in subthreshold, and their gate drive is the difference of the two branch nodes, which does not depend on VPP. The input of stage 1 is vss and the output of stage 6 is VPP. The pump has no output capacitor of its own, so the load must bring its own decoupling, on VPP. Behind the brown-out monitor that capacitor goes on vpp ahead of the load switch, not on vload: the monitor's figures are for no capacitor on vload, and a capacitor there shares the charge of VPP at the release (VPP monitor, the section after its ports). Every figure below assumes 10 pF on VPP.
 
 Ports
 -----
@@ -46,6 +46,8 @@ CLK and CLKB each swing by plus and minus Vdd/2 about vss, and CLKB is the compl
      - the rows vpp_load_sine and held_load_sine, and the figures marked "sines"
 
 A sine spends most of each half cycle well below its peak, and in subthreshold that costs the switches about a factor of four in current. Drive the pump with square clocks where you can.
+
+Every figure of this datasheet is for clocks from ideal voltage sources, whose trapezoids reach the pins unchanged: 20 ns edges at 1 MHz, and edges of 2% of the period (1.47 ns) for the 13.56 MHz variant. The clock driver must keep those edges and the full swing at the pins while it supplies the pump's clock charge (Other figures). Resistance in series with the clocks lowers VPP at 100 nA, most at ff_hot and fs_cold, and the figures here do not hold for a driver whose output resistance slows the edges or sags the swing at the pins.
 
 The pump is signed off at the corners below, with a 100 nA load where a row names one.
 
@@ -94,7 +96,7 @@ The table gives every row at every corner of the sign-off run. The margin is the
 Other figures
 -------------
 
-The table below gathers the figures that you need to use the block, with the run that made each one. The trapezoid and sine figures stand side by side. The unloaded level at 400 mV comes from the start-up bench with no load, run for 2,000 cycles, and the line below it gives its change over the last 100 cycles, so you can see that it has settled. The sweep line gives the greatest level of the output sweep at which the pump still delivers current. It reads "at least" where the pump still delivered at the sweep's top level of 2.2 V, and so only confirms the unloaded level from below.
+The table below gathers the figures that you need to use the block, with the run that made each one. The trapezoid and sine figures stand side by side. The unloaded level at 400 mV comes from the start-up bench with no load, run for 2,000 cycles, and the line below it gives its change over the last 100 cycles, so you can see that it has settled. The sweep line gives the greatest level of the output sweep at which the pump still delivers current. It reads "at least" where the pump still delivered at the sweep's top level of 2.2 V, and so only confirms the unloaded level from below. The reverse leakage at fs_cold reads "not measured"; that case fails (What is not met).
 
 .. include:: generated/datasheet_figures.rst
 
@@ -131,7 +133,7 @@ What is not met
 
 Every binding row is met at every corner, and the sign-off run ends in SIGNOFF PASS. These items are not met, as ``signoff/pending`` lists them:
 
-- The reverse leakage with the clocks stopped exceeds 2 nA at tt and at ff_hot (stretch row leak_stopped). The latched stage leaks through its off PMOS at a gate drive of about 0 V. At ss_cold and sf_cold it stays far below 2 nA. At fs_cold no stage latches once the clocks stop, so the stopped bench measures no leakage there.
+- The reverse leakage with the clocks stopped exceeds 2 nA at tt, ff_hot and fs_cold (stretch row leak_stopped). The latched stage leaks through its off PMOS at a gate drive of about 0 V. At ss_cold and sf_cold it stays far below 2 nA. At fs_cold no stage latches once the clocks stop, and the unlatched stages, whose branch nodes sit together so that all four switches of each stage conduct, draw more than 2 nA. The stopped bench prints a figure only for a latched pump, so the tables show fs_cold as not measured; the case fails.
 - The open-circuit level at 50 mV reads just below 0.1 V at fs_cold and ss_cold (stretch row vpp_open_50mv). The open bench starts the inner nodes below their settled levels, and at about 1 pA the pump does not make that charge good within the run. The held row held_open_50mv delivers a positive current into 0.1 V at tt, ss_cold, ff_hot and fs_cold. At sf_cold the levels could not be settled, and the held run there is refused.
 - Under a sinusoidal drive the pump does not hold 1.6 V at 100 nA at ss_cold, ff_hot, sf_cold and fs_cold (stretch row vpp_load_sine). The design review found the sine out of reach for this topology.
 - At a clock amplitude of 360 mV the load row misses at ss_cold and sf_cold, and no switch size that was tried mends it. Keep the amplitude at 400 mV or more at 100 nA.
@@ -140,7 +142,7 @@ Every binding row is met at every corner, and the sign-off run ends in SIGNOFF P
 Runs
 ----
 
-Every figure above comes from one of the runs below, and every generated table names its run in its first line. The sign-off run took 251 s on eight cores, shared with a Monte Carlo study, with 1,081 s of user and 30 s of system processor time (``/usr/bin/time`` around ``signoff run``). A stretch row that the sign-off run left unmeasured at a corner (leak_stopped at fs_cold, held_open_50mv at sf_cold) is shown as not measured with signoff's reason, and its figures at the other corners are read from the logs of the same run. Run ``make datasheet`` after a sign-off run to write the tables and plots again. It reruns only the simulations that are missing or were made from another extracted pump, and it fails when a row, a corner or a sample of the sign-off run is missing.
+Every figure above comes from one of the runs below, and every generated table names its run in its first line. The sign-off run took 251 s on eight cores, shared with a Monte Carlo study, with 1,081 s of user and 30 s of system processor time (``/usr/bin/time`` around ``signoff run``). A stretch row that the sign-off run left unmeasured at a corner (leak_stopped at fs_cold, held_open_50mv at sf_cold) is shown as not measured with signoff's reason, and its figures at the other corners are read from the logs of the same run. Of these, leak_stopped at fs_cold fails (What is not met). Run ``make datasheet`` after a sign-off run to write the tables and plots again. It reruns only the simulations that are missing or were made from another extracted pump, and it fails when a row, a corner or a sample of the sign-off run is missing.
 
 .. include:: generated/datasheet_runs.rst
 
@@ -150,6 +152,8 @@ Every figure above comes from one of the runs below, and every generated table n
 ``xc_pump_13m56`` is the pump for clocks at 13.56 MHz, the carrier of near-field power links. It has the ports, pin order and rings of ``xc_pump`` and its six stages with branches of four MIM units, with a narrower switch of 6 NMOS and 4 PMOS fingers in place of 8 and 4 (the 13.56 MHz variant page gives the search that chose it). Its abstract is ``lef/xc_pump_13m56.lef``. It has no symbol or behavioural model of its own. Its clocks are the trapezoids above at 13.56 MHz, with edges of 2% of the period (1.47 ns), at the five corners of the pump. Its rows are the pump's own at 13.56 MHz, in the locked limits file of the variant, and ``signoff run signoff/xc_pump_13m56.toml`` ends in SIGNOFF PASS (2026-12-25, 14:53, commit a728852).
 
 The table sets the variant at 13.56 MHz beside the 1 MHz pump. The variant's column comes from that sign-off run; the pump's from the sign-off run of the Results section, and its drive from the load bench named under Other figures. A range gives the least and the greatest over the five corners, with ff_hot apart where it lies far above the rest.
+
+The load and sine benches read VPP over cycle 100 after the start, which is 100 us at 1 MHz but 7.4 us at 13.56 MHz. At tt and at the cold corners the variant has not settled by then: under the load VPP still rises, and under sines at the cold corners it still falls (there the held sine row, or the Newton settle where that row is refused, delivers less than 100 nA at 1.6 V). The variant's readings are therefore not the levels that it settles at, and they do not rank the two pumps; the held rows, which read the current delivered at a fixed VPP, do.
 
 .. list-table::
    :header-rows: 1
@@ -166,8 +170,8 @@ The table sets the variant at 13.56 MHz beside the 1 MHz pump. The variant's col
    * - Drive power of both clocks, 400 mV swing (uW)
      - 8.75 (ss_cold) to 11.44 (tt); 17.03 at ff_hot
      - 0.99 to 1.18; 4.69 at ff_hot
-   * - VPP at 100 nA, started at 1.6 V (V), least
-     - 1.612 (fs_cold)
+   * - VPP at 100 nA, started at 1.6 V (V), least, read at cycle 100
+     - 1.612 (fs_cold), still rising
      - 1.648 (fs_cold)
    * - Current delivered beyond 100 nA, VPP held at 1.6 V (nA), least
      - 35.1 (fs_cold); 63.4 at sf_cold, 69.5 at ss_cold
@@ -178,8 +182,8 @@ The table sets the variant at 13.56 MHz beside the 1 MHz pump. The variant's col
    * - Current delivered beyond 100 nA, VPP held at 1.5 V, 40 mismatch samples at fs_cold (nA)
      - least 52.4, mean 56.5, standard deviation 1.77
      - least 29.0, mean 31.6, standard deviation 1.35
-   * - VPP at 100 nA, started at 1.5 V, 40 mismatch samples at tt (V), least
-     - 1.857
+   * - VPP at 100 nA, started at 1.5 V, 40 mismatch samples at tt (V), least, read at cycle 100
+     - 1.857, still rising
      - 2.173
    * - Output resistance at 100 nA (MOhm)
      - 0.054 (ff_hot) to 6.25 (fs_cold)
@@ -188,12 +192,12 @@ The table sets the variant at 13.56 MHz beside the 1 MHz pump. The variant's col
      - 4.5 (ff_hot) to 226 (fs_cold)
      - 30 (ff_hot) to 351 (fs_cold)
    * - Reverse leakage, clocks stopped, VPP at 1.6 V (nA)
-     - 8.99 at tt, 0.006 at ss_cold, 0.004 at sf_cold; not measured at ff_hot and fs_cold
-     - 9.03 at tt, 1,094 at ff_hot; not measured at fs_cold
-   * - VPP at 100 nA with sines, started at 1.6 V (V), least
-     - 1.562 (sf_cold)
+     - 8.99 at tt, 0.006 at ss_cold, 0.004 at sf_cold; fails at ff_hot and fs_cold, not measured
+     - 9.03 at tt, 1,094 at ff_hot; fails at fs_cold, not measured
+   * - VPP at 100 nA with sines, started at 1.6 V (V), least, read at cycle 100
+     - 1.562 (sf_cold), still falling
      - 1.296 (fs_cold)
 
 At 13.56 MHz the clocks draw ten times the drive of 1 MHz for the same 100 nA: the charge that the clocks move into the capacitance on the branch nodes and on the clock lines themselves stays about the same each cycle while the cycles come 13.56 times as often, and only the charge that the load takes falls with the frequency (Benches, Drive power, gives the hand calculation). Budget 9 uW to 17 uW of clock drive for the variant, against about 1.1 uW for the 1 MHz pump at tt.
 
-The variant holds more current beyond the load at every cold corner than the 1 MHz pump, because each stage droops by the load current over the frequency and the branch capacitance, about 0.7 mV a half cycle at 13.56 MHz against 10 mV at 1 MHz. Its narrower switch costs it little at cold and its smaller drain area lowers the clock charge. Under sines it does better than the 1 MHz pump, but still misses 1.6 V at 100 nA at ss_cold, sf_cold and fs_cold. With the clocks stopped at ff_hot and at fs_cold no stage of the variant latches, so the stopped bench prints no leakage there. These stretch rows stand in ``signoff/pending`` under ``xc_pump_13m56``.
+The variant holds more current beyond the load at every cold corner than the 1 MHz pump, because each stage droops by the load current over the frequency and the branch capacitance, about 0.7 mV a half cycle at 13.56 MHz against 10 mV at 1 MHz. Its narrower switch costs it little at cold and its smaller drain area lowers the clock charge. Under sines, with VPP held at 1.6 V, it delivers about as much as the 1 MHz pump at sf_cold, the one cold corner where the variant's held sine run was not refused (-70.5 nA against -71.2 nA beyond the load), and more at tt and ff_hot (329 nA against 209 nA, and 1,306 nA against -391 nA), and like the pump it does not hold 1.6 V at 100 nA under sines at ss_cold, sf_cold and fs_cold. With the clocks stopped at ff_hot and at fs_cold no stage of the variant latches, and the unlatched stages draw more than 2 nA: the leakage row fails there, and the stopped bench, which prints a figure only for a latched pump, shows it as not measured. These stretch rows stand in ``signoff/pending`` under ``xc_pump_13m56``.

@@ -169,3 +169,8 @@ A fourth review measured the landed project and read the changed plan. Its findi
      - serious
      - Shares counted as runs times the measured time of one run, the sum kept 10% under 60 minutes on two cores, a configuration joining CI only while the measured sum fits, and the peer's start or judging rule made independent of that mode.
      - Built. Each configuration was measured alone on one core before and after the cut, and ``tclsh study/timing.tcl`` gives its processor time by bench against its share (Benches, Run budget). The odd-even mode was found to come from ngspice's default relative tolerance, which each new run of the Dickson chain drives, not from the start's margin; the peer's runs at 200 mV take 1e-4 and last 200 cycles, and its figure is shown beside the 20,000-cycle run's at every corner (Dickson peer, Held rows of the peer). Held runs of both pumps are two windows, the start-up run stops at its crossing, and the peer's load and open runs start from recorded points.
+   * - Documents
+     - Five statements were false or left out a condition: stopped leakage, the variant's readings, clock drive, vload before release, load decoupling.
+     - moderate
+     - Corrected in words.
+     - The datasheet and the monitor and variant pages.

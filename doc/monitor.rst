@@ -14,10 +14,12 @@ VPP monitor
      - pumped rail, the monitor's only supply
    * - vload
      - output
-     - the load's supply, connected to vpp through the load switch once released, held at vss before
+     - the load's supply, connected to vpp through the load switch once released; before that, held at vss once VPP is high enough to drive the monitor's devices (below that, a load that draws almost no current can follow VPP)
    * - vss
      - ground
      - substrate
+
+The load's decoupling goes on vpp, ahead of the load switch, and not on vload. The benches that run the monitor behind the pump put 10 pF on vpp, the others drive vpp from a source, and none puts a capacitor on vload, so every figure of this page is for no capacitor on vload. A capacitor on vload shares the charge of vpp at the release: VPP drops toward Cvpp / (Cvpp + Cvload) of its level before the pump refills it, so a capacitor on vload that is comparable to the one on vpp can pull VPP below the point where the monitor takes the load off.
 
 How it works
 ------------
@@ -28,7 +30,7 @@ The ratio of the stack's width to the natives' also sets a term proportional to 
 
 A second mirror leg of 3.5 um by 20 um, switched on while the load is released, sinks more of the stack's current from ``decision``, so VPP must fall further before the load is taken off. That gives the hysteresis, about three times n kT/q times the log of 2.5. ``hold`` drives the load switch, two PMOS fingers of 1 um by 0.5 um from vpp to vload, and an NMOS that pulls vload to vss.
 
-At power-on every node starts at 0 V, and at cold the natives carry picoamperes, so the nodes follow their capacitance while VPP rises at thousands of volts a second. Gate capacitors pull ``decision`` and ``hold`` up with VPP and hold ``released`` and vload at ground, so the load stays off until the comparison decides. Without them the system bench on the schematic released the load at 1.38 V at fs_cold and took it off again. The tracks of vload run beside quiet nets. With them beside the tracks of vpp, the extracted monitor's vload rose above half of VPP in the first nanoseconds of the system bench at ss_cold, which counted as a release.
+At power-on every node starts at 0 V, and at cold the natives carry picoamperes, so the nodes follow their capacitance while VPP rises at thousands of volts a second. Gate capacitors pull ``decision`` and ``hold`` up with VPP and hold ``released`` at ground, so once VPP is high enough to drive the monitor's 5 V devices, vload is held at vss and the load stays off until the comparison decides. Without these capacitors the system bench on the schematic released the load at 1.38 V at fs_cold and took it off again. While VPP is still too low for those devices to conduct, nothing holds vload, and a load that draws almost no current, such as a bare capacitor, can follow VPP until the NMOS that pulls vload to vss conducts. The tracks of vload run beside quiet nets. With them beside the tracks of vpp, the extracted monitor's vload rose above half of VPP in the first nanoseconds of the system bench at ss_cold, which counted as a release.
 
 .. list-table::
    :header-rows: 1
