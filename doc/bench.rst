@@ -97,7 +97,7 @@ The first benches started each branch with no charge to give: the branch whose c
 Figures
 -------
 
-The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extracted pump of the drawn switch (8 NMOS and 4 PMOS fingers), on 2026-12-25 at commit 265ac47's benches (held runs of two windows), with the levels of the Newton settle of 2026-12-24. It ended in SIGNOFF PASS after 928 s on one core, with 894 s of user and 29 s of system processor time (``/usr/bin/time`` around the run, ``taskset -c 0``). The load, open, sine, stopped and start-up figures are those of the run of 2026-12-24, which read the same to every printed digit, and the held and output-resistance figures moved as the table of the section Run budget gives. The sweep chord at fs_cold comes from the sweep that ``make datasheet`` ran on 2026-12-24, and the others from the sweeps of the output-resistance section below. At fs_cold no stage latches with the clocks stopped, so the stopped bench gives no figure there, and the leakage row fails (see the crossings page and xc_pump datasheet, What is not met). Two figures of the table are those of the sign-off run of commit 43b6fd5 (2026-12-25, 12:11), whose benches solve with KLU in place of Sparse: held_open_200mv at ss_cold read 0.3242 nA before and 0.3231 nA after, and the start-up time at fs_cold 350.55 us and 351.04 us. Every other figure of the table read the same to the digits printed, the Monte Carlo rows to every digit of the run (section Run budget).
+The figures below come from one ``signoff run signoff/xc_pump.toml`` on the extracted pump of the drawn switch (8 NMOS and 4 PMOS fingers), on 2026-12-25 at commit 265ac47's benches (held runs of two windows), with the levels of the Newton settle of 2026-12-24. It ended in SIGNOFF PASS after 928 s on one core, with 894 s of user and 29 s of system processor time (``/usr/bin/time`` around the run, ``taskset -c 0``). The load, open, sine, stopped and start-up figures are those of the run of 2026-12-24, which read the same to every printed digit, and the held and output-resistance figures moved as the table of the section Run budget gives. The sweep chord at fs_cold comes from the sweep that ``make datasheet`` ran on 2026-12-24, and the others from the sweeps of the output-resistance section below. At fs_cold no stage latches with the clocks stopped, so the stopped bench gives no figure there (see below the table). Two figures of the table are those of the sign-off run of commit 43b6fd5 (2026-12-25, 12:11), whose benches solve with KLU in place of Sparse: held_open_200mv at ss_cold read 0.3242 nA before and 0.3231 nA after, and the start-up time at fs_cold 350.55 us and 351.04 us. Every other figure of the table read the same to the digits printed, the Monte Carlo rows to every digit of the run (section Run budget).
 
 .. list-table::
    :header-rows: 1

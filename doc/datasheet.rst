@@ -200,4 +200,4 @@ The load and sine benches read VPP over cycle 100 after the start, which is 100 
 
 At 13.56 MHz the clocks draw ten times the drive of 1 MHz for the same 100 nA: the charge that the clocks move into the capacitance on the branch nodes and on the clock lines themselves stays about the same each cycle while the cycles come 13.56 times as often, and only the charge that the load takes falls with the frequency (Benches, Drive power, gives the hand calculation). Budget 9 uW to 17 uW of clock drive for the variant, against about 1.1 uW for the 1 MHz pump at tt.
 
-The variant holds more current beyond the load at every cold corner than the 1 MHz pump, because each stage droops by the load current over the frequency and the branch capacitance, about 0.7 mV a half cycle at 13.56 MHz against 10 mV at 1 MHz. Its narrower switch costs it little at cold and its smaller drain area lowers the clock charge. Under sines, with VPP held at 1.6 V, it delivers about as much as the 1 MHz pump at sf_cold, the one cold corner where the variant's held sine run was not refused (-70.5 nA against -71.2 nA beyond the load), and more at tt and ff_hot (329 nA against 209 nA, and 1,306 nA against -391 nA), and like the pump it does not hold 1.6 V at 100 nA under sines at ss_cold, sf_cold and fs_cold. With the clocks stopped at ff_hot and at fs_cold no stage of the variant latches, and the unlatched stages draw more than 2 nA: the leakage row fails there, and the stopped bench, which prints a figure only for a latched pump, shows it as not measured. These stretch rows stand in ``signoff/pending`` under ``xc_pump_13m56``.
+The variant holds more current beyond the load at every cold corner than the 1 MHz pump, because each stage droops by the load current over the frequency and the branch capacitance, about 0.7 mV a half cycle at 13.56 MHz against 10 mV at 1 MHz. Its narrower switch costs it little at cold and its smaller drain area lowers the clock charge. Under sines, with VPP held at 1.6 V, it delivers about as much as the 1 MHz pump at sf_cold, the one cold corner where the variant's held sine run was not refused (-70.5 nA against -71.2 nA beyond the load), and more at tt and ff_hot (329 nA against 209 nA, and 1,306 nA against -391 nA), and like the pump it does not hold 1.6 V at 100 nA under sines at ss_cold, sf_cold and fs_cold. With the clocks stopped no stage of the variant latches at ff_hot and fs_cold, and its leakage row fails there as the pump's does at fs_cold (What is not met). These stretch rows stand in ``signoff/pending`` under ``xc_pump_13m56``.

@@ -105,9 +105,9 @@ Sign-off
      - 1.562
      - 1.572
 
-The load and sine benches read VPP over cycle 100 after a start at 1.6 V, 7.4 us at 13.56 MHz. At tt and at the cold corners the variant has not settled by then: under trapezoids VPP still rises, and under sines at the cold corners it still falls (the held sine row at sf_cold, and the Newton settle at ss_cold and fs_cold where the held sine runs are refused, deliver less than 100 nA at 1.6 V). The vpp_load and vpp_load_sine figures are therefore readings of the bench, not the levels that the variant settles at; the held rows give the current at a fixed VPP. With the clocks stopped at ff_hot and fs_cold no stage latches, and the unlatched stages, whose branch nodes sit together so that all four switches of each stage conduct, draw more than 2 nA: leak_stopped fails there, and the stopped bench, which prints a figure only for a latched pump, leaves it unmeasured.
+The vpp_load and vpp_load_sine figures are readings over cycle 100 after a start at 1.6 V, 7.4 us at 13.56 MHz, taken before the variant settles, not the levels that it settles at (xc_pump datasheet, 13.56 MHz variant). leak_stopped fails at ff_hot and fs_cold, where no stage latches once the clocks stop, as the 1 MHz pump's does at fs_cold (xc_pump datasheet, What is not met).
 
-The Monte Carlo rows: vpp_load_mc read at least 1.857 V over 40 samples at tt (limit 1.5 V), read over cycle 100 after a start at 1.5 V while VPP still rises, so not the level that the samples settle at; and held_load_mc at least 52.4 nA beyond the load over 40 samples at fs_cold (mean 56.5 nA). The extracted pick's settle delivered 136.9 nA at fs_cold into 1.6 V (``make warm-13m56``), where its schematic in the search gave 133.9 nA: with drain and source areas and the wiring estimate the schematic read 2% under the extracted pump there.
+The Monte Carlo rows: vpp_load_mc read at least 1.857 V over 40 samples at tt (limit 1.5 V), read over cycle 100 after a start at 1.5 V, before the samples settle; and held_load_mc at least 52.4 nA beyond the load over 40 samples at fs_cold (mean 56.5 nA). The extracted pick's settle delivered 136.9 nA at fs_cold into 1.6 V (``make warm-13m56``), where its schematic in the search gave 133.9 nA: with drain and source areas and the wiring estimate the schematic read 2% under the extracted pump there.
 
 Three things in the held bench had to change for 13.56 MHz, each in its own run before this one:
 
